@@ -1,0 +1,55 @@
+import numpy as np
+
+from phasor.constellation import wrap_degrees
+from phasor.decode import STATES, requested_phase
+
+SAMPLES_PER_PERIOD = 64
+
+
+def tone_phasor(time, value, frequency, start, stop):
+    """Complex amplitude of one tone over the whole periods between start and stop.
+
+    The samples may be unevenly spaced, as ngspice leaves them; they are interpolated onto an even
+    grid first. The phase is that of a cosine referred to time zero.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    periods = int(np.floor((stop - start) * frequency + 1e-9))
+    if periods < 1:
+        raise ValueError("the window holds less than one period of the tone")
+    if start < time[0] or start + periods / frequency > time[-1]:
+        raise ValueError("the window lies outside the simulated time")
+    count = periods * SAMPLES_PER_PERIOD
+    grid = start + np.arange(count) / (SAMPLES_PER_PERIOD * frequency)
+    inside = (time >= start - 1.0 / frequency) & (time <= grid[-1] + 1.0 / frequency)
+    if np.count_nonzero(inside) < 4 * periods:
+        raise ValueError("the window holds fewer than four samples a period")
+    samples = np.interp(grid, time[inside], value[inside])
+    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+
+
+def function_figures(first, second, drift_limit=1.0):
+    """Phase figures of the stepped-state transient.
+
+    first and second hold each state's output phasor in its two windows. A state whose phase moves
+    by more than drift_limit degrees between them has not settled and is given an error of 180
+    degrees.
+    """
+    first = np.asarray(first, dtype=complex)
+    second = np.asarray(second, dtype=complex)
+    if first.shape != (STATES,) or second.shape != (STATES,):
+        raise ValueError(f"expected {STATES} phasors for each window")
+    drift = np.abs(wrap_degrees(np.angle(second / first, deg=True)))
+    relative = np.angle(second / second[0], deg=True)
+    requested = np.array([requested_phase(state) for state in range(STATES)])
+    error = np.abs(wrap_degrees(relative - requested))
+    error = np.where(drift > drift_limit, 180.0, error)
+    if drift[0] > drift_limit:
+        error[:] = 180.0
+    return {
+        "error": error,
+        "drift": drift,
+        "gain": 20.0 * np.log10(np.abs(second)),
+        "worst_phase_error_deg": float(np.max(error)),
+        "worst_settling_drift_deg": float(np.max(drift)),
+    }
