@@ -1,12 +1,17 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export PYTHONPATH := $(CURDIR)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
 cells := $(basename $(notdir $(wildcard circuits/*.sch)))
 netlists := $(patsubst %,build/netlist/%.spice,$(cells))
+configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlist
+.PHONY: all netlist cosim logic-bench typ test check corners core model p1db clean
+
+all: netlist cosim
+
 netlist: $(netlists)
 
 # xschem needs a user folder even under an empty HOME, and an in-memory undo when runs overlap
@@ -15,3 +20,42 @@ build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym) circuits/xschem
 	xschem -n -s -q -x --rcfile circuits/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+cosim: build/cosim/function_driver.vvp build/cosim/switching_driver.vvp
+
+build/cosim/function_driver.vvp: rtl/beam_reg.sv tb/function_driver.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -o $@ $^
+
+# state 0, then 8 (every I unit replaced), back to 0, then 4 (I dumped, Q signed)
+build/cosim/switching_driver.vvp: rtl/beam_reg.sv tb/function_driver.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -Pfunction_driver.STEPS=4 -Pfunction_driver.SEQUENCE=64\'h4080 -o $@ $^
+
+build/logic/beam_reg_tb.vvp: rtl/beam_reg.sv tb/beam_reg_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $^
+
+logic-bench: build/logic/beam_reg_tb.vvp
+	vvp -n $<
+
+typ: netlist cosim
+	$(SIGNOFF) sim signoff/phasor.toml sp --corner tt
+	$(PYTHON) -m phasor.report build/signoff/phasor.sim.sp/spec/sp/tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlist cosim test
+	@test -n "$(configurations)" || { echo "no configuration in signoff/"; exit 1; }
+	@for configuration in $(configurations); do \
+		echo "signoff run $$configuration"; \
+		$(SIGNOFF) run $$configuration || exit 1; \
+	done
+	@echo "pending items:"; cat signoff/pending
+
+corners core model p1db:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -2,7 +2,9 @@
 
 module function_driver #(
     parameter int START_CYCLES = 4,
-    parameter int DWELL_CYCLES = 6
+    parameter int DWELL_CYCLES = 6,
+    parameter int STEPS = 16,
+    parameter logic [63:0] SEQUENCE = 64'hfedcba9876543210
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -17,7 +19,7 @@ module function_driver #(
 
   beam_reg dut (.*);
 
-  // state k is loaded on cycle START + k DWELL and strobed on the next one
+  // step k loads SEQUENCE[4k +: 4] on cycle START + k DWELL and strobes it on the next one
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cycle_count <= '0;
@@ -28,10 +30,10 @@ module function_driver #(
       cycle_count <= (cycle_count == 8'hff) ? cycle_count : cycle_count + 1'b1;
       load <= 1'b0;
       strobe <= 1'b0;
-      if (cycle_count >= START_CYCLES && cycle_count < START_CYCLES + 16 * DWELL_CYCLES) begin
+      if (cycle_count >= START_CYCLES && cycle_count < START_CYCLES + STEPS * DWELL_CYCLES) begin
         if ((cycle_count - START_CYCLES) % DWELL_CYCLES == 0) begin
           load <= 1'b1;
-          state <= 4'((cycle_count - START_CYCLES) / DWELL_CYCLES);
+          state <= SEQUENCE[4 * ((cycle_count - START_CYCLES) / DWELL_CYCLES) +: 4];
         end
         if ((cycle_count - START_CYCLES) % DWELL_CYCLES == 1) strobe <= 1'b1;
       end

@@ -1,0 +1,47 @@
+import os
+from pathlib import Path
+
+import numpy as np
+
+from phasor.tone import function_figures, tone_phasor
+
+TONE = 79e9
+SETTLE = 0.8e-9
+STATES = 16
+
+
+def windows(time, envelope):
+    """Start and stop of each stretch where a window source is fully on."""
+    on = envelope > 0.999
+    edges = np.flatnonzero(np.diff(on.astype(int)))
+    starts = [time[index + 1] for index in edges if on[index + 1]]
+    stops = [time[index] for index in edges if not on[index + 1]]
+    return list(zip(starts, stops))
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = np.loadtxt(run / "function_out")
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise SystemExit("function_out: expected time and value columns for three vectors")
+    time, output, window_a, window_b = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    first = windows(time, window_a)
+    second = windows(time, window_b)
+    if len(first) != STATES or len(second) != STATES:
+        raise SystemExit(f"found {len(first)} and {len(second)} tone windows, expected {STATES} of each")
+    phasors = []
+    for spans in (first, second):
+        phasors.append([tone_phasor(time, output, TONE, start + SETTLE, stop) for start, stop in spans])
+    figures = function_figures(*phasors)
+    steps = np.diff(time[(time >= first[0][0] + SETTLE) & (time <= first[0][1])])
+    print(f"worst_phase_error_deg = {figures['worst_phase_error_deg']:.4f}")
+    print(f"worst_settling_drift_deg = {figures['worst_settling_drift_deg']:.4f}")
+    print(f"points_per_period = {1.0 / (TONE * np.mean(steps)):.1f}")
+    for state in range(STATES):
+        print(f"phase_error_state_{state}_deg = {figures['error'][state]:.4f}")
+        print(f"drift_state_{state}_deg = {figures['drift'][state]:.4f}")
+        print(f"gain_state_{state}_db = {figures['gain'][state] - 20 * np.log10(0.01):.3f}")
+
+
+if __name__ == "__main__":
+    main()

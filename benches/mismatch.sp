@@ -1,0 +1,18 @@
+drift-phasor mismatch sample: s-parameters of the 16 beam states at 79 GHz
+.include fixture.spice
+.include static_bits.spice
+
+vport_in rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport_out rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam state = $code
+  reset
+  sp lin 1 79g 79g
+  wrdata mismatch_state_$code s_1_1 s_2_1 s_1_2 s_2_2
+  destroy
+end
+.endc
+.end

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases by hand against the kit's model cards. A second reading of the plan added cases S1 to S3.
+Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. Where a cover is still open it is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - A decoder after the active register passes codes such as 0000 or 1111 while the state
+       steps 7 to 8; a 100 ps pulse on an off line empties an on unit's base, which takes 5 to
+       7 ns to recover.
+     - Serious
+     - The decoder sits ahead of the shadow register, and every off line comes from a flip-flop
+       of the active register.
+     - Logic bench: the off lines move only on a strobe cycle and on the break cycle after it.
+   * - R2
+     - An off unit sees x_a as reverse emitter-base voltage; at 1.45 V and above that nears the
+       kit's 1.6 V.
+     - Serious
+     - x_a aims at 1.3 V and stays within 1.2 to 1.5 V at 2.7 V.
+     - headroom bench, project row ``veb_reverse`` (at most 1.6 V) at every corner.
+   * - R3
+     - The CB base rails would have to sit above a 2.3 V supply at ss_cold; an npn follower
+       leaves the CE stage at 0.17 V.
+     - Serious
+     - Each CB rail is driven from vcc by an hv PMOS in a replica loop that may saturate at
+       2.3 V and cold.
+     - rails bench (phase margin) at every corner, headroom at ss_cold.
+   * - R4
+     - Constant bias currents lose about 7 dB of gain at ss_hot and gain 6 dB at ff_cold.
+     - Serious
+     - The bias mirrors give stage currents that rise with absolute temperature.
+     - sp at ss_hot, sp and stab at ff_cold.
+   * - R5
+     - Input P1dB cannot reach -12 dBm with undegenerated stages and a +5 dB gain target.
+     - Serious
+     - Partly bypassed emitter degeneration in every CE stage, gain target of +3 dB at typical.
+     - Block transients at -10 dBm at typical (``benches/blocks``); the model's P1dB row once
+       the model exists.
+   * - R6
+     - 16 states at a 0.4 ps step on about 80 HBTs would take 20 to 30 minutes a corner.
+     - Serious
+     - The function bench gates the tone on only in two short windows a state, so the solver
+       takes long steps while the matrix settles.
+     - Measured time per point of the function bench, recorded in the datasheet.
+   * - R7
+     - Q2 with a bypassed emitter adds about 2 dB to the noise figure through the isolated port.
+     - Serious
+     - Q2's emitter resistor is left unbypassed.
+     - noise bench, which prints each device's share.
+   * - R8
+     - A shared CB base carries the I and Q base currents in quadrature and couples the two
+       outputs, up to 13 degrees of I/Q error with 20 pH of route.
+     - Serious
+     - Separate bases b3 and b4, each bypassed at its transistor inside iq_core, and a bypass
+       at each balun's cold end.
+     - ``sp.iq_phase_imbalance_79_deg``, schematic now and extracted once drawn.
+   * - R9
+     - Through Cjc a signed unit's base follows the summing node while a dumped unit's
+       collector sits on vcc; at 150 ohm the odd states lag by 3.8 degrees.
+     - Minor
+     - The summing node is held near 40 ohm single-ended and the gain is taken in the buffer.
+     - ``make typ`` prints each state's phase.
+   * - R10
+     - With 110 kohm R_u and a full-current replica the bias block draws 1.3 to 1.5 mA.
+     - Minor
+     - R_u of 133 kohm or more, and a vb_mx replica at a fifth of a unit's current through
+       five R_u in series.
+     - power bench.
+   * - R11
+     - A strobe in the load cycle could apply states one step late, and a reset to all zeros
+       turns on all fifteen units and nulls the output.
+     - Minor
+     - A strobe copies the shadow as it stood before the edge, and reset sets state 0 in both
+       registers.
+     - Logic bench, both orders of load and strobe and the reset test.
+   * - R12
+     - Benches that pass on nothing: a lowest VCE taken over an empty set, equal mismatch
+       samples, a function bench that reads a state before it settles.
+     - Minor
+     - Lowest VCE over devices above 10 uA with an empty set failing; a state that drifts by
+       more than 1 degree between its two windows is given 180 degrees of error.
+     - Tests of ``phasor.headroom`` and ``phasor.tone``; the sign-off refuses equal samples.
+   * - R13
+     - The kit's HBT mismatch scales with area and leaves beta alone, yet a unit's current
+       follows beta through the drop across R_u.
+     - Minor
+     - A hand estimate of the beta term is kept beside the mismatch run, and R_u is not raised
+       beyond what the bias budget needs.
+     - The datasheet's mismatch section.
+   * - S1
+     - A strobe from state 0 to 8 turns off every conducting I unit in under 1 ns while the new
+       bases charge through R_u for several ns, so x_a falls to about 0.3 V and the incoming
+       HBTs see 2.4 V.
+     - Serious
+     - Make before break: a strobe turns the new units on and keeps the old ones, which go off
+       two clock cycles later once the new bases have charged.
+     - Logic bench: a strobe only turns units on, the break only turns them off, and no group
+       ever has every unit off. switching bench: 0 to 8 and 0 to 4 through the beam register,
+       x_a and the unit VCE recorded throughout.
+   * - S2
+     - With a series-only match all input current enters Q1's base, so at -12 dBm and -40 C the
+       collector needs 2.6 to 4.8 mA peak from 1.55 mA of bias.
+     - Serious
+     - A kit capacitor between Q1's base and emitter lowers its current gain at 79 GHz, and Lg
+       is rematched.
+     - iqgen block transient at -12 dBm at ss_cold and ff_cold.
+   * - S3
+     - A VGA side with a partly bypassed emitter shows negative resistance at its base, and mu at
+       the outer ports cannot see an interstage or common-mode oscillation.
+     - Serious
+     - Emitter bypass and base resistance sized so that the VGA input keeps a positive real
+       part from 1 to 200 GHz.
+     - kick bench: each interstage pair kicked in differential and common mode with no RF
+       input, the ringing required to decay in every state and corner.
