@@ -1,0 +1,57 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=in_p}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=in_n}
+C {iopin.sym} -400 -320 0 0 {name=p3 lab=x_a}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=x_b}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=gnd}
+T {side a} -40 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Qa model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=x_a}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in_p}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=emitter_a}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=gnd}
+T {Nx=2 at 1.75 mA sits near 290 GHz fT} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 140 0 0 {name=Rdegeneration_a w=8e-6 l=0.56e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 110 0 0 {name=l5 lab=emitter_a}
+C {lab_pin.sym} 20 170 0 0 {name=l6 lab=tail_a}
+T {27 ohm unbypassed keeps the peak current under 0.7 of bias and the emitter resistive at RF} 60 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 300 0 0 {name=Remitter_a w=4e-6 l=1.07e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 270 0 0 {name=l7 lab=tail_a}
+C {lab_pin.sym} 20 330 0 0 {name=l8 lab=gnd}
+T {87 ohm in series with 27 ohm gives 114 ohm, 0.2 V at 1.75 mA} 60 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 -100 0 0 {name=Cwire_x_a model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 500 -130 0 0 {name=l9 lab=x_a}
+C {lab_pin.sym} 500 -70 0 0 {name=l10 lab=gnd}
+T {route to the matrix emitters} 540 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 140 0 0 {name=Cwire_emitter_a model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 500 110 0 0 {name=l11 lab=emitter_a}
+C {lab_pin.sym} 500 170 0 0 {name=l12 lab=gnd}
+T {emitter route} 540 130 0 0 0.2 0.2 {}
+T {side b} 760 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Qb model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 820 -30 0 0 {name=l13 lab=x_b}
+C {lab_pin.sym} 780 0 0 0 {name=l14 lab=in_n}
+C {lab_pin.sym} 820 30 0 0 {name=l15 lab=emitter_b}
+C {lab_pin.sym} 820 0 0 0 {name=l16 lab=gnd}
+C {sg13g2_pr/rppd.sym} 820 140 0 0 {name=Rdegeneration_b w=8e-6 l=0.56e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 820 110 0 0 {name=l17 lab=emitter_b}
+C {lab_pin.sym} 820 170 0 0 {name=l18 lab=tail_b}
+C {sg13g2_pr/rppd.sym} 820 300 0 0 {name=Remitter_b w=4e-6 l=1.07e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 820 270 0 0 {name=l19 lab=tail_b}
+C {lab_pin.sym} 820 330 0 0 {name=l20 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1300 -100 0 0 {name=Cwire_x_b model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1300 -130 0 0 {name=l21 lab=x_b}
+C {lab_pin.sym} 1300 -70 0 0 {name=l22 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 1300 140 0 0 {name=Cwire_emitter_b model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1300 110 0 0 {name=l23 lab=emitter_b}
+C {lab_pin.sym} 1300 170 0 0 {name=l24 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 400 460 0 0 {name=Cbypass model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 430 0 0 {name=l25 lab=tail_a}
+C {lab_pin.sym} 400 490 0 0 {name=l26 lab=tail_b}
+T {3.75 pF across the tails bypasses the 87 ohm parts for the differential signal only, so common mode keeps its full degeneration} 440 450 0 0 0.2 0.2 {}
