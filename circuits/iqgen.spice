@@ -1,0 +1,51 @@
+.subckt iqgen rfin i_p i_n q_p q_n vb_ce vb_cb vb_vga vcc gnd
+xcore b1 b2 c1 c2 e1 e2 e3 e4 c3 c4 b3 b4 gnd iq_core
+
+* input match
+* cdc 490 fF (18 um square) is a dc block whose reactance of 4 ohm barely moves the match
+xcdc rfin match cap_cmim w=18e-6 l=18e-6
+* lg 166 pH resonates the 100 fF of cbe and the base of q1 at 79 GHz
+xlg match b1 ind l=166p
+
+* q1 current gain
+* cbe 100 fF (8.1 um square) lowers the current gain of q1 to about 0.5 at 79 GHz, so the collector
+* stays near 0.5 of its bias at -10 dBm while the unbypassed emitter resistor gives the 50 ohm real part
+xcbe b1 e1 cap_cmim w=8.1e-6 l=8.1e-6
+
+* base feeds
+* 2 kohm feeds drop about 6 mV of base current and keep the bias network off the rf nodes
+xrb1 vb_ce b1 gnd rppd w=0.5e-6 l=3.58e-6 m=1 b=0
+xrb2 vb_ce b2 gnd rppd w=0.5e-6 l=3.58e-6 m=1 b=0
+xrb3 vb_cb b3 gnd rppd w=0.5e-6 l=3.58e-6 m=1 b=0
+xrb4 vb_cb b4 gnd rppd w=0.5e-6 l=3.58e-6 m=1 b=0
+* cb2 390 fF (16 um square) grounds the base of q2 so its collector stays a high impedance at p4
+xcb2 b2 gnd cap_cmim w=16e-6 l=16e-6
+
+* emitter degeneration
+* re1 and re2 are 100 ohm (2 um by 0.5 um), 0.2 V at 2.0 mA
+xre1 e1 gnd gnd rppd w=2e-6 l=0.5e-6 m=1 b=0
+xre2 e2 gnd gnd rppd w=2e-6 l=0.5e-6 m=1 b=0
+* ce1 7.6 fF (2.2 um square) is the partial bypass of re1, trimmed with cbe for the input real part
+xce1 e1 gnd cap_cmim w=2.2e-6 l=2.2e-6
+
+* quadrature coupler
+* l 41 pH, k 0.85 and cm 30 fF set equal cb emitter currents 90 degrees apart at 79 GHz into the
+* 33 ohm emitters of q3 and q4, with about 4 % of the current left in q2
+xcoupler c1 e3 e4 c2 gnd coupler l=41p k=0.85 cm=30f cg=3f
+
+* i balun
+* lp 101 pH resonates the collector of q3, ls 374 pH the vga input pair, k 0.85 for a wide band
+xbalun_i c3 vcc mid_i i_p i_n tap_i balun lp=101p ls=374p k=0.85 kw=0.5
+* cold end bypass 390 fF (16 um square rf mim) at the balun, apart from the q balun
+xcold_i vcc gnd gnd cap_rfcmim w=16e-6 l=16e-6 wfeed=10e-6
+xrtap_i vb_vga tap_i gnd rppd w=0.5e-6 l=0.5e-6 m=1 b=0
+xctap_i tap_i gnd cap_cmim w=16e-6 l=16e-6
+
+* q balun
+* secondary reversed so that i leads q by 90 degrees
+* lp 91 pH and ls 337 pH are 0.9 of the i balun, which tilts the q gain against the coupler
+xbalun_q c4 vcc mid_q q_n q_p tap_q balun lp=91p ls=337p k=0.85 kw=0.5
+xcold_q vcc gnd gnd cap_rfcmim w=16e-6 l=16e-6 wfeed=10e-6
+xrtap_q vb_vga tap_q gnd rppd w=0.5e-6 l=0.5e-6 m=1 b=0
+xctap_q tap_q gnd cap_cmim w=16e-6 l=16e-6
+.ends iqgen
