@@ -8,9 +8,9 @@ cells := $(basename $(notdir $(wildcard circuits/*.sch)))
 netlists := $(patsubst %,build/netlist/%.spice,$(cells))
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist cosim logic-bench typ test check corners core model p1db clean
+.PHONY: all netlist probes cosim logic-bench typ test check corners core model p1db clean
 
-all: netlist cosim
+all: netlist probes cosim
 
 netlist: $(netlists)
 
@@ -20,6 +20,13 @@ build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym) circuits/xschem
 	xschem -n -s -q -x --rcfile circuits/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+probes: build/probes/bipolars.control
+
+build/probes/bipolars.control: $(netlists) $(wildcard circuits/*.spice) phasor/netlist.py
+	@mkdir -p build/probes
+	$(PYTHON) -m phasor.netlist $@ circuits/passives.spice circuits/phasor.spice circuits/iqgen.spice \
+		circuits/vga.spice circuits/combiner.spice $(netlists)
 
 cosim: build/cosim/function_driver.vvp build/cosim/switching_driver.vvp
 
@@ -39,14 +46,14 @@ build/logic/beam_reg_tb.vvp: rtl/beam_reg.sv tb/beam_reg_tb.sv
 logic-bench: build/logic/beam_reg_tb.vvp
 	vvp -n $<
 
-typ: netlist cosim
+typ: all
 	$(SIGNOFF) sim signoff/phasor.toml sp --corner tt
 	$(PYTHON) -m phasor.report build/signoff/phasor.sim.sp/spec/sp/tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist cosim test
+check: all test
 	@test -n "$(configurations)" || { echo "no configuration in signoff/"; exit 1; }
 	@for configuration in $(configurations); do \
 		echo "signoff run $$configuration"; \

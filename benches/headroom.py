@@ -1,14 +1,14 @@
 import os
 from pathlib import Path
 
-from phasor.headroom import headroom_figures, parse_show
+from phasor.headroom import headroom_figures, parse_probes
 
 STATES = 16
 
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    states = [parse_show((run / f"headroom_state_{state}").read_text()) for state in range(STATES)]
+    states = [parse_probes((run / f"headroom_state_{state}").read_text()) for state in range(STATES)]
     figures = headroom_figures(states)
     for name in ("vce_max_v", "vce_min_v", "veb_reverse_max_v"):
         print(f"{name} = {figures[name]:.4f}")

@@ -12,7 +12,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam state = $code
   reset
   tran 20p 4n 0 200p
-  show q : vbe vbc ic ie > headroom_state_$code
+  set probe_file = headroom_state_$code
+  .include ../build/probes/bipolars.control
   destroy
 end
 .endc

@@ -20,6 +20,7 @@ let total_mw = vcc_voltage * vcc_ma + vlogic_voltage * vlogic_ma + 50e-3 * iref_
 echo "vcc_ma = $&vcc_ma"
 echo "vlogic_ma = $&vlogic_ma"
 echo "total_mw = $&total_mw"
-show q : ic ie > power_bipolars
+set probe_file = power_bipolars
+.include ../build/probes/bipolars.control
 .endc
 .end

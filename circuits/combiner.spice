@@ -7,8 +7,8 @@ xcsum_p sum_p gnd cparasitic C=12f
 xcsum_n sum_n gnd cparasitic C=12f
 
 * input balun
-* a 1:1.12 turns ratio gives about 1 dB of voltage gain into the buffer bases, and 200 pH resonates the summing node at 79 GHz
-xbc sum_p sum_n vcc in_p in_n vb_buf balun lp=200p ls=250p k=0.75 kw=0.5
+* 70 pH resonates the 80 fF that two matrix outputs and the route put on each summing node, and the 1:1.9 turns ratio steps the buffer bases down to it
+xbc sum_p sum_n vcc in_p in_n vb_buf balun lp=70p ls=250p k=0.75 kw=0.5
 xcbc_vcc vcc gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
 xcbc_tap vb_buf gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
 

@@ -42,9 +42,9 @@ xrtap_i vb_vga tap_i gnd rppd w=0.5e-6 l=0.5e-6 m=1 b=0
 xctap_i tap_i gnd cap_cmim w=16e-6 l=16e-6
 
 * q balun
-* secondary reversed so that i leads q by 90 degrees
+* the q secondary is wound so that q leads i by 90 degrees, as the decode table expects
 * lp 91 pH and ls 337 pH are 0.9 of the i balun, which tilts the q gain against the coupler
-xbalun_q c4 vcc mid_q q_n q_p tap_q balun lp=91p ls=337p k=0.85 kw=0.5
+xbalun_q c4 vcc mid_q q_p q_n tap_q balun lp=91p ls=337p k=0.85 kw=0.5
 xcold_q vcc gnd gnd cap_rfcmim w=16e-6 l=16e-6 wfeed=10e-6
 xrtap_q vb_vga tap_q gnd rppd w=0.5e-6 l=0.5e-6 m=1 b=0
 xctap_q tap_q gnd cap_cmim w=16e-6 l=16e-6

@@ -1,48 +1,58 @@
+import re
+
 import numpy as np
 
 CONDUCTING_AMPERES = 10e-6
+LINE = re.compile(r"^@q\.(\S+)\.qnpn13g2\[(vbe|vbc|ic|ie)\]\s*=\s*(\S+)\s*$", re.IGNORECASE)
+COUNT = re.compile(r"^bipolars\s*=\s*(\d+)\s*$")
 
 
 class HeadroomError(ValueError):
     pass
 
 
-def parse_show(text, needed=("vbe", "vbc", "ie")):
-    """Operating points of every bipolar from ngspice 'show q : vbe vbc ic ie' output."""
+def parse_probes(text):
+    """Operating points of every bipolar from the printed @q...[vbe|vbc|ic|ie] lines.
+
+    The file starts with the number of bipolars that the netlist holds, and every one of them must
+    have all four values.
+    """
     devices = {}
-    names = []
+    expected = None
     for line in text.splitlines():
-        fields = line.split()
-        if not fields:
+        if not line.strip():
             continue
-        if fields[0] == "device":
-            names = fields[1:]
-            for name in names:
-                devices.setdefault(name, {})
-        elif fields[0] in ("vbe", "vbc", "ic", "ie"):
-            if len(fields) != len(names) + 1:
-                raise HeadroomError(f"'{line.strip()}' does not match the {len(names)} devices above it")
-            for name, value in zip(names, fields[1:]):
-                try:
-                    number = float(value)
-                except ValueError:
-                    number = float("nan")
-                if not np.isfinite(number):
-                    raise HeadroomError(f"{name}: {fields[0]} is '{value}'")
-                devices[name][fields[0]] = number
+        count = COUNT.match(line.strip())
+        if count:
+            expected = int(count.group(1))
+            continue
+        match = LINE.match(line.strip())
+        if not match:
+            raise HeadroomError(f"unread line: {line.strip()}")
+        name, parameter, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            number = float("nan")
+        if not np.isfinite(number):
+            raise HeadroomError(f"{name}: {parameter} is '{value}'")
+        devices.setdefault(name, {})[parameter] = number
+    if expected is None:
+        raise HeadroomError("the number of bipolars was not printed")
+    if len(devices) != expected:
+        raise HeadroomError(f"{len(devices)} bipolars printed, the netlist holds {expected}")
     for name, values in devices.items():
-        missing = set(needed) - values.keys()
+        missing = {"vbe", "vbc", "ic", "ie"} - values.keys()
         if missing:
             raise HeadroomError(f"{name}: no {', '.join(sorted(missing))}")
-    if not devices:
-        raise HeadroomError("no bipolar operating points were found")
     return devices
 
 
 def headroom_figures(states):
     """Worst collector-emitter and reverse emitter-base voltages over a list of parsed states.
 
-    The lowest VCE counts only devices whose emitter current exceeds 10 uA, and an empty set fails.
+    VCE is the intrinsic vbe - vbc of each device. The lowest VCE counts only devices whose emitter
+    current exceeds 10 uA, and an empty set fails.
     """
     vce_all, vce_conducting, veb_reverse = [], [], []
     worst_low = worst_high = None

@@ -1,0 +1,117 @@
+import re
+import sys
+from pathlib import Path
+
+KIT_CELLS = re.compile(
+    r"^(rppd|rhigh|rsil|cap_cmim|cap_rfcmim|cparasitic|sg13_(hv|lv)_(nmos|pmos)|ntap1|ptap1|sg13g2_\w+)$"
+)
+BIPOLAR = "npn13g2"
+
+# windings of the lumped passives, as groups of port positions joined at DC
+WINDINGS = {"ind": [(0, 1)], "coupler": [(0, 1), (2, 3)], "balun": [(0, 1, 2), (3, 4, 5)]}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation with nothing before it: {raw}")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subcircuits(paths):
+    subcircuits = {}
+    current = None
+    for path in paths:
+        for line in logical_lines(Path(path).read_text()):
+            fields = line.lower().split()
+            if fields[0] == ".subckt":
+                ports = [field for field in fields[2:] if "=" not in field and field != "params:"]
+                current = {"ports": ports, "instances": []}
+                subcircuits[fields[1]] = current
+            elif fields[0] == ".ends":
+                current = None
+            elif current is not None and fields[0].startswith("x"):
+                nodes = [field for field in fields[1:] if "=" not in field]
+                current["instances"].append((fields[0], nodes[:-1], nodes[-1]))
+    return subcircuits
+
+
+class DcNets:
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, net):
+        self.parent.setdefault(net, net)
+        while self.parent[net] != net:
+            self.parent[net] = self.parent[self.parent[net]]
+            net = self.parent[net]
+        return net
+
+    def join(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
+
+
+def bipolars(subcircuits, top_name, top_instance, top_nodes, dc_nets=None):
+    """Flattened instance paths and terminal nets of every npn13G2 under one top-level instance.
+
+    dc_nets, if given, learns which nets the windings of the lumped passives join at DC.
+    """
+    found = []
+
+    def expand(cell, path, nets):
+        for name, nodes, model in subcircuits[cell]["instances"]:
+            mapped = [nets.get(node, node if node == "0" else f"{path}.{node}") for node in nodes]
+            if dc_nets is not None and model in WINDINGS:
+                for group in WINDINGS[model]:
+                    for position in group[1:]:
+                        dc_nets.join(mapped[group[0]], mapped[position])
+            if model == BIPOLAR:
+                found.append((f"{path}.{name}", mapped))
+            elif model in subcircuits:
+                ports = subcircuits[model]["ports"]
+                if len(ports) != len(mapped):
+                    raise NetlistError(f"{path}.{name}: {len(mapped)} nodes for {model}'s {len(ports)} ports")
+                expand(model, f"{path}.{name}", dict(zip(ports, mapped)))
+            elif not KIT_CELLS.match(model):
+                raise NetlistError(f"{path}.{name}: no subcircuit {model}")
+
+    ports = subcircuits[top_name]["ports"]
+    expand(top_name, top_instance, dict(zip(ports, top_nodes)))
+    if not found:
+        raise NetlistError(f"no {BIPOLAR} under {top_instance}")
+    return found
+
+
+def probe_lines(devices, target):
+    lines = []
+    for path, _ in devices:
+        device = f"@q.{path}.qnpn13g2"
+        lines.append(f"print {device}[vbe] {device}[vbc] {device}[ic] {device}[ie] >> {target}")
+    return lines
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 3:
+        raise SystemExit("usage: python3 -m phasor.netlist OUTPUT SPICE_FILE...")
+    cells = read_subcircuits(sys.argv[2:])
+    top_nodes = ["rfin", "rfout", "iref"] + [f"off_{side}{bit}" for side in "iq" for bit in range(9)] + ["vcc", "0"]
+    dc_nets = DcNets()
+    devices = bipolars(cells, "phasor", "xdut", top_nodes, dc_nets)
+    text = [f"* every npn13G2 of the phase shifter, {len(devices)} in all; written by phasor/netlist.py from the netlists"]
+    text += [f"echo \"bipolars = {len(devices)}\" >> $probe_file"]
+    text += probe_lines(devices, "$probe_file")
+    Path(sys.argv[1]).write_text("\n".join(text) + "\n")
+    terminals = [f"{path} {' '.join(dc_nets.find(node) for node in nodes[:3])}" for path, nodes in devices]
+    Path(sys.argv[1]).with_suffix(".terminals").write_text("\n".join(terminals) + "\n")
