@@ -6,7 +6,7 @@ import numpy as np
 from phasor.tone import function_figures, tone_phasor
 
 TONE = 79e9
-SETTLE = 0.8e-9
+SETTLE = 0.3e-9
 STATES = 16
 
 
@@ -17,6 +17,18 @@ def windows(time, envelope):
     starts = [time[index + 1] for index in edges if on[index + 1]]
     stops = [time[index] for index in edges if not on[index + 1]]
     return list(zip(starts, stops))
+
+
+def usage(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if "=" in line:
+            name, _, value = line.partition("=")
+            values[name.strip()] = value.split()[0] if value.split() else ""
+    try:
+        return float(values["Transient analysis time"]), int(values["Transient timepoints"])
+    except (KeyError, ValueError):
+        raise SystemExit(f"{path}: no transient time or point count") from None
 
 
 def main():
@@ -36,7 +48,11 @@ def main():
     steps = np.diff(time[(time >= first[0][0] + SETTLE) & (time <= first[0][1])])
     print(f"worst_phase_error_deg = {figures['worst_phase_error_deg']:.4f}")
     print(f"worst_settling_drift_deg = {figures['worst_settling_drift_deg']:.4f}")
+    seconds, points = usage(run / "function_usage")
     print(f"points_per_period = {1.0 / (TONE * np.mean(steps)):.1f}")
+    print(f"transient_seconds = {seconds:.1f}")
+    print(f"time_points = {points}")
+    print(f"microseconds_per_point = {1e6 * seconds / points:.1f}")
     for state in range(STATES):
         print(f"phase_error_state_{state}_deg = {figures['error'][state]:.4f}")
         print(f"drift_state_{state}_deg = {figures['drift'][state]:.4f}")

@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 
 PAIRS = ("iq_i", "iq_q", "vga_i", "vga_q", "sum", "buffer_in", "buffer_mid", "buffer_out")
-KICKS = {"differential": 2e-9, "common": 5e-9}
+KICKS = {"differential": 0.1e-9, "common": 1.2e-9}
 EARLY = (0.02e-9, 0.32e-9)
-LATE = (1.6e-9, 1.9e-9)
+LATE = (0.7e-9, 1.0e-9)
 STATES = 16
 
 

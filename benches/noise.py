@@ -43,10 +43,12 @@ def main():
         for name, value in states[0].items()
         if name.startswith("onoise_") and name not in ("onoise_spectrum", "onoise_total")
     }
-    resistors = [name for name in shares if "rppd" in name or name.startswith("r")]
-    print(f"noise_sources_state_0 = {len(shares)}")
-    print(f"noise_resistor_sources_state_0 = {len(resistors)}")
-    for name, share in sorted(shares.items(), key=lambda item: -item[1])[:12]:
+    # a device's total is printed beside its parts (name_rb, name_ic ...); keep the totals
+    devices = {name: share for name, share in shares.items() if not any(name.startswith(other + "_") for other in shares)}
+    resistors = [name for name in devices if name.startswith("n.") and ".xr" in name]
+    print(f"noise_devices_state_0 = {len(devices)}")
+    print(f"noise_poly_resistors_state_0 = {len(resistors)}")
+    for name, share in sorted(devices.items(), key=lambda item: -item[1])[:12]:
         print(f"note: state 0 noise share {100 * share:5.1f} % {name}")
 
 

@@ -1,141 +1,29 @@
-rail regulation loop gains, broken at each pmos gate
+rail regulation loop gains, broken at each pmos gate, on the whole phase shifter in beam state 0
+.include fixture.spice
+.include static_bits.spice
 
-* reference and supply
-vsupply vcc 0 {vdd}
-iref_source vcc iref dc 50u
-rref_shunt vcc iref 1meg
-vlogic_supply vlogic 0 {vlogic}
-
-xbias iref vb_ce vb_cb vb_vga vb_mx vb_buf vb_cbuf vcc 0 bias
-
-* iqgen stacks q1 to q4
-* the feed resistors and base bypasses stand for those in iqgen and iq_core
-xrfeed1 vb_ce b1 0 rppd w=0.5e-6 l=3.6e-6 m=1 b=0
-xq1 e3 b1 e1 0 npn13G2 Nx=2
-xre1 e1 0 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
-xq3 vcc vb_cb e3 0 npn13G2 Nx=2
-xrfeed2 vb_ce b2 0 rppd w=0.5e-6 l=3.6e-6 m=1 b=0
-xq2 e4 b2 e2 0 npn13G2 Nx=2
-xre2 e2 0 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
-xq4 vcc vb_cb e4 0 npn13G2 Nx=2
-xcb3 vb_cb 0 0 cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
-
-* vga ce pairs and matrix units
-* five conducting units a vga side pair, and ten off units a vga whose bases the switches hold at ground
-xon_drive on_gate on_level vlogic 0 sg13g2_buf_2
-von_level on_level 0 0
-xoff_drive off_gate off_level vlogic 0 sg13g2_buf_2
-voff_level off_level 0 {vlogic}
-xqg_ia x_ia vb_vga g_ia 0 npn13G2 Nx=2
-xrg_ia g_ia 0 0 rppd w=2e-6 l=0.61e-6 m=1 b=0
-xqg_ib x_ib vb_vga g_ib 0 npn13G2 Nx=2
-xrg_ib g_ib 0 0 rppd w=2e-6 l=0.61e-6 m=1 b=0
-xru_i1 vb_mx u_i1 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xsw_i1 u_i1 on_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqa_i1 vcc u_i1 x_ia 0 npn13G2 Nx=1
-xqb_i1 vcc u_i1 x_ib 0 npn13G2 Nx=1
-xru_i2 vb_mx u_i2 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xsw_i2 u_i2 on_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqa_i2 vcc u_i2 x_ia 0 npn13G2 Nx=1
-xqb_i2 vcc u_i2 x_ib 0 npn13G2 Nx=1
-xru_i3 vb_mx u_i3 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xsw_i3 u_i3 on_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqa_i3 vcc u_i3 x_ia 0 npn13G2 Nx=1
-xqb_i3 vcc u_i3 x_ib 0 npn13G2 Nx=1
-xru_i4 vb_mx u_i4 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xsw_i4 u_i4 on_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqa_i4 vcc u_i4 x_ia 0 npn13G2 Nx=1
-xqb_i4 vcc u_i4 x_ib 0 npn13G2 Nx=1
-xru_i5 vb_mx u_i5 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xsw_i5 u_i5 on_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqa_i5 vcc u_i5 x_ia 0 npn13G2 Nx=1
-xqb_i5 vcc u_i5 x_ib 0 npn13G2 Nx=1
-xro_i1 vb_mx o_i1 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_i1 o_i1 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_i2 vb_mx o_i2 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_i2 o_i2 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_i3 vb_mx o_i3 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_i3 o_i3 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_i4 vb_mx o_i4 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_i4 o_i4 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_i5 vb_mx o_i5 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_i5 o_i5 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_i6 vb_mx o_i6 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_i6 o_i6 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_i7 vb_mx o_i7 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_i7 o_i7 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_i8 vb_mx o_i8 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_i8 o_i8 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_i9 vb_mx o_i9 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_i9 o_i9 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_i10 vb_mx o_i10 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_i10 o_i10 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqg_qa x_qa vb_vga g_qa 0 npn13G2 Nx=2
-xrg_qa g_qa 0 0 rppd w=2e-6 l=0.61e-6 m=1 b=0
-xqg_qb x_qb vb_vga g_qb 0 npn13G2 Nx=2
-xrg_qb g_qb 0 0 rppd w=2e-6 l=0.61e-6 m=1 b=0
-xru_q1 vb_mx u_q1 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xsw_q1 u_q1 on_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqa_q1 vcc u_q1 x_qa 0 npn13G2 Nx=1
-xqb_q1 vcc u_q1 x_qb 0 npn13G2 Nx=1
-xru_q2 vb_mx u_q2 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xsw_q2 u_q2 on_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqa_q2 vcc u_q2 x_qa 0 npn13G2 Nx=1
-xqb_q2 vcc u_q2 x_qb 0 npn13G2 Nx=1
-xru_q3 vb_mx u_q3 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xsw_q3 u_q3 on_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqa_q3 vcc u_q3 x_qa 0 npn13G2 Nx=1
-xqb_q3 vcc u_q3 x_qb 0 npn13G2 Nx=1
-xru_q4 vb_mx u_q4 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xsw_q4 u_q4 on_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqa_q4 vcc u_q4 x_qa 0 npn13G2 Nx=1
-xqb_q4 vcc u_q4 x_qb 0 npn13G2 Nx=1
-xru_q5 vb_mx u_q5 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xsw_q5 u_q5 on_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xqa_q5 vcc u_q5 x_qa 0 npn13G2 Nx=1
-xqb_q5 vcc u_q5 x_qb 0 npn13G2 Nx=1
-xro_q1 vb_mx o_q1 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_q1 o_q1 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_q2 vb_mx o_q2 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_q2 o_q2 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_q3 vb_mx o_q3 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_q3 o_q3 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_q4 vb_mx o_q4 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_q4 o_q4 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_q5 vb_mx o_q5 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_q5 o_q5 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_q6 vb_mx o_q6 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_q6 o_q6 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_q7 vb_mx o_q7 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_q7 o_q7 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_q8 vb_mx o_q8 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_q8 o_q8 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_q9 vb_mx o_q9 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_q9 o_q9 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xro_q10 vb_mx o_q10 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
-xso_q10 o_q10 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-
-* output buffer
-xbuffer vb_buf vb_buf vcc vcc vb_cbuf 0 buffer
+vport_in rfin 0 0
+rport_in rfin 0 50
+rload rfout 0 50
 
 * loop injection, one loop at a time
-iinject_cb 0 xbias.gate_cb dc 0 ac 0
-iinject_cbuf 0 xbias.gate_cbuf dc 0 ac 0
-iinject_mx 0 xbias.gate_mx dc 0 ac 0
+iinject_cb 0 xdut.xbias.gate_cb dc 0 ac 0
+iinject_cbuf 0 xdut.xbias.gate_cbuf dc 0 ac 0
+iinject_mx 0 xdut.xbias.gate_mx dc 0 ac 0
 
 .control
 set num_threads=1
 op
 
 * cb loop
-alter @v.xbias.vbreak_cb[acmag] = 1
+alter @v.xdut.xbias.vbreak_cb[acmag] = 1
 ac dec 20 1 20e9
-let gain_voltage = -v(xbias.drive_cb)/v(xbias.gate_cb)
-alter @v.xbias.vbreak_cb[acmag] = 0
+let gain_voltage = -v(xdut.xbias.drive_cb)/v(xdut.xbias.gate_cb)
+alter @v.xdut.xbias.vbreak_cb[acmag] = 0
 alter @iinject_cb[acmag] = 1
 ac dec 20 1 20e9
 alter @iinject_cb[acmag] = 0
-let gain_current = -i(v.xbias.vbreak_cb)/(1 + i(v.xbias.vbreak_cb))
+let gain_current = -i(v.xdut.xbias.vbreak_cb)/(1 + i(v.xdut.xbias.vbreak_cb))
 let loop_gain = (ac1.gain_voltage*gain_current - 1)/(ac1.gain_voltage + gain_current + 2)
 let loop_gain_db = db(loop_gain)
 let loop_phase_deg = cph(loop_gain)*180/pi
@@ -157,14 +45,14 @@ let ugf_cb_mhz = ugf_hz_cb/1e6
 print phase_margin_cb_deg ugf_cb_mhz dc_gain_cb_db
 
 * cbuf loop
-alter @v.xbias.vbreak_cbuf[acmag] = 1
+alter @v.xdut.xbias.vbreak_cbuf[acmag] = 1
 ac dec 20 1 20e9
-let gain_voltage = -v(xbias.drive_cbuf)/v(xbias.gate_cbuf)
-alter @v.xbias.vbreak_cbuf[acmag] = 0
+let gain_voltage = -v(xdut.xbias.drive_cbuf)/v(xdut.xbias.gate_cbuf)
+alter @v.xdut.xbias.vbreak_cbuf[acmag] = 0
 alter @iinject_cbuf[acmag] = 1
 ac dec 20 1 20e9
 alter @iinject_cbuf[acmag] = 0
-let gain_current = -i(v.xbias.vbreak_cbuf)/(1 + i(v.xbias.vbreak_cbuf))
+let gain_current = -i(v.xdut.xbias.vbreak_cbuf)/(1 + i(v.xdut.xbias.vbreak_cbuf))
 let loop_gain = (ac3.gain_voltage*gain_current - 1)/(ac3.gain_voltage + gain_current + 2)
 let loop_gain_db = db(loop_gain)
 let loop_phase_deg = cph(loop_gain)*180/pi
@@ -186,14 +74,14 @@ let ugf_cbuf_mhz = ugf_hz_cbuf/1e6
 print phase_margin_cbuf_deg ugf_cbuf_mhz dc_gain_cbuf_db
 
 * mx loop
-alter @v.xbias.vbreak_mx[acmag] = 1
+alter @v.xdut.xbias.vbreak_mx[acmag] = 1
 ac dec 20 1 20e9
-let gain_voltage = -v(xbias.drive_mx)/v(xbias.gate_mx)
-alter @v.xbias.vbreak_mx[acmag] = 0
+let gain_voltage = -v(xdut.xbias.drive_mx)/v(xdut.xbias.gate_mx)
+alter @v.xdut.xbias.vbreak_mx[acmag] = 0
 alter @iinject_mx[acmag] = 1
 ac dec 20 1 20e9
 alter @iinject_mx[acmag] = 0
-let gain_current = -i(v.xbias.vbreak_mx)/(1 + i(v.xbias.vbreak_mx))
+let gain_current = -i(v.xdut.xbias.vbreak_mx)/(1 + i(v.xdut.xbias.vbreak_mx))
 let loop_gain = (ac5.gain_voltage*gain_current - 1)/(ac5.gain_voltage + gain_current + 2)
 let loop_gain_db = db(loop_gain)
 let loop_phase_deg = cph(loop_gain)*180/pi

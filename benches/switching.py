@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-SETTLED = 40e-9
+SETTLED = 150e-9
 
 
 def main():

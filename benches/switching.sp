@@ -13,7 +13,7 @@ set num_threads=1
 save v(vcc) v(xdut.sum_p) v(xdut.sum_n)
 + v(xdut.xvga_i.x_a) v(xdut.xvga_i.x_b) v(xdut.xvga_i.xgm.emitter_a) v(xdut.xvga_i.xgm.emitter_b)
 + v(xdut.xvga_q.x_a) v(xdut.xvga_q.x_b) v(xdut.xvga_q.xgm.emitter_a) v(xdut.xvga_q.xgm.emitter_b)
-tran 10p 320n 0 1n
+tran 10p 420n 0 1n
 wrdata switching_out v(vcc) v(xdut.sum_p) v(xdut.sum_n)
 + v(xdut.xvga_i.x_a) v(xdut.xvga_i.x_b) v(xdut.xvga_i.xgm.emitter_a) v(xdut.xvga_i.xgm.emitter_b)
 + v(xdut.xvga_q.x_a) v(xdut.xvga_q.x_b) v(xdut.xvga_q.xgm.emitter_a) v(xdut.xvga_q.xgm.emitter_b)

@@ -4,13 +4,9 @@ xcore b1 b2 c1 c2 e1 e2 e3 e4 c3 c4 b3 b4 gnd iq_core
 * input match
 * cdc 490 fF (18 um square) is a dc block whose reactance of 4 ohm barely moves the match
 xcdc rfin match cap_cmim w=18e-6 l=18e-6
-* lg 166 pH resonates the 100 fF of cbe and the base of q1 at 79 GHz
-xlg match b1 ind l=166p
-
-* q1 current gain
-* cbe 100 fF (8.1 um square) lowers the current gain of q1 to about 0.5 at 79 GHz, so the collector
-* stays near 0.5 of its bias at -10 dBm while the unbypassed emitter resistor gives the 50 ohm real part
-xcbe b1 e1 cap_cmim w=8.1e-6 l=8.1e-6
+* lg 350 pH and csh 4 fF (1.58 um square) step 50 ohm up to the base, so only part of the input current reaches q1
+xlg match b1 ind l=350p
+xcsh b1 gnd cap_cmim w=1.58e-6 l=1.58e-6
 
 * base feeds
 * 2 kohm feeds drop about 6 mV of base current and keep the bias network off the rf nodes
@@ -22,11 +18,14 @@ xrb4 vb_cb b4 gnd rppd w=0.5e-6 l=3.58e-6 m=1 b=0
 xcb2 b2 gnd cap_cmim w=16e-6 l=16e-6
 
 * emitter degeneration
+* le 800 pH gives the input its real part without a resistor in the signal path, so q1 adds little noise,
+* and it holds the collector of q1 and both cb emitters under 0.7 of their bias at -10 dBm
+xle e1 tail1 ind l=800p
 * re1 and re2 are 100 ohm (2 um by 0.5 um), 0.2 V at 2.0 mA
-xre1 e1 gnd gnd rppd w=2e-6 l=0.5e-6 m=1 b=0
+xre1 tail1 gnd gnd rppd w=2e-6 l=0.5e-6 m=1 b=0
 xre2 e2 gnd gnd rppd w=2e-6 l=0.5e-6 m=1 b=0
-* ce1 7.6 fF (2.2 um square) is the partial bypass of re1, trimmed with cbe for the input real part
-xce1 e1 gnd cap_cmim w=2.2e-6 l=2.2e-6
+* ce1 400 fF (16.3 um square) bypasses re1, so le alone sets the rf degeneration
+xce1 tail1 gnd cap_cmim w=16.3e-6 l=16.3e-6
 
 * quadrature coupler
 * l 41 pH, k 0.85 and cm 30 fF set equal cb emitter currents 90 degrees apart at 79 GHz into the

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module function_driver #(
-    parameter int START_CYCLES = 4,
+    parameter int START_CYCLES = 14,
     parameter int DWELL_CYCLES = 6,
     parameter int STEPS = 16,
     parameter logic [63:0] SEQUENCE = 64'hfedcba9876543210

@@ -138,11 +138,13 @@ let vb_vga_v = v(vb_vga)
 let vb_mx_v = v(vb_mx)
 let vb_buf_v = v(vb_buf)
 let vb_cbuf_v = v(vb_cbuf)
-let ptat_ua = @q.xbias.xqb.qnpn13g2[ic]*1e6
+let ptat_first_ua = @q.xbias.xqb.qnpn13g2[ic]*1e6
+let ptat_ua = @q.xbias.xqd.qnpn13g2[ic]*1e6
+let vref_mx_v = v(xbias.vref_mx)
 let beta_unit = @q.xqa_i1.qnpn13g2[ic]/@q.xqa_i1.qnpn13g2[ib]
 print vb_ce_v vb_cb_v vb_vga_v vb_mx_v vb_buf_v vb_cbuf_v
 print ic_q1_ma ic_q2_ma ic_vga_ma ic_unit_ma ic_buf_ma
-print e_cb_v x_vga_v e_cbuf_v
-print bias_supply_ma bias_total_ma ptat_ua beta_unit
+print e_cb_v x_vga_v e_cbuf_v vref_mx_v
+print bias_supply_ma bias_total_ma ptat_first_ua ptat_ua beta_unit
 .endc
 .end
