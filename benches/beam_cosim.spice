@@ -8,7 +8,8 @@ vreset reset_source 0 pwl(0 {vlogic} 1n {vlogic} 1.05n 0 12n 0 12.05n {vlogic})
 rreset reset_source reset 50
 creset reset 0 10f
 abridge_in [clock reset] [clock_logic reset_logic] logic_in
-.model logic_in adc_bridge in_low=0.5 in_high=0.7 rise_delay=10p fall_delay=10p
+* one threshold with no unknown band between, because a clock edge through an unknown level is a second posedge
+.model logic_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
 
 * the outputs of a d_cosim vector come most significant bit first
 abeam [clock_logic reset_logic]
