@@ -20,6 +20,8 @@ build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym) circuits/xschem
 	xschem -n -s -q -x --rcfile circuits/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+	@# a leaf that uses the lumped passives carries their models, so that it stands alone
+	@if grep -qiE '^x\S+( \S+)* (ind|balun|coupler)( |$$)' $@; then sed -i '1a .include ../../circuits/passives.spice' $@; fi
 
 probes: build/probes/bipolars.control
 

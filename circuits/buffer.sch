@@ -28,14 +28,14 @@ C {lab_pin.sym} -20 100 0 0 {name=l12 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 20 130 0 0 {name=l13 sig_type=std_logic lab=emit_p}
 C {lab_pin.sym} 20 100 0 0 {name=l14 sig_type=std_logic lab=gnd}
 T {2.0 mA at about 16 mA/um2, near the fT peak of npn13G2} 40 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 300 0 0 {name=R1 w=6e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {ind.sym} 20 300 0 0 {name=Ldegeneration_p value=150p format="X@name @pinlist ind l=@value"}
 C {lab_pin.sym} 20 270 0 0 {name=l15 sig_type=std_logic lab=emit_p}
 C {lab_pin.sym} 20 330 0 0 {name=l16 sig_type=std_logic lab=tap_p}
-T {33 ohm left unbypassed, sets the rf degeneration for the compression budget} 60 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 500 0 0 {name=R2 w=3e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {150 pH is the rf degeneration for the compression budget, noiseless, and its real input part terminates the summing node through the input balun} 60 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 500 0 0 {name=R2 w=3e-6 l=0.83e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 470 0 0 {name=l17 sig_type=std_logic lab=tap_p}
 C {lab_pin.sym} 20 530 0 0 {name=l18 sig_type=std_logic lab=gnd}
-T {67 ohm, with the upper resistor 0.2 V at 2.0 mA} 60 480 0 0 0.2 0.2 {}
+T {95 ohm and the 5 ohm of the inductor give 0.2 V at 2.0 mA} 60 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 220 500 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 220 470 0 0 {name=l19 sig_type=std_logic lab=tap_p}
 C {lab_pin.sym} 220 530 0 0 {name=l20 sig_type=std_logic lab=gnd}
@@ -66,14 +66,14 @@ C {lab_pin.sym} 880 100 0 0 {name=l34 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 920 130 0 0 {name=l35 sig_type=std_logic lab=emit_n}
 C {lab_pin.sym} 920 100 0 0 {name=l36 sig_type=std_logic lab=gnd}
 T {2.0 mA at about 16 mA/um2, near the fT peak of npn13G2} 940 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 920 300 0 0 {name=R3 w=6e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {ind.sym} 920 300 0 0 {name=Ldegeneration_n value=150p format="X@name @pinlist ind l=@value"}
 C {lab_pin.sym} 920 270 0 0 {name=l37 sig_type=std_logic lab=emit_n}
 C {lab_pin.sym} 920 330 0 0 {name=l38 sig_type=std_logic lab=tap_n}
-T {33 ohm left unbypassed, sets the rf degeneration for the compression budget} 960 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 920 500 0 0 {name=R4 w=3e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {150 pH is the rf degeneration for the compression budget, noiseless, and its real input part terminates the summing node through the input balun} 960 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 920 500 0 0 {name=R4 w=3e-6 l=0.83e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 470 0 0 {name=l39 sig_type=std_logic lab=tap_n}
 C {lab_pin.sym} 920 530 0 0 {name=l40 sig_type=std_logic lab=gnd}
-T {67 ohm, with the upper resistor 0.2 V at 2.0 mA} 960 480 0 0 0.2 0.2 {}
+T {95 ohm and the 5 ohm of the inductor give 0.2 V at 2.0 mA} 960 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 500 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1120 470 0 0 {name=l41 sig_type=std_logic lab=tap_n}
 C {lab_pin.sym} 1120 530 0 0 {name=l42 sig_type=std_logic lab=gnd}

@@ -1,8 +1,9 @@
 .subckt combiner sum_p sum_n rfout vb_buf vb_cbuf vcc gnd
 
-* summing node load
-* 88 ohm across the summing nodes holds each node near 40 ohm at 79 GHz, so signed and dumped units see similar collector swings
-xrsum sum_p sum_n gnd rppd w=4e-6 l=1.08e-6 m=1 b=0
+* summing node wires
+* no resistor loads the summing nodes. the buffer's inductive degeneration gives its bases a real input part,
+* which the input balun steps down to about 40 ohm a side, so signed and dumped units see similar collector
+* swings without the noise of a resistor
 xcsum_p sum_p gnd cparasitic C=12f
 xcsum_n sum_n gnd cparasitic C=12f
 

@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each failure met while building the circuit and its benches, with its cause and its fix. Figures
+are from schematic simulations at the corner named.
+
+VGA input resistance went negative
+   A side with 114 ohm in the emitter, partly bypassed by 50 fF, showed -413 ohm differential
+   near 15 GHz and -52 ohm at 79 GHz at tt. A capacitive emitter impedance times the current gain
+   gives a negative real part at the base. The resistor is now split into 27 ohm left unbypassed
+   and 87 ohm bypassed by a large capacitor between the two tails, so the emitter stays resistive
+   at RF and the input keeps a positive real part from 1 to 200 GHz.
+
+Base-emitter capacitor on Q1 raised the noise figure
+   The first fix for Q1's clipping at -12 dBm was a 100 fF capacitor from base to emitter, which
+   lowered Q1's current gain at 79 GHz. It also closed a low-impedance loop around Q1's base
+   resistance, and Q1 alone gave about 50 in noise factor (21.6 dB for the chain at tt). The input
+   now steps 50 ohm up at Q1's base with Lg and a small shunt capacitor, and an 800 pH emitter
+   inductor gives the input its real part, so only part of the input current reaches the base;
+   Q1's share fell to about 1 and the chain to 19.6 dB.
+
+Q balun wound the wrong way
+   The first integrated run put state 4 at -82.5 degrees instead of +90, an RMS phase error over
+   100 degrees at tt: the Q balun's secondary was reversed, so I led Q. Its secondary now has the
+   same sense as the I balun's.
+
+Summing node detuned by two VGA outputs
+   The combiner was tuned with one stand-in of 20 fF per side, but each summing node carries the
+   outputs of both VGAs, about 80 fF with the route, and the chain lost about 7 dB at tt. B_C's
+   primary went from 200 pH to 70 pH to resonate that capacitance, with the secondary at 250 pH.
+
+vb_mx loop unstable
+   With the pass PMOS widened for the off units' 0.35 mA, its gate pole came close to the rail's,
+   and the five R_u of the replica against its base added a pole near 2 MHz; the phase margin was
+   -20 degrees. Short-channel pass and diode devices, 3 kohm of degeneration in the error pair, a
+   20 pF rail capacitor and 1 pF across the R_u chain give 56 to 83 degrees over the corners.
+
+vb_mx loop saturated at ss_hot
+   At 2.3 V and 125 C the rail needed about 2.44 V for a fixed 1.3 V replica target, so the pass
+   PMOS ran out of headroom and the loop had no gain. The vb_mx target now sits a VBE and a
+   resistor drop below vcc, which follows vcc and falls when hot; x_a is about 1.2 V at tt,
+   0.88 V at ss_hot and 1.29 V at ff_hot, inside the windows.
+
+Bias devices above 1.5 V
+   The headroom bench counts every npn13G2, and the bias block's error-pair, replica and
+   follower transistors sat at 1.5 to 2.1 V at several corners, one tail at 0.36 V at ss_cold.
+   Resistors and diode loads now restack them, NMOS devices replace the NPN tails and sinks, and
+   every bias HBT stays inside 0.4 to 1.5 V at every corner.
+
+Stage currents followed the rhigh spread
+   A Widlar with part of its resistor in rhigh gave the right slope with temperature but moved
+   with rhigh's +-25 % sheet spread: 1.33 mA at ss_cold against 1.98 mA at tt, and 3.1 mA at
+   ff_hot. Two cascaded rppd-only Widlar stages now give a current within 3 % of proportional to
+   absolute temperature, and process enters through rppd's +-10 % alone.
+
+Replica resistors at half their value
+   rppd lengths were first taken as one micrometre per kilohm; at 0.5 um width the kit gives about
+   1.95 um per kilohm. Corrected in every bias resistor.
+
+Parameter expressions that used pi
+   ngspice does not define pi in .param expressions, so the inductor and balun models failed to
+   load. They now write 2 pi out as a number.
+
+Co-simulation clock counted twice
+   The function bench stepped the states every 30 ns instead of 60 and broke units 10 ns after a
+   strobe instead of 20. The clock's adc_bridge had an unknown band between 0.5 and 0.7 V, and an
+   edge through it is 0 to x to 1 in Verilog, two posedges. The bridge now has a single threshold.
+
+Device names cut short in operating-point listings
+   ngspice's show command prints device names of at most 21 characters, so different matrix units
+   came out under one name and the headroom bench would have read fewer devices than the circuit
+   holds. The bench now prints each device's vbe, vbc, ic and ie by full name from a list that
+   phasor/netlist.py writes from the netlists, and fails unless every device was read.
