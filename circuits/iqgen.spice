@@ -21,20 +21,27 @@ xcb2 b2 gnd cap_cmim w=16e-6 l=16e-6
 * le 800 pH gives the input its real part without a resistor in the signal path, so q1 adds little noise,
 * and it holds the collector of q1 and both cb emitters under 0.7 of their bias at -10 dBm
 xle e1 tail1 ind l=800p
-* re1 and re2 are 100 ohm (2 um by 0.5 um), 0.2 V at 2.0 mA
-xre1 tail1 gnd gnd rppd w=2e-6 l=0.5e-6 m=1 b=0
-xre2 e2 gnd gnd rppd w=2e-6 l=0.5e-6 m=1 b=0
+* re1 is 73 ohm (4.5 um by 1 um) because le carries 27 ohm of series resistance, so q1 runs at the
+* 2.0 mA of q2 and both cb emitters see the same impedance
+xre1 tail1 gnd gnd rppd w=4.5e-6 l=1e-6 m=1 b=0
+* re2 is 100 ohm (4 um by 1.27 um), 0.2 V at 2.0 mA, wide so that q1 and q2 match in current
+xre2 e2 gnd gnd rppd w=4e-6 l=1.27e-6 m=1 b=0
 * ce1 400 fF (16.3 um square) bypasses re1, so le alone sets the rf degeneration
 xce1 tail1 gnd cap_cmim w=16.3e-6 l=16.3e-6
 
 * quadrature coupler
-* l 41 pH, k 0.85 and cm 30 fF set equal cb emitter currents 90 degrees apart at 79 GHz into the
-* 33 ohm emitters of q3 and q4, with about 4 % of the current left in q2
-xcoupler c1 e3 e4 c2 gnd coupler l=41p k=0.85 cm=30f cg=3f
+* l 67 pH, k 0.85, cm 18.2 fF and cg 5.2 fF set equal currents 90 degrees apart at 79 GHz into
+* the cb emitters behind their 33 ohm swamping resistors
+xcoupler c1 s3 s4 c2 gnd coupler l=67p k=0.85 cm=18.2f cg=5.2f
+* rs3 and rs4 are 33 ohm (12 um by 1.27 um) in series with the cb emitters. they make the port
+* impedance mostly real and defined, so the quadrature holds while 1/gm moves with current,
+* corner and mismatch. they drop 67 mV and cost about 0.5 dB of gain, won back in the baluns.
+xrs3 s3 e3 gnd rppd w=12e-6 l=1.27e-6 m=1 b=0
+xrs4 s4 e4 gnd rppd w=12e-6 l=1.27e-6 m=1 b=0
 
 * i balun
-* lp 101 pH resonates the collector of q3, ls 374 pH the vga input pair, k 0.85 for a wide band
-xbalun_i c3 vcc mid_i i_p i_n tap_i balun lp=101p ls=374p k=0.85 kw=0.5
+* lp 101 pH resonates the collector of q3, ls 404 pH the vga input pair with 0.7 dB more step-up, k 0.85 for a wide band
+xbalun_i c3 vcc mid_i i_p i_n tap_i balun lp=101p ls=404p k=0.85 kw=0.5
 * cold end bypass 390 fF (16 um square rf mim) at the balun, apart from the q balun
 xcold_i vcc gnd gnd cap_rfcmim w=16e-6 l=16e-6 wfeed=10e-6
 xrtap_i vb_vga tap_i gnd rppd w=0.5e-6 l=0.5e-6 m=1 b=0
@@ -42,8 +49,8 @@ xctap_i tap_i gnd cap_cmim w=16e-6 l=16e-6
 
 * q balun
 * the q secondary is wound so that q leads i by 90 degrees, as the decode table expects
-* lp 91 pH and ls 337 pH are 0.9 of the i balun, which tilts the q gain against the coupler
-xbalun_q c4 vcc mid_q q_p q_n tap_q balun lp=91p ls=337p k=0.85 kw=0.5
+* it copies the i balun, since the coupler alone sets the balance
+xbalun_q c4 vcc mid_q q_p q_n tap_q balun lp=101p ls=404p k=0.85 kw=0.5
 xcold_q vcc gnd gnd cap_rfcmim w=16e-6 l=16e-6 wfeed=10e-6
 xrtap_q vb_vga tap_q gnd rppd w=0.5e-6 l=0.5e-6 m=1 b=0
 xctap_q tap_q gnd cap_cmim w=16e-6 l=16e-6

@@ -36,7 +36,7 @@ kps4 lp2 ls1 {k*kw}
 * p1 drives, p2 is the through port, p3 the coupled port and p4 the isolated port.
 * winding p1-p2 and winding p3-p4 carry dc, and cm bridges the windings crosswise (p1 to p4, p2 to p3).
 * the capacitors are cap_cmim squares whose side is solved from 1.5 fF/um2 and 0.04 fF/um of edge.
-.subckt coupler p1 p2 p3 p4 gnd l=41p k=0.85 cm=30f cg=3f
+.subckt coupler p1 p2 p3 p4 gnd l=67p k=0.85 cm=18.2f cg=5.2f
 .param cm_side = {1e-6*(sqrt(0.0256 + 6e15*cm) - 0.16)/3}
 .param cg_side = {1e-6*(sqrt(0.0256 + 6e15*cg) - 0.16)/3}
 l1 p1 n1 {l}

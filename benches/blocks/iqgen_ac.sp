@@ -69,7 +69,7 @@ let vq = v(q_p) - v(q_n)
 let gain_i = db(vi/0.5)
 let gain_q = db(vq/0.5)
 let gain_difference = gain_i - gain_q
-let phase_error = 180/pi*cph(vi/vq) - 90
+let phase_error = 180/pi*cph(vq/vi) - 90
 let s11 = db((v(rfin) - 0.5)/0.5)
 meas ac gain_i_79_db find gain_i at=79e9
 meas ac gain_q_79_db find gain_q at=79e9
