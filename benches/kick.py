@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 
 PAIRS = ("iq_i", "iq_q", "vga_i", "vga_q", "sum", "buffer_in", "buffer_mid", "buffer_out")
-KICKS = {"differential": 0.1e-9, "common": 1.2e-9}
+KICK = 0.1e-9
+MODES = ("differential", "common")
 EARLY = (0.02e-9, 0.32e-9)
 LATE = (0.7e-9, 1.0e-9)
 STATES = 16
@@ -24,10 +25,10 @@ def ring_ratios(time, voltages):
     ratios = {}
     for index, pair in enumerate(PAIRS):
         positive, negative = voltages[:, 2 * index], voltages[:, 2 * index + 1]
-        for mode, kick in KICKS.items():
+        for mode in MODES:
             signal = positive - negative if mode == "differential" else (positive + negative) / 2
-            early = swing(time, signal, kick + EARLY[0], kick + EARLY[1])
-            late = swing(time, signal, kick + LATE[0], kick + LATE[1])
+            early = swing(time, signal, KICK + EARLY[0], KICK + EARLY[1])
+            late = swing(time, signal, KICK + LATE[0], KICK + LATE[1])
             ratios[(pair, mode)] = late / early if early > 0 else np.inf
     return ratios
 

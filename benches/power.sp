@@ -18,6 +18,7 @@ let vcc_ma = -1e3 * vcc_current
 let vlogic_ma = -1e3 * vlogic_current
 let total_mw = vcc_voltage * vcc_ma + vlogic_voltage * vlogic_ma + 50e-3 * iref_voltage
 echo "vcc_ma = $&vcc_ma"
+echo "vcc_ma = $&vcc_ma" > power_total
 echo "vlogic_ma = $&vlogic_ma"
 echo "total_mw = $&total_mw"
 set probe_file = power_bipolars

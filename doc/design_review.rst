@@ -112,14 +112,17 @@ run that covers it. Where a cover is still open it is listed in ``signoff/pendin
      - With a series-only match all input current enters Q1's base, so at -12 dBm and -40 C the
        collector needs 2.6 to 4.8 mA peak from 1.55 mA of bias.
      - Serious
-     - A kit capacitor between Q1's base and emitter lowers its current gain at 79 GHz, and Lg
-       is rematched.
-     - iqgen block transient at -12 dBm at ss_cold and ff_cold.
+     - The input steps 50 ohm up at Q1's base (Lg and a small shunt capacitor), so only part of
+       the input current enters the base, and an emitter inductor gives the input its real part.
+       A base-emitter capacitor, the first fix, lowered the current gain too but made Q1 the
+       largest noise source (see the failure notes).
+     - iqgen block transient (``benches/blocks/iqgen_tran.sp``) at -12 dBm at ss_cold and
+       ff_cold; the model's P1dB row once the model exists.
    * - S3
      - A VGA side with a partly bypassed emitter shows negative resistance at its base, and mu at
        the outer ports cannot see an interstage or common-mode oscillation.
      - Serious
-     - Emitter bypass and base resistance sized so that the VGA input keeps a positive real
-       part from 1 to 200 GHz.
+     - The VGA's emitter resistor is split into an unbypassed part and a part bypassed between
+       the tails, so the VGA input keeps a positive real part from 1 to 200 GHz in both modes.
      - kick bench: each interstage pair kicked in differential and common mode with no RF
        input, the ringing required to decay in every state and corner.

@@ -71,3 +71,31 @@ Device names cut short in operating-point listings
    came out under one name and the headroom bench would have read fewer devices than the circuit
    holds. The bench now prints each device's vbe, vbc, ic and ie by full name from a list that
    phasor/netlist.py writes from the netlists, and fails unless every device was read.
+
+Inductor resistance unbalanced the two stacks
+   The lumped inductor carries omega L / 15 as a plain series resistance, DC included, so Q1's
+   800 pH emitter inductor added 27 ohm to its emitter resistor. Q1 and Q3 ran at 1.67 mA against
+   2.0 mA in Q2 and Q4, the coupler's ports saw different emitter impedances, and the Q balun had
+   to be scaled to 0.9 to hide it, which left Q leading by 97 degrees. Re1 is now 73 ohm, so Q1
+   runs at 2.0 mA, and the two baluns are equal again.
+
+I/Q balance followed the HBT corner
+   The coupler's quadrature rests on the impedance at its ports, which were the CB emitters'
+   1/gm, 28 to 43 ohm over the corners; the HBT corner alone moved the I/Q imbalance by 9
+   degrees, and it reached +17 degrees at ff. 33 ohm rppd resistors in series with the Q3 and Q4
+   emitters now swamp 1/gm, and the coupler was retuned on the whole chain; the imbalance stays
+   within -1.6 to +3.7 degrees over the five corners.
+
+Ideal resistors in tuning
+   Tuning the coupler with ideal resistors and then swapping in rppd moved the I/Q phase by 2.7
+   degrees. The coupler's ground capacitance, an almost pure phase knob, was re-centred on the
+   rppd circuit.
+
+Inductive degeneration in the VGA lowered the gain, not the noise
+   Replacing the VGA's 27 ohm with 54 pH left the noise figure unchanged and cost 1.6 dB, because
+   the VGA input turned from capacitive into a real load on the balun's resonance. Reverted.
+
+Buffer over its compression budget without the summing resistor
+   With the 88 ohm summing resistor removed and 40 to 100 pH of emitter inductance in the buffer,
+   the summing node rose and the buffer's peak current reached 0.72 to 0.83 of its bias at tt.
+   150 pH brings it to 0.62 and 0.68 at tt; it is still over at ff_cold.

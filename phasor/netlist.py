@@ -113,5 +113,6 @@ if __name__ == "__main__":
     text += [f"echo \"bipolars = {len(devices)}\" >> $probe_file"]
     text += probe_lines(devices, "$probe_file")
     Path(sys.argv[1]).write_text("\n".join(text) + "\n")
-    terminals = [f"{path} {' '.join(dc_nets.find(node) for node in nodes[:3])}" for path, nodes in devices]
+    terminals = [f"supply {dc_nets.find('vcc')}"]
+    terminals += [f"{path} {' '.join(dc_nets.find(node) for node in nodes[:3])}" for path, nodes in devices]
     Path(sys.argv[1]).with_suffix(".terminals").write_text("\n".join(terminals) + "\n")

@@ -1,0 +1,235 @@
+drift-phasor datasheet
+======================
+
+drift-phasor is a 4-bit active vector-modulator phase shifter for 76 to 81 GHz on IHP SG13G2.
+An HBT cascode with a lumped quadrature coupler embedded between its common-emitter input and
+two common-base outputs generates I and Q with gain. Two differential VGAs weight them through
+common-base gain matrices, the weighted currents add in a shared load, and a cascode buffer drives
+the 50 ohm output. A double-buffered beam register sets the matrix switches.
+
+Every figure below comes from schematic simulations (leaf cells netlisted from xschem, upper
+levels in SPICE, the lumped passives of circuits/passives.spice) unless it says otherwise. No
+layout exists yet, so no figure comes from an extracted netlist, and no figure comes from a model.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rfin
+     - input
+     - RF input, 50 ohm single-ended, DC blocked
+   * - rfout
+     - output
+     - RF output, 50 ohm single-ended, DC grounded through the output balun
+   * - iref
+     - input
+     - bias reference, 50 uA into the pin
+   * - off_i0 to off_i8, off_q0 to off_q8
+     - input
+     - matrix switch controls at 1.2 V logic; a 1 turns a unit off
+   * - vcc
+     - supply
+     - 2.3 to 2.7 V, 2.5 V typical
+   * - gnd
+     - supply
+     - ground
+
+The beam register has the ports clk, rst_n, load, state[3:0], strobe, off_i[8:0] and
+off_q[8:0], and runs at 100 MHz on 1.2 V.
+
+Operation
+---------
+
+State k asks for 22.5 k degrees. Each VGA side splits its current over five conducting units in
+three groups, a (two units), b (two units) and c (one unit), and every group sends its current to
+the positive output, the negative output or the supply. The levels 0 to 3 sign no group, a, a and
+b, or all three, for weights 0, 2/5, 4/5 and 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - (I, Q)
+     - (+3, 0)
+     - (+3, +1)
+     - (+2, +2)
+     - (+1, +3)
+     - (0, +3)
+     - (-1, +3)
+     - (-2, +2)
+     - (-3, +1)
+
+States 8 to 15 are states 0 to 7 with both signs reversed. The odd states land at 21.8 degrees
+from their neighbours instead of 22.5, so the decode alone leaves 0.5 degrees RMS phase error and
+0.38 dB RMS gain error. The bits of off[8:0] are {c_d, c_n, c_p, b_d, b_n, b_p, a_d, a_n, a_p}.
+
+The beam register decodes a loaded state into its shadow register, and a strobe copies the shadow
+as it stood before that clock edge. A strobe only turns units on: the new units join the old ones
+for two clock cycles (20 ns at 100 MHz), and the old ones go off on the second edge, so that no
+group is ever left with every unit off while the new bases charge through R_u. The off lines come
+straight from flip-flops and move on no other cycle. An asynchronous active-low reset puts both
+registers in state 0 (off_i = 110110110, off_q = 011011011).
+
+Results
+-------
+
+The figures come from one run of ``signoff run signoff/phasor.toml`` on commit 9636530, on the
+schematic, and the plots from its sp run at tt (made by doc/plots.py).
+
+.. list-table:: Main figures at each corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - Average gain at 79 GHz, dB
+     - 10.1
+     - 4.1
+     - 0.8
+     - 13.5
+     - 13.7
+   * - RMS phase error at 76 / 79 / 81 GHz, deg
+     - 4.2 / 2.6 / 2.7
+     - 4.1 / 1.5 / 2.8
+     - 5.2 / 2.3 / 2.1
+     - 2.8 / 1.9 / 2.6
+     - 3.0 / 1.9 / 2.5
+   * - RMS gain error, worst 76 to 81 GHz, dB
+     - 0.56
+     - 0.53
+     - 0.59
+     - 0.59
+     - 0.65
+   * - Worst S11, 76 to 81 GHz, dB
+     - -12.6
+     - -18.8
+     - -17.2
+     - -9.2
+     - -8.5
+   * - I/Q phase imbalance at 79 GHz, deg
+     - -0.5
+     - +0.3
+     - -1.6
+     - +1.6
+     - +3.7
+   * - Average noise figure at 79 GHz, dB
+     - 17.9
+     - 18.0
+     - 21.0
+     - 18.5
+     - 15.9
+   * - Function: worst state phase error / worst drift between windows, deg
+     - 3.2 / 0.18
+     - 7.0 / 0.31
+     - 5.4 / 0.31
+     - 6.1 / 0.14
+     - 4.1 / 0.12
+   * - Highest / lowest HBT VCE, V
+     - 1.30 / 0.74
+     - 1.34 / 0.81
+     - 1.42 / 0.48
+     - 1.41 / 0.63
+     - 1.38 / 0.81
+   * - Highest reverse VEB, V
+     - 1.12
+     - 0.98
+     - 0.70
+     - 1.20
+     - 1.39
+   * - Rail loop phase margin, least, deg
+     - 60.6
+     - 66.1
+     - 82.9
+     - 55.7
+     - 59.7
+
+.. image:: constellation.png
+
+.. image:: band.png
+
+The gain at tt is well above the plan's +3 dB, and the gain spread over corners is 13 dB. The
+rows hold only a least gain, but the compression budget (every stage's peak signal current under
+0.7 of its bias at -10 dBm) is not met at this gain: the first-pass block transients showed the
+VGA's CE pair at 0.9 of its bias at tt and about 1.1 at ff_cold, and the buffer at 1.2 to 1.3 at
+ff_cold (schematic, block and scratch whole-chain transients, not sign-off benches). Input P1dB
+is a row on the model, which is not built yet.
+
+Supply current
+--------------
+
+From the power bench at tt, 2.5 V and 27 C. The block split counts each stack's collector
+current once; the bias figure is the rest of the supply current, the off units' 0.35 mA
+included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current, mA
+     - Budget, mA
+   * - iqgen
+     - 4.02
+     - 4.0
+   * - vga_i, vga_q
+     - 3.47 each
+     - 3.5 each
+   * - combiner and buffer
+     - 3.99
+     - 4.0
+   * - bias
+     - 0.88
+     - 1.0
+   * - total from vcc
+     - 15.83 (39.6 mW with the logic rail and the reference)
+     - 16
+
+Noise
+-----
+
+The noise bench runs .noise at 79 GHz in each state against a 290 K source, with noiseless port
+terminations, and prints each device's share of the output noise. In state 0 at tt the largest
+shares are Q3 (19 %), the two CE transistors of the I-side VGA (11 % each), Q4 (9 %), Q2 (6 %)
+and Q2's emitter resistor (5 %). The poly resistors make noise in .noise (their shares are
+printed with the rest). The row of 14 dB is missed at every corner and is listed in
+signoff/pending.
+
+Function bench
+--------------
+
+The function bench runs the beam register in Icarus through d_cosim, which steps the 16 states
+with a load and a strobe every 60 ns on a 100 MHz clock. A 79 GHz tone at -30 dBm available is
+gated on for two windows of 0.55 ns a state, 15 and 28 ns after the old units go off, and the
+output phase is read over the last 0.25 ns of each window. The run takes 62,700 to 86,700 time
+points at 8.4 to 9.1 ms a point, 9 to 13 minutes a corner on one thread (sign-off run above).
+
+Mismatch
+--------
+
+Twelve fixed-seed mismatch samples at tt gave RMS phase errors at 79 GHz of 1.8 to 8.9 degrees
+and an I/Q phase imbalance whose 3 sigma about the mean is 18.8 degrees. Trials with the mismatch
+of chosen device pairs turned off showed that the kit's HBT area mismatch in Q1 to Q4 dominates
+the imbalance.
+
+The kit's HBT mismatch leaves beta alone, yet a unit's current follows beta through the drop
+across R_u. By hand: a unit's base sits Ib R_u below vb_mx, and R_u / beta (about 130 ohm in the plan's estimate)
+acts as base-side degeneration against re of about 74 ohm, so a beta error of
+epsilon moves the unit's current by about 0.64 epsilon. With an assumed 3 % sigma of beta between
+units (the kit gives no figure), a group's weight moves by about 2 %, and the RMS phase error by
+about 0.4 degree, small beside the 8.9 degrees of the area mismatch above. This is an estimate,
+not a simulation.

@@ -1,0 +1,56 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from phasor import Constellation, read_states
+
+HERE = Path(__file__).resolve().parent
+
+
+def constellation_plot(result, path):
+    column = result.s21[:, result.index(79e9)]
+    figure, axes = plt.subplots(figsize=(4.2, 4.2), subplot_kw={"projection": "polar"})
+    axes.plot(np.angle(column), np.abs(column), "o", color="tab:blue")
+    for state, value in enumerate(column):
+        axes.annotate(str(state), (np.angle(value), np.abs(value)), textcoords="offset points", xytext=(4, 4), fontsize=7)
+    axes.set_title("S21 of the 16 states at 79 GHz (schematic, tt)", fontsize=9)
+    figure.text(0.01, 0.01, "made by doc/plots.py", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def band_plot(result, path):
+    band = result.band(70e9, 90e9)
+    frequency = result.frequency[band] / 1e9
+    rms_phase = [result.rms_phase_error(result.frequency[point]) for point in band]
+    rms_gain = [result.rms_gain_error(result.frequency[point]) for point in band]
+    average = [result.average_gain(result.frequency[point]) for point in band]
+    figure, axes = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
+    axes[0].plot(frequency, average, color="tab:blue")
+    axes[0].set_ylabel("average gain, dB")
+    axes[1].plot(frequency, rms_phase, color="tab:red", label="RMS phase error, deg")
+    axes[1].plot(frequency, rms_gain, color="tab:green", label="RMS gain error, dB")
+    axes[1].set_xlabel("frequency, GHz")
+    axes[1].legend(fontsize=7)
+    for axis in axes:
+        axis.axvspan(76, 81, color="0.92")
+        axis.grid(alpha=0.3)
+    axes[0].set_title("16 states, schematic, tt", fontsize=9)
+    figure.text(0.01, 0.01, "made by doc/plots.py", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: python3 doc/plots.py SP_RUN_FOLDER")
+    result = Constellation.from_networks(read_states(Path(sys.argv[1]), "sp_{:02d}.s2p"))
+    constellation_plot(result, HERE / "constellation.png")
+    band_plot(result, HERE / "band.png")

@@ -1,0 +1,49 @@
+import pytest
+
+from phasor.netlist import DcNets, NetlistError, bipolars, read_subcircuits
+
+CELLS = """.subckt ind a b l=100p
+l1 a b {l}
+.ends
+.subckt stage in out vcc gnd
+xq1 mid in tail gnd npn13G2 Nx=2
+xr1 tail gnd gnd rppd w=1u l=1u
+xl1 mid x2
++ ind l=100p
+xq2 out bias x2 gnd npn13G2 Nx=2
+.ends
+.subckt top rfin rfout vcc gnd
+xa rfin inner vcc gnd stage
+xb inner rfout vcc gnd stage
+.ends
+"""
+
+
+def cells(tmp_path, text=CELLS):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return read_subcircuits([path])
+
+
+def test_flattened_paths_and_nets(tmp_path):
+    found = dict(bipolars(cells(tmp_path), "top", "xdut", ["a", "b", "vcc", "0"]))
+    assert sorted(found) == ["xdut.xa.xq1", "xdut.xa.xq2", "xdut.xb.xq1", "xdut.xb.xq2"]
+    assert found["xdut.xa.xq1"] == ["xdut.xa.mid", "a", "xdut.xa.tail", "0"]
+    assert found["xdut.xb.xq2"][0] == "b"
+
+
+def test_windings_join_at_dc(tmp_path):
+    nets = DcNets()
+    found = dict(bipolars(cells(tmp_path), "top", "xdut", ["a", "b", "vcc", "0"], nets))
+    assert nets.find(found["xdut.xa.xq1"][0]) == nets.find(found["xdut.xa.xq2"][2])
+    assert nets.find(found["xdut.xa.xq1"][2]) != nets.find("0")
+
+
+def test_unknown_subcircuit_fails(tmp_path):
+    with pytest.raises(NetlistError, match="no subcircuit mystery"):
+        bipolars(cells(tmp_path, CELLS.replace("rppd", "mystery")), "top", "xdut", ["a", "b", "vcc", "0"])
+
+
+def test_port_count_mismatch_fails(tmp_path):
+    with pytest.raises(NetlistError, match="ports"):
+        bipolars(cells(tmp_path, CELLS.replace("xb inner rfout vcc gnd stage", "xb inner rfout gnd stage")), "top", "xdut", ["a", "b", "vcc", "0"])

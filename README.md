@@ -18,7 +18,35 @@ iref --> bias --> mirrors and regulated rails        beam_reg --> off_i[8:0], of
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from one run of `signoff run signoff/phasor.toml` on commit 9636530, on the
+schematic (xschem leaf netlists, SPICE upper levels, lumped passives with Q = 15); nothing is
+extracted yet and no figure comes from a model. Worst over the five corners unless a corner is
+named.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| Average gain at 79 GHz | at least -3 dB | +0.8 dB (+10.1 dB at tt, +13.7 dB at ff_cold) | ss_hot | met |
+| RMS phase error at 76 / 79 / 81 GHz | at most 11 deg | 5.2 / 2.6 / 2.8 deg | ss_hot / tt / ss_cold | met |
+| RMS gain error, 76 to 81 GHz | at most 2 dB | 0.65 dB | ff_cold | met |
+| S11, 76 to 81 GHz, every state | at most -7 dB | -8.5 dB (-12.6 dB at tt) | ff_cold | met |
+| Average noise figure at 79 GHz | at most 14 dB | 21.0 dB (17.9 dB at tt) | ss_hot | missed, listed |
+| Input P1dB at 79 GHz, on the model | at least -12 dBm | no model yet | | not built, listed |
+| Power at tt | at most 80 mW | 39.6 mW (15.8 mA from 2.5 V) | tt | met |
+| Highest / lowest HBT VCE | 1.5 V / 0.4 V | 1.42 V / 0.48 V | ss_hot | met |
+| Highest reverse VEB (project row) | at most 1.6 V | 1.39 V | ff_cold | met |
+| Edwards-Sinsky mu, 1 to 200 GHz | at least 1 | 1.04, at 1 GHz | every corner | met |
+| Rail loop phase margin | at least 45 deg | 55.7 deg | ff_hot | met |
+| Function, 16 states through the beam register | at most 11.25 deg | 3.2 deg at tt, 7.0 deg worst | ss_cold | met |
+| RMS phase error at 79 GHz, 12 mismatch samples | at most 11 deg | 8.9 deg | tt | met |
+| Beam register bench, states checked, unknowns after reset | 0, 16, 0 | 0, 16, 0 | RTL | met |
+| Beam register flow (routing, slack) | 0 violations, slack at least 0 | no flow yet | | not built, listed |
+| Switching 0, 8, 0, 4: unit VCE bound / CE VCE (project rows) | 1.5 V / 0.4 V | 1.41 V / 0.64 V | ff_hot / ss_hot | met |
+| Kick ringing left after 0.7 ns (project row) | at most 0.5 | 0.18 | ss_hot | met |
+| Stretch: RMS phase error at 79 GHz, tt | at most 6 deg | 2.6 deg | tt | met |
+| Stretch: noise figure, tt | at most 11 dB | 17.9 dB | tt | missed |
+
+The verdict of that run was SIGNOFF FAIL only because the noise row was not yet listed in
+`signoff/pending`; with it listed, every failing item is on that list.
 
 ## Set-up
 
