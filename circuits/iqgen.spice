@@ -19,7 +19,7 @@ xcb2 b2 gnd cap_cmim w=16e-6 l=16e-6
 
 * emitter degeneration
 * le 800 pH gives the input its real part without a resistor in the signal path, so q1 adds little noise,
-* and it holds the collector of q1 and both cb emitters under 0.7 of their bias at -10 dBm
+* and it holds the collector of q1 and both cb emitters under 0.7 of their bias at -10 dBm at tt
 xle e1 tail1 ind l=800p
 * re1 is 73 ohm (4.5 um by 1 um) because le carries 27 ohm of series resistance, so q1 runs at the
 * 2.0 mA of q2 and both cb emitters see the same impedance

@@ -86,8 +86,9 @@ registers in state 0 (off_i = 110110110, off_q = 011011011).
 Results
 -------
 
-The figures come from one run of ``signoff run signoff/phasor.toml`` on commit 9636530, on the
-schematic, and the plots from its sp run at tt (made by doc/plots.py).
+The figures come from one run of ``.ci/run`` (which runs ``signoff run signoff/phasor.toml``) in
+a fresh clone of commit fb10d9c, on the schematic. The plots come from the sp run at tt of the same
+circuit on commit 9636530, whose sp figures are identical, and were made by doc/plots.py.
 
 .. list-table:: Main figures at each corner
    :header-rows: 1

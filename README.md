@@ -18,9 +18,9 @@ iref --> bias --> mirrors and regulated rails        beam_reg --> off_i[8:0], of
 
 ## Results
 
-Every figure comes from one run of `signoff run signoff/phasor.toml` on commit 9636530, on the
-schematic (xschem leaf netlists, SPICE upper levels, lumped passives with Q = 15); nothing is
-extracted yet and no figure comes from a model. Worst over the five corners unless a corner is
+Every figure comes from one run of `.ci/run` (`make check`, so `signoff run signoff/phasor.toml`)
+in a fresh clone of commit fb10d9c, on the schematic (xschem leaf netlists, SPICE upper levels,
+lumped passives with Q = 15); nothing is extracted yet and no figure comes from a model. Worst over the five corners unless a corner is
 named.
 
 | Row | Limit | Result | Where | Status |
@@ -41,12 +41,12 @@ named.
 | Beam register bench, states checked, unknowns after reset | 0, 16, 0 | 0, 16, 0 | RTL | met |
 | Beam register flow (routing, slack) | 0 violations, slack at least 0 | no flow yet | | not built, listed |
 | Switching 0, 8, 0, 4: unit VCE bound / CE VCE (project rows) | 1.5 V / 0.4 V | 1.41 V / 0.64 V | ff_hot / ss_hot | met |
-| Kick ringing left after 0.7 ns (project row) | at most 0.5 | 0.18 | ss_hot | met |
+| Kick ringing left after 0.7 ns (project row) | at most 0.5 | 0.29 | ff_hot | met |
 | Stretch: RMS phase error at 79 GHz, tt | at most 6 deg | 2.6 deg | tt | met |
 | Stretch: noise figure, tt | at most 11 dB | 17.9 dB | tt | missed |
 
-The verdict of that run was SIGNOFF FAIL only because the noise row was not yet listed in
-`signoff/pending`; with it listed, every failing item is on that list.
+That run's verdict was SIGNOFF OPEN: every item that failed is listed in `signoff/pending`, and
+the run took 20 minutes on 8 cores.
 
 ## Set-up
 
