@@ -8,9 +8,9 @@ cells := $(basename $(notdir $(wildcard circuits/*.sch)))
 netlists := $(patsubst %,build/netlist/%.spice,$(cells))
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist probes cosim logic-bench typ test check corners core model p1db clean
+.PHONY: all python netlist probes cosim logic-bench typ test check corners core model p1db clean
 
-all: netlist probes cosim
+all: python netlist probes cosim
 
 netlist: $(netlists)
 
@@ -23,9 +23,17 @@ build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym) circuits/xschem
 	@# a leaf that uses the lumped passives carries their models, so that it stands alone
 	@if grep -qiE '^x\S+( \S+)* (ind|balun|coupler)( |$$)' $@; then sed -i '1a .include ../../circuits/passives.spice' $@; fi
 
+# the packages that the measurement code and its tests import
+python: build/python.stamp
+
+build/python.stamp:
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scikit-rf matplotlib pytest
+	@touch $@
+
 probes: build/probes/bipolars.control
 
-build/probes/bipolars.control: $(netlists) $(wildcard circuits/*.spice) phasor/netlist.py
+build/probes/bipolars.control: $(netlists) $(wildcard circuits/*.spice) phasor/netlist.py | build/python.stamp
 	@mkdir -p build/probes
 	$(PYTHON) -m phasor.netlist $@ circuits/passives.spice circuits/phasor.spice circuits/iqgen.spice \
 		circuits/vga.spice circuits/combiner.spice $(netlists)
@@ -52,7 +60,7 @@ typ: all
 	$(SIGNOFF) sim signoff/phasor.toml sp --corner tt
 	$(PYTHON) -m phasor.report build/signoff/phasor.sim.sp/spec/sp/tt
 
-test:
+test: python
 	$(PYTHON) -m pytest -q tests
 
 check: all test

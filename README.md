@@ -52,15 +52,16 @@ the run took 20 minutes on 8 cores.
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with
 XSPICE and the Icarus co-simulation library, Icarus Verilog, xschem, GNU make, Python 3 and the
-project's sign-off tool `signoff`. Two commands do the rest:
+project's sign-off tool `signoff`. Two commands do the rest, the Python packages included:
 
 | Command | What it does |
 |---|---|
 | `make typ` | netlists the leaf cells, simulates S-parameters of the 16 states at typical and prints the constellation, the average gain and the RMS gain and phase errors |
 | `make check` | what CI runs: builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`python3 -m pip install numpy scikit-rf matplotlib pytest` installs the Python packages that the
-measurement code and its tests import; `.ci/run` does this and then calls `make check`.
+Both install the Python packages that the measurement code and its tests import (numpy,
+scikit-rf, matplotlib and pytest, from PyPI) on their first run. CI runs `.ci/run`, which checks
+the tools and calls `make check`.
 
 ## Sign-off
 
