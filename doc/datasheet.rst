@@ -164,12 +164,58 @@ circuit on commit 9636530, whose sp figures are identical, and were made by doc/
 
 .. image:: band.png
 
-The gain at tt is well above the plan's +3 dB, and the gain spread over corners is 13 dB. The
-rows hold only a least gain, but the compression budget (every stage's peak signal current under
-0.7 of its bias at -10 dBm) is not met at this gain: the first-pass block transients showed the
-VGA's CE pair at 0.9 of its bias at tt and about 1.1 at ff_cold, and the buffer at 1.2 to 1.3 at
-ff_cold (schematic, block and scratch whole-chain transients, not sign-off benches). Input P1dB
-is a row on the model, which is not built yet.
+Compression
+-----------
+
+The compression bench drives the whole circuit in state 0 with a 79 GHz tone at -10 dBm available
+and prints each stage's peak signal collector current against its bias, over the last 0.5 ns of a
+1.2 ns run. The plan's budget is 0.7. These figures come from ``signoff sim signoff/phasor.toml
+compression`` at each corner on commit 342a610 with the compression bench added, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - Q1
+     - 0.33
+     - 0.43
+     - 0.26
+     - 0.23
+     - 0.40
+   * - Q3 / Q4
+     - 0.37 / 0.38
+     - 0.48 / 0.51
+     - 0.29 / 0.30
+     - 0.28 / 0.28
+     - 0.47 / 0.45
+   * - VGA CE pair (I side)
+     - 0.84
+     - 0.93
+     - 0.52
+     - 0.74
+     - 0.99
+   * - VGA unit
+     - 0.72
+     - 0.70
+     - 0.40
+     - 0.69
+     - 0.93
+   * - buffer CE / CB
+     - 0.84 / 0.88
+     - 0.66 / 0.68
+     - 0.31 / 0.32
+     - 0.86 / 1.01
+     - 1.08 / 1.18
+
+The I/Q generator meets the budget everywhere. The VGA and the buffer miss it at every corner
+but ss_hot. The gain at tt, +10 dB, is well above the plan's +3 dB, and the gain spread over the
+corners is 13 dB. The rows hold only a least gain, so this gain passes them, but it costs the
+later stages their compression margin. Input P1dB is a row on the model, which is not built yet.
 
 Supply current
 --------------
