@@ -170,7 +170,7 @@ Compression
 The compression bench drives the whole circuit in state 0 with a 79 GHz tone at -10 dBm available
 and prints each stage's peak signal collector current against its bias, over the last 0.5 ns of a
 1.2 ns run. The plan's budget is 0.7. These figures come from ``signoff sim signoff/phasor.toml
-compression`` at each corner on commit 342a610 with the compression bench added, on the schematic.
+compression`` at each corner on commit b0b75df, on the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -29,8 +29,8 @@ Supply
 
 Every stack is 0.2 V of emitter degeneration, a CE HBT, a CB HBT and an inductive load with
 almost no DC drop, so the two collector-emitter voltages share vcc less 0.2 V. With the CB
-emitters held near 1.3 V this gives each HBT about 1.1 V at 2.5 V, at least 0.4 V at 2.3 V and
--40 C, and at most 1.5 V at 2.7 V, inside the npn13G2's 1.6 V limit. A higher supply would
+emitters held near 1.2 to 1.3 V this gives each HBT about 1.0 to 1.3 V at 2.5 V, at least 0.4 V
+at 2.3 V and -40 C, and at most 1.5 V at 2.7 V, inside the npn13G2's 1.6 V limit. A higher supply would
 need a third device in each stack or would exceed the limit; a lower one would leave the CE
 device near saturation at cold. The CB base rails then sit near vcc and are driven by PMOS
 replica loops, which may saturate at 2.3 V and cold, where the window for the CB emitters widens.
