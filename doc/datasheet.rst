@@ -262,8 +262,10 @@ Function bench
 The function bench runs the beam register in Icarus through d_cosim, which steps the 16 states
 with a load and a strobe every 60 ns on a 100 MHz clock. A 79 GHz tone at -30 dBm available is
 gated on for two windows of 0.55 ns a state, 15 and 28 ns after the old units go off, and the
-output phase is read over the last 0.25 ns of each window. The run takes 62,700 to 86,700 time
-points at 8.4 to 9.1 ms a point, 9 to 13 minutes a corner on one thread (sign-off run above).
+output phase is read over the last 0.25 ns of each window. At tt the run takes 78,209 time
+points at 8.8 ms a point, 11.4 minutes on one thread; over the five corners it takes 62,700 to
+86,700 points at 8.4 to 9.1 ms a point (the sign-off run above). The tone windows are run at a
+relative tolerance of 1e-3, which moved the relative phases by under 0.5 degree against 1e-4.
 
 Mismatch
 --------
