@@ -8,7 +8,7 @@ cells := $(basename $(notdir $(wildcard circuits/*.sch)))
 netlists := $(patsubst %,build/netlist/%.spice,$(cells))
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all python netlist probes cosim logic-bench typ test check corners core model p1db clean
+.PHONY: all python netlist probes cosim logic-bench typ compression test check corners core model p1db clean
 
 all: python netlist probes cosim
 
@@ -59,6 +59,12 @@ logic-bench: build/logic/beam_reg_tb.vvp
 typ: all
 	$(SIGNOFF) sim signoff/phasor.toml sp --corner tt
 	$(PYTHON) -m phasor.report build/signoff/phasor.sim.sp/spec/sp/tt
+
+# no row holds the compression figures yet, so signoff run leaves this bench out
+compression: all
+	@for corner in tt ss_cold ss_hot ff_hot ff_cold; do \
+		$(SIGNOFF) sim signoff/phasor.toml compression --corner $$corner || exit 1; \
+	done
 
 test: python
 	$(PYTHON) -m pytest -q tests

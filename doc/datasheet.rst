@@ -169,8 +169,10 @@ Compression
 
 The compression bench drives the whole circuit in state 0 with a 79 GHz tone at -10 dBm available
 and prints each stage's peak signal collector current against its bias, over the last 0.5 ns of a
-1.2 ns run. The plan's budget is 0.7. These figures come from ``signoff sim signoff/phasor.toml
-compression`` at each corner on commit b0b75df, on the schematic.
+1.2 ns run. The plan's budget is 0.7. No row holds these figures yet, so ``signoff run`` leaves
+the bench out; ``make compression`` runs it at every corner. These figures come from
+``signoff sim signoff/phasor.toml compression`` at each corner on commit b0b75df, on the
+schematic.
 
 .. list-table::
    :header-rows: 1

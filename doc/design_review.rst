@@ -46,8 +46,9 @@ run that covers it. Where a cover is still open it is listed in ``signoff/pendin
      - Serious
      - Partly bypassed emitter degeneration in every CE stage, gain target of +3 dB at typical.
      - The compression bench (the whole circuit at -10 dBm, each stage's peak signal current
-       against its bias) at every corner, and the block transients in ``benches/blocks``; the
-       model's P1dB row once the model exists. The VGA and the buffer still exceed 0.7 at most
+       against its bias), run at every corner by ``make compression`` because no row holds it
+       yet, and the block transients in ``benches/blocks``; the model's P1dB row once the model
+       exists. The VGA and the buffer still exceed 0.7 at most
        corners (see the datasheet).
    * - R6
      - 16 states at a 0.4 ps step on about 80 HBTs would take 20 to 30 minutes a corner.
