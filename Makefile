@@ -60,7 +60,6 @@ typ: all
 	$(SIGNOFF) sim signoff/phasor.toml sp --corner tt
 	$(PYTHON) -m phasor.report build/signoff/phasor.sim.sp/spec/sp/tt
 
-# no row holds the compression figures yet, so signoff run leaves this bench out
 compression: all
 	@for corner in tt ss_cold ss_hot ff_hot ff_cold; do \
 		$(SIGNOFF) sim signoff/phasor.toml compression --corner $$corner || exit 1; \

@@ -102,6 +102,23 @@ def probe_lines(devices, target):
     return lines
 
 
+def save_line(devices):
+    names = [f"@q.{path}.qnpn13g2" for path, _ in devices]
+    return "save " + " ".join(f"{name}[vbe] {name}[vbc] {name}[ie]" for name in names)
+
+
+def swing_lines(devices, target):
+    """ngspice lines that write each device's highest and lowest VCE and mean emitter current."""
+    lines = []
+    for path, _ in devices:
+        device = f"@q.{path}.qnpn13g2"
+        lines.append(f"let vce_high = vecmax({device}[vbe] - {device}[vbc])")
+        lines.append(f"let vce_low = vecmin({device}[vbe] - {device}[vbc])")
+        lines.append(f"let emitter = mean({device}[ie])")
+        lines.append(f'echo "{path} $&vce_high $&vce_low $&emitter" >> {target}')
+    return lines
+
+
 if __name__ == "__main__":
     if len(sys.argv) < 3:
         raise SystemExit("usage: python3 -m phasor.netlist OUTPUT SPICE_FILE...")
@@ -113,6 +130,10 @@ if __name__ == "__main__":
     text += [f"echo \"bipolars = {len(devices)}\" >> $probe_file"]
     text += probe_lines(devices, "$probe_file")
     Path(sys.argv[1]).write_text("\n".join(text) + "\n")
+    header = f"* every npn13G2 under the tone, {len(devices)} in all; written by phasor/netlist.py from the netlists"
+    Path(sys.argv[1]).with_suffix(".save").write_text("\n".join([header, save_line(devices)]) + "\n")
+    measures = [header, f'echo "bipolars = {len(devices)}" >> $swing_file'] + swing_lines(devices, "$swing_file")
+    Path(sys.argv[1]).with_suffix(".swing").write_text("\n".join(measures) + "\n")
     terminals = [f"supply {dc_nets.find('vcc')}"]
     terminals += [f"{path} {' '.join(dc_nets.find(node) for node in nodes[:3])}" for path, nodes in devices]
     Path(sys.argv[1]).with_suffix(".terminals").write_text("\n".join(terminals) + "\n")

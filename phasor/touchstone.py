@@ -24,7 +24,12 @@ def write_touchstone(path, frequency, s, comment=""):
 
 def _data_rows(path):
     rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+    try:
+        text = Path(path).read_text(encoding="ascii")
+    except UnicodeDecodeError as error:
+        line = Path(path).read_bytes()[: error.start].count(b"\n") + 1
+        raise TouchstoneError(f"{path}:{line}: a byte that is not text") from None
+    for number, line in enumerate(text.splitlines(), start=1):
         text = line.split("!", 1)[0].strip()
         if not text or text.startswith("#"):
             continue
@@ -32,9 +37,12 @@ def _data_rows(path):
         if len(fields) != 9:
             raise TouchstoneError(f"{path}:{number}: a two-port line needs 9 numbers, found {len(fields)}")
         try:
-            rows.append([float(field) for field in fields])
+            values = [float(field) for field in fields]
         except ValueError as error:
             raise TouchstoneError(f"{path}:{number}: {error}") from None
+        if not all(np.isfinite(values)):
+            raise TouchstoneError(f"{path}:{number}: a value that is not a finite number")
+        rows.append(values)
     return rows
 
 

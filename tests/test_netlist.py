@@ -1,6 +1,6 @@
 import pytest
 
-from phasor.netlist import DcNets, NetlistError, bipolars, read_subcircuits
+from phasor.netlist import DcNets, NetlistError, bipolars, read_subcircuits, save_line, swing_lines
 
 CELLS = """.subckt ind a b l=100p
 l1 a b {l}
@@ -47,3 +47,11 @@ def test_unknown_subcircuit_fails(tmp_path):
 def test_port_count_mismatch_fails(tmp_path):
     with pytest.raises(NetlistError, match="ports"):
         bipolars(cells(tmp_path, CELLS.replace("xb inner rfout vcc gnd stage", "xb inner rfout gnd stage")), "top", "xdut", ["a", "b", "vcc", "0"])
+
+
+def test_swing_lines_measure_every_device(tmp_path):
+    devices = bipolars(cells(tmp_path), "top", "xdut", ["a", "b", "vcc", "0"])
+    lines = swing_lines(devices, "$swing_file")
+    assert sum(line.startswith("echo") for line in lines) == 4
+    assert "let vce_high = vecmax(@q.xdut.xa.xq1.qnpn13g2[vbe] - @q.xdut.xa.xq1.qnpn13g2[vbc])" in lines
+    assert all(f"@q.{path}.qnpn13g2[ie]" in save_line(devices) for path, _ in devices)

@@ -76,6 +76,28 @@ def test_garbled_number_fails(tmp_path):
         read_state(garbled)
 
 
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_value_that_is_no_number_fails_with_its_line(tmp_path, value):
+    lines = (CASES / "alternating" / "state_00.s2p").read_text().splitlines()
+    fields = lines[5].split()
+    fields[3] = value
+    lines[5] = " ".join(fields)
+    path = tmp_path / "state_00.s2p"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TouchstoneError, match=r"state_00\.s2p:6: .*finite"):
+        read_state(path)
+
+
+def test_binary_junk_fails_with_its_line(tmp_path):
+    text = (CASES / "alternating" / "state_00.s2p").read_bytes()
+    lines = text.split(b"\n")
+    lines[3] = b"\x89PNG\x00\xff\xfe junk"
+    path = tmp_path / "state_00.s2p"
+    path.write_bytes(b"\n".join(lines))
+    with pytest.raises(TouchstoneError, match=r"state_00\.s2p:4: .*not text"):
+        read_state(path)
+
+
 @pytest.mark.parametrize("worst_state", [0, 15])
 def test_worst_s11_in_either_order(worst_state):
     frequency = np.array([76e9, 79e9, 81e9])

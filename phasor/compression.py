@@ -1,0 +1,93 @@
+import re
+
+import numpy as np
+
+from phasor.tone import tone_phasor
+
+CONDUCTING_AMPERES = 10e-6
+STATE_LINE = re.compile(r"^state\s+(\d+)\s+(\S+)$")
+CHOSEN_LINE = re.compile(r"^compressing_state\s+(\d+)$")
+COUNT_LINE = re.compile(r"^bipolars\s*=\s*(\d+)$")
+
+
+class CompressionError(ValueError):
+    pass
+
+
+def read_sp_gains(path):
+    """Each state's .sp gain at the tone and the state that the deck chose as the highest."""
+    gains, chosen = {}, None
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        state, chosen_match = STATE_LINE.match(line), CHOSEN_LINE.match(line)
+        if state:
+            gains[int(state.group(1))] = _number(state.group(2), line)
+        elif chosen_match:
+            chosen = int(chosen_match.group(1))
+        else:
+            raise CompressionError(f"{path}: unread line: {line}")
+    if sorted(gains) != list(range(16)):
+        raise CompressionError(f"{path}: gains for states {sorted(gains)}, expected 0 to 15")
+    if chosen is None:
+        raise CompressionError(f"{path}: no compressing state")
+    if gains[chosen] != max(gains.values()):
+        raise CompressionError(f"{path}: state {chosen} is not the highest-gain state")
+    return gains, chosen
+
+
+def tone_gain_db(time, output, frequency, amplitude, start, stop):
+    """Transducer gain from an open-circuit source peak behind 50 ohm to the output across 50 ohm."""
+    if amplitude <= 0:
+        raise CompressionError("the tone amplitude must be positive")
+    return 20 * np.log10(2 * abs(tone_phasor(time, output, frequency, start, stop)) / amplitude)
+
+
+def read_swing(path):
+    """Each bipolar's highest and lowest VCE and mean emitter current under the tone."""
+    devices, expected = {}, None
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        count = COUNT_LINE.match(line)
+        if count:
+            expected = int(count.group(1))
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise CompressionError(f"{path}: unread line: {line}")
+        devices[fields[0]] = tuple(_number(field, line) for field in fields[1:])
+    if expected is None:
+        raise CompressionError(f"{path}: the number of bipolars was not printed")
+    if len(devices) != expected:
+        raise CompressionError(f"{path}: {len(devices)} bipolars read, the netlist holds {expected}")
+    return devices
+
+
+def swing_figures(devices):
+    """Highest VCE of every bipolar and lowest VCE of those carrying over 10 uA, with where they occur."""
+    if not devices:
+        raise CompressionError("no bipolar was read")
+    high = max(devices.items(), key=lambda item: item[1][0])
+    conducting = {name: values for name, values in devices.items() if abs(values[2]) > CONDUCTING_AMPERES}
+    if not conducting:
+        raise CompressionError("no bipolar conducts more than 10 uA")
+    low = min(conducting.items(), key=lambda item: item[1][1])
+    return {
+        "vce_max_v": high[1][0],
+        "vce_min_v": low[1][1],
+        "worst_high": (high[1][0], high[0]),
+        "worst_low": (low[1][1], low[0]),
+    }
+
+
+def _number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CompressionError(f"not a number in: {line}") from None
+    if not np.isfinite(value):
+        raise CompressionError(f"not a finite number in: {line}")
+    return value
