@@ -22,13 +22,13 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=c1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=b1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=e1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=gnd}
-T {input stage, Nx=2 at 2.0 mA sets gm and keeps Z_D high} 60 -60 0 0 0.2 0.2 {}
+T {input stage, Nx=2 at 2.0 mA sets gm and keeps the collector impedance high} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=c2}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=b2}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=e2}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=gnd}
-T {isolated port, Nx=2 matches Q1 so the coupler sees equal drain ends} 460 -60 0 0 0.2 0.2 {}
+T {isolated port, Nx=2 matches Q1 so the coupler sees equal collectors at p1 and p4} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 -400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 -430 0 0 {name=l9 lab=c3}
 C {lab_pin.sym} -20 -400 0 0 {name=l10 lab=b3}
@@ -51,34 +51,3 @@ C {lab_pin.sym} 400 -730 0 0 {name=l20 lab=b4}
 C {lab_pin.sym} 400 -670 0 0 {name=l21 lab=gnd}
 C {lab_pin.sym} 370 -700 0 0 {name=l22 lab=gnd}
 T {base bypass at its own transistor, series resonant near 79 GHz so the CB base stays grounded} 440 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -600 0 0 {name=Cw1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 800 -630 0 0 {name=l23 lab=c1}
-C {lab_pin.sym} 800 -570 0 0 {name=l24 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 920 -600 0 0 {name=Cw2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 920 -630 0 0 {name=l25 lab=c2}
-C {lab_pin.sym} 920 -570 0 0 {name=l26 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1040 -600 0 0 {name=Cw3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1040 -630 0 0 {name=l27 lab=e3}
-C {lab_pin.sym} 1040 -570 0 0 {name=l28 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1160 -600 0 0 {name=Cw4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1160 -630 0 0 {name=l29 lab=e4}
-C {lab_pin.sym} 1160 -570 0 0 {name=l30 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1280 -600 0 0 {name=Cw5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1280 -630 0 0 {name=l31 lab=e1}
-C {lab_pin.sym} 1280 -570 0 0 {name=l32 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 800 -400 0 0 {name=Cw6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 -430 0 0 {name=l33 lab=b1}
-C {lab_pin.sym} 800 -370 0 0 {name=l34 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 920 -400 0 0 {name=Cw7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 920 -430 0 0 {name=l35 lab=c3}
-C {lab_pin.sym} 920 -370 0 0 {name=l36 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1040 -400 0 0 {name=Cw8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 -430 0 0 {name=l37 lab=c4}
-C {lab_pin.sym} 1040 -370 0 0 {name=l38 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1160 -400 0 0 {name=Cw9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1160 -430 0 0 {name=l39 lab=b3}
-C {lab_pin.sym} 1160 -370 0 0 {name=l40 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1280 -400 0 0 {name=Cw10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1280 -430 0 0 {name=l41 lab=b4}
-C {lab_pin.sym} 1280 -370 0 0 {name=l42 lab=gnd}
-T {estimated wire loads of the core routes} 800 -700 0 0 0.2 0.2 {}

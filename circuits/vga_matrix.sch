@@ -45,10 +45,6 @@ C {lab_pin.sym} -160 140 0 0 {name=l12 lab=off0}
 C {lab_pin.sym} -120 170 0 0 {name=l13 lab=gnd}
 C {lab_pin.sym} -120 140 0 0 {name=l14 lab=gnd}
 T {w=1 um holds an off base near 80 mV against 16 uA and adds about 1 fF} -80 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 140 0 0 {name=Cwire_ap1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 110 0 0 {name=l15 lab=base_ap1}
-C {lab_pin.sym} 400 170 0 0 {name=l16 lab=gnd}
-T {base route} 440 130 0 0 0.2 0.2 {}
 T {unit ap2} -40 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 500 0 0 {name=Qap2_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 470 0 0 {name=l17 lab=out_p}
@@ -69,9 +65,6 @@ C {lab_pin.sym} -120 610 0 0 {name=l27 lab=base_ap2}
 C {lab_pin.sym} -160 640 0 0 {name=l28 lab=off0}
 C {lab_pin.sym} -120 670 0 0 {name=l29 lab=gnd}
 C {lab_pin.sym} -120 640 0 0 {name=l30 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 400 640 0 0 {name=Cwire_ap2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 610 0 0 {name=l31 lab=base_ap2}
-C {lab_pin.sym} 400 670 0 0 {name=l32 lab=gnd}
 T {unit an1} 660 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Qan1_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 720 -30 0 0 {name=l33 lab=out_n}
@@ -92,9 +85,6 @@ C {lab_pin.sym} 580 110 0 0 {name=l43 lab=base_an1}
 C {lab_pin.sym} 540 140 0 0 {name=l44 lab=off1}
 C {lab_pin.sym} 580 170 0 0 {name=l45 lab=gnd}
 C {lab_pin.sym} 580 140 0 0 {name=l46 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1100 140 0 0 {name=Cwire_an1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1100 110 0 0 {name=l47 lab=base_an1}
-C {lab_pin.sym} 1100 170 0 0 {name=l48 lab=gnd}
 T {unit an2} 660 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 500 0 0 {name=Qan2_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 720 470 0 0 {name=l49 lab=out_n}
@@ -115,9 +105,6 @@ C {lab_pin.sym} 580 610 0 0 {name=l59 lab=base_an2}
 C {lab_pin.sym} 540 640 0 0 {name=l60 lab=off1}
 C {lab_pin.sym} 580 670 0 0 {name=l61 lab=gnd}
 C {lab_pin.sym} 580 640 0 0 {name=l62 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1100 640 0 0 {name=Cwire_an2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1100 610 0 0 {name=l63 lab=base_an2}
-C {lab_pin.sym} 1100 670 0 0 {name=l64 lab=gnd}
 T {unit ad1} 1360 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=Qad1_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 -30 0 0 {name=l65 lab=vcc}
@@ -138,9 +125,6 @@ C {lab_pin.sym} 1280 110 0 0 {name=l75 lab=base_ad1}
 C {lab_pin.sym} 1240 140 0 0 {name=l76 lab=off2}
 C {lab_pin.sym} 1280 170 0 0 {name=l77 lab=gnd}
 C {lab_pin.sym} 1280 140 0 0 {name=l78 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1800 140 0 0 {name=Cwire_ad1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 110 0 0 {name=l79 lab=base_ad1}
-C {lab_pin.sym} 1800 170 0 0 {name=l80 lab=gnd}
 T {unit ad2} 1360 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 500 0 0 {name=Qad2_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1420 470 0 0 {name=l81 lab=vcc}
@@ -161,9 +145,6 @@ C {lab_pin.sym} 1280 610 0 0 {name=l91 lab=base_ad2}
 C {lab_pin.sym} 1240 640 0 0 {name=l92 lab=off2}
 C {lab_pin.sym} 1280 670 0 0 {name=l93 lab=gnd}
 C {lab_pin.sym} 1280 640 0 0 {name=l94 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1800 640 0 0 {name=Cwire_ad2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 610 0 0 {name=l95 lab=base_ad2}
-C {lab_pin.sym} 1800 670 0 0 {name=l96 lab=gnd}
 T {unit bp1} 2060 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 0 0 0 {name=Qbp1_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 -30 0 0 {name=l97 lab=out_p}
@@ -184,9 +165,6 @@ C {lab_pin.sym} 1980 110 0 0 {name=l107 lab=base_bp1}
 C {lab_pin.sym} 1940 140 0 0 {name=l108 lab=off3}
 C {lab_pin.sym} 1980 170 0 0 {name=l109 lab=gnd}
 C {lab_pin.sym} 1980 140 0 0 {name=l110 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 2500 140 0 0 {name=Cwire_bp1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2500 110 0 0 {name=l111 lab=base_bp1}
-C {lab_pin.sym} 2500 170 0 0 {name=l112 lab=gnd}
 T {unit bp2} 2060 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 500 0 0 {name=Qbp2_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 470 0 0 {name=l113 lab=out_p}
@@ -207,9 +185,6 @@ C {lab_pin.sym} 1980 610 0 0 {name=l123 lab=base_bp2}
 C {lab_pin.sym} 1940 640 0 0 {name=l124 lab=off3}
 C {lab_pin.sym} 1980 670 0 0 {name=l125 lab=gnd}
 C {lab_pin.sym} 1980 640 0 0 {name=l126 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 2500 640 0 0 {name=Cwire_bp2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2500 610 0 0 {name=l127 lab=base_bp2}
-C {lab_pin.sym} 2500 670 0 0 {name=l128 lab=gnd}
 T {unit bn1} 2760 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2800 0 0 0 {name=Qbn1_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2820 -30 0 0 {name=l129 lab=out_n}
@@ -230,9 +205,6 @@ C {lab_pin.sym} 2680 110 0 0 {name=l139 lab=base_bn1}
 C {lab_pin.sym} 2640 140 0 0 {name=l140 lab=off4}
 C {lab_pin.sym} 2680 170 0 0 {name=l141 lab=gnd}
 C {lab_pin.sym} 2680 140 0 0 {name=l142 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3200 140 0 0 {name=Cwire_bn1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3200 110 0 0 {name=l143 lab=base_bn1}
-C {lab_pin.sym} 3200 170 0 0 {name=l144 lab=gnd}
 T {unit bn2} 2760 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2800 500 0 0 {name=Qbn2_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2820 470 0 0 {name=l145 lab=out_n}
@@ -253,9 +225,6 @@ C {lab_pin.sym} 2680 610 0 0 {name=l155 lab=base_bn2}
 C {lab_pin.sym} 2640 640 0 0 {name=l156 lab=off4}
 C {lab_pin.sym} 2680 670 0 0 {name=l157 lab=gnd}
 C {lab_pin.sym} 2680 640 0 0 {name=l158 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3200 640 0 0 {name=Cwire_bn2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3200 610 0 0 {name=l159 lab=base_bn2}
-C {lab_pin.sym} 3200 670 0 0 {name=l160 lab=gnd}
 T {unit bd1} 3460 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3500 0 0 0 {name=Qbd1_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3520 -30 0 0 {name=l161 lab=vcc}
@@ -276,9 +245,6 @@ C {lab_pin.sym} 3380 110 0 0 {name=l171 lab=base_bd1}
 C {lab_pin.sym} 3340 140 0 0 {name=l172 lab=off5}
 C {lab_pin.sym} 3380 170 0 0 {name=l173 lab=gnd}
 C {lab_pin.sym} 3380 140 0 0 {name=l174 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3900 140 0 0 {name=Cwire_bd1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3900 110 0 0 {name=l175 lab=base_bd1}
-C {lab_pin.sym} 3900 170 0 0 {name=l176 lab=gnd}
 T {unit bd2} 3460 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3500 500 0 0 {name=Qbd2_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3520 470 0 0 {name=l177 lab=vcc}
@@ -299,9 +265,6 @@ C {lab_pin.sym} 3380 610 0 0 {name=l187 lab=base_bd2}
 C {lab_pin.sym} 3340 640 0 0 {name=l188 lab=off5}
 C {lab_pin.sym} 3380 670 0 0 {name=l189 lab=gnd}
 C {lab_pin.sym} 3380 640 0 0 {name=l190 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3900 640 0 0 {name=Cwire_bd2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3900 610 0 0 {name=l191 lab=base_bd2}
-C {lab_pin.sym} 3900 670 0 0 {name=l192 lab=gnd}
 T {unit cp} 4160 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 4200 0 0 0 {name=Qcp_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 4220 -30 0 0 {name=l193 lab=out_p}
@@ -322,9 +285,6 @@ C {lab_pin.sym} 4080 110 0 0 {name=l203 lab=base_cp}
 C {lab_pin.sym} 4040 140 0 0 {name=l204 lab=off6}
 C {lab_pin.sym} 4080 170 0 0 {name=l205 lab=gnd}
 C {lab_pin.sym} 4080 140 0 0 {name=l206 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 4600 140 0 0 {name=Cwire_cp model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4600 110 0 0 {name=l207 lab=base_cp}
-C {lab_pin.sym} 4600 170 0 0 {name=l208 lab=gnd}
 T {unit cn} 4860 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 4900 0 0 0 {name=Qcn_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 4920 -30 0 0 {name=l209 lab=out_n}
@@ -345,9 +305,6 @@ C {lab_pin.sym} 4780 110 0 0 {name=l219 lab=base_cn}
 C {lab_pin.sym} 4740 140 0 0 {name=l220 lab=off7}
 C {lab_pin.sym} 4780 170 0 0 {name=l221 lab=gnd}
 C {lab_pin.sym} 4780 140 0 0 {name=l222 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 5300 140 0 0 {name=Cwire_cn model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 5300 110 0 0 {name=l223 lab=base_cn}
-C {lab_pin.sym} 5300 170 0 0 {name=l224 lab=gnd}
 T {unit cd} 5560 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 5600 0 0 0 {name=Qcd_a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 5620 -30 0 0 {name=l225 lab=vcc}
@@ -368,20 +325,3 @@ C {lab_pin.sym} 5480 110 0 0 {name=l235 lab=base_cd}
 C {lab_pin.sym} 5440 140 0 0 {name=l236 lab=off8}
 C {lab_pin.sym} 5480 170 0 0 {name=l237 lab=gnd}
 C {lab_pin.sym} 5480 140 0 0 {name=l238 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 6000 140 0 0 {name=Cwire_cd model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 6000 110 0 0 {name=l239 lab=base_cd}
-C {lab_pin.sym} 6000 170 0 0 {name=l240 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -400 1200 0 0 {name=Cwire_x_a model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} -400 1170 0 0 {name=l241 lab=x_a}
-C {lab_pin.sym} -400 1230 0 0 {name=l242 lab=gnd}
-T {emitter bus across fifteen units} -360 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 1200 0 0 {name=Cwire_x_b model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} -200 1170 0 0 {name=l243 lab=x_b}
-C {lab_pin.sym} -200 1230 0 0 {name=l244 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=Cwire_out_p model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l245 lab=out_p}
-C {lab_pin.sym} 0 1230 0 0 {name=l246 lab=gnd}
-T {collector bus to the summing node} 40 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1200 0 0 {name=Cwire_out_n model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 0 {name=l247 lab=out_n}
-C {lab_pin.sym} 200 1230 0 0 {name=l248 lab=gnd}

@@ -139,28 +139,26 @@ set left [expr {-16 * $pitch}]
 set right [expr {16 * $pitch}]
 set inner [expr {15 * $pitch}]
 
-# collector buses above the row and emitter buses below it, on metal4; every tap crosses all of them
-set collector_bus {out_p 6.0 out_n 9.0 vcc 12.0}
-set emitter_bus {x_a -8.5 x_b -11.5}
-set tap_top 14.5
-set tap_bottom -11.5
+# collector buses above the row and emitter buses below it, on metal4, 3 um apart against coupling;
+# vcc sits nearest, and every signed tap crosses both out_p and out_n so that the two load alike
+set collector_bus {vcc 6.0 out_p 10.5 out_n 15.0}
+set emitter_bus {x_a -8.5 x_b -13.0}
+set bus_width 1.5
+set tap_top 16.5
+set tap_bottom -13.0
 
 # switch row, ground tap strip, off lines on metal3, then the resistors hanging below
-set switch_y -15.0
-set ground_top -16.0
-set ground_bottom -16.7
-set line_top -18.0
+set switch_y -16.5
+set ground_top [expr {$switch_y - 1.0}]
+set ground_bottom [expr {$switch_y - 1.7}]
+set line_top [expr {$switch_y - 3.0}]
 set line_pitch 1.2
 set resistor_top [expr {$line_top - 9 * $line_pitch - 2.0}]
 set resistor_bottom [expr {$resistor_top - $unit_length - 0.86}]
 
-foreach {name y} $collector_bus {
-    rect metal4 [expr {-$inner}] $y $inner [expr {$y + 2.0}]
-    pin $name metal4 [expr {-$inner + 1.0}] [expr {$y + 1.0}]
-}
-foreach {name y} $emitter_bus {
-    rect metal4 [expr {-$inner}] $y $inner [expr {$y + 2.0}]
-    pin $name metal4 [expr {-$inner + 1.0}] [expr {$y + 1.0}]
+foreach {name y} [concat $collector_bus $emitter_bus] {
+    rect metal4 [expr {-$inner}] $y $inner [expr {$y + $bus_width}]
+    pin $name metal4 [expr {-$inner + 1.0}] [expr {$y + $bus_width / 2.0}]
 }
 for {set bit 0} {$bit < 9} {incr bit} {
     set y [expr {$line_top - $bit * $line_pitch}]
@@ -180,21 +178,22 @@ foreach x [list [expr {-15.5 * $pitch}] [expr {15.5 * $pitch}]] {
 }
 
 proc device {x collector emitter} {
-    global collector_bus emitter_bus tap_top tap_bottom
+    global collector_bus emitter_bus bus_width tap_top tap_bottom
     place npn13G2 $x 0
 
-    # collector: metal1 up out of the device, onto a metal3 tap
+    # collector: metal1 up out of the device, onto a metal3 tap that ends at vcc or crosses both outputs
     rect metal1 [expr {$x - 0.6}] 1.01 [expr {$x + 0.6}] 5.0
-    stack 1 3 [expr {$x - 0.45}] 4.4 [expr {$x + 0.45}] 5.0
-    rect metal3 [expr {$x - 0.6}] 4.4 [expr {$x + 0.6}] $tap_top
+    stack 1 3 [expr {$x - 0.35}] 4.4 [expr {$x + 0.35}] 5.0
     set y [dict get $collector_bus $collector]
-    stack 3 4 [expr {$x - 0.45}] [expr {$y + 0.5}] [expr {$x + 0.45}] [expr {$y + 1.5}]
+    set end [expr {$collector eq "vcc" ? $y + $bus_width : $tap_top}]
+    rect metal3 [expr {$x - 0.4}] 4.4 [expr {$x + 0.4}] $end
+    stack 3 4 [expr {$x - 0.3}] [expr {$y + 0.2}] [expr {$x + 0.3}] [expr {$y + $bus_width - 0.2}]
 
-    # emitter: metal3 tap straight down from the metal2 pad
-    stack 2 3 [expr {$x - 0.45}] -0.45 [expr {$x + 0.45}] 0.45
-    rect metal3 [expr {$x - 0.5}] 0.45 [expr {$x + 0.5}] $tap_bottom
+    # emitter: metal3 tap straight down from the metal2 pad, across both emitter buses
+    stack 2 3 [expr {$x - 0.35}] -0.35 [expr {$x + 0.35}] 0.35
+    rect metal3 [expr {$x - 0.3}] 0.35 [expr {$x + 0.3}] $tap_bottom
     set y [dict get $emitter_bus $emitter]
-    stack 3 4 [expr {$x - 0.4}] [expr {$y + 0.5}] [expr {$x + 0.4}] [expr {$y + 1.5}]
+    stack 3 4 [expr {$x - 0.3}] [expr {$y + 0.2}] [expr {$x + 0.3}] [expr {$y + $bus_width - 0.2}]
 }
 
 set destinations {p {out_p out_n} n {out_n out_p} d {vcc vcc}}
