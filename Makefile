@@ -8,9 +8,9 @@ cells := $(basename $(notdir $(wildcard circuits/*.sch)))
 netlists := $(patsubst %,build/netlist/%.spice,$(cells))
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all python netlist probes cosim logic-bench typ compression test check corners core model p1db clean
+.PHONY: all python netlist probes cosim layout logic-bench typ compression test check corners core model p1db clean
 
-all: python netlist probes cosim
+all: python netlist probes cosim layout
 
 netlist: $(netlists)
 
@@ -22,6 +22,20 @@ build/netlist/%.spice: circuits/%.sch $(wildcard circuits/*.sym) circuits/xschem
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 	@# a leaf that uses the lumped passives carries their models, so that it stands alone
 	@if grep -qiE '^x\S+( \S+)* (ind|balun|coupler)( |$$)' $@; then sed -i '1a .include ../../circuits/passives.spice' $@; fi
+
+# the drawn core: one Magic run draws both leaves from the kit's cells and pcells
+layouts := build/gds/iq_core.gds build/gds/vga_matrix.gds
+
+layout: $(layouts)
+
+# Magic leaves a script that stops on an error with exit status 0, so the outputs are removed first and tested after
+$(layouts) &: layout/core.tcl layout/pcells.py
+	@rm -f $(layouts)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null
+	@for file in $(layouts); do test -s $$file || { echo "layout/core.tcl did not write $$file"; exit 1; }; done
+
+core: all
+	$(SIGNOFF) run signoff/core.toml
 
 # the packages that the measurement code and its tests import
 python: build/python.stamp
@@ -77,7 +91,7 @@ check: all test
 	done
 	@echo "pending items:"; cat signoff/pending
 
-corners core model p1db:
+corners model p1db:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

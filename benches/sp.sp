@@ -1,5 +1,9 @@
 drift-phasor s-parameters of the 16 beam states, 70 to 90 GHz
 .include fixture.spice
+* the leaves that a configuration does not list come from here; a listed leaf replaces its copy
+.include ../build/netlist/vga_gm.spice
+.include ../build/netlist/buffer.spice
+.include ../build/netlist/bias.spice
 .include static_bits.spice
 
 vport_in rfin 0 dc 0 ac 1 portnum 1 z0 50

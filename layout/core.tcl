@@ -13,7 +13,7 @@ file mkdir build/layout build/gds
 
 # kit pcells at these sizes
 set ::env(KLAYOUT_PATH) $kit/libs.tech/klayout
-exec klayout -zz -r layout/pcells.py -rd core_nx=$core_nx -rd bypass_size=$bypass_size \
+exec -ignorestderr klayout -zz -r layout/pcells.py -rd core_nx=$core_nx -rd bypass_size=$bypass_size \
     -rd bypass_feed=$bypass_feed -rd unit_length=$unit_length -rd unit_width=$unit_width \
     -rd switch_width=$switch_width -rd switch_length=$switch_length -rd output=$pcells
 
@@ -130,25 +130,23 @@ gds write build/gds/iq_core.gds
 # vga_matrix
 load vga_matrix -silent
 
-# one row of kit npn13G2 (Nx=1) at this pitch, a shorted dummy at each end; units in pairs,
-# groups a and b interleaved about the centre unit of group c, the right half mirrored
+# two rows of kit npn13G2 (Nx=1): each unit's x_a device sits above its x_b device, the two rows mirrored
+# about a channel that holds the collector buses, so that x_a mirrors x_b and out_p mirrors out_n.
+# groups a and b interleave about the centre unit of group c; a shorted dummy ends each row.
 set pitch 7.5
+set row 9.5
 set order {ap1 bp1 an1 bn1 ad1 bd1 cp cn cd bd2 ad2 bn2 an2 bp2 ap2}
 set control {ap 0 an 1 ad 2 bp 3 bn 4 bd 5 cp 6 cn 7 cd 8}
-set left [expr {-16 * $pitch}]
-set right [expr {16 * $pitch}]
-set inner [expr {15 * $pitch}]
+set inner [expr {7 * $pitch + 0.6}]
+set outer [expr {8.5 * $pitch}]
 
-# collector buses above the row and emitter buses below it, on metal4, 3 um apart against coupling;
-# vcc sits nearest, and every signed tap crosses both out_p and out_n so that the two load alike
-set collector_bus {vcc 6.0 out_p 10.5 out_n 15.0}
-set emitter_bus {x_a -8.5 x_b -13.0}
-set bus_width 1.5
-set tap_top 16.5
-set tap_bottom -13.0
+# metal4 buses: collectors in the channel, vcc in its middle; emitters straight over their row
+set bus_width 1.0
+set collector_bus {out_p 3.5 vcc 0.0 out_n -3.5}
+set emitter_bus {x_a 1 x_b -1}
 
-# switch row, ground tap strip, off lines on metal3, then the resistors hanging below
-set switch_y -16.5
+# below the x_b row: switch row, ground tap strip, off lines on metal3, then the resistors hanging down
+set switch_y [expr {-$row - 6.0}]
 set ground_top [expr {$switch_y - 1.0}]
 set ground_bottom [expr {$switch_y - 1.7}]
 set line_top [expr {$switch_y - 3.0}]
@@ -156,44 +154,58 @@ set line_pitch 1.2
 set resistor_top [expr {$line_top - 9 * $line_pitch - 2.0}]
 set resistor_bottom [expr {$resistor_top - $unit_length - 0.86}]
 
-foreach {name y} [concat $collector_bus $emitter_bus] {
-    rect metal4 [expr {-$inner}] $y $inner [expr {$y + $bus_width}]
-    pin $name metal4 [expr {-$inner + 1.0}] [expr {$y + $bus_width / 2.0}]
+# y of a point given in the cell's own frame, for the upper row (side 1, flipped) or the lower row (side -1)
+proc within {side v} {
+    global row
+    return [expr {$side * ($row - $v)}]
+}
+
+foreach {name y} $collector_bus {
+    rect metal4 [expr {-$inner}] [expr {$y - $bus_width / 2.0}] $inner [expr {$y + $bus_width / 2.0}]
+    pin $name metal4 [expr {-$inner + 0.5}] $y
+}
+foreach {name side} $emitter_bus {
+    rect metal4 [expr {-$inner}] [within $side -0.6] $inner [within $side 0.6]
+    pin $name metal4 [expr {-$inner + 0.5}] [within $side 0]
 }
 for {set bit 0} {$bit < 9} {incr bit} {
     set y [expr {$line_top - $bit * $line_pitch}]
-    rect metal3 [expr {-$inner}] [expr {$y - 0.6}] $inner $y
-    pin off$bit metal3 [expr {-$inner + 0.5}] [expr {$y - 0.3}]
+    rect metal3 [expr {-$outer}] [expr {$y - 0.6}] $outer $y
+    pin off$bit metal3 [expr {-$outer + 0.5}] [expr {$y - 0.3}]
 }
-rect ptapc $left $ground_bottom $right $ground_top
-pin gnd metal1 [expr {$left + 0.5}] [expr {($ground_top + $ground_bottom) / 2.0}]
-rect metal1 [expr {-$inner}] [expr {$resistor_bottom - 0.6}] $inner $resistor_bottom
-pin vb_mx metal1 [expr {-$inner + 1.0}] [expr {$resistor_bottom - 0.3}]
+rect ptapc [expr {-$outer}] $ground_bottom $outer $ground_top
+pin gnd metal1 [expr {-$outer + 0.5}] [expr {($ground_top + $ground_bottom) / 2.0}]
+rect metal1 [expr {-6.5 * $pitch - 0.5}] [expr {$resistor_bottom - 0.6}] [expr {7.5 * $pitch + 0.5}] $resistor_bottom
+pin vb_mx metal1 [expr {-6.5 * $pitch}] [expr {$resistor_bottom - 0.3}]
 
-# dummies: collector, base and emitter shorted on metal1 and tied to the ground strip
-foreach x [list [expr {-15.5 * $pitch}] [expr {15.5 * $pitch}]] {
-    place npn13G2 $x 0
-    rect metal1 [expr {$x - 0.925}] -1.26 [expr {$x + 0.925}] 1.25
-    rect metal1 [expr {$x - 0.4}] $ground_bottom [expr {$x + 0.4}] -1.0
+# dummies: collector, base and emitter shorted on metal1 and tied down to the ground strip
+foreach x [list [expr {-8 * $pitch}] [expr {8 * $pitch}]] {
+    place npn13G2 $x $row v
+    place npn13G2 $x -$row
+    rect metal1 [expr {$x - 0.925}] [within 1 1.25] [expr {$x + 0.925}] [within 1 -1.26]
+    rect metal1 [expr {$x - 0.925}] [within -1 -1.26] [expr {$x + 0.925}] [within -1 1.25]
+    rect metal1 [expr {$x - 0.4}] $ground_bottom [expr {$x + 0.4}] [within 1 0]
 }
 
-proc device {x collector emitter} {
-    global collector_bus emitter_bus bus_width tap_top tap_bottom
-    place npn13G2 $x 0
+proc device {x side collector} {
+    global collector_bus bus_width row
+    if {$side > 0} {
+        place npn13G2 $x $row v
+    } else {
+        place npn13G2 $x -$row
+    }
 
-    # collector: metal1 up out of the device, onto a metal3 tap that ends at vcc or crosses both outputs
-    rect metal1 [expr {$x - 0.6}] 1.01 [expr {$x + 0.6}] 5.0
-    stack 1 3 [expr {$x - 0.35}] 4.4 [expr {$x + 0.35}] 5.0
+    # collector: metal1 out of the device's channel side, a metal3 tap into the channel, ending on its bus;
+    # the two taps of a unit cross, so the upper row's sits left of centre and the lower row's right
+    set tap [expr {$x - 0.55 * $side}]
+    rect metal1 [expr {$x - 0.6}] [within $side 1.01] [expr {$x + 0.6}] [within $side 4.8]
+    stack 1 3 [expr {$tap - 0.3}] [within $side 4.2] [expr {$tap + 0.3}] [within $side 4.8]
     set y [dict get $collector_bus $collector]
-    set end [expr {$collector eq "vcc" ? $y + $bus_width : $tap_top}]
-    rect metal3 [expr {$x - 0.4}] 4.4 [expr {$x + 0.4}] $end
-    stack 3 4 [expr {$x - 0.3}] [expr {$y + 0.2}] [expr {$x + 0.3}] [expr {$y + $bus_width - 0.2}]
+    rect metal3 [expr {$tap - 0.3}] [within $side 4.2] [expr {$tap + 0.3}] [expr {$y - $side * $bus_width / 2.0}]
+    stack 3 4 [expr {$tap - 0.25}] [expr {$y - 0.3}] [expr {$tap + 0.25}] [expr {$y + 0.3}]
 
-    # emitter: metal3 tap straight down from the metal2 pad, across both emitter buses
-    stack 2 3 [expr {$x - 0.35}] -0.35 [expr {$x + 0.35}] 0.35
-    rect metal3 [expr {$x - 0.3}] 0.35 [expr {$x + 0.3}] $tap_bottom
-    set y [dict get $emitter_bus $emitter]
-    stack 3 4 [expr {$x - 0.3}] [expr {$y + 0.2}] [expr {$x + 0.3}] [expr {$y + $bus_width - 0.2}]
+    # emitter: stacked from its metal2 pad onto the bus over the row
+    stack 2 4 [expr {$x - 0.35}] [within $side -0.35] [expr {$x + 0.35}] [within $side 0.35]
 }
 
 set destinations {p {out_p out_n} n {out_n out_p} d {vcc vcc}}
@@ -201,39 +213,39 @@ for {set unit 0} {$unit < 15} {incr unit} {
     set name [lindex $order $unit]
     set group [string range $name 0 1]
     lassign [dict get $destinations [string index $name 1]] to_a to_b
-    set centre [expr {(2 * $unit - 14) * $pitch}]
-    set xa [expr {$centre - 0.5 * $pitch}]
-    set xb [expr {$centre + 0.5 * $pitch}]
-    if {$unit > 7} {
-        lassign [list $xb $xa] xa xb
-    }
-    device $xa $to_a x_a
-    device $xb $to_b x_b
+    set x [expr {($unit - 7) * $pitch}]
+    device $x 1 $to_a
+    device $x -1 $to_b
 
-    # shared base: both base bars joined across the gap, then down to the switch's drain
-    rect metal1 [expr {$centre - 0.5 * $pitch + 0.8}] -1.26 [expr {$centre + 0.5 * $pitch - 0.8}] -1.02
-    rect metal1 [expr {$centre - 0.25}] [expr {$switch_y + 0.9}] [expr {$centre + 0.25}] -1.02
+    # shared base: each base bar out to the gap on the right, joined there by a metal2 strap that runs
+    # on down past the switch, the ground strip and the off lines to the top of the unit's resistor
+    set strap [expr {$x + $pitch / 2.0}]
+    foreach side {1 -1} {
+        rect metal1 [expr {$x + 0.9}] [within $side -1.26] $strap [within $side -1.02]
+        stack 1 2 [expr {$strap - 0.2}] [within $side -1.34] [expr {$strap + 0.2}] [within $side -0.94]
+    }
+    rect metal2 [expr {$strap - 0.2}] $resistor_top [expr {$strap + 0.2}] [within 1 -1.34]
 
     # switch turned so that the drain faces the base, the source the ground strip, the gate the right
-    place nmoshv_switch [expr {$centre + 0.5}] $switch_y 270
-    rect metal1 [expr {$centre - 0.5}] $ground_top [expr {$centre + 0.2}] [expr {$switch_y + 0.23}]
-    rect poly [expr {$centre + 0.6}] [expr {$switch_y + 0.34}] [expr {$centre + 1.5}] [expr {$switch_y + 0.79}]
-    rect poly [expr {$centre + 1.3}] [expr {$switch_y + 0.21}] [expr {$centre + 2.0}] [expr {$switch_y + 0.92}]
-    rect pc [expr {$centre + 1.4}] [expr {$switch_y + 0.31}] [expr {$centre + 1.9}] [expr {$switch_y + 0.82}]
-    stack 1 2 [expr {$centre + 1.4}] [expr {$switch_y + 0.31}] [expr {$centre + 1.9}] [expr {$switch_y + 0.82}]
+    place nmoshv_switch [expr {$strap + 0.5}] $switch_y 270
+    rect metal1 [expr {$strap - 0.25}] [expr {$switch_y + 0.9}] [expr {$strap + 0.25}] [expr {$switch_y + 2.3}]
+    stack 1 2 [expr {$strap - 0.2}] [expr {$switch_y + 1.7}] [expr {$strap + 0.2}] [expr {$switch_y + 2.2}]
+    rect metal1 [expr {$strap - 0.5}] $ground_top [expr {$strap + 0.2}] [expr {$switch_y + 0.23}]
+    rect poly [expr {$strap + 0.6}] [expr {$switch_y + 0.34}] [expr {$strap + 1.5}] [expr {$switch_y + 0.79}]
+    rect poly [expr {$strap + 1.3}] [expr {$switch_y + 0.21}] [expr {$strap + 2.0}] [expr {$switch_y + 0.92}]
+    rect pc [expr {$strap + 1.4}] [expr {$switch_y + 0.31}] [expr {$strap + 1.9}] [expr {$switch_y + 0.82}]
+    stack 1 2 [expr {$strap + 1.4}] [expr {$switch_y + 0.31}] [expr {$strap + 1.9}] [expr {$switch_y + 0.82}]
     set bit [dict get $control $group]
     set line [expr {$line_top - 8 * $line_pitch - 0.6}]
-    rect metal2 [expr {$centre + 1.4}] $line [expr {$centre + 1.9}] [expr {$switch_y + 0.82}]
+    rect metal2 [expr {$strap + 1.4}] $line [expr {$strap + 1.9}] [expr {$switch_y + 0.82}]
     set y [expr {$line_top - $bit * $line_pitch}]
-    stack 2 3 [expr {$centre + 1.45}] [expr {$y - 0.55}] [expr {$centre + 1.85}] [expr {$y - 0.05}]
+    stack 2 3 [expr {$strap + 1.45}] [expr {$y - 0.55}] [expr {$strap + 1.85}] [expr {$y - 0.05}]
 
-    # base on metal2 past the ground strip and the off lines to the top of its resistor
-    stack 1 2 [expr {$centre - 0.25}] [expr {$switch_y + 1.6}] [expr {$centre + 0.25}] [expr {$switch_y + 2.2}]
-    rect metal2 [expr {$centre - 0.25}] $resistor_top [expr {$centre + 0.25}] [expr {$switch_y + 2.2}]
-    place rppd_unit [expr {$centre - 0.25}] [expr {$resistor_top - $unit_length - 0.43}]
-    rect metal1 [expr {$centre - 0.3}] [expr {$resistor_top - 0.3}] [expr {$centre + 0.3}] [expr {$resistor_top + 0.6}]
-    stack 1 2 [expr {$centre - 0.2}] [expr {$resistor_top + 0.1}] [expr {$centre + 0.2}] [expr {$resistor_top + 0.5}]
-    rect metal1 [expr {$centre - 0.25}] $resistor_bottom [expr {$centre + 0.25}] [expr {$resistor_bottom + 0.4}]
+    # resistor: top contact onto the base strap, bottom contact onto the vb_mx bus
+    place rppd_unit [expr {$strap - 0.25}] [expr {$resistor_top - $unit_length - 0.43}]
+    rect metal1 [expr {$strap - 0.3}] [expr {$resistor_top - 0.3}] [expr {$strap + 0.3}] [expr {$resistor_top + 0.6}]
+    stack 1 2 [expr {$strap - 0.2}] [expr {$resistor_top + 0.1}] [expr {$strap + 0.2}] [expr {$resistor_top + 0.5}]
+    rect metal1 [expr {$strap - 0.25}] $resistor_bottom [expr {$strap + 0.25}] [expr {$resistor_bottom + 0.4}]
 }
 
 gds write build/gds/vga_matrix.gds
