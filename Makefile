@@ -37,6 +37,10 @@ $(layouts) &: layout/core.tcl layout/pcells.py
 core: all
 	$(SIGNOFF) run signoff/core.toml
 
+# committed picture of the drawn core
+doc/core.png: doc/core_figure.py $(layouts)
+	klayout -zz -r doc/core_figure.py
+
 # the packages that the measurement code and its tests import
 python: build/python.stamp
 

@@ -137,7 +137,7 @@ set pitch 7.5
 set row 9.5
 set order {ap1 bp1 an1 bn1 ad1 bd1 cp cn cd bd2 ad2 bn2 an2 bp2 ap2}
 set control {ap 0 an 1 ad 2 bp 3 bn 4 bd 5 cp 6 cn 7 cd 8}
-set inner [expr {7 * $pitch + 0.6}]
+set inner [expr {7 * $pitch + 2.0}]
 set outer [expr {8.5 * $pitch}]
 
 # metal4 buses: collectors in the channel, vcc in its middle; emitters straight over their row
@@ -196,9 +196,10 @@ proc device {x side collector} {
     }
 
     # collector: metal1 out of the device's channel side, a metal3 tap into the channel, ending on its bus;
-    # the two taps of a unit cross, so the upper row's sits left of centre and the lower row's right
-    set tap [expr {$x - 0.55 * $side}]
+    # the two taps of a unit pass each other, so they sit 1.5 um either side of centre against coupling
+    set tap [expr {$x - 1.5 * $side}]
     rect metal1 [expr {$x - 0.6}] [within $side 1.01] [expr {$x + 0.6}] [within $side 4.8]
+    rect metal1 $x [within $side 4.2] [expr {$tap - 0.3 * $side}] [within $side 4.8]
     stack 1 3 [expr {$tap - 0.3}] [within $side 4.2] [expr {$tap + 0.3}] [within $side 4.8]
     set y [dict get $collector_bus $collector]
     rect metal3 [expr {$tap - 0.3}] [within $side 4.2] [expr {$tap + 0.3}] [expr {$y - $side * $bus_width / 2.0}]

@@ -51,12 +51,13 @@ the run took 20 minutes on 8 cores.
 ## Set-up
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with
-XSPICE and the Icarus co-simulation library, Icarus Verilog, xschem, GNU make, Python 3 and the
-project's sign-off tool `signoff`. Two commands do the rest, the Python packages included:
+XSPICE and the Icarus co-simulation library, Icarus Verilog, xschem, Magic, KLayout, GNU make,
+Python 3 and the project's sign-off tool `signoff`. Two commands do the rest, the Python packages included:
 
 | Command | What it does |
 |---|---|
 | `make typ` | netlists the leaf cells, simulates S-parameters of the 16 states at typical and prints the constellation, the average gain and the RMS gain and phase errors |
+| `make core` | draws iq_core and vga_matrix (layout/core.tcl in Magic), then runs `signoff run signoff/core.toml`: DRC, LVS, extraction and the two rows on the extracted leaves at every corner |
 | `make check` | what CI runs: builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Both install the Python packages that the measurement code and its tests import (numpy,
@@ -79,6 +80,7 @@ everything that failed is listed in `signoff/pending`, each row with its reason.
 | benches/ | the ngspice decks of every bench, their measurement scripts, and the block benches in benches/blocks |
 | rtl/, tb/ | the beam register, its self-checking bench and the co-simulation driver |
 | phasor/ | measurement code: Touchstone reading, constellation figures, mu, tone phase, headroom |
-| tests/ | pytest tests; inputs made here in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests; inputs made here in tests/cases; planted faults in tests/faults |
+| layout/ | the drawn core: layout/core.tcl draws iq_core and vga_matrix in Magic from the kit's cells and the PCells that layout/pcells.py makes in KLayout |
+| signoff/ | the sign-off configurations (phasor, and core for the drawn leaves), the locked limits and the pending list |
 | doc/ | design note, datasheet, design review table and failure notes |
