@@ -1,10 +1,10 @@
 # device sizes, as in circuits/iq_core.sch and circuits/vga_matrix.sch
-set core_nx 2
-set bypass_size 16
+set core_nx 2             ;# q1 to q4 at 2.0 mA each
+set bypass_size 16        ;# c3 and c4 in um, series resonant near 79 GHz
 set bypass_feed 10
-set unit_length 262
+set unit_length 262       ;# r_u in um, 133 kohm holds the off units to 0.35 mA
 set unit_width 0.5
-set switch_width 1.0
+set switch_width 1.0      ;# holds an off base near 80 mV
 set switch_length 0.45
 
 set kit $::env(PDK_ROOT)/ihp-sg13g2
