@@ -273,9 +273,10 @@ Mismatch
 --------
 
 Twelve fixed-seed mismatch samples at tt gave RMS phase errors at 79 GHz of 1.8 to 8.9 degrees
-and an I/Q phase imbalance whose 3 sigma about the mean is 18.8 degrees. Trials with the mismatch
-of chosen device pairs turned off showed that the kit's HBT area mismatch in Q1 to Q4 dominates
-the imbalance.
+and an I/Q phase imbalance between -14.1 and +18.8 degrees at 3 sigma about its mean of 2.3
+degrees. A one-sigma sensitivity run on the schematic finds the kit's HBT area mismatch of the
+VGA CE pairs dominant (4.4 and 4.6 degrees of the imbalance's 6.6 degree sigma), with Q3 and Q4
+next (1.3 and 1.0 degrees); doc/mismatch.rst has the table.
 
 The kit's HBT mismatch leaves beta alone, yet a unit's current follows beta through the drop
 across R_u. By hand: a unit's base sits Ib R_u below vb_mx, and R_u / beta (about 130 ohm in the plan's estimate)

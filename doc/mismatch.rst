@@ -1,0 +1,162 @@
+I/Q imbalance under mismatch
+============================
+
+The I/Q phase imbalance of drift-phasor is the angle between the Q axis (half the difference of
+states 4 and 12) and the I axis (half the difference of states 0 and 8) at 79 GHz, less 90
+degrees. Under mismatch it is set by the VGA input stages, not by the I/Q generator's transistors.
+Each VGA's CE pair is the capacitance of a resonant interstage (the secondary of B_I or B_Q), so
+an area error in either transistor of a pair detunes that path's interstage alone and rotates I
+against Q.
+
+How the kit models mismatch
+---------------------------
+
+The mismatch bench takes the kit's ``_mismatch`` sections of every model library at tt and draws
+one sample a run, with the seed set to the sample number (1 to 12). Every instance draws its own
+errors once a run, and by signoff's manual the draw holds across the bench's ``alterparam`` and
+``reset``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Parameter drawn
+     - One sigma
+   * - npn13G2
+     - emitter area factor, which scales the saturation and leakage currents, the junction
+       capacitances and the inverse of every series resistance
+     - 10 % for every instance whatever its Nx; beta and the transit time are not drawn
+   * - rppd
+     - sheet resistance, width and length
+     - 1.5 % divided by the square root of the area in square microns, and 0.01 um on each
+       dimension (0.37 % for the 33 ohm swamping resistors, 0.18 % for R_u)
+   * - cap_cmim, cap_rfcmim
+     - area capacitance
+     - 1 % divided by the square root of the area in square microns (0.06 % for 16 um squares)
+   * - sg13_hv_nmos, sg13_hv_pmos
+     - threshold and mobility
+     - 7 mV and 0.5 % (nmos), 4.5 mV and 0.4 % (pmos), each divided by the square root of W L in
+       square microns
+
+Sensitivity
+-----------
+
+Each device was moved by one sigma of its own mismatch model, one at a time, with every other
+device at its nominal draw, and the imbalance was recomputed from states 0, 4, 8 and 12 at tt
+(schematic, a flat scratch copy of the mismatch bench with the kit's mismatch libraries, mm_ok
+turned off on every instance and the drawn parameter set with ``alter``). Every kit device of the
+I/Q generator, both VGA input stages and the bias block was moved (159 devices, MOS threshold and
+mobility separately), and every HBT and R_u of the I matrix in all 16 states (45 devices). The
+combiner and buffer act on I and Q together and cannot move a relative phase, so they were left
+out. A contribution is the root sum square of its devices' shifts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device or group
+     - Shift for one sigma
+     - Contribution to the imbalance's sigma
+   * - VGA CE pair, Q path (Qa and Qb)
+     - 3.26 deg each
+     - 4.60 deg
+   * - VGA CE pair, I path (Qa and Qb)
+     - 3.08 deg each
+     - 4.36 deg
+   * - Q3, CB on the through port
+     - 1.35 deg
+     - 1.35 deg
+   * - Q4, CB on the coupled port
+     - 0.96 deg
+     - 0.96 deg
+   * - both gain matrices (60 unit HBTs, 30 R_u; the I matrix times the square root of 2)
+     - under 0.05 deg each
+     - 0.22 deg, and 0.56 deg added to the RMS phase error
+   * - Q2, isolated port
+     - 0.18 deg
+     - 0.18 deg
+   * - VGA degeneration and emitter resistors, both paths
+     - under 0.09 deg each
+     - 0.18 deg
+   * - coupler MIMs
+     - under 0.08 deg each
+     - 0.11 deg
+   * - Q1, input
+     - 0.06 deg
+     - 0.06 deg
+   * - bias block, all 115 device parameters, the mirrors feeding Q1 and Q2 included
+     - under 0.03 deg each
+     - 0.04 deg
+   * - swamping resistors, base feeds, emitter resistors, bypass and tap MIMs of the I/Q generator
+     - under 0.03 deg each
+     - 0.03 deg
+   * - total
+     -
+     - 6.56 deg (3 sigma 19.7 deg)
+
+The total agrees with the 12-sample run below (a sigma of 5.5 deg from 12 samples). An area
+error in either transistor of a VGA pair moves that path by about 3 degrees and 0.48 dB together,
+because 79 GHz sits on the low side of the interstage's peak (near 83 GHz at tt). The unit
+mismatch of the matrices moves a state's weight by about 3 % of a unit, which is under 0.1 degree
+of RMS phase error a device. The hand estimate of the beta term, which the kit does not draw, is
+in the datasheet's Mismatch section (about 0.4 degree RMS).
+
+Candidate changes
+-----------------
+
+The same one-sigma method, with the VGA pair's and the CB transistors' shifts only (the Q path
+taken equal to the I path), rated these changes at tt. The gain is the mean over states 0, 4, 8
+and 12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Sigma of the imbalance
+     - Gain at 79 GHz
+   * - none
+     - 6.4 deg
+     - 9.5 dB
+   * - VGA CE pair, Q3 and Q4 each as two Nx = 1 instances
+     - 4.6 deg
+     - 9.7 dB
+   * - VGA CE pair at Nx = 1, secondary of B_I and B_Q 404 pH
+     - 1.3 deg
+     - 3.0 dB
+   * - VGA CE pair at Nx = 1, secondary 500 pH
+     - 2.3 deg
+     - 5.2 dB
+   * - VGA CE pair at Nx = 1, secondary 600 pH
+     - 4.0 deg
+     - 7.3 dB
+
+The shift follows the interstage's gain, because the phase error of a resonant node is its
+impedance times the change of capacitance, and the VGA's gain is that impedance times its
+transconductance. A smaller CE device at the same current (Nx = 1 still reaches 345 GHz of fT at
+1.75 mA, against 300 GHz at Nx = 2) lowers the error for a given gain only by about a quarter,
+and doubles the base resistance. Splitting a device into two instances halves the variance only
+because the kit draws one area error per instance whatever its Nx. None of these changes meets a
+3 sigma of 10 degrees at an unchanged gain, so the circuit is unchanged and the row stands as
+below. A lower-Q interstage, or one whose capacitance is not the HBT's, is the remaining lever,
+and its cost in noise figure must be measured.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 12 samples at tt, 79 GHz
+     - Value
+     - Run
+   * - mean of the imbalance
+     - 2.3 deg
+     - ``signoff sim signoff/phasor.toml mismatch --corner tt``, schematic
+   * - 3 sigma of the imbalance about the mean
+     - 16.5 deg (from -14.1 to +18.8 deg)
+     - same run
+   * - worst RMS phase error
+     - 8.9 deg (sample 8, whose imbalance is 14.2 deg)
+     - same run
+   * - RMS phase error, samples 1 to 12
+     - 1.8 to 8.9 deg
+     - same run
