@@ -51,10 +51,17 @@ build/python.stamp:
 
 probes: build/probes/bipolars.control
 
-build/probes/bipolars.control: $(netlists) $(wildcard circuits/*.spice) phasor/netlist.py | build/python.stamp
+# the benches simulate the drawn leaves extracted, whose devices carry the extraction's names
+drawn := iq_core vga_matrix
+extracted := $(patsubst %,build/extracted/%.spice,$(drawn))
+
+$(extracted) &: $(layouts) $(netlists)
+	$(SIGNOFF) extract signoff/phasor.toml $(drawn)
+
+build/probes/bipolars.control: $(netlists) $(extracted) $(wildcard circuits/*.spice) phasor/netlist.py | build/python.stamp
 	@mkdir -p build/probes
 	$(PYTHON) -m phasor.netlist $@ circuits/passives.spice circuits/phasor.spice circuits/iqgen.spice \
-		circuits/vga.spice circuits/combiner.spice $(netlists)
+		circuits/vga.spice circuits/combiner.spice $(filter-out $(patsubst %,build/netlist/%.spice,$(drawn)),$(netlists)) $(extracted)
 
 cosim: build/cosim/function_driver.vvp build/cosim/switching_driver.vvp
 

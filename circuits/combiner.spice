@@ -1,20 +1,24 @@
 .subckt combiner sum_p sum_n rfout vb_buf vb_cbuf vcc gnd
 
 * summing node wires
-* no resistor loads the summing nodes. the buffer's inductive degeneration gives its bases a real input part,
-* which the input balun steps down to about 40 ohm a side, so signed and dumped units see similar collector
-* swings without the noise of a resistor
 xcsum_p sum_p gnd cparasitic C=12f
 xcsum_n sum_n gnd cparasitic C=12f
 
 * input balun
-* 70 pH resonates the 80 fF that two matrix outputs and the route put on each summing node, and the 1:1.9 turns ratio steps the buffer bases down to it
-xbc sum_p sum_n vcc in_p in_n vb_buf balun lp=70p ls=250p k=0.75 kw=0.5
+* 70 pH resonates the summing nodes, and the 1:1 windings hand their current to the buffer's common-base
+* emitters, whose 13 ohm holds each summing node low so signed and dumped units see similar collector swings
+xbc sum_p sum_n vcc in_p in_n tap_in balun lp=70p ls=70p k=0.75 kw=0.5
 xcbc_vcc vcc gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
-xcbc_tap vb_buf gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
+
+* buffer emitter return
+* 45 ohm at the centre tap drops 0.2 V of both sides' 4 mA; it is wide (10 um) for the current density
+* and sees no differential signal, so it adds no noise to it
+xrtap tap_in gnd gnd rppd w=10e-6 l=1.47e-6 m=1 b=0
+xctap tap_in gnd cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
 * buffer
-xbuffer in_p in_n out_p out_n vb_cbuf gnd buffer
+xcbc_tap vb_buf gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
+xbuffer in_p in_n out_p out_n vb_buf vb_cbuf gnd buffer
 
 * output balun
 * 450 pH resonates the collectors, and the 15:1 inductance ratio lifts 50 ohm to several hundred ohms across them

@@ -4,9 +4,10 @@ xcore b1 b2 c1 c2 e1 e2 e3 e4 c3 c4 b3 b4 gnd iq_core
 * input match
 * cdc 490 fF (18 um square) is a dc block whose reactance of 4 ohm barely moves the match
 xcdc rfin match cap_cmim w=18e-6 l=18e-6
-* lg 350 pH and csh 4 fF (1.58 um square) step 50 ohm up to the base, so only part of the input current reaches q1
+* lg 350 pH and csh 5 fF (1.9 um square) step 50 ohm up to the base, so only part of the input current reaches q1.
+* csh is sized on the drawn core, whose b1 route carries 1.9 fF
 xlg match b1 ind l=350p
-xcsh b1 gnd cap_cmim w=1.58e-6 l=1.58e-6
+xcsh b1 gnd cap_cmim w=1.9e-6 l=1.9e-6
 
 * base feeds
 * 2 kohm feeds drop about 6 mV of base current and keep the bias network off the rf nodes
@@ -18,14 +19,17 @@ xrb4 vb_cb b4 gnd rppd w=0.5e-6 l=3.58e-6 m=1 b=0
 xcb2 b2 gnd cap_cmim w=16e-6 l=16e-6
 
 * emitter degeneration
-* le 800 pH gives the input its real part without a resistor in the signal path, so q1 adds little noise,
-* and it holds the collector of q1 and both cb emitters under 0.7 of their bias at -10 dBm at tt
-xle e1 tail1 ind l=800p
-* re1 is 73 ohm (4.5 um by 1 um) because le carries 27 ohm of series resistance, so q1 runs at the
+* le 1.1 nH gives the input its real part without a resistor in the signal path, so q1 adds little noise.
+* it sets the current gain of the whole chain, which holds the vga pairs at 0.74 of their bias at -12 dBm
+* at ff_cold, where they compress first
+xle e1 tail1 ind l=1100p
+* re1 is 64 ohm (4.5 um by 0.835 um) because le carries 36 ohm of series resistance, so q1 runs at the
 * 2.0 mA of q2 and both cb emitters see the same impedance
-xre1 tail1 gnd gnd rppd w=4.5e-6 l=1e-6 m=1 b=0
-* re2 is 100 ohm (4 um by 1.27 um), 0.2 V at 2.0 mA, wide so that q1 and q2 match in current
-xre2 e2 gnd gnd rppd w=4e-6 l=1.27e-6 m=1 b=0
+xre1 tail1 gnd gnd rppd w=4.5e-6 l=0.835e-6 m=1 b=0
+* le2 300 pH degenerates q2 at rf without noise, so less of its base noise reaches the isolated port.
+* re2 is 90 ohm (4 um by 1.12 um) beside the 10 ohm of le2, 0.2 V at 2.0 mA, wide so that q1 and q2 match in current
+xle2 e2 tail2 ind l=300p
+xre2 tail2 gnd gnd rppd w=4e-6 l=1.12e-6 m=1 b=0
 * ce1 400 fF (16.3 um square) bypasses re1, so le alone sets the rf degeneration
 xce1 tail1 gnd cap_cmim w=16.3e-6 l=16.3e-6
 
