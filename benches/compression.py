@@ -9,7 +9,7 @@ from phasor.ring import swing
 TONE = 79e9
 AMPLITUDE = {"small": 0.01589, "large": 0.1589}
 WINDOW = (0.65e-9, 1.0e-9)
-STAGES = ("q1", "q3", "q4", "vga_i_ce", "vga_q_ce", "buffer_ce", "buffer_cb")
+STAGES = ("q1", "q3", "q4", "vga_i_ce", "vga_q_ce", "buffer_input", "buffer_cascode")
 
 
 def main():
