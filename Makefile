@@ -8,7 +8,7 @@ cells := $(basename $(notdir $(wildcard circuits/*.sch)))
 netlists := $(patsubst %,build/netlist/%.spice,$(cells))
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all python netlist probes cosim layout logic-bench typ compression test check corners core model p1db clean
+.PHONY: all python netlist probes cosim layout logic-bench typ compression budget test check corners core model p1db clean
 
 all: python netlist probes cosim layout
 
@@ -89,6 +89,16 @@ compression: all
 	@for corner in tt ss_cold ss_hot ff_hot ff_cold; do \
 		$(SIGNOFF) sim signoff/phasor.toml compression --corner $$corner || exit 1; \
 	done
+
+# gain, noise and compression of each block at every corner, as the design note's tables
+corner_list := tt,ss_cold,ss_hot,ff_hot,ff_cold
+
+# signoff sim exits 1 while a row is missed, so its status is ignored here; doc/budget.py fails on
+# any run that left a figure missing or garbled
+budget: all
+	-$(SIGNOFF) sim signoff/phasor.toml budget noise --corner $(corner_list) -j 1 --out build/budget/chain
+	-$(SIGNOFF) sim signoff/phasor.toml compression --corner $(corner_list) -j 1 --out build/budget/compression
+	$(PYTHON) doc/budget.py build/budget/chain build/budget/compression
 
 test: python
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,181 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+from phasor.noise import BOLTZMANN, SOURCE_KELVIN, NoiseError, device_shares, read_noise_print
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
+BLOCKS = ("iqgen", "vga", "output", "bias", "fixture")
+NAMES = {
+    "iqgen": "I/Q generator",
+    "vga": "VGAs",
+    "output": "combiner and buffer",
+    "bias": "bias",
+    "fixture": "bench drivers and reference",
+}
+GAINS = {"iqgen": "gain_iqgen_db", "vga": "gain_vga_db", "output": "gain_output_db"}
+PREFIXES = {
+    "xdut.xiq.": "iqgen",
+    "xdut.xvga_i.": "vga",
+    "xdut.xvga_q.": "vga",
+    "xdut.xcombiner.": "output",
+    "xdut.xbias.": "bias",
+}
+STAGES = {
+    "iqgen": ("q1", "q3", "q4"),
+    "vga": ("vga_i_ce", "vga_q_ce"),
+    "output": ("buffer_input", "buffer_cascode"),
+}
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+PEAK = re.compile(r"^peak_ratio_(\w+)_state_(\d+)$")
+
+
+class BudgetError(ValueError):
+    pass
+
+
+def read_figures(path):
+    """The name = number lines of a run's log; a line that names a figure but holds no number fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path}: missing")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BudgetError(f"{path}: not a number: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise BudgetError(f"{path}: not a finite number: {line.strip()}")
+        figures[match.group(1)] = value
+    return figures
+
+
+def need(figures, name, path):
+    if name not in figures:
+        raise BudgetError(f"{path}: no {name}")
+    return figures[name]
+
+
+def worst(values, highest=True):
+    """The worst of a corner row: the highest for noise and compression, the lowest for gain."""
+    values = list(values)
+    if not values:
+        raise BudgetError("no value to take the worst of")
+    return max(values) if highest else min(values)
+
+
+def block_of(device):
+    """The block that a noise device belongs to, from its instance path without the kind letter."""
+    path = device.split(".", 1)[1] if "." in device else device
+    for prefix, block in PREFIXES.items():
+        if path.startswith(prefix):
+            return block
+    if path.startswith("xdut"):
+        raise BudgetError(f"device {device} is in no known block")
+    return "fixture"
+
+
+def noise_budget(path, source_ohms=50.0):
+    """Each block's part of the noise factor above 1 in a state's .noise print; the parts add up to F - 1."""
+    try:
+        values = read_noise_print(path)
+    except (NoiseError, OSError) as error:
+        raise BudgetError(str(error)) from None
+    excess = values["inoise_spectrum"] ** 2 / (4.0 * BOLTZMANN * SOURCE_KELVIN * source_ohms)
+    shares = device_shares(values)
+    if abs(sum(shares.values()) - 1.0) > 1e-3:
+        raise BudgetError(f"{path}: the device shares add up to {sum(shares.values()):.4f}, not 1")
+    parts = dict.fromkeys(BLOCKS, 0.0)
+    for device, share in shares.items():
+        parts[block_of(device)] += share * excess
+    return excess, parts
+
+
+def compression_budget(path):
+    """Each block's highest peak signal current against its bias over its stages and both states,
+    with the stage, and the whole-chain gain drop."""
+    figures = read_figures(path)
+    drop = need(figures, "gain_drop_db", path)
+    peaks = {}
+    for name, value in figures.items():
+        match = PEAK.match(name)
+        if match:
+            peaks.setdefault(match.group(1), []).append(value)
+    result = {}
+    for block, stages in STAGES.items():
+        found = [(worst(peaks[stage]), stage) for stage in stages if stage in peaks]
+        if len(found) != len(stages):
+            raise BudgetError(f"{path}: no peak ratio of {', '.join(stage for stage in stages if stage not in peaks)}")
+        result[block] = max(found)
+    return drop, result
+
+
+def corner_budget(chain, compression, corner):
+    gains_path = Path(chain) / "spec" / "budget" / corner / "run.log"
+    gains = read_figures(gains_path)
+    gain = {block: need(gains, name, gains_path) for block, name in GAINS.items()}
+    gain["chain"] = need(gains, "gain_chain_db", gains_path)
+    if abs(sum(gain[block] for block in GAINS) - gain["chain"]) > 0.01:
+        raise BudgetError(f"{gains_path}: the block gains do not add up to the chain's")
+    excess, noise = noise_budget(Path(chain) / "spec" / "noise" / corner / "noise_state_0")
+    drop, peaks = compression_budget(Path(compression) / "spec" / "compression" / corner / "post.log")
+    return {"gain": gain, "excess": excess, "noise": noise, "drop": drop, "peaks": peaks}
+
+
+def table(header, rows):
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda row: "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
+
+
+def tables(budgets):
+    header = ["Block"] + list(budgets) + ["Worst"]
+    gain_rows = []
+    for block in list(GAINS) + ["chain"]:
+        values = [budget["gain"][block] for budget in budgets.values()]
+        name = "whole chain (S21)" if block == "chain" else NAMES[block]
+        gain_rows.append([name] + [f"{value:+.1f}" for value in values] + [f"{worst(values, highest=False):+.1f}"])
+    noise_rows = []
+    blocks = [block for block in BLOCKS if block in ("iqgen", "vga", "output") or any(budget["noise"][block] >= 0.05 for budget in budgets.values())]
+    for block in blocks:
+        values = [budget["noise"][block] for budget in budgets.values()]
+        noise_rows.append([NAMES[block]] + [f"{value:.1f}" for value in values] + [f"{worst(values):.1f}"])
+    excess = [budget["excess"] for budget in budgets.values()]
+    noise_rows.append(["F - 1"] + [f"{value:.1f}" for value in excess] + [f"{worst(excess):.1f}"])
+    figures = [10 * math.log10(1 + value) for value in excess]
+    noise_rows.append(["noise figure, dB"] + [f"{value:.1f}" for value in figures] + [f"{worst(figures):.1f}"])
+    compression_rows = []
+    for block in STAGES:
+        values = [budget["peaks"][block][0] for budget in budgets.values()]
+        compression_rows.append([NAMES[block]] + [f"{value:.2f}" for value in values] + [f"{worst(values):.2f}"])
+    drops = [budget["drop"] for budget in budgets.values()]
+    compression_rows.append(["gain drop at -12 dBm, dB"] + [f"{value:.2f}" for value in drops] + [f"{worst(drops):.2f}"])
+    return {
+        "gain": table(header, gain_rows),
+        "noise": table(header, noise_rows),
+        "compression": table(header, compression_rows),
+    }
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        raise SystemExit("usage: python3 doc/budget.py CHAIN COMPRESSION")
+    budgets = {corner: corner_budget(arguments[0], arguments[1], corner) for corner in CORNERS}
+    for title, text in tables(budgets).items():
+        print(f"{title}\n\n{text}\n")
+    for corner, budget in budgets.items():
+        stages = ", ".join(f"{NAMES[block]} {budget['peaks'][block][1]}" for block in STAGES)
+        print(f"note: {corner} compressing stages: {stages}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except BudgetError as error:
+        raise SystemExit(f"budget: {error}")

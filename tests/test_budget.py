@@ -1,0 +1,158 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from phasor.noise import BOLTZMANN, SOURCE_KELVIN
+
+SPEC = importlib.util.spec_from_file_location("budget", Path(__file__).resolve().parents[1] / "doc" / "budget.py")
+budget = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(budget)
+
+STAGES = ("q1", "q3", "q4", "vga_i_ce", "vga_q_ce", "buffer_input", "buffer_cascode")
+
+
+def noise_print(path, excess, shares):
+    """A one-point .noise print whose devices carry the given shares of the output noise power."""
+    total = 1e-8
+    lines = [
+        "frequency = 7.9e+10",
+        f"inoise_spectrum = {math.sqrt(excess * 4 * BOLTZMANN * SOURCE_KELVIN * 50):.10e}",
+        f"onoise_spectrum = {total:.10e}",
+    ]
+    for device, share in shares.items():
+        lines.append(f"onoise_{device} = {math.sqrt(share) * total:.10e}")
+        lines.append(f"onoise_{device}_ic = {math.sqrt(share / 2) * total:.10e}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def compression_log(path, peaks, drop=0.5):
+    lines = [f"peak_ratio_{stage}_state_{state} = {value}" for (stage, state), value in peaks.items()]
+    lines += [f"gain_drop_db = {drop}", "note: state 0 highest VCE 1.2 V at xdut.xiq.xcore.xq3"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def even_peaks(value=0.5):
+    return {(stage, state): value for stage in STAGES for state in (0, 2)}
+
+
+SHARES = {
+    "q.xdut.xiq.xcore.xq1.qnpn13g2": 0.5,
+    "n.xdut.xvga_i.xgm.xrdegeneration_a.nr1": 0.2,
+    "q.xdut.xvga_q.xgm.xqa.qnpn13g2": 0.1,
+    "q.xdut.xcombiner.xbuffer.xq1.qnpn13g2": 0.2,
+}
+
+
+def test_block_parts_add_up_to_the_known_excess_noise_factor(tmp_path):
+    excess, parts = budget.noise_budget(noise_print(tmp_path / "noise_state_0", 3.0, SHARES))
+    assert excess == pytest.approx(3.0)
+    assert parts["iqgen"] == pytest.approx(1.5)
+    assert parts["vga"] == pytest.approx(0.9)
+    assert parts["output"] == pytest.approx(0.6)
+    assert sum(parts.values()) == pytest.approx(excess)
+
+
+def test_bench_devices_count_apart_from_the_blocks(tmp_path):
+    shares = dict(SHARES, **{"q.xdut.xiq.xcore.xq1.qnpn13g2": 0.4, "n.xdrive_i0.xn1.nsg13_lv_nmos": 0.1})
+    _, parts = budget.noise_budget(noise_print(tmp_path / "noise_state_0", 2.0, shares))
+    assert parts["fixture"] == pytest.approx(0.2)
+
+
+def test_device_of_the_chain_in_no_block_fails(tmp_path):
+    shares = dict(SHARES, **{"q.xdut.xiq.xcore.xq1.qnpn13g2": 0.4, "q.xdut.xother.xq1.qnpn13g2": 0.1})
+    with pytest.raises(budget.BudgetError, match="no known block"):
+        budget.noise_budget(noise_print(tmp_path / "noise_state_0", 2.0, shares))
+
+
+def test_shares_that_do_not_add_up_fail(tmp_path):
+    shares = dict(SHARES, **{"q.xdut.xiq.xcore.xq1.qnpn13g2": 0.3})
+    with pytest.raises(budget.BudgetError, match="add up"):
+        budget.noise_budget(noise_print(tmp_path / "noise_state_0", 2.0, shares))
+
+
+def test_missing_noise_print_fails(tmp_path):
+    with pytest.raises(budget.BudgetError):
+        budget.noise_budget(tmp_path / "noise_state_0")
+
+
+@pytest.mark.parametrize("values", [[0.4, 0.9, 0.6], [0.6, 0.9, 0.4], [0.9, 0.6, 0.4]])
+def test_worst_is_the_highest_or_lowest_in_any_order(values):
+    assert budget.worst(values) == 0.9
+    assert budget.worst(values, highest=False) == 0.4
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(budget.BudgetError):
+        budget.worst([])
+
+
+@pytest.mark.parametrize("states", [(0, 2), (2, 0)])
+def test_highest_peak_of_a_block_over_stages_and_states(tmp_path, states):
+    peaks = even_peaks()
+    peaks[("vga_q_ce", states[0])] = 0.81
+    peaks[("vga_i_ce", states[1])] = 0.74
+    drop, result = budget.compression_budget(compression_log(tmp_path / "post.log", peaks, drop=0.66))
+    assert drop == 0.66
+    assert result["vga"] == (0.81, "vga_q_ce")
+    assert result["iqgen"] == (0.5, "q4")
+
+
+def test_missing_stage_fails(tmp_path):
+    peaks = {key: value for key, value in even_peaks().items() if key[0] != "buffer_cascode"}
+    with pytest.raises(budget.BudgetError, match="buffer_cascode"):
+        budget.compression_budget(compression_log(tmp_path / "post.log", peaks))
+
+
+@pytest.mark.parametrize("text", ["x", "nan", "inf", ""])
+def test_garbled_figure_fails(tmp_path, text):
+    path = compression_log(tmp_path / "post.log", even_peaks())
+    path.write_text(path.read_text().replace("gain_drop_db = 0.5", f"gain_drop_db = {text}"))
+    with pytest.raises(budget.BudgetError):
+        budget.compression_budget(path)
+
+
+def test_missing_drop_fails(tmp_path):
+    path = compression_log(tmp_path / "post.log", even_peaks())
+    path.write_text(path.read_text().replace("gain_drop_db = 0.5\n", ""))
+    with pytest.raises(budget.BudgetError, match="gain_drop_db"):
+        budget.compression_budget(path)
+
+
+def chain_folders(tmp_path, corner, gains):
+    chain, compression = tmp_path / "chain", tmp_path / "compression"
+    log = chain / "spec" / "budget" / corner / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("".join(f"{name} = {value}\n" for name, value in gains.items()))
+    noise_print(chain / "spec" / "noise" / corner / "noise_state_0", 3.0, SHARES)
+    compression_log(compression / "spec" / "compression" / corner / "post.log", even_peaks())
+    return chain, compression
+
+
+def test_corner_reads_gains_that_add_up_to_the_chain(tmp_path):
+    gains = {"gain_iqgen_db": 4.0, "gain_vga_db": -4.0, "gain_output_db": 3.0, "gain_chain_db": 3.0}
+    chain, compression = chain_folders(tmp_path, "tt", gains)
+    result = budget.corner_budget(chain, compression, "tt")
+    assert result["gain"] == {"iqgen": 4.0, "vga": -4.0, "output": 3.0, "chain": 3.0}
+    assert result["excess"] == pytest.approx(3.0)
+    text = budget.tables({"tt": result})
+    assert "+4.0" in text["gain"] and "6.0" in text["noise"] and "0.50" in text["compression"]
+
+
+def test_gains_that_do_not_add_up_fail(tmp_path):
+    gains = {"gain_iqgen_db": 4.0, "gain_vga_db": -4.0, "gain_output_db": 3.0, "gain_chain_db": 2.0}
+    chain, compression = chain_folders(tmp_path, "tt", gains)
+    with pytest.raises(budget.BudgetError, match="add up"):
+        budget.corner_budget(chain, compression, "tt")
+
+
+def test_missing_corner_fails(tmp_path):
+    gains = {"gain_iqgen_db": 4.0, "gain_vga_db": -4.0, "gain_output_db": 3.0, "gain_chain_db": 3.0}
+    chain, compression = chain_folders(tmp_path, "tt", gains)
+    with pytest.raises(budget.BudgetError, match="missing"):
+        budget.corner_budget(chain, compression, "ss_hot")
