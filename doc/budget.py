@@ -3,6 +3,7 @@ import re
 import sys
 from pathlib import Path
 
+from phasor.compression import CompressionError, read_swing
 from phasor.noise import BOLTZMANN, SOURCE_KELVIN, NoiseError, device_shares, read_noise_print
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
@@ -26,6 +27,12 @@ STAGES = {
     "iqgen": ("q1", "q3", "q4"),
     "vga": ("vga_i_ce", "vga_q_ce"),
     "output": ("buffer_input", "buffer_cascode"),
+}
+# the input devices of each stack, whose emitter currents are the block's supply current
+INPUTS = {
+    "iqgen": ("xdut.xiq.xcore.xq1", "xdut.xiq.xcore.xq2"),
+    "vga": ("xdut.xvga_i.xgm.xqa", "xdut.xvga_i.xgm.xqb", "xdut.xvga_q.xgm.xqa", "xdut.xvga_q.xgm.xqb"),
+    "output": ("xdut.xcombiner.xbuffer.xq1", "xdut.xcombiner.xbuffer.xq2"),
 }
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 PEAK = re.compile(r"^peak_ratio_(\w+)_state_(\d+)$")
@@ -115,6 +122,18 @@ def compression_budget(path):
     return drop, result
 
 
+def block_currents(path):
+    """Each block's supply current in amperes, from the mean emitter currents under the -12 dBm tone."""
+    try:
+        devices = read_swing(Path(path))
+    except (CompressionError, OSError) as error:
+        raise BudgetError(str(error)) from None
+    missing = [name for names in INPUTS.values() for name in names if name not in devices]
+    if missing:
+        raise BudgetError(f"{path}: no {', '.join(missing)}")
+    return {block: sum(abs(devices[name][2]) for name in names) for block, names in INPUTS.items()}
+
+
 def corner_budget(chain, compression, corner):
     gains_path = Path(chain) / "spec" / "budget" / corner / "run.log"
     gains = read_figures(gains_path)
@@ -123,8 +142,10 @@ def corner_budget(chain, compression, corner):
     if abs(sum(gain[block] for block in GAINS) - gain["chain"]) > 0.01:
         raise BudgetError(f"{gains_path}: the block gains do not add up to the chain's")
     excess, noise = noise_budget(Path(chain) / "spec" / "noise" / corner / "noise_state_0")
-    drop, peaks = compression_budget(Path(compression) / "spec" / "compression" / corner / "post.log")
-    return {"gain": gain, "excess": excess, "noise": noise, "drop": drop, "peaks": peaks}
+    folder = Path(compression) / "spec" / "compression" / corner
+    drop, peaks = compression_budget(folder / "post.log")
+    currents = block_currents(folder / "compression_0_swing")
+    return {"gain": gain, "excess": excess, "noise": noise, "drop": drop, "peaks": peaks, "currents": currents}
 
 
 def table(header, rows):
@@ -154,6 +175,9 @@ def tables(budgets):
     for block in STAGES:
         values = [budget["peaks"][block][0] for budget in budgets.values()]
         compression_rows.append([NAMES[block]] + [f"{value:.2f}" for value in values] + [f"{worst(values):.2f}"])
+    for block in STAGES:
+        values = [1000 * budget["currents"][block] for budget in budgets.values()]
+        compression_rows.append([f"{NAMES[block]} current, mA"] + [f"{value:.2f}" for value in values] + ["-"])
     drops = [budget["drop"] for budget in budgets.values()]
     compression_rows.append(["gain drop at -12 dBm, dB"] + [f"{value:.2f}" for value in drops] + [f"{worst(drops):.2f}"])
     return {

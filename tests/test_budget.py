@@ -130,7 +130,11 @@ def chain_folders(tmp_path, corner, gains):
     log.parent.mkdir(parents=True)
     log.write_text("".join(f"{name} = {value}\n" for name, value in gains.items()))
     noise_print(chain / "spec" / "noise" / corner / "noise_state_0", 3.0, SHARES)
-    compression_log(compression / "spec" / "compression" / corner / "post.log", even_peaks())
+    folder = compression / "spec" / "compression" / corner
+    compression_log(folder / "post.log", even_peaks())
+    devices = [name for names in budget.INPUTS.values() for name in names] + ["xdut.xiq.xcore.xq3"]
+    rows = [f"{name} 1.2 0.6 -0.002" for name in devices]
+    (folder / "compression_0_swing").write_text("\n".join([f"bipolars = {len(rows)}"] + rows) + "\n")
     return chain, compression
 
 
@@ -141,7 +145,8 @@ def test_corner_reads_gains_that_add_up_to_the_chain(tmp_path):
     assert result["gain"] == {"iqgen": 4.0, "vga": -4.0, "output": 3.0, "chain": 3.0}
     assert result["excess"] == pytest.approx(3.0)
     text = budget.tables({"tt": result})
-    assert "+4.0" in text["gain"] and "6.0" in text["noise"] and "0.50" in text["compression"]
+    assert result["currents"] == {"iqgen": pytest.approx(0.004), "vga": pytest.approx(0.008), "output": pytest.approx(0.004)}
+    assert "+4.0" in text["gain"] and "6.0" in text["noise"] and "0.50" in text["compression"] and "8.00" in text["compression"]
 
 
 def test_gains_that_do_not_add_up_fail(tmp_path):
@@ -156,3 +161,13 @@ def test_missing_corner_fails(tmp_path):
     chain, compression = chain_folders(tmp_path, "tt", gains)
     with pytest.raises(budget.BudgetError, match="missing"):
         budget.corner_budget(chain, compression, "ss_hot")
+
+
+def test_swing_file_without_an_input_device_fails(tmp_path):
+    gains = {"gain_iqgen_db": 4.0, "gain_vga_db": -4.0, "gain_output_db": 3.0, "gain_chain_db": 3.0}
+    chain, compression = chain_folders(tmp_path, "tt", gains)
+    path = compression / "spec" / "compression" / "tt" / "compression_0_swing"
+    rows = [line for line in path.read_text().splitlines()[1:] if not line.startswith("xdut.xvga_q.xgm.xqb ")]
+    path.write_text("\n".join([f"bipolars = {len(rows)}"] + rows) + "\n")
+    with pytest.raises(budget.BudgetError, match="xvga_q.xgm.xqb"):
+        budget.corner_budget(chain, compression, "tt")

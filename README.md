@@ -58,6 +58,7 @@ Python 3 and the project's sign-off tool `signoff`. Two commands do the rest, th
 |---|---|
 | `make typ` | netlists the leaf cells, simulates S-parameters of the 16 states at typical and prints the constellation, the average gain and the RMS gain and phase errors |
 | `make core` | draws iq_core and vga_matrix (layout/core.tcl in Magic), then runs `signoff run signoff/core.toml`: DRC, LVS, extraction and the two rows on the extracted leaves at every corner |
+| `make budget` | simulates the budget, noise and compression benches at the five corners into build/budget and prints the gain, noise and compression table of each block (doc/budget.py) |
 | `make check` | what CI runs: builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Both install the Python packages that the measurement code and its tests import (numpy,
