@@ -129,3 +129,60 @@ run that covers it. Where a cover is still open it is listed in ``signoff/pendin
        the tails, so the VGA input keeps a positive real part from 1 to 200 GHz in both modes.
      - kick bench: each interstage pair kicked in differential and common mode with no RF
        input, the ringing required to decay in every state and corner.
+   * - T1
+     - At -12 dBm and -40 C, power gain into the CB emitters of Q3 and Q4 needs 2.5 to 2.9 mA
+       peak against 1.55 mA of bias; a higher impedance at Q1's collector only moves the excess
+       into Q3 and Q4.
+     - Serious
+     - The compression budget counts Q3 and Q4 and holds the whole chain's measured gain drop
+       at -12 dBm rather than a per-stage cap.
+     - compression bench at every corner, rows ``gain_drop_12dbm``, ``vce_tone_max`` and
+       ``vce_tone_min``; it prints the peak ratio of Q1, Q3, Q4, both VGA pairs and the buffer.
+   * - T2
+     - Doubling the current into the CB emitters, the most that T1 allows, gives about 12.4 dB at
+       tt and 15.2 dB at ss_hot against the 14 dB row.
+     - Serious
+     - Source-referred noise allowances per block, and levers that cost no current (Q2 degenerated
+       by 300 pH, no swamping resistor that does not pay for itself). The noise row is still
+       missed and stays in ``signoff/pending`` with its best figure.
+     - noise bench at every corner with each device's share; the design note's table of each
+       block's noise contribution.
+   * - T3
+     - At 2.7 V the buffer's CB emitters at 1.3 V leave 0.1 V of upward collector swing, about
+       -8 dBm out, where +7 dB of gain at -12 dBm needs -5 dBm.
+     - Serious
+     - The buffer's gain is set by ratios (T6), which holds the ff_cold gain near +6 dB, and its
+       cascode rail sits 0.2 V higher, following the supply through its reference divider.
+     - compression bench: every HBT's VCE under the -12 dBm tone, rows ``vce_tone_max`` and
+       ``vce_tone_min`` at every corner.
+   * - T4
+     - A symmetric coupler at 164 ohm into 15 ohm CB ports reflects 83 % at ports 2 and 3, and
+       Q2's capacitive collector sends it back: 33 degrees or more of RMS phase error.
+     - Serious
+     - No impedance step at Q1's collector; the coupler keeps equal windings and its swamping
+       resistors.
+     - ``sp.iq_phase_imbalance_79_deg`` at every corner, on the extracted core.
+   * - T5
+     - A rule that the source, Q1 and Q2 make half of the output noise passes a noisy Q2 and fails
+       a quiet one.
+     - Minor
+     - Source-referred allowances per contributor replace the share rule.
+     - noise bench shares and the design note's table.
+   * - T6
+     - The gain spread of about 10 dB between ff_cold and ss_hot sets the noise figure at ss_hot
+       against compression at ff_cold; under a per-stage cap of 0.8 the best figure was 15.2 dB
+       at tt and 19.0 dB at ss_hot.
+     - Serious
+     - The buffer is a common-base current buffer fed through a 1:1 balun, so its gain is set by
+       turns and alpha rather than fT: the spread fell from 12.0 to 7.8 dB on the extracted core.
+       The chain's gain drop at -12 dBm is held to 0.7 dB at every corner.
+     - row ``gain_drop_12dbm`` at every corner; the design note's table of each block's gain at
+       every corner; the three attempts in the failure notes.
+   * - T7
+     - The function bench's transient was numerically damped: at ss_cold it read each state's gain
+       1.4 to 2.3 dB under .sp and up to 7 degrees of error where .sp gives 2.5.
+     - Serious
+     - Trap integration with a bounded step inside the tone windows, and the same check on every
+       transient bench that reads an RF amplitude or phase.
+     - The transient accuracy note: per-state gain and phase of the function bench against sp at
+       tt, ss_cold and ff_hot; the compression bench prints its small-signal gain against .sp.
