@@ -117,7 +117,10 @@ xro_q10 vb_mx o_q10 0 rppd w=0.5e-6 l=258.5e-6 m=1 b=0
 xso_q10 o_q10 off_gate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * output buffer
-xbuffer vb_buf vb_buf vcc vcc vb_cbuf 0 buffer
+* the input pair's emitters return through the input balun's secondary to the combiner's 45 ohm centre-tap
+* resistor, whose 1.2 ohm of winding a side is left out
+xbuffer tap_buf tap_buf vcc vcc vb_buf vb_cbuf 0 buffer
+xrtap_buf tap_buf 0 0 rppd w=10e-6 l=1.47e-6 m=1 b=0
 
 .control
 set num_threads=1
@@ -132,6 +135,7 @@ let ic_buf_ma = @q.xbuffer.xq1.qnpn13g2[ic]*1e3
 let e_cb_v = v(e3)
 let x_vga_v = v(x_ia)
 let e_cbuf_v = v(xbuffer.mid_p)
+let e_buf_v = v(tap_buf)
 let vb_ce_v = v(vb_ce)
 let vb_cb_v = v(vb_cb)
 let vb_vga_v = v(vb_vga)
@@ -144,7 +148,7 @@ let vref_mx_v = v(xbias.vref_mx)
 let beta_unit = @q.xqa_i1.qnpn13g2[ic]/@q.xqa_i1.qnpn13g2[ib]
 print vb_ce_v vb_cb_v vb_vga_v vb_mx_v vb_buf_v vb_cbuf_v
 print ic_q1_ma ic_q2_ma ic_vga_ma ic_unit_ma ic_buf_ma
-print e_cb_v x_vga_v e_cbuf_v vref_mx_v
+print e_cb_v x_vga_v e_buf_v e_cbuf_v vref_mx_v
 print bias_supply_ma bias_total_ma ptat_first_ua ptat_ua beta_unit
 .endc
 .end

@@ -4,17 +4,20 @@ combiner small-signal gain, output match and summing-node impedance at 79 GHz
 .include ../../circuits/combiner.spice
 
 * supply and bias stand-ins
+* the sources sit a base current's drop above the bias block's vb_buf and vb_cbuf at tt
 vsupply vcc 0 {vdd}
 vbuf_source buf_source 0 1.085
 xrbuf buf_source vb_buf 0 rppd w=0.5e-6 l=1.7e-6 m=1 b=0
-vcbuf_source cbuf_source 0 2.18
+vcbuf_source cbuf_source 0 2.37
 xrcbuf cbuf_source vb_cbuf 0 rppd w=0.5e-6 l=1.7e-6 m=1 b=0
 
 * vga output stand-in
 isum_p vcc sum_p dc 1.75m
 isum_n vcc sum_n dc 1.75m
-xcsum_p sum_p 0 cap_cmim w=3.65e-6 l=3.65e-6 m=1
-xcsum_n sum_n 0 cap_cmim w=3.65e-6 l=3.65e-6 m=1
+* 107 fF (8.4 um square) stands for two matrix outputs, so the summing node shows the 50 ohm, nearly real
+* impedance at 79 GHz that it has in the whole circuit at tt
+xcsum_p sum_p 0 cap_cmim w=8.4e-6 l=8.4e-6 m=1
+xcsum_n sum_n 0 cap_cmim w=8.4e-6 l=8.4e-6 m=1
 isignal sum_n sum_p dc 0 ac 1
 
 * output port
@@ -27,9 +30,11 @@ xdut sum_p sum_n rfout vb_buf vb_cbuf vcc 0 combiner
 set num_threads=1
 op
 let supply_ma = -i(vsupply)*1e3
-let ic_ce_ma = @q.xdut.xbuffer.xq1.qnpn13g2[ic]*1e3
+let ic_input_ma = @q.xdut.xbuffer.xq1.qnpn13g2[ic]*1e3
 let mid_v = v(xdut.xbuffer.mid_p)
-print supply_ma ic_ce_ma mid_v
+let vb_buf_v = v(vb_buf)
+let vb_cbuf_v = v(vb_cbuf)
+print supply_ma ic_input_ma mid_v vb_buf_v vb_cbuf_v
 
 ac lin 11 76e9 81e9
 let vsum = v(sum_p) - v(sum_n)

@@ -4,19 +4,23 @@ combiner buffer peak signal current at the -10 dBm drive
 .include ../../circuits/combiner.spice
 
 * supply and bias stand-ins
+* the sources sit a base current's drop above the bias block's vb_buf and vb_cbuf at tt
 vsupply vcc 0 {vdd}
 vbuf_source buf_source 0 1.085
 xrbuf buf_source vb_buf 0 rppd w=0.5e-6 l=1.7e-6 m=1 b=0
-vcbuf_source cbuf_source 0 2.18
+vcbuf_source cbuf_source 0 2.37
 xrcbuf cbuf_source vb_cbuf 0 rppd w=0.5e-6 l=1.7e-6 m=1 b=0
 
 * vga output stand-in
-* -10 dBm at rfin and about 3.5 dB to the summing node give 0.15 V peak across it, which 2.0 mA develops in its 76 ohm differential impedance
+* -10 dBm at rfin and 1.9 dB to the summing node in state 2, the highest at tt, give 0.124 V peak across it,
+* which 1.25 mA develops in its 100 ohm differential impedance
 isum_p vcc sum_p dc 1.75m
 isum_n vcc sum_n dc 1.75m
-xcsum_p sum_p 0 cap_cmim w=3.65e-6 l=3.65e-6 m=1
-xcsum_n sum_n 0 cap_cmim w=3.65e-6 l=3.65e-6 m=1
-isignal sum_n sum_p dc 0 sin(0 2.0m 79e9)
+* 107 fF (8.4 um square) stands for two matrix outputs, so the summing node shows the 50 ohm, nearly real
+* impedance at 79 GHz that it has in the whole circuit at tt
+xcsum_p sum_p 0 cap_cmim w=8.4e-6 l=8.4e-6 m=1
+xcsum_n sum_n 0 cap_cmim w=8.4e-6 l=8.4e-6 m=1
+isignal sum_n sum_p dc 0 sin(0 1.25m 79e9)
 
 * output port
 rport rfout 0 50
@@ -53,10 +57,10 @@ let ratio_q1 = max(q1_max - op1.bias_q1, op1.bias_q1 - q1_min)/op1.bias_q1
 let ratio_q2 = max(q2_max - op1.bias_q2, op1.bias_q2 - q2_min)/op1.bias_q2
 let ratio_q3 = max(q3_max - op1.bias_q3, op1.bias_q3 - q3_min)/op1.bias_q3
 let ratio_q4 = max(q4_max - op1.bias_q4, op1.bias_q4 - q4_min)/op1.bias_q4
-let peak_ratio_ce = max(ratio_q1, ratio_q2)
-let peak_ratio_cb = max(ratio_q3, ratio_q4)
+let peak_ratio_input = max(ratio_q1, ratio_q2)
+let peak_ratio_cascode = max(ratio_q3, ratio_q4)
 let vsum_peak_v = (vsum_max - vsum_min)/2
 let vout_peak_v = (vout_max - vout_min)/2
-print vsum_peak_v vout_peak_v peak_ratio_ce peak_ratio_cb
+print vsum_peak_v vout_peak_v peak_ratio_input peak_ratio_cascode
 .endc
 .end
