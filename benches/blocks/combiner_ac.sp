@@ -3,12 +3,15 @@ combiner small-signal gain, output match and summing-node impedance at 79 GHz
 .include ../../circuits/passives.spice
 .include ../../circuits/combiner.spice
 
+* these sources sit a base current's drop above the bias block's vb_buf and vb_cbuf at tt
+.param buffer_base = 1.083
+.param cascode_base = 2.369
+
 * supply and bias stand-ins
-* the sources sit a base current's drop above the bias block's vb_buf and vb_cbuf at tt
 vsupply vcc 0 {vdd}
-vbuf_source buf_source 0 1.085
+vbuf_source buf_source 0 {buffer_base}
 xrbuf buf_source vb_buf 0 rppd w=0.5e-6 l=1.7e-6 m=1 b=0
-vcbuf_source cbuf_source 0 2.37
+vcbuf_source cbuf_source 0 {cascode_base}
 xrcbuf cbuf_source vb_cbuf 0 rppd w=0.5e-6 l=1.7e-6 m=1 b=0
 
 * vga output stand-in

@@ -11,15 +11,19 @@ vcc vcc 0 {vdd}
 * each ce node comes from a replica of its stage fed with a current proportional to absolute
 * temperature, as the bias mirrors will, so that the corners see realistic stage currents.
 * the references sit 3 % above the stage currents to cover the base currents and the 500 ohm drop.
-bref_ce 0 ref_ce i = 2.07m*(temper + 273.15)/300.15
+* the three values are those at 27 C, and a corner may give the bias block's own in their place.
+.param ce_reference = 2.07m
+.param vga_reference = 1.80m
+.param cb_rail = 2.2
+bref_ce 0 ref_ce i = {ce_reference}*(temper + 273.15)/300.15
 xqref_ce ref_ce ref_ce eref_ce 0 npn13G2 Nx=2
 xrref_ce eref_ce 0 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
 rsource_ce ref_ce vb_ce 500
-bref_vga 0 ref_vga i = 1.80m*(temper + 273.15)/300.15
+bref_vga 0 ref_vga i = {vga_reference}*(temper + 273.15)/300.15
 xqref_vga ref_vga ref_vga eref_vga 0 npn13G2 Nx=2
 xrref_vga eref_vga 0 0 rppd w=2e-6 l=0.61e-6 m=1 b=0
 rsource_vga ref_vga vb_vga 500
-vrail_cb rail_cb 0 2.2
+vrail_cb rail_cb 0 {cb_rail}
 rsource_cb rail_cb vb_cb 100
 
 * source

@@ -5,9 +5,9 @@ vga small-signal gain and phase of every level, and input impedance
 .include ../../circuits/passives.spice
 .include ../../circuits/vga.spice
 
-* these bias values hold only at tt: 1.75 mA a side and x_a near 1.3 V
+* these bias values hold only at tt: 1.75 mA a side and x_a at 1.19 V, as the bias block sets them
 .param vb_vga = 1.07
-.param vb_mx = 2.28
+.param vb_mx = 2.175
 .param bit0 = 1
 .param bit1 = 1
 .param bit2 = 0
@@ -95,10 +95,11 @@ echo "supply_current_ma = $&supply_ma"
 let vce_gm = v(xdut.x_a) - v(xdut.xgm.emitter_a)
 let vce_signed = v(out_p) - v(xdut.x_a)
 let vce_dumped = v(vcc) - v(xdut.x_a)
-let veb_off = v(xdut.x_a) - v(xdut.xmatrix.base_ad1)
+* the drawn matrix labels only group c's bases, so the off unit read is c_d
+let veb_off = v(xdut.x_a) - v(xdut.xmatrix.base_cd)
 let vce_min = min(vce_gm, vce_signed)
 let vce_max = max(vce_gm, vce_dumped)
-let base_off = v(xdut.xmatrix.base_ad1)
+let base_off = v(xdut.xmatrix.base_cd)
 echo "vce_min_v = $&vce_min"
 echo "vce_max_v = $&vce_max"
 echo "veb_reverse_max_v = $&veb_off"

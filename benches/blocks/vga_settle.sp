@@ -5,9 +5,9 @@ vga matrix settling when every group moves from p to n, make before break
 .include ../../circuits/passives.spice
 .include ../../circuits/vga.spice
 
-* these bias values hold only at tt: 1.75 mA a side and x_a near 1.3 V
+* these bias values hold only at tt: 1.75 mA a side and x_a at 1.19 V, as the bias block sets them
 .param vb_vga = 1.07
-.param vb_mx = 2.28
+.param vb_mx = 2.175
 .param make = 2n
 .param break = 22n
 .param edge = 50p
@@ -46,18 +46,19 @@ xdriver8 off8 high vlogic 0 sg13g2_buf_2
 xdut in_p in_n out_p out_n vb_mx off0 off1 off2 off3 off4 off5 off6 off7 off8 vcc 0 vga
 
 .options method=gear
-.save v(out_p) v(out_n) v(vcc) v(off1) v(xdut.x_a) v(xdut.x_b) v(xdut.xgm.emitter_a) v(xdut.xgm.emitter_b)
-+ v(xdut.xmatrix.base_an1) v(xdut.xmatrix.base_ap1) v(xdut.xmatrix.base_ad1) v(xdut.xmatrix.base_cn)
+* the drawn matrix labels only group c's bases, so the extracted run probes the c units
+.save v(out_p) v(out_n) v(vcc) v(off7) v(xdut.x_a) v(xdut.x_b) v(xdut.xgm.emitter_a) v(xdut.xgm.emitter_b)
++ v(xdut.xmatrix.base_cn) v(xdut.xmatrix.base_cp) v(xdut.xmatrix.base_cd)
 
 .control
 set num_threads=1
 tran 10p 42n 0 20p
 
 * settling of a base that turns on, before and after the break
-let base = v(xdut.xmatrix.base_an1)
-meas tran make_edge when v(off1)=0.6 fall=1
-meas tran base_held find v(xdut.xmatrix.base_an1) at=21.9n
-meas tran base_final find v(xdut.xmatrix.base_an1) at=41.9n
+let base = v(xdut.xmatrix.base_cn)
+meas tran make_edge when v(off7)=0.6 fall=1
+meas tran base_held find v(xdut.xmatrix.base_cn) at=21.9n
+meas tran base_final find v(xdut.xmatrix.base_cn) at=41.9n
 let band_make = 0.01 * base_held
 let band_final = 0.01 * base_final
 let error_make = abs(base - base_held)
@@ -73,7 +74,7 @@ echo "base_settle_after_break_ns = $&break_settle_ns"
 let vce_gm = v(xdut.x_a) - v(xdut.xgm.emitter_a)
 let vce_signed = v(out_n) - v(xdut.x_a)
 let vce_dumped = v(vcc) - v(xdut.x_a)
-let veb_off = v(xdut.x_a) - v(xdut.xmatrix.base_ad1)
+let veb_off = v(xdut.x_a) - v(xdut.xmatrix.base_cd)
 meas tran vce_gm_min min vce_gm
 meas tran vce_gm_max max vce_gm
 meas tran vce_signed_min min vce_signed

@@ -5,9 +5,9 @@ vga peak signal current of each stage at a 79 ghz tone
 .include ../../circuits/passives.spice
 .include ../../circuits/vga.spice
 
-* these bias values hold only at tt: 1.75 mA a side and x_a near 1.3 V
+* these bias values hold only at tt: 1.75 mA a side and x_a at 1.19 V, as the bias block sets them
 .param vb_vga = 1.07
-.param vb_mx = 2.28
+.param vb_mx = 2.175
 .param tone = 79e9
 .param amplitude = 0.085
 
