@@ -83,4 +83,4 @@ everything that failed is listed in `signoff/pending`, each row with its reason.
 | tests/ | pytest tests; inputs made here in tests/cases; planted faults in tests/faults |
 | layout/ | the drawn core: layout/core.tcl draws iq_core and vga_matrix in Magic from the kit's cells and the PCells that layout/pcells.py makes in KLayout |
 | signoff/ | the sign-off configurations (phasor, and core for the drawn leaves), the locked limits and the pending list |
-| doc/ | design note, datasheet, design review table and failure notes |
+| doc/ | design note, datasheet, design review table, failure notes, and the block and sp runs at the crossings beyond the corners |
