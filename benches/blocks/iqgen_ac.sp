@@ -11,7 +11,7 @@ vcc vcc 0 {vdd}
 * each ce node comes from a replica of its stage fed with a current proportional to absolute
 * temperature, as the bias mirrors will, so that the corners see realistic stage currents.
 * the references sit 3 % above the stage currents to cover the base currents and the 500 ohm drop.
-* the three values are those at 27 C, and a corner may give the bias block's own in their place.
+* the three values suit tt, and a corner may give the bias block's own in their place.
 .param ce_reference = 2.07m
 .param vga_reference = 1.80m
 .param cb_rail = 2.2
