@@ -6,7 +6,8 @@ xcsum_n sum_n gnd cparasitic C=12f
 
 * input balun
 * 70 pH resonates the summing nodes, and the 1:1 windings hand their current to the buffer's common-base
-* emitters, whose 13 ohm holds each summing node low so signed and dumped units see similar collector swings
+* emitters. their 13 ohm, seen through the windings and their loss, holds each summing node near 50 ohm,
+* so signed and dumped units see similar collector swings
 xbc sum_p sum_n vcc in_p in_n tap_in balun lp=70p ls=70p k=0.75 kw=0.5
 xcbc_vcc vcc gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
 
