@@ -353,10 +353,10 @@ C {lab_pin.sym} 1980 2000 0 0 {name=l209 sig_type=std_logic lab=vb_cbuf}
 C {lab_pin.sym} 2020 2030 0 0 {name=l210 sig_type=std_logic lab=replica_e_cbuf}
 C {lab_pin.sym} 2020 2000 0 0 {name=l211 sig_type=std_logic lab=gnd}
 T {one emitter at 20 uA stands in for the 2.0 mA cb pair} 2040 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 2000 0 0 {name=ROFF_cbuf w=0.5e-6 l=26.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 2000 0 0 {name=ROFF_cbuf w=0.5e-6 l=7.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 1970 0 0 {name=l212 sig_type=std_logic lab=replica_e_cbuf}
 C {lab_pin.sym} 2400 2030 0 0 {name=l213 sig_type=std_logic lab=fb_cbuf}
-T {adds the vbe difference between the replica and the real devices, and 0.2 V more so the buffer cascode keeps its collector swing under 1.5 V at 2.7 V} 2440 1980 0 0 0.2 0.2 {}
+T {adds the vbe difference between the replica and the real devices} 2440 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2000 0 0 {name=MK_cbuf model=sg13_hv_nmos spiceprefix=X w=40u l=1u ng=8 m=1 as=7.25p ad=7.25p ps=52.9u pd=52.9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2820 1970 0 0 {name=l214 sig_type=std_logic lab=fb_cbuf}
 C {lab_pin.sym} 2820 2030 0 0 {name=l215 sig_type=std_logic lab=gnd}
