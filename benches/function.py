@@ -6,7 +6,8 @@ import numpy as np
 from phasor.tone import function_figures, tone_phasor
 
 TONE = 79e9
-SETTLE = 0.3e-9
+SETTLE = 0.15e-9
+LEAST_POINTS_PER_PERIOD = 45
 STATES = 16
 
 
@@ -45,18 +46,22 @@ def main():
     for spans in (first, second):
         phasors.append([tone_phasor(time, output, TONE, start + SETTLE, stop) for start, stop in spans])
     figures = function_figures(*phasors)
-    steps = np.diff(time[(time >= first[0][0] + SETTLE) & (time <= first[0][1])])
+    steps = np.concatenate([np.diff(time[(time >= start + SETTLE) & (time <= stop)]) for start, stop in first + second])
+    points_per_period = 1.0 / (TONE * np.mean(steps))
+    if points_per_period < LEAST_POINTS_PER_PERIOD:
+        raise SystemExit(f"{points_per_period:.1f} points a period in the read windows, fewer than {LEAST_POINTS_PER_PERIOD}: the step pacer is not working")
     print(f"worst_phase_error_deg = {figures['worst_phase_error_deg']:.4f}")
     print(f"worst_settling_drift_deg = {figures['worst_settling_drift_deg']:.4f}")
     seconds, points = usage(run / "function_usage")
-    print(f"points_per_period = {1.0 / (TONE * np.mean(steps)):.1f}")
+    print(f"points_per_period = {points_per_period:.1f}")
     print(f"transient_seconds = {seconds:.1f}")
     print(f"time_points = {points}")
     print(f"microseconds_per_point = {1e6 * seconds / points:.1f}")
     for state in range(STATES):
         print(f"phase_error_state_{state}_deg = {figures['error'][state]:.4f}")
         print(f"drift_state_{state}_deg = {figures['drift'][state]:.4f}")
-        print(f"gain_state_{state}_db = {figures['gain'][state] - 20 * np.log10(0.01):.3f}")
+        print(f"gain_state_{state}_db = {figures['gain'][state] - 20 * np.log10(0.01):.4f}")
+        print(f"phase_state_{state}_deg = {figures['phase'][state]:.4f}")
 
 
 if __name__ == "__main__":

@@ -3,27 +3,38 @@ drift-phasor function: the beam register steps the 16 states with a gated 79 GHz
 
 * schedule, matching tb/function_driver.sv: state k is strobed at 175 + 60 k ns and its old units
 * go off 20 ns later; the tone is on in two windows 15 and 28 ns after that
+* a window settles for 0.15 ns and is read over the three whole periods after that
 .param dwell = 60n
 .param first_window = 210n
 .param second_window = 223n
-.param window_length = 0.55n
+.param window_edge = 20p
+.param window_length = 0.19n
 .param tone_amplitude = 0.02
 
 .include beam_cosim.spice
 .model beam d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/function_driver.vvp"] delay=10p
 
 * gated tone through 50 ohm, and the 50 ohm load
-vwindow_a window_a 0 pulse(0 1 {first_window} 50p 50p {window_length} {dwell})
-vwindow_b window_b 0 pulse(0 1 {second_window} 50p 50p {window_length} {dwell})
+vwindow_a window_a 0 pulse(0 1 {first_window} {window_edge} {window_edge} {window_length} {dwell})
+vwindow_b window_b 0 pulse(0 1 {second_window} {window_edge} {window_edge} {window_length} {dwell})
 btone tone 0 v = {tone_amplitude} * (v(window_a) + v(window_b)) * sin(2 * 3.14159265358979 * 79e9 * time)
 rsource tone rfin 50
 rload rfout 0 50
 
+* step pacer: ngspice has one maximum step for the whole run, so the step inside the windows is set
+* by the truncation error of these two capacitors instead; at reltol 1e-3 their swing at five
+* times the tone, against their 2 V offset, holds the step near 60 points a period of the tone
+* while a window is open and leaves it free between the windows
+bpace_sine pace_sine 0 v = 2 + (v(window_a) + v(window_b)) * sin(2 * 3.14159265358979 * 395e9 * time)
+cpace_sine pace_sine 0 1p
+bpace_cosine pace_cosine 0 v = 2 + (v(window_a) + v(window_b)) * cos(2 * 3.14159265358979 * 395e9 * time)
+cpace_cosine pace_cosine 0 1p
+
 .control
 set num_threads=1
-* the tone windows take most of the run; at 1e-3 the solver takes about 25 points a period, which
-* moved the relative phases by under 0.5 degree against 1e-4
-option reltol=1e-3
+* trap, because gear's numerical damping read the gain 1 to 2 dB low at about 30 points a period;
+* reltol 1e-3 keeps the stretches between the windows short, and the pacer sets the windows' step
+option reltol=1e-3 method=trap
 save v(rfout) v(window_a) v(window_b)
 tran 20p 1140n 0 2n
 rusage all > function_usage

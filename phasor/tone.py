@@ -50,6 +50,7 @@ def function_figures(first, second, drift_limit=1.0):
         "error": error,
         "drift": drift,
         "gain": 20.0 * np.log10(np.abs(second)),
+        "phase": np.round(relative, 9) % 360.0,
         "worst_phase_error_deg": float(np.max(error)),
         "worst_settling_drift_deg": float(np.max(drift)),
     }
