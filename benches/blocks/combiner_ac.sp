@@ -36,7 +36,8 @@ let vsum = v(sum_p) - v(sum_n)
 let gain = v(rfout)/vsum
 let zsum = vsum/2
 meas ac gain_79_db find vdb(gain) at=79e9
-meas ac gain_phase_79_deg find vp(gain) at=79e9
+let gain_phase = 180/pi*cph(gain)
+meas ac gain_phase_79_deg find gain_phase at=79e9
 meas ac z_sum_79_ohm find vm(zsum) at=79e9
 meas ac r_sum_79_ohm find vr(zsum) at=79e9
 meas ac x_sum_79_ohm find vi(zsum) at=79e9

@@ -23,9 +23,10 @@ rport rfout 0 50
 
 xdut sum_p sum_n rfout vb_buf vb_cbuf vcc 0 combiner
 
-.options method=gear
 .control
 set num_threads=1
+* trap at 0.1 ps: gear at 0.2 ps read the small-signal gain 0.07 dB and 1.4 degrees off the ac bench's
+option method=trap
 save v(sum_p) v(sum_n) v(rfout) @q.xdut.xbuffer.xq1.qnpn13g2[ic] @q.xdut.xbuffer.xq2.qnpn13g2[ic] @q.xdut.xbuffer.xq3.qnpn13g2[ic] @q.xdut.xbuffer.xq4.qnpn13g2[ic]
 op
 let bias_q1 = @q.xdut.xbuffer.xq1.qnpn13g2[ic]
@@ -33,7 +34,7 @@ let bias_q2 = @q.xdut.xbuffer.xq2.qnpn13g2[ic]
 let bias_q3 = @q.xdut.xbuffer.xq3.qnpn13g2[ic]
 let bias_q4 = @q.xdut.xbuffer.xq4.qnpn13g2[ic]
 
-tran 0.2p 320p 0 0.2p
+tran 0.1p 320p 0 0.1p
 let vsum = v(sum_p) - v(sum_n)
 meas tran vsum_max max vsum from=160p to=320p
 meas tran vsum_min min vsum from=160p to=320p

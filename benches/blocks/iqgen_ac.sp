@@ -28,20 +28,12 @@ rsource source rfin 50
 
 xdut rfin i_p i_n q_p q_n vb_ce vb_cb vb_vga vcc 0 iqgen
 
-* vga input stand-in
+* vga input stand-in: the vga's own transconductors with their collectors held at 1.3 V
+* a lone bipolar with a capacitor in its emitter, the earlier stand-in, shows negative input
+* resistance and made this bench oscillate near 88 GHz
 vcollector collector 0 1.3
-xvga_ip collector i_p evga_ip 0 npn13G2 Nx=2
-xvga_in collector i_n evga_in 0 npn13G2 Nx=2
-xvga_qp collector q_p evga_qp 0 npn13G2 Nx=2
-xvga_qn collector q_n evga_qn 0 npn13G2 Nx=2
-xrvga_ip evga_ip 0 0 rppd w=2e-6 l=0.61e-6 m=1 b=0
-xrvga_in evga_in 0 0 rppd w=2e-6 l=0.61e-6 m=1 b=0
-xrvga_qp evga_qp 0 0 rppd w=2e-6 l=0.61e-6 m=1 b=0
-xrvga_qn evga_qn 0 0 rppd w=2e-6 l=0.61e-6 m=1 b=0
-xcvga_ip evga_ip 0 cap_cmim w=5.7e-6 l=5.7e-6
-xcvga_in evga_in 0 cap_cmim w=5.7e-6 l=5.7e-6
-xcvga_qp evga_qp 0 cap_cmim w=5.7e-6 l=5.7e-6
-xcvga_qn evga_qn 0 cap_cmim w=5.7e-6 l=5.7e-6
+xvga_i i_p i_n collector collector 0 vga_gm
+xvga_q q_p q_n collector collector 0 vga_gm
 
 .control
 set num_threads=1

@@ -32,31 +32,25 @@ rsource source rfin 50
 
 xdut rfin i_p i_n q_p q_n vb_ce vb_cb vb_vga vcc 0 iqgen
 
-* vga input stand-in
+* vga input stand-in: the vga's own transconductors with their collectors held at 1.3 V
+* a lone bipolar with a capacitor in its emitter, the earlier stand-in, shows negative input
+* resistance and made this bench oscillate near 88 GHz
 vcollector collector 0 1.3
-xvga_ip collector i_p evga_ip 0 npn13G2 Nx=2
-xvga_in collector i_n evga_in 0 npn13G2 Nx=2
-xvga_qp collector q_p evga_qp 0 npn13G2 Nx=2
-xvga_qn collector q_n evga_qn 0 npn13G2 Nx=2
-xrvga_ip evga_ip 0 0 rppd w=2e-6 l=0.61e-6 m=1 b=0
-xrvga_in evga_in 0 0 rppd w=2e-6 l=0.61e-6 m=1 b=0
-xrvga_qp evga_qp 0 0 rppd w=2e-6 l=0.61e-6 m=1 b=0
-xrvga_qn evga_qn 0 0 rppd w=2e-6 l=0.61e-6 m=1 b=0
-xcvga_ip evga_ip 0 cap_cmim w=5.7e-6 l=5.7e-6
-xcvga_in evga_in 0 cap_cmim w=5.7e-6 l=5.7e-6
-xcvga_qp evga_qp 0 cap_cmim w=5.7e-6 l=5.7e-6
-xcvga_qn evga_qn 0 cap_cmim w=5.7e-6 l=5.7e-6
+xvga_i i_p i_n collector collector 0 vga_gm
+xvga_q q_p q_n collector collector 0 vga_gm
 
 .control
 set num_threads=1
+* trap: gear at this step read the small-signal Q gain 0.17 dB above the ac bench's
+option method=trap
 op
 let bias_q1 = @q.xdut.xcore.xq1.qnpn13g2[ic]
 let bias_q2 = @q.xdut.xcore.xq2.qnpn13g2[ic]
 let bias_q3 = @q.xdut.xcore.xq3.qnpn13g2[ic]
 let bias_q4 = @q.xdut.xcore.xq4.qnpn13g2[ic]
-let bias_vga = @q.xvga_ip.qnpn13g2[ic]
+let bias_vga = @q.xvga_i.xqa.qnpn13g2[ic]
 
-save @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic] @q.xdut.xcore.xq3.qnpn13g2[ic] @q.xdut.xcore.xq4.qnpn13g2[ic] @q.xvga_ip.qnpn13g2[ic] i_p i_n q_p q_n
+save @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic] @q.xdut.xcore.xq3.qnpn13g2[ic] @q.xdut.xcore.xq4.qnpn13g2[ic] @q.xvga_i.xqa.qnpn13g2[ic] i_p i_n q_p q_n
 tran 0.2p 500p 0 0.2p
 
 * the last 12 cycles, after the bias nodes settle from the rectified drive
@@ -64,7 +58,7 @@ let signal_q1 = abs(@q.xdut.xcore.xq1.qnpn13g2[ic] - op1.bias_q1)
 let signal_q2 = abs(@q.xdut.xcore.xq2.qnpn13g2[ic] - op1.bias_q2)
 let signal_q3 = abs(@q.xdut.xcore.xq3.qnpn13g2[ic] - op1.bias_q3)
 let signal_q4 = abs(@q.xdut.xcore.xq4.qnpn13g2[ic] - op1.bias_q4)
-let signal_vga = abs(@q.xvga_ip.qnpn13g2[ic] - op1.bias_vga)
+let signal_vga = abs(@q.xvga_i.xqa.qnpn13g2[ic] - op1.bias_vga)
 meas tran peak_q1 max signal_q1 from=348p to=500p
 meas tran peak_q2 max signal_q2 from=348p to=500p
 meas tran peak_q3 max signal_q3 from=348p to=500p

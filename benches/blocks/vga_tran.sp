@@ -48,11 +48,12 @@ xdriver8 off8 high vlogic 0 sg13g2_buf_2
 
 xdut in_p in_n out_p out_n vb_mx off0 off1 off2 off3 off4 off5 off6 off7 off8 vcc 0 vga
 
-.options method=gear
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(vcc) i(vsense_p) v(xdut.x_a) v(xdut.xgm.emitter_a) v(xdut.xgm.tail_a)
 
 .control
 set num_threads=1
+* trap, as in the other benches that read an RF amplitude; gear at this step agrees as well
+option method=trap
 tran 0.1p 300p 200p
 
 * the emitter current is read across the 27 ohm degeneration, so keep this value with the resistor
