@@ -20,12 +20,14 @@ ikick_buffer_out_p 0 xdut.xcombiner.out_p pulse(0 {kick} 0.1n 1p 1p 2p 1 1)
 
 .control
 set num_threads=1
-* ringing is read as a ratio of swings, which 1e-3 resolves; 1e-4 would double the run
-option reltol=1e-3
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam state = $code
   reset
-  tran 1p 1.1n 0 1p
+  * reset drops the options set here, so set them after it on every pass
+  * trap at 0.25 ps: gear at 1 ps damped the fast ringing in the early window and read the ratio
+  * up to 40 % above the one synthesized from the ac response, trap at 0.5 ps 25 % below it
+  option method=trap
+  tran 0.25p 1.1n 0 0.25p
   wrdata kick_state_$code v(xdut.i_p) v(xdut.i_n) v(xdut.q_p) v(xdut.q_n) v(xdut.xvga_i.x_a) v(xdut.xvga_i.x_b) v(xdut.xvga_q.x_a) v(xdut.xvga_q.x_b) v(xdut.sum_p) v(xdut.sum_n) v(xdut.xcombiner.in_p) v(xdut.xcombiner.in_n) v(xdut.xcombiner.xbuffer.mid_p) v(xdut.xcombiner.xbuffer.mid_n) v(xdut.xcombiner.out_p) v(xdut.xcombiner.out_n)
   destroy
 end
