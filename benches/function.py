@@ -6,8 +6,8 @@ import numpy as np
 from phasor.tone import function_figures, tone_phasor
 
 TONE = 79e9
-SETTLE = 0.15e-9
-LEAST_POINTS_PER_PERIOD = 45
+SETTLE = 0.14e-9
+LEAST_POINTS_PER_PERIOD = 40
 STATES = 16
 
 

@@ -3,12 +3,12 @@ drift-phasor function: the beam register steps the 16 states with a gated 79 GHz
 
 * schedule, matching tb/function_driver.sv: state k is strobed at 175 + 60 k ns and its old units
 * go off 20 ns later; the tone is on in two windows 15 and 28 ns after that
-* a window settles for 0.15 ns and is read over the three whole periods after that
+* a window settles for 0.14 ns and is read over the two whole periods after that
 .param dwell = 60n
 .param first_window = 210n
 .param second_window = 223n
 .param window_edge = 20p
-.param window_length = 0.19n
+.param window_length = 0.167n
 .param tone_amplitude = 0.02
 
 .include beam_cosim.spice
@@ -22,12 +22,14 @@ rsource tone rfin 50
 rload rfout 0 50
 
 * step pacer: ngspice has one maximum step for the whole run, so the step inside the windows is set
-* by the truncation error of these two capacitors instead; at reltol 1e-3 their swing at five
-* times the tone, against their 2 V offset, holds the step near 60 points a period of the tone
-* while a window is open and leaves it free between the windows
-bpace_sine pace_sine 0 v = 2 + (v(window_a) + v(window_b)) * sin(2 * 3.14159265358979 * 395e9 * time)
+* by the truncation error of these two capacitors instead; at reltol 1e-3 their swing at 325 GHz,
+* against their 2 V offset, holds the step near 50 points a period of the tone from the start of a
+* window to the end of its reading, and leaves it free elsewhere
+vpace_a pace_a 0 pulse(0 1 {first_window} {window_edge} 1p {window_length} {dwell})
+vpace_b pace_b 0 pulse(0 1 {second_window} {window_edge} 1p {window_length} {dwell})
+bpace_sine pace_sine 0 v = 2 + (v(pace_a) + v(pace_b)) * sin(2 * 3.14159265358979 * 325e9 * time)
 cpace_sine pace_sine 0 1p
-bpace_cosine pace_cosine 0 v = 2 + (v(window_a) + v(window_b)) * cos(2 * 3.14159265358979 * 395e9 * time)
+bpace_cosine pace_cosine 0 v = 2 + (v(pace_a) + v(pace_b)) * cos(2 * 3.14159265358979 * 325e9 * time)
 cpace_cosine pace_cosine 0 1p
 
 .control
