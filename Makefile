@@ -60,6 +60,24 @@ typ: all
 	$(SIGNOFF) sim signoff/phasor.toml sp --corner tt
 	$(PYTHON) -m phasor.report build/signoff/phasor.sim.sp/spec/sp/tt
 
+# make typ at every corner, then the fixed-seed mismatch run of the I/Q phase imbalance at tt;
+# a failed row is printed and the sweep goes on, so that one run shows every corner; one
+# simulation at a time, because signoff sim would otherwise start one a core
+corner_names := tt ss_cold ss_hot ff_hot ff_cold
+mismatch_samples := 12
+
+corners: all
+	@status=0; for corner in $(corner_names); do \
+		echo "corner $$corner"; \
+		$(SIGNOFF) sim signoff/phasor.toml sp --corner $$corner -j 1 --out build/corners/sp_$$corner || status=1; \
+		$(PYTHON) -m phasor.report build/corners/sp_$$corner/spec/sp/$$corner || status=1; \
+		echo; \
+	done; \
+	echo "mismatch at tt, $(mismatch_samples) samples"; \
+	$(SIGNOFF) sim signoff/phasor.toml mismatch --corner tt --samples $(mismatch_samples) -j 1 --out build/corners/mismatch || status=1; \
+	$(PYTHON) -m phasor.report --mismatch build/corners/mismatch/spec/mismatch $(mismatch_samples) || status=1; \
+	exit $$status
+
 # no row holds the compression figures yet, so signoff run leaves this bench out
 compression: all
 	@for corner in tt ss_cold ss_hot ff_hot ff_cold; do \
@@ -77,7 +95,7 @@ check: all test
 	done
 	@echo "pending items:"; cat signoff/pending
 
-corners core model p1db:
+core model p1db:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -1,7 +1,10 @@
+import re
+import statistics
 import sys
 from pathlib import Path
 
 from phasor import Constellation, LEVELS, read_states
+from phasor.agreement import AgreementError, read_figures
 
 def constellation_table(folder):
     result = Constellation.from_networks(read_states(folder, "sp_{:02d}.s2p"))
@@ -21,7 +24,40 @@ def constellation_table(folder):
     lines.append(f"I/Q phase imbalance         {result.iq_phase_imbalance(79e9):+7.2f} deg")
     return "\n".join(lines)
 
+def sample_number(folder):
+    numbers = re.findall(r"\d+", folder.name)
+    return (int(numbers[-1]) if numbers else -1, folder.name)
+
+
+def mismatch_table(bench_folder, samples):
+    """Each mismatch sample's RMS phase error and I/Q phase imbalance at 79 GHz, with the mean and
+    3 sigma of the imbalance; sigma is the sample standard deviation."""
+    logs = sorted((path for path in Path(bench_folder).rglob("post.log")), key=lambda path: sample_number(path.parent))
+    if len(logs) != samples or samples < 2:
+        raise SystemExit(f"{bench_folder}: {len(logs)} mismatch samples, expected {samples}")
+    lines = ["sample  RMS phase error deg  I/Q phase imbalance deg"]
+    imbalances = []
+    for log in logs:
+        try:
+            figures = read_figures(log)
+        except AgreementError as error:
+            raise SystemExit(str(error)) from None
+        missing = [name for name in ("rms_phase_79_deg", "iq_phase_imbalance_deg") if name not in figures]
+        if missing:
+            raise SystemExit(f"{log}: no {', '.join(missing)}")
+        imbalances.append(figures["iq_phase_imbalance_deg"])
+        lines.append(f"{log.parent.name:>6}  {figures['rms_phase_79_deg']:19.2f}  {figures['iq_phase_imbalance_deg']:+23.2f}")
+    mean = statistics.mean(imbalances)
+    sigma = statistics.stdev(imbalances)
+    lines.append("")
+    lines.append(f"I/Q phase imbalance, {len(imbalances)} samples: mean {mean:+.2f} deg, 3 sigma {3 * sigma:.2f} deg")
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: python3 -m phasor.report RUN_FOLDER")
-    print(constellation_table(Path(sys.argv[1])))
+    if len(sys.argv) == 4 and sys.argv[1] == "--mismatch":
+        print(mismatch_table(Path(sys.argv[2]), int(sys.argv[3])))
+    elif len(sys.argv) == 2:
+        print(constellation_table(Path(sys.argv[1])))
+    else:
+        raise SystemExit("usage: python3 -m phasor.report RUN_FOLDER, or python3 -m phasor.report --mismatch BENCH_FOLDER SAMPLES")

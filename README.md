@@ -57,6 +57,7 @@ project's sign-off tool `signoff`. Two commands do the rest, the Python packages
 | Command | What it does |
 |---|---|
 | `make typ` | netlists the leaf cells, simulates S-parameters of the 16 states at typical and prints the constellation, the average gain and the RMS gain and phase errors |
+| `make corners` | what `make typ` prints, at each of the five corners, then the I/Q phase imbalance and RMS phase error of the 12 fixed-seed mismatch samples at typical (doc/corners.rst) |
 | `make check` | what CI runs: builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Both install the Python packages that the measurement code and its tests import (numpy,
