@@ -263,11 +263,12 @@ Function bench
 
 The function bench runs the beam register in Icarus through d_cosim, which steps the 16 states
 with a load and a strobe every 60 ns on a 100 MHz clock. A 79 GHz tone at -30 dBm available is
-gated on for two windows of 0.55 ns a state, 15 and 28 ns after the old units go off, and the
-output phase is read over the last 0.25 ns of each window. At tt the run takes 78,209 time
-points at 8.8 ms a point, 11.4 minutes on one thread; over the five corners it takes 62,700 to
-86,700 points at 8.4 to 9.1 ms a point (the sign-off run above). The tone windows are run at a
-relative tolerance of 1e-3, which moved the relative phases by under 0.5 degree against 1e-4.
+gated on for two windows of 0.167 ns a state, 15 and 28 ns after the old units go off, and the
+output phase is read over two whole periods after 0.14 ns of settling. The run integrates by trap
+at a relative tolerance of 1e-3, with a step pacer that holds about 50 points a period while a
+window is read; each state's gain and phase then agree with the sp bench within 0.11 dB and 0.32
+degree at tt, ss_cold and ff_hot (doc/transient_accuracy.rst). At tt the run takes 44,055 time
+points and 438 s on one thread.
 
 Mismatch
 --------

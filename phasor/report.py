@@ -35,7 +35,7 @@ def mismatch_table(bench_folder, samples):
     logs = sorted((path for path in Path(bench_folder).rglob("post.log")), key=lambda path: sample_number(path.parent))
     if len(logs) != samples or samples < 2:
         raise SystemExit(f"{bench_folder}: {len(logs)} mismatch samples, expected {samples}")
-    lines = ["sample  RMS phase error deg  I/Q phase imbalance deg"]
+    lines = ["sample        RMS phase error deg  I/Q phase imbalance deg"]
     imbalances = []
     for log in logs:
         try:
@@ -46,7 +46,7 @@ def mismatch_table(bench_folder, samples):
         if missing:
             raise SystemExit(f"{log}: no {', '.join(missing)}")
         imbalances.append(figures["iq_phase_imbalance_deg"])
-        lines.append(f"{log.parent.name:>6}  {figures['rms_phase_79_deg']:19.2f}  {figures['iq_phase_imbalance_deg']:+23.2f}")
+        lines.append(f"{log.parent.name:<12}  {figures['rms_phase_79_deg']:19.2f}  {figures['iq_phase_imbalance_deg']:+23.2f}")
     mean = statistics.mean(imbalances)
     sigma = statistics.stdev(imbalances)
     lines.append("")
