@@ -24,8 +24,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam state = $code
   reset
   * reset drops the options set here, so set them after it on every pass
-  * trap at 0.25 ps: gear at 1 ps damped the fast ringing in the early window and read the ratio
-  * up to 40 % above the one synthesized from the ac response, trap at 0.5 ps 25 % below it
+  * trap at 0.25 ps: against the ratio synthesized from the ac response, gear at 1 ps read the
+  * worst ratio 11 % below to 38 % above it, trap at 0.5 ps 25 % below, trap at 0.25 ps within 3 %
   option method=trap
   tran 0.25p 1.1n 0 0.25p
   wrdata kick_state_$code v(xdut.i_p) v(xdut.i_n) v(xdut.q_p) v(xdut.q_n) v(xdut.xvga_i.x_a) v(xdut.xvga_i.x_b) v(xdut.xvga_q.x_a) v(xdut.xvga_q.x_b) v(xdut.sum_p) v(xdut.sum_n) v(xdut.xcombiner.in_p) v(xdut.xcombiner.in_n) v(xdut.xcombiner.xbuffer.mid_p) v(xdut.xcombiner.xbuffer.mid_n) v(xdut.xcombiner.out_p) v(xdut.xcombiner.out_n)

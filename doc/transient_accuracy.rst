@@ -121,7 +121,7 @@ the same deck at the same operating point with ``ac 1`` on all eight kick source
 response from 0.02 to 10 GHz in 0.02 GHz steps and from 10.25 to 500 GHz in 0.25 GHz steps,
 times the spectrum of the 0.2 mA, 1-2-1 ps kick, transformed back to time, gives each node's
 linear response without any integration, and the same ``phasor.ring`` measure reads it. This
-synthesis is a study run at tt, states 0 and 5, and is not a committed bench.
+synthesis is a study run at tt, states 0, 5 and 12, and is not a committed bench.
 
 .. list-table::
    :header-rows: 1
@@ -129,26 +129,32 @@ synthesis is a study run at tt, states 0 and 5, and is not a committed bench.
    * - Integration
      - Worst ratio, state 0
      - Worst ratio, state 5
-     - Largest deviation of a single ratio above 0.02
+     - Worst ratio, state 12
+     - Largest deviation of a single ratio above 0.02, states 0 and 5
    * - synthesized from ac
      - 0.106
+     - 0.105
      - 0.105
      -
    * - gear, 1 ps (the earlier setting)
      - 0.111
      - 0.144
+     - 0.094
      - over 100 %
    * - trap, 0.5 ps
      - 0.079
      - 0.080
+     - not run
      - 30 %
    * - trap, 0.25 ps (the setting now)
      - 0.103
      - 0.102
+     - 0.103
      - 21 %
 
 Every worst ratio is a common mode of the I/Q generator's outputs, whose late swing is mostly the
-curvature of a slow bias-node recovery rather than RF ringing. The earlier deck also set
+curvature of a slow bias-node recovery rather than RF ringing. Gear at 1 ps read the ratio high in
+states 0 and 5, where it damped the fast ringing of the early window, and low in state 12. The earlier deck also set
 ``reltol=1e-3`` ahead of its ``reset``, which dropped it, so it ran at 1e-4 all along. With trap at
 0.25 ps the bench reads 0.103 at tt (state 12, I/Q generator Q pair, common mode), against the
 limit of 0.5; a run takes 35 to 40 s of CPU a state, about 10 minutes a corner. Runs:
