@@ -156,9 +156,11 @@ Every worst ratio is a common mode of the I/Q generator's outputs, whose late sw
 curvature of a slow bias-node recovery rather than RF ringing. Gear at 1 ps read the ratio high in
 states 0 and 5, where it damped the fast ringing of the early window, and low in state 12. The earlier deck also set
 ``reltol=1e-3`` ahead of its ``reset``, which dropped it, so it ran at 1e-4 all along. With trap at
-0.25 ps the bench reads 0.103 at tt (state 12, I/Q generator Q pair, common mode), against the
-limit of 0.5; a run takes 35 to 40 s of CPU a state, about 10 minutes a corner. Runs:
-``signoff sim signoff/phasor.toml kick --corner tt`` on the schematic, before and after the change.
+0.25 ps the bench reads 0.103 at tt and 0.179 at ff_hot, both in state 12 on the I/Q generator's Q
+pair in common mode, against the limit of 0.5; the ac synthesis for that state gives 0.105 at tt
+and 0.163 at ff_hot. A run takes 35 to 47 s of CPU a state, 10 to 12.5 minutes a corner. Runs:
+``signoff sim signoff/phasor.toml kick --corner tt`` before and after the change (commits 7828c54
+and d97955b) and ``--corner ff_hot`` after it, on the schematic.
 
 Block transients
 ----------------
