@@ -29,8 +29,6 @@ end
 echo "compressing_state $worst_state" >> compression_sp
 
 * tone runs
-* trap at 0.2 ps, 63 points a period, agrees with .sp; gear or a looser step damps the tone
-option method=trap reltol=1e-4
 foreach code 0 $worst_state
   alterparam state = $code
   foreach amplitude 0.01589 0.1589
@@ -40,6 +38,9 @@ foreach code 0 $worst_state
     end
     alterparam tone_amplitude = $amplitude
     reset
+    * trap at 0.2 ps, 63 points a period, agrees with .sp; gear or a looser step damps the tone.
+    * reset drops options set in .control, so they are set again after it
+    option method=trap reltol=1e-4
     .include ../build/probes/bipolars.save
     save v(rfout) @q.xdut.xiq.xcore.xq1.qnpn13g2[ic] @q.xdut.xiq.xcore.xq3.qnpn13g2[ic] @q.xdut.xiq.xcore.xq4.qnpn13g2[ic] @q.xdut.xvga_i.xgm.xqa.qnpn13g2[ic] @q.xdut.xvga_q.xgm.xqa.qnpn13g2[ic] @q.xdut.xcombiner.xbuffer.xq1.qnpn13g2[ic] @q.xdut.xcombiner.xbuffer.xq3.qnpn13g2[ic]
     tran 0.2p 1.0n 0.6n 0.2p
