@@ -12,9 +12,9 @@ xbc sum_p sum_n vcc in_p in_n tap_in balun lp=70p ls=70p k=0.75 kw=0.5
 xcbc_vcc vcc gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
 
 * buffer emitter return
-* 45 ohm at the centre tap drops 0.2 V of both sides' 4 mA; it is wide (10 um) for the current density
+* 48 ohm at the centre tap drops 0.2 V of both sides' 4 mA; it is wide (10 um) for the current density
 * and sees no differential signal, so it adds no noise to it
-xrtap tap_in gnd gnd rppd w=10e-6 l=1.47e-6 m=1 b=0
+xrtap tap_in gnd gnd rppd w=10e-6 l=1.58e-6 m=1 b=0
 xctap tap_in gnd cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
 * buffer
