@@ -5,9 +5,9 @@ vga peak signal current of each stage at a 79 ghz tone
 .include ../../circuits/passives.spice
 .include ../../circuits/vga.spice
 
-* these bias values hold only at tt: 1.75 mA a side and x_a near 1.3 V
+* these bias values hold only at tt: 1.75 mA a side and x_a at 1.19 V, as the bias block sets them
 .param vb_vga = 1.07
-.param vb_mx = 2.28
+.param vb_mx = 2.175
 .param tone = 79e9
 .param amplitude = 0.085
 
@@ -48,11 +48,12 @@ xdriver8 off8 high vlogic 0 sg13g2_buf_2
 
 xdut in_p in_n out_p out_n vb_mx off0 off1 off2 off3 off4 off5 off6 off7 off8 vcc 0 vga
 
-.options method=gear
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(vcc) i(vsense_p) v(xdut.x_a) v(xdut.xgm.emitter_a) v(xdut.xgm.tail_a)
 
 .control
 set num_threads=1
+* trap, as in the other benches that read an RF amplitude; gear at this step agrees as well
+option method=trap
 tran 0.1p 300p 200p
 
 * the emitter current is read across the 27 ohm degeneration, so keep this value with the resistor

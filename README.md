@@ -59,6 +59,7 @@ Python 3 and the project's sign-off tool `signoff`. Two commands do the rest, th
 | `make typ` | netlists the leaf cells, simulates S-parameters of the 16 states at typical and prints the constellation, the average gain and the RMS gain and phase errors |
 | `make core` | draws iq_core and vga_matrix (layout/core.tcl in Magic), then runs `signoff run signoff/core.toml`: DRC, LVS, extraction and the two rows on the extracted leaves at every corner |
 | `make budget` | simulates the budget, noise and compression benches at the five corners into build/budget and prints the gain, noise and compression table of each block (doc/budget.py) |
+| `make corners` | what `make typ` prints, at each of the five corners, then the I/Q phase imbalance and RMS phase error of the 12 fixed-seed mismatch samples at typical (doc/corners.rst) |
 | `make check` | what CI runs: builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Both install the Python packages that the measurement code and its tests import (numpy,
@@ -84,4 +85,4 @@ everything that failed is listed in `signoff/pending`, each row with its reason.
 | tests/ | pytest tests; inputs made here in tests/cases; planted faults in tests/faults |
 | layout/ | the drawn core: layout/core.tcl draws iq_core and vga_matrix in Magic from the kit's cells and the PCells that layout/pcells.py makes in KLayout |
 | signoff/ | the sign-off configurations (phasor, and core for the drawn leaves), the locked limits and the pending list |
-| doc/ | design note, datasheet, design review table and failure notes |
+| doc/ | design note, datasheet, design review table, failure notes, and the block and sp runs at the crossings beyond the corners |
