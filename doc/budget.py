@@ -170,7 +170,7 @@ def tables(budgets):
     excess = [budget["excess"] for budget in budgets.values()]
     noise_rows.append(["F - 1"] + [f"{value:.1f}" for value in excess] + [f"{worst(excess):.1f}"])
     figures = [10 * math.log10(1 + value) for value in excess]
-    noise_rows.append(["noise figure, dB"] + [f"{value:.1f}" for value in figures] + [f"{worst(figures):.1f}"])
+    noise_rows.append(["noise figure in state 0, dB"] + [f"{value:.1f}" for value in figures] + [f"{worst(figures):.1f}"])
     compression_rows = []
     for block in STAGES:
         values = [budget["peaks"][block][0] for budget in budgets.values()]

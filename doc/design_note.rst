@@ -45,3 +45,144 @@ or stacked spirals of 30 to 50 um, much smaller than a quarter-wave line (about 
 back-end oxide). The lumped models let the design proceed before electromagnetic models of the
 drawn spirals exist, and the Q of 15 is a conservative figure for such spirals on the kit's
 thick top metals. Their capacitors, DC blocks and bypasses are the kit's MIM devices.
+
+Gain, noise and compression by block
+------------------------------------
+
+The chain splits into the I/Q generator (input match, Q1 to Q4, coupler and the two baluns), the
+two VGAs and the combiner with its buffer and output balun. The tables give each block's share of
+the gain, the noise and the compression at 79 GHz in state 0, where the I VGA carries the signal
+and every Q unit is dumped. They come from ``make budget`` on commit eaa0a4f, which runs the
+budget, noise and compression benches at the five corners and prints the tables with
+doc/budget.py. iq_core and vga_matrix are extracted from the drawn core (capacitance only), the
+other leaves are their schematics, and the passives are the lumped models with Q = 15.
+
+Gain is the voltage ratio across each block in the whole circuit (benches/budget.sp): from the
+0.5 V that the source gives a matched input to the I VGA's input, from there to the summing node,
+and from the summing node to rfout. The three add up to S21 in dB.
+
+===================  ====  =======  ======  ======  =======  =====
+Block                tt    ss_cold  ss_hot  ff_hot  ff_cold  Worst
+===================  ====  =======  ======  ======  =======  =====
+I/Q generator        +4.4  +3.7     +3.3    +5.0    +3.9     +3.3
+VGAs                 -4.0  -5.3     -5.7    -3.3    -3.3     -5.7
+combiner and buffer  +2.7  +0.2     -0.6    +4.3    +4.5     -0.6
+whole chain (S21)    +3.1  -1.5     -3.0    +6.0    +5.1     -3.0
+===================  ====  =======  ======  ======  =======  =====
+
+Noise is each block's part of the noise factor above 1, F - 1, summed from the noise bench's
+device shares in state 0 (benches/noise.sp); the parts add up to F - 1. The bias block and the
+bench's drivers give less than 0.05 at every corner and are left out. In that run the noise bench
+failed at ff_hot in state 12, whose operating point did not converge, so it printed no average
+there; state 0 ran at every corner.
+
+===========================  ====  =======  ======  ======  =======  =====
+Block                        tt    ss_cold  ss_hot  ff_hot  ff_cold  Worst
+===========================  ====  =======  ======  ======  =======  =====
+I/Q generator                31.1  25.9     47.4    41.6    22.3     47.4
+VGAs                         36.7  44.9     79.9    33.9    19.6     79.9
+combiner and buffer          5.9   15.5     39.2    3.1     1.9      39.2
+F - 1                        73.7  86.3     166.5   78.6    43.8     166.5
+noise figure in state 0, dB  18.7  19.4     22.2    19.0    16.5     22.2
+===========================  ====  =======  ======  ======  =======  =====
+
+Compression is the highest peak signal current against the bias current of any HBT stage in the
+block (Q1, Q3, Q4; the VGA common-emitter pairs; the buffer's input and cascode devices), over
+state 0 and the highest-gain state, under the -12 dBm tone of the compression bench. The block
+currents are the supply currents of its stacks, and the last row is the whole chain's gain drop
+at -12 dBm against -30 dBm.
+
+===============================  ====  =======  ======  ======  =======  =====
+Block                            tt    ss_cold  ss_hot  ff_hot  ff_cold  Worst
+===============================  ====  =======  ======  ======  =======  =====
+I/Q generator                    0.29  0.39     0.24    0.20    0.34     0.39
+VGAs                             0.60  0.68     0.40    0.51    0.71     0.71
+combiner and buffer              0.46  0.43     0.23    0.43    0.64     0.64
+I/Q generator current, mA        4.03  2.87     4.61    5.85    3.52     -
+VGAs current, mA                 7.03  4.95     8.17    10.32   6.17     -
+combiner and buffer current, mA  4.34  3.01     5.09    6.47    3.83     -
+gain drop at -12 dBm, dB         0.42  0.52     0.17    0.31    0.60     0.60
+===============================  ====  =======  ======  ======  =======  =====
+
+The VGAs and the I/Q generator's common-base devices Q3 and Q4 carry most of the noise, and Q1
+gives 1.6 % of it at tt: the 1.1 nH in Q1's emitter holds the I/Q generator to 3 to 5 dB of gain,
+so everything after Q1 counts almost in full. The noise is worst at ss_hot, where the VGAs lose
+1.8 dB and the combiner and buffer 3.3 dB of gain against tt. The VGA pairs compress first at
+every corner, and most at ff_cold.
+
+Noise against compression
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure in this subsection comes from scratch copies of commit 0430cd1, whose buffer return
+was 45 ohm, with the drawn leaves extracted as above. Their tone runs ran with gear at 0.2 ps,
+because the compression bench of that commit set trap before a reset that dropped it, so they
+are compared only with one another.
+
+A chain scaled by N, with every device and current multiplied by N and every impedance divided
+by N, is N copies of the chain in parallel. The scaled runs used a copy whose bench fixture holds
+N chains on shared ports, iref of N times 50 uA, and source and load of 50/N ohm, with the
+-12 dBm and -30 dBm tones set for that source. Scaling leaves the noise figure and the gain where
+they are and moves the compression by 10 log N dB of input power:
+
+==  ==========  ==============  ==============  ================  =====================
+N   Ports, ohm  NF, ss_hot, dB  S21, ss_hot,    Drop, ff_cold,    Unscaled chain at
+                                dB              dB                -12 - 10 log N dBm, dB
+==  ==========  ==============  ==============  ================  =====================
+1   50          22.29           -2.99           0.60              0.60
+2   25          22.29           -2.99           0.29              0.29
+4   12.5        22.29           -2.99           not run           0.14
+==  ==========  ==============  ==============  ================  =====================
+
+NF is the noise bench's 16-state average, S21 is state 0 from the budget bench, and the drop is
+the compression bench's. The compression run of N = 4 passed the bench's 20 minutes at ff_cold
+and gave no figure. The last column is the highest-gain state (state 6) of a sweep of the tone on
+the unscaled chain at ff_cold.
+
+No current meets the noise row with this gain distribution, and the present current holds the
+gain drop at ff_cold to 0.60 dB; 0.86 times the present current would give 0.70 dB.
+
+On another copy, Q1's emitter inductance Le was cut and the input re-matched with Lg and Csh at
+tt, with Q1 and Q2 left at 2.0 mA, so that the I/Q generator takes more of the gain. The figures
+below are from an ac and .noise deck in state 0 on that copy; the average over the 16 states runs
+about 0.1 dB above state 0 at ss_hot.
+
+=======  ======  ========  ==============  ==========  ==========  ===============
+Le, pH   Lg, pH  Csh, fF   NF, ss_hot, dB  NF, tt, dB  S21, tt,    S21, ff_cold,
+                                                       dB          dB
+=======  ======  ========  ==============  ==========  ==========  ===============
+1100     350     5.7       22.24           18.73       3.09        5.10
+250      239     10.7      18.05           13.42       8.58        11.72
+150      195     12.1      16.57           11.70       10.49       13.94
+80       159     10.8      15.03           9.94        12.60       16.45
+40       149     5.9       13.81           8.63        14.46       not run
+25       155     2.6       13.30           8.09        15.40       20.01
+15       164     left off  12.95           7.73        16.14       21.04
+10       165     left off  12.75           7.52        16.52       21.57
+=======  ======  ========  ==============  ==========  ==========  ===============
+
+The first row is the design of that commit. Re1 follows Le, so that Q1 stays at 2.0 mA; where Csh is left
+off, a 0.5 um square stood in for it. Worst S11 from 76 to 81 GHz stays below -13 dB in every
+re-matched row at every corner run. Raising Q1 and Q2 to 2.9 mA at Le = 25 pH moved the noise
+figure at ss_hot and the I/Q generator's gain by less than 0.1 dB each.
+
+Le = 10 pH meets the target: the noise bench on that copy gives an average of 12.90 dB at ss_hot
+(13.15 dB in the worst state). Q1's own part of F - 1 stays near 2 while the I/Q generator's
+gain rises from 3.3 to 13.4 dB at ss_hot, so F - 1 falls from 166 to 17.9, of which the I/Q
+generator gives 6.3, the VGAs 7.7 and the combiner and buffer 3.8. The chain gain at ff_cold rises
+by 16.5 dB with it, and a sweep of the tone on that copy at ff_cold (highest-gain state) puts the
+0.7 dB gain drop at -28.3 dBm instead of -11.3 dBm. Every block then needs 43 times its present
+current for 0.7 dB at -12 dBm: at that point the VGA pairs peak at 0.71 of their bias and the
+buffer at 0.64, as in the 1.1 nH design at -12 dBm, and Q1 at 0.47.
+
+===================  ===================  =========================
+Block                Present at tt, mA    With Le = 10 pH at tt, mA
+===================  ===================  =========================
+I/Q generator        4.0                  172
+VGAs                 7.0                  300
+combiner and buffer  4.3                  185
+===================  ===================  =========================
+
+That is 1.6 W from 2.5 V against the 80 mW power row, so no current meets both rows with the gain
+taken ahead of the VGAs. Both rows together need the noise after Q1 lowered without more gain
+ahead of the VGAs: in the 10 pH copy Q3, Q4, the VGA pairs and their matrix units still give
+over half of F - 1 at ss_hot.
