@@ -6,7 +6,8 @@ of an automotive radar, on IHP SG13G2 with npn13G2 HBTs. Sixteen states step the
 coupled-inductor quadrature coupler whose through and coupled ports are the emitters of two
 common-base transistors, so the I and Q signals leave the I/Q generator with gain. Two
 differential VGAs weight I and Q with signed steps through a common-base gain matrix, their
-output currents add in a shared load, and a cascode buffer drives the 50 ohm output. A
+output currents add at a shared summing node, and a common-base cascode buffer, fed through a 1:1
+balun, drives the 50 ohm output, so the gain after the VGAs is set by turns rather than by fT. A
 double-buffered beam register in sg13g2_stdcell turns the 4-bit state into the matrix controls on
 one strobe.
 
@@ -60,6 +61,7 @@ Python 3 and the project's sign-off tool `signoff`. Two commands do the rest, th
 | `make core` | draws iq_core and vga_matrix (layout/core.tcl in Magic), then runs `signoff run signoff/core.toml`: DRC, LVS, extraction and the two rows on the extracted leaves at every corner |
 | `make budget` | simulates the budget, noise and compression benches at the five corners into build/budget and prints the gain, noise and compression table of each block (doc/budget.py) |
 | `make corners` | what `make typ` prints, at each of the five corners, then the I/Q phase imbalance and RMS phase error of the 12 fixed-seed mismatch samples at typical (doc/corners.rst) |
+| `make compression` | the compression bench at every corner: the whole chain's gain drop at -12 dBm, each stage's peak signal current against its bias and every HBT's VCE under the tone |
 | `make check` | what CI runs: builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Both install the Python packages that the measurement code and its tests import (numpy,
