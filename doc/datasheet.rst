@@ -4,12 +4,14 @@ drift-phasor datasheet
 drift-phasor is a 4-bit active vector-modulator phase shifter for 76 to 81 GHz on IHP SG13G2.
 An HBT cascode with a lumped quadrature coupler embedded between its common-emitter input and
 two common-base outputs generates I and Q with gain. Two differential VGAs weight them through
-common-base gain matrices, the weighted currents add in a shared load, and a cascode buffer drives
-the 50 ohm output. A double-buffered beam register sets the matrix switches.
+common-base gain matrices, the weighted currents add at a shared summing node, and a common-base
+cascode buffer, fed through a 1:1 balun, drives the 50 ohm output. A double-buffered beam register
+sets the matrix switches.
 
-Every figure below comes from schematic simulations (leaf cells netlisted from xschem, upper
-levels in SPICE, the lumped passives of circuits/passives.spice) unless it says otherwise. No
-layout exists yet, so no figure comes from an extracted netlist, and no figure comes from a model.
+Every figure below comes from simulations in which the drawn leaves, iq_core and vga_matrix, are
+their extracted layouts (capacitance only) and the other leaves are their xschem schematics, with
+the upper levels in SPICE and the lumped passives of circuits/passives.spice, unless it says
+otherwise. No figure comes from a model, which is not built yet.
 
 Ports
 -----
@@ -86,9 +88,9 @@ registers in state 0 (off_i = 110110110, off_q = 011011011).
 Results
 -------
 
-The figures come from one run of ``.ci/run`` (which runs ``signoff run signoff/phasor.toml``) in
-a fresh clone of commit fb10d9c, on the schematic. The plots come from the sp run at tt of the same
-circuit on commit 9636530, whose sp figures are identical, and were made by doc/plots.py.
+The figures come from one run of ``.ci/run`` (which runs ``signoff run`` on signoff/core.toml
+and signoff/phasor.toml) in a fresh clone of commit 0b008ce, with the drawn core extracted. The
+plots come from that run's sp bench at tt and were made by doc/plots.py.
 
 .. list-table:: Main figures at each corner
    :header-rows: 1
@@ -100,52 +102,52 @@ circuit on commit 9636530, whose sp figures are identical, and were made by doc/
      - ff_hot
      - ff_cold
    * - Average gain at 79 GHz, dB
-     - 10.1
-     - 4.1
-     - 0.8
-     - 13.5
-     - 13.7
+     - 3.7
+     - -0.8
+     - -2.4
+     - 6.6
+     - 5.6
    * - RMS phase error at 76 / 79 / 81 GHz, deg
-     - 4.2 / 2.6 / 2.7
-     - 4.1 / 1.5 / 2.8
-     - 5.2 / 2.3 / 2.1
-     - 2.8 / 1.9 / 2.6
-     - 3.0 / 1.9 / 2.5
+     - 5.3 / 3.9 / 3.9
+     - 6.0 / 3.7 / 3.9
+     - 7.2 / 5.1 / 4.5
+     - 3.6 / 2.7 / 3.1
+     - 3.6 / 2.5 / 2.8
    * - RMS gain error, worst 76 to 81 GHz, dB
-     - 0.56
+     - 0.55
+     - 0.60
+     - 0.62
      - 0.53
-     - 0.59
-     - 0.59
-     - 0.65
+     - 0.58
    * - Worst S11, 76 to 81 GHz, dB
-     - -12.6
-     - -18.8
-     - -17.2
-     - -9.2
-     - -8.5
+     - -12.3
+     - -17.0
+     - -17.0
+     - -9.3
+     - -8.6
    * - I/Q phase imbalance at 79 GHz, deg
-     - -0.5
-     - +0.3
-     - -1.6
-     - +1.6
-     - +3.7
+     - -1.5
+     - -1.9
+     - -4.4
+     - +1.5
+     - +3.3
    * - Average noise figure at 79 GHz, dB
-     - 17.9
-     - 18.0
-     - 21.0
-     - 18.5
-     - 15.9
+     - 18.9
+     - 19.5
+     - 22.3
+     - 19.2
+     - 16.9
    * - Function: worst state phase error / worst drift between windows, deg
-     - 3.2 / 0.18
-     - 7.0 / 0.31
-     - 5.4 / 0.31
-     - 6.1 / 0.14
-     - 4.1 / 0.12
-   * - Highest / lowest HBT VCE, V
+     - 6.3 / 0.05
+     - 6.5 / 0.06
+     - 8.8 / 0.36
+     - 4.9 / 0.02
+     - 5.2 / 0.01
+   * - Highest / lowest HBT VCE, no tone, V
      - 1.30 / 0.74
      - 1.34 / 0.81
      - 1.42 / 0.48
-     - 1.41 / 0.63
+     - 1.41 / 0.62
      - 1.38 / 0.81
    * - Highest reverse VEB, V
      - 1.12
@@ -154,77 +156,29 @@ circuit on commit 9636530, whose sp figures are identical, and were made by doc/
      - 1.20
      - 1.39
    * - Rail loop phase margin, least, deg
-     - 60.6
-     - 66.1
+     - 60.7
+     - 66.2
      - 82.9
-     - 55.7
-     - 59.7
+     - 55.8
+     - 59.8
+
+Edwards-Sinsky mu is at least 1.04 from 1 to 200 GHz in every state at every corner, least at
+1 GHz. The noise row (14 dB) is missed at every corner and stays in signoff/pending; the design
+note gives the analysis. The gain at ss_hot has 0.6 dB of margin to the row, and with the lumped
+passives at Q = 10 instead of 15 it falls to -5.5 dB there (doc/crossings.rst).
 
 .. image:: constellation.png
 
 .. image:: band.png
 
-Compression
------------
-
-The compression bench drives the whole circuit in state 0 with a 79 GHz tone at -10 dBm available
-and prints each stage's peak signal collector current against its bias, over the last 0.5 ns of a
-1.2 ns run. The plan's budget is 0.7. No row holds these figures yet, so ``signoff run`` leaves
-the bench out; ``make compression`` runs it at every corner. These figures come from
-``signoff sim signoff/phasor.toml compression`` at each corner on commit b0b75df, on the
-schematic.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-     - ff_cold
-   * - Q1
-     - 0.33
-     - 0.43
-     - 0.26
-     - 0.23
-     - 0.40
-   * - Q3 / Q4
-     - 0.37 / 0.38
-     - 0.48 / 0.51
-     - 0.29 / 0.30
-     - 0.28 / 0.28
-     - 0.47 / 0.45
-   * - VGA CE pair (I side)
-     - 0.84
-     - 0.93
-     - 0.52
-     - 0.74
-     - 0.99
-   * - VGA unit
-     - 0.72
-     - 0.70
-     - 0.40
-     - 0.69
-     - 0.93
-   * - buffer CE / CB
-     - 0.84 / 0.88
-     - 0.66 / 0.68
-     - 0.31 / 0.32
-     - 0.86 / 1.01
-     - 1.08 / 1.18
-
-The I/Q generator meets the budget everywhere. The VGA and the buffer miss it at every corner
-but ss_hot. The gain at tt, +10 dB, is well above the plan's +3 dB, and the gain spread over the
-corners is 13 dB. The rows hold only a least gain, so this gain passes them, but it costs the
-later stages their compression margin. Input P1dB is a row on the model, which is not built yet.
+COMPRESSION_SECTION
 
 Supply current
 --------------
 
-From the power bench at tt, 2.5 V and 27 C. The block split counts each stack's collector
-current once; the bias figure is the rest of the supply current, the off units' 0.35 mA
-included.
+From the power bench at tt, 2.5 V and 27 C, in the run above. The block split counts each
+stack's collector current once; the bias figure is the rest of the supply current, the off units'
+0.35 mA included.
 
 .. list-table::
    :header-rows: 1
@@ -233,30 +187,32 @@ included.
      - Current, mA
      - Budget, mA
    * - iqgen
-     - 4.02
+     - 4.01
      - 4.0
    * - vga_i, vga_q
      - 3.47 each
      - 3.5 each
    * - combiner and buffer
-     - 3.99
+     - 4.08
      - 4.0
    * - bias
      - 0.88
      - 1.0
    * - total from vcc
-     - 15.83 (39.6 mW with the logic rail and the reference)
+     - 15.90 (39.8 mW with the logic rail and the reference)
      - 16
 
 Noise
 -----
 
 The noise bench runs .noise at 79 GHz in each state against a 290 K source, with noiseless port
-terminations, and prints each device's share of the output noise. In state 0 at tt the largest
-shares are Q3 (19 %), the two CE transistors of the I-side VGA (11 % each), Q4 (9 %), Q2 (6 %)
-and Q2's emitter resistor (5 %). The poly resistors make noise in .noise (their shares are
-printed with the rest). The row of 14 dB is missed at every corner and is listed in
-signoff/pending.
+terminations, and prints each device's share of the output noise. In state 0 at tt, in the run
+above, the largest shares are Q3 (15 %), the two CE transistors of the I-side VGA (12 % each), Q4
+(9 %), and the swamping resistors and the VGA's degeneration resistors (3 to 4 % each). The poly
+resistors make noise in .noise (their shares are printed with the rest). The row of 14 dB is
+missed at every corner and is listed in signoff/pending with its best figure; the design note
+gives each block's part of the noise at every corner and the analysis of noise against
+compression.
 
 Function bench
 --------------
@@ -267,17 +223,20 @@ gated on for two windows of 0.167 ns a state, 15 and 28 ns after the old units g
 output phase is read over two whole periods after 0.14 ns of settling. The run integrates by trap
 at a relative tolerance of 1e-3, with a step pacer that holds about 50 points a period while a
 window is read; each state's gain and phase then agree with the sp bench within 0.11 dB and 0.32
-degree at tt, ss_cold and ff_hot (doc/transient_accuracy.rst). At tt the run takes 44,055 time
-points and 438 s on one thread.
+degree at tt, ss_cold and ff_hot (doc/transient_accuracy.rst). In the run above, at tt, it took
+41,261 time points and 660 s on one thread, with eight simulations sharing the machine's eight
+cores.
 
 Mismatch
 --------
 
-Twelve fixed-seed mismatch samples at tt gave RMS phase errors at 79 GHz of 1.8 to 8.9 degrees
-and an I/Q phase imbalance between -14.1 and +18.8 degrees at 3 sigma about its mean of 2.3
-degrees. A one-sigma sensitivity run on the schematic finds the kit's HBT area mismatch of the
-VGA CE pairs dominant (4.4 and 4.6 degrees of the imbalance's 6.6 degree sigma), with Q3 and Q4
-next (1.3 and 1.0 degrees); doc/mismatch.rst has the table.
+Twelve fixed-seed mismatch samples at tt, in the run above, gave RMS phase errors at 79 GHz of
+2.4 to 8.9 degrees (the row allows 11) and an I/Q phase imbalance between -16.6 and +15.9 degrees
+at 3 sigma about its mean of -0.3 degree. A one-sigma sensitivity run on the schematic of the
+first cut finds the kit's HBT area mismatch of the VGA CE pairs dominant (4.4 and 4.6 degrees of
+the imbalance's 6.6 degree sigma), with Q3 and Q4 next (1.3 and 1.0 degrees); doc/mismatch.rst
+has the table. The targets of a 3 sigma under 10 degrees and every sample under 6 degrees are not
+met and are listed in signoff/pending.
 
 The kit's HBT mismatch leaves beta alone, yet a unit's current follows beta through the drop
 across R_u. By hand: a unit's base sits Ib R_u below vb_mx, and R_u / beta (about 130 ohm in the plan's estimate)
@@ -286,3 +245,40 @@ epsilon moves the unit's current by about 0.64 epsilon. With an assumed 3 % sigm
 units (the kit gives no figure), a group's weight moves by about 2 %, and the RMS phase error by
 about 0.4 degree, small beside the 8.9 degrees of the area mismatch above. This is an estimate,
 not a simulation.
+
+Drawn core
+----------
+
+The drawn core is iq_core and the two vga_matrix instances, drawn by layout/core.tcl in Magic from
+the kit's npn13G2 cells and its rfcmim, rppd and hv NMOS PCells, and checked by
+``signoff run signoff/core.toml`` (the kit's KLayout DRC deck, LVS against the schematic, and the
+whole circuit's sp bench with each drawn leaf extracted, capacitance only). Every figure above
+comes from runs that simulate both leaves from their extracted netlists.
+
+iq_core (98.2 by 27.3 um) is one row, C3, Q3, Q1, Q2, Q4, C4, mirrored about its centre.
+Collectors leave upwards on Metal1 and emitters downwards on Metal2, and each CB base runs to its
+own bypass beside its transistor. vga_matrix (127.6 by 307.6 um) holds two rows of 15 npn13G2 at
+a 7.5 um pitch with a shorted dummy at each end, the x_a devices in the upper row and the x_b
+devices in the lower, mirrored about a channel that carries out_p, vcc and out_n on Metal4.
+Groups a and b interleave about the group c unit at the centre. The switches, a substrate-tap
+strip and the nine off lines sit below the rows, and the 262 um R_u resistors take most of the
+height.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - DRC
+     - LVS
+     - Wiring capacitance
+   * - iq_core
+     - 0 violations
+     - 6 devices, 13 ports match
+     - 34.9 fF (b1 1.9, c1 2.8, e1 2.3, c3 2.9, e3 2.2, b3 7.4 fF)
+   * - vga_matrix
+     - 0 violations
+     - 60 devices and 16 ports match, dummies dropped
+     - 293 fF of wiring (x_a and x_b 18.0 fF each, out_p and out_n 24.8 fF each); the sign-off's
+       figure of 805 fF adds 512 fF on the resistor bodies, which the extraction leaves floating
+
+.. image:: core.png

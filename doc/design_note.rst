@@ -114,7 +114,8 @@ Noise against compression
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every figure in this subsection comes from scratch copies of commit 0430cd1, whose buffer return
-was 45 ohm, with the drawn leaves extracted as above. Their tone runs ran with gear at 0.2 ps,
+was 45 ohm and whose buffer cascode rail sat 0.2 V higher, with the drawn leaves extracted as
+above. Their tone runs ran with gear at 0.2 ps,
 because the compression bench of that commit set trap before a reset that dropped it, so they
 are compared only with one another.
 

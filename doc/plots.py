@@ -18,7 +18,7 @@ def constellation_plot(result, path):
     axes.plot(np.angle(column), np.abs(column), "o", color="tab:blue")
     for state, value in enumerate(column):
         axes.annotate(str(state), (np.angle(value), np.abs(value)), textcoords="offset points", xytext=(4, 4), fontsize=7)
-    axes.set_title("S21 of the 16 states at 79 GHz (schematic, tt)", fontsize=9)
+    axes.set_title("S21 of the 16 states at 79 GHz (drawn core extracted, tt)", fontsize=9)
     figure.text(0.01, 0.01, "made by doc/plots.py", fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(path, dpi=110)
@@ -41,7 +41,7 @@ def band_plot(result, path):
     for axis in axes:
         axis.axvspan(76, 81, color="0.92")
         axis.grid(alpha=0.3)
-    axes[0].set_title("16 states, schematic, tt", fontsize=9)
+    axes[0].set_title("16 states, drawn core extracted, tt", fontsize=9)
     figure.text(0.01, 0.01, "made by doc/plots.py", fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(path, dpi=110)
