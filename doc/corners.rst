@@ -13,7 +13,10 @@ run's deck and log stay under ``build/corners``.
 
 The run below is ``make corners`` at commit 7bb6d70, on the schematic (xschem leaf netlists,
 SPICE upper levels, lumped passives with Q = 15); nothing in it is extracted or comes from a
-model.
+model. It predates the drawn core and the common-base buffer, so its figures are those of the
+first cut; the present circuit's figures at every corner and under mismatch, from the clean-clone
+run of commit 0b008ce with the drawn core extracted, are in the datasheet. ``make corners`` was not
+run again on the present circuit.
 
 Summary
 -------

@@ -171,7 +171,62 @@ passives at Q = 10 instead of 15 it falls to -5.5 dB there (doc/crossings.rst).
 
 .. image:: band.png
 
-COMPRESSION_SECTION
+Compression
+-----------
+
+The compression bench drives the whole circuit with a 79 GHz tone at -12 dBm and at -30 dBm
+available, in state 0 and in the state of highest .sp gain, and reads the gain at each over the
+last 0.35 ns of a 1 ns run, integrated by trap at 0.2 ps. The drop between the two is held to
+0.7 dB by a project row, the transistors' side of the model's P1dB row. The bench also prints
+each stage's peak signal current against its bias and every HBT's highest and lowest VCE under
+the -12 dBm tone. Its small-signal tone gain agrees with .sp within 0.05 dB at every corner. The
+bias rails and their slow loops are held by their bypass capacitors over the 1 ns run, so any
+shift they would make under a longer tone is not in these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - Gain drop at -12 dBm, worst state, dB
+     - 0.42
+     - 0.53
+     - 0.16
+     - 0.29
+     - 0.60
+   * - Peak ratio: Q1 / Q3 / Q4
+     - 0.20 / 0.29 / 0.29
+     - 0.28 / 0.38 / 0.39
+     - 0.17 / 0.23 / 0.24
+     - 0.13 / 0.21 / 0.20
+     - 0.23 / 0.35 / 0.33
+   * - Peak ratio: VGA CE pairs, I / Q
+     - 0.59 / 0.59
+     - 0.67 / 0.68
+     - 0.39 / 0.40
+     - 0.50 / 0.50
+     - 0.71 / 0.70
+   * - Peak ratio: buffer input / cascode
+     - 0.48 / 0.47
+     - 0.45 / 0.41
+     - 0.25 / 0.23
+     - 0.45 / 0.45
+     - 0.66 / 0.67
+   * - Highest / lowest VCE under the tone, V
+     - 1.39 / 0.62
+     - 1.35 / 0.59
+     - 1.47 / 0.38
+     - 1.55 / 0.53
+     - 1.60 / 0.70
+
+The VGA CE pairs compress first at every corner. Under the tone the buffer cascode's collector
+reaches 1.55 V at ff_hot and 1.60 V at ff_cold, and a VGA CE transistor falls to 0.38 V at
+ss_hot; both project rows are missed there and are listed in signoff/pending with the reasons.
+The highest-gain state is state 2 at tt and the slow corners and state 6 at the fast ones.
 
 Supply current
 --------------

@@ -7,6 +7,11 @@ small-signal result of the same circuit at the same operating point, and its int
 that the two agree. Every figure here comes from the schematic (xschem leaf netlists, SPICE upper
 levels, lumped passives); none is extracted and none comes from a model.
 
+The checks were made on the first cut, with its common-emitter buffer and before the drawn core,
+and were not repeated on the present circuit. The compression bench, a sixth, reads its
+small-signal tone gain beside the .sp gain of the same state in every run: in the clean-clone run
+of commit 0b008ce, with the drawn core extracted, the two agree within 0.05 dB at every corner.
+
 Settings
 --------
 

@@ -33,8 +33,8 @@ model. Worst over the five corners unless a corner is named.
 | S11, 76 to 81 GHz, every state | at most -7 dB | -8.6 dB (-12.3 dB at tt) | ff_cold | met |
 | Average noise figure at 79 GHz | at most 14 dB | 22.3 dB (18.9 dB at tt) | ss_hot | missed, listed |
 | Input P1dB at 79 GHz, on the model | at least -12 dBm | no model yet | | not built, listed |
-| Gain drop at -12 dBm against -30 dBm, 79 GHz (project row) | at most 0.7 dB | DROP | DROPWHERE | met |
-| Highest / lowest HBT VCE under the -12 dBm tone (project rows) | 1.5 V / 0.4 V | TONEMAX / TONEMIN | ff_cold / ss_hot | missed, listed |
+| Gain drop at -12 dBm against -30 dBm, 79 GHz (project row) | at most 0.7 dB | 0.60 dB | ff_cold | met |
+| Highest / lowest HBT VCE under the -12 dBm tone (project rows) | 1.5 V / 0.4 V | 1.60 V / 0.38 V | ff_cold / ss_hot | missed, listed |
 | Power at tt | at most 80 mW | 39.8 mW (15.9 mA from 2.5 V) | tt | met |
 | Highest / lowest HBT VCE, no tone | 1.5 V / 0.4 V | 1.42 V / 0.48 V | ss_hot | met |
 | Highest reverse VEB (project row) | at most 1.6 V | 1.39 V | ff_cold | met |
@@ -45,14 +45,14 @@ model. Worst over the five corners unless a corner is named.
 | Beam register bench, states checked, unknowns after reset | 0, 16, 0 | 0, 16, 0 | RTL | met |
 | Beam register flow (routing, slack) | 0 violations, slack at least 0 | no flow yet | | not built, listed |
 | Switching 0, 8, 0, 4: unit VCE bound / CE VCE (project rows) | 1.5 V / 0.4 V | 1.42 V / 0.63 V | ss_hot | met |
-| Kick ringing left after 0.7 ns (project row) | at most 0.5 | KICK | KICKWHERE | met |
+| Kick ringing left after 0.7 ns (project row) | at most 0.5 | 0.23 | ss_hot | met |
 | Drawn core: DRC, LVS, RMS phase error at 79 GHz, RMS gain error (core.toml) | 0, match, 11 deg, 2 dB | 0, match, 5.1 deg, 0.62 dB | ss_hot | met |
 | Stretch: RMS phase error at 79 GHz, tt | at most 6 deg | 3.9 deg | tt | met |
 | Stretch: noise figure, tt | at most 11 dB | 18.9 dB | tt | missed |
 
 That run's verdicts were SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the phase shifter:
-every item that failed is listed in `signoff/pending`, and the run took MINUTES minutes on 8
-cores. The datasheet (doc/datasheet.rst) has every figure at every corner, the design note
+every item that failed is listed in `signoff/pending`, and the run took 47 minutes on 8 cores
+while two other simulations shared the machine. The datasheet (doc/datasheet.rst) has every figure at every corner, the design note
 (doc/design_note.rst) the gain, noise and compression of each block and the analysis of noise
 against compression, and the failure notes (doc/failures.rst) the attempts behind them.
 
