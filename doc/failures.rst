@@ -130,10 +130,9 @@ Attempt 2: a common-base current buffer, adopted
    its 13 ohm emitters hold the summing node low. On the extracted core it gave +4.7, -1.2 and
    +6.5 dB at tt, ss_hot and ff_cold, a spread of 7.8 dB against 12.0 dB with the CE buffer, the
    same noise figure at tt (18.3 dB) and a drop of 0.76 dB at ff_cold, where the VGA pairs set it
-   at 0.77 of their bias. With Q1's emitter inductor at 1.1 nH, Q2's at 300 pH, the input shunt at
-   1.9 um square and the buffer cascode rail 0.2 V higher (its collector reached 1.70 V under the
-   tone at ff_cold), it meets the drop and VCE rows at ff_cold: 0.61 dB, 0.56 to 1.42 V. Its cost
-   is the noise figure, 18.6 dB at tt and 22.3 dB at ss_hot in scratch runs of the extracted core.
+   at 0.77 of their bias. With Q1's emitter inductor at 1.1 nH, Q2's at 300 pH and the input shunt
+   at 1.9 um square it meets the drop row at every corner (0.60 dB at ff_cold in the clean-clone
+   run of 0b008ce). Its cost is the noise figure, 18.9 dB at tt and 22.3 dB at ss_hot in that run.
 
 Attempt 3: front gain on the common-base buffer
    Q1's emitter inductor at 300 pH with Q2's at 300 pH gave the lowest noise figure on the extracted
@@ -143,3 +142,12 @@ Attempt 3: front gain on the common-base buffer
    to 21.3 and 21.9 dB, more than the front gain had saved, because the VGA pairs' own base noise
    then counts for more. Not adopted. The analysis of what current would meet both rows is in the
    design note.
+
+Raised buffer cascode rail left its loop without gain
+   Under the -12 dBm tone the buffer cascode's collector reached 1.70 V at ff_cold, so the
+   cascode rail's replica target was raised by 0.2 V (ROFF_cbuf from 7.3 to 26.8 um). In scratch
+   runs that held every HBT between 0.56 and 1.42 V at ff_cold, but the whole-circuit run found
+   the rail's pass PMOS left with about 0.1 V at tt and less at 2.3 V: the rail bench found no
+   unity-gain crossing at three corners, and the noise bench's operating point failed at ff_hot.
+   The target is back at its first value, and the collector reaches 1.60 V at ff_cold and 1.56 V
+   at ff_hot under the tone; the VCE row under the tone stays listed in signoff/pending.
