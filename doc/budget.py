@@ -163,7 +163,8 @@ def tables(budgets):
         name = "whole chain (S21)" if block == "chain" else NAMES[block]
         gain_rows.append([name] + [f"{value:+.1f}" for value in values] + [f"{worst(values, highest=False):+.1f}"])
     noise_rows = []
-    blocks = [block for block in BLOCKS if block in ("iqgen", "vga", "output") or any(budget["noise"][block] >= 0.05 for budget in budgets.values())]
+    # the bias block and the bench's drivers get a row only where they reach 0.05
+    blocks = [block for block in BLOCKS if block in STAGES or max(budget["noise"][block] for budget in budgets.values()) >= 0.05]
     for block in blocks:
         values = [budget["noise"][block] for budget in budgets.values()]
         noise_rows.append([NAMES[block]] + [f"{value:.1f}" for value in values] + [f"{worst(values):.1f}"])

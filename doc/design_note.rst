@@ -65,25 +65,23 @@ and from the summing node to rfout. The three add up to S21 in dB.
 Block                tt    ss_cold  ss_hot  ff_hot  ff_cold  Worst
 ===================  ====  =======  ======  ======  =======  =====
 I/Q generator        +4.4  +3.7     +3.3    +5.0    +3.9     +3.3
-VGAs                 -4.0  -5.3     -5.7    -3.3    -3.3     -5.7
-combiner and buffer  +2.7  +0.2     -0.6    +4.3    +4.5     -0.6
+VGAs                 -3.8  -5.2     -5.6    -3.2    -3.2     -5.6
+combiner and buffer  +2.6  +0.0     -0.7    +4.1    +4.4     -0.7
 whole chain (S21)    +3.1  -1.5     -3.0    +6.0    +5.1     -3.0
 ===================  ====  =======  ======  ======  =======  =====
 
 Noise is each block's part of the noise factor above 1, F - 1, summed from the noise bench's
 device shares in state 0 (benches/noise.sp); the parts add up to F - 1. The bias block and the
-bench's drivers give less than 0.05 at every corner and are left out. In that run the noise bench
-failed at ff_hot in state 12, whose operating point did not converge, so it printed no average
-there; state 0 ran at every corner.
+bench's drivers give less than 0.05 at every corner and are left out.
 
 ===========================  ====  =======  ======  ======  =======  =====
 Block                        tt    ss_cold  ss_hot  ff_hot  ff_cold  Worst
 ===========================  ====  =======  ======  ======  =======  =====
 I/Q generator                31.1  25.9     47.4    41.6    22.3     47.4
 VGAs                         36.7  44.9     79.9    33.9    19.6     79.9
-combiner and buffer          5.9   15.5     39.2    3.1     1.9      39.2
-F - 1                        73.7  86.3     166.5   78.6    43.8     166.5
-noise figure in state 0, dB  18.7  19.4     22.2    19.0    16.5     22.2
+combiner and buffer          6.0   15.6     39.7    3.1     1.9      39.7
+F - 1                        73.7  86.4     167.0   78.6    43.8     167.0
+noise figure in state 0, dB  18.7  19.4     22.3    19.0    16.5     22.3
 ===========================  ====  =======  ======  ======  =======  =====
 
 Compression is the highest peak signal current against the bias current of any HBT stage in the
@@ -95,19 +93,19 @@ at -12 dBm against -30 dBm.
 ===============================  ====  =======  ======  ======  =======  =====
 Block                            tt    ss_cold  ss_hot  ff_hot  ff_cold  Worst
 ===============================  ====  =======  ======  ======  =======  =====
-I/Q generator                    0.29  0.39     0.24    0.20    0.34     0.39
-VGAs                             0.60  0.68     0.40    0.51    0.71     0.71
-combiner and buffer              0.46  0.43     0.23    0.43    0.64     0.64
+I/Q generator                    0.29  0.39     0.24    0.21    0.35     0.39
+VGAs                             0.59  0.68     0.40    0.50    0.71     0.71
+combiner and buffer              0.48  0.45     0.25    0.45    0.67     0.67
 I/Q generator current, mA        4.03  2.87     4.61    5.85    3.52     -
 VGAs current, mA                 7.03  4.95     8.17    10.32   6.17     -
-combiner and buffer current, mA  4.34  3.01     5.09    6.47    3.83     -
-gain drop at -12 dBm, dB         0.42  0.52     0.17    0.31    0.60     0.60
+combiner and buffer current, mA  4.11  2.87     4.83    6.09    3.62     -
+gain drop at -12 dBm, dB         0.42  0.53     0.16    0.29    0.60     0.60
 ===============================  ====  =======  ======  ======  =======  =====
 
 The VGAs and the I/Q generator's common-base devices Q3 and Q4 carry most of the noise, and Q1
 gives 1.6 % of it at tt: the 1.1 nH in Q1's emitter holds the I/Q generator to 3 to 5 dB of gain,
 so everything after Q1 counts almost in full. The noise is worst at ss_hot, where the VGAs lose
-1.8 dB and the combiner and buffer 3.3 dB of gain against tt. The VGA pairs compress first at
+1.8 dB and the combiner and buffer 3.2 dB of gain against tt. The VGA pairs compress first at
 every corner, and most at ff_cold.
 
 Noise against compression
@@ -115,8 +113,8 @@ Noise against compression
 
 Every figure in this subsection comes from scratch copies of commit 0430cd1, whose buffer return
 was 45 ohm, with the drawn leaves extracted as above. Their tone runs ran with gear at 0.2 ps,
-because the compression bench of that commit set trap before a reset that dropped it, so they
-are compared only with one another.
+because the compression bench of that commit set trap before a reset that dropped it; the sweep
+of the 10 pH copy below, run again with trap, gave the same drops within 0.01 dB.
 
 A chain scaled by N, with every device and current multiplied by N and every impedance divided
 by N, is N copies of the chain in parallel. The scaled runs used a copy whose bench fixture holds
@@ -160,10 +158,10 @@ Le, pH   Lg, pH  Csh, fF   NF, ss_hot, dB  NF, tt, dB  S21, tt,    S21, ff_cold,
 10       165     left off  12.75           7.52        16.52       21.57
 =======  ======  ========  ==============  ==========  ==========  ===============
 
-The first row is the design of that commit. Re1 follows Le, so that Q1 stays at 2.0 mA; where Csh is left
-off, a 0.5 um square stood in for it. Worst S11 from 76 to 81 GHz stays below -13 dB in every
-re-matched row at every corner run. Raising Q1 and Q2 to 2.9 mA at Le = 25 pH moved the noise
-figure at ss_hot and the I/Q generator's gain by less than 0.1 dB each.
+The first row is the design of that commit. Re1 follows Le, so that Q1 stays at 2.0 mA; where Csh
+is left off, a 0.5 um square stood in for it. Worst S11 from 76 to 81 GHz stays below -13 dB in
+every re-matched row at every corner run. Raising Q1 and Q2 to 2.9 mA at Le = 25 pH moved the
+noise figure at ss_hot and the I/Q generator's gain by less than 0.1 dB each.
 
 Le = 10 pH meets the target: the noise bench on that copy gives an average of 12.90 dB at ss_hot
 (13.15 dB in the worst state). Q1's own part of F - 1 stays near 2 while the I/Q generator's
