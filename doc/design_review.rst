@@ -46,11 +46,10 @@ none, and the test or run that covers it. Where a cover is still open it is list
      - Input P1dB cannot reach -12 dBm with undegenerated stages and a +5 dB gain target.
      - Serious
      - Partly bypassed emitter degeneration in every CE stage, gain target of +3 dB at typical.
-     - The compression bench (the whole circuit at -10 dBm, each stage's peak signal current
-       against its bias), run at every corner by ``make compression`` because no row holds it
-       yet, and the block transients in ``benches/blocks``; the model's P1dB row once the model
-       exists. The VGA and the buffer still exceed 0.7 at most
-       corners (see the datasheet).
+     - The compression bench at every corner: the whole chain's gain drop at -12 dBm, held to
+       0.7 dB by the row ``gain_drop_12dbm`` (0.60 dB worst, at ff_cold, in the clean-clone run
+       of 0b008ce, extracted core), with each stage's peak signal current against its bias; the
+       model's P1dB row once the model exists.
    * - R6
      - 16 states at a 0.4 ps step on about 80 HBTs would take 20 to 30 minutes a corner.
      - Serious

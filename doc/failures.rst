@@ -151,3 +151,16 @@ Raised buffer cascode rail left its loop without gain
    unity-gain crossing at three corners, and the noise bench's operating point failed at ff_hot.
    The target is back at its first value, and the collector reaches 1.60 V at ff_cold and 1.56 V
    at ff_hot under the tone; the VCE row under the tone stays listed in signoff/pending.
+
+Headroom probes named devices the extracted matrix does not have
+   Once the drawn leaves were simulated extracted, the compression bench failed on every matrix
+   unit: the extracted vga_matrix names its transistors X30 to X59 rather than after the schematic,
+   and the probe list was written from the schematic netlists. The headroom bench would have
+   failed the same way. The probe list is now written from the extracted netlists of the drawn
+   leaves (``signoff extract`` in the Makefile), so every bench reads the devices it simulates.
+
+Compression bench ran gear under a trap setting
+   The bench set trap once before its loop, and each ``reset`` in the loop dropped it, so its tone
+   runs used the configuration's gear at 0.2 ps. The gain drop compares two runs with the same
+   integration, so it moved little, but the setting now follows each ``reset``. The clean-clone
+   run of 0b008ce reads each state's small-signal tone gain within 0.05 dB of .sp.
