@@ -119,20 +119,20 @@ C {lab_pin.sym} 2380 400 0 0 {name=l67 sig_type=std_logic lab=vb_ce}
 C {lab_pin.sym} 2420 430 0 0 {name=l68 sig_type=std_logic lab=replica_e_ce}
 C {lab_pin.sym} 2420 400 0 0 {name=l69 sig_type=std_logic lab=gnd}
 T {one emitter at 40 uA stands in for the 2.0 mA stage} 2440 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 400 0 0 {name=RR_ce w=0.5e-6 l=14.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 400 0 0 {name=RR_ce w=0.5e-6 l=12.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 370 0 0 {name=l70 sig_type=std_logic lab=replica_e_ce}
 C {lab_pin.sym} 2800 430 0 0 {name=l71 sig_type=std_logic lab=gnd}
-T {sized so the base matches the stage with its 0.2 V emitter resistor} 2840 380 0 0 0.2 0.2 {}
+T {sized so the base matches the stages with their 0.15 V emitter resistors} 2840 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3200 400 0 0 {name=QF_ce model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3220 370 0 0 {name=l72 sig_type=std_logic lab=supply_ce}
 C {lab_pin.sym} 3180 400 0 0 {name=l73 sig_type=std_logic lab=follow_ce}
 C {lab_pin.sym} 3220 430 0 0 {name=l74 sig_type=std_logic lab=vb_ce}
 C {lab_pin.sym} 3220 400 0 0 {name=l75 sig_type=std_logic lab=gnd}
 T {follower feeds the stage bases, so their current does not load the replica} 3240 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 400 0 0 {name=RCF_ce w=0.5e-6 l=17.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3600 400 0 0 {name=RCF_ce w=0.5e-6 l=20.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 370 0 0 {name=l76 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 3600 430 0 0 {name=l77 sig_type=std_logic lab=supply_ce}
-T {9 kohm drops 0.2 V or more of the follower current, so QF stays under 1.5 V at 2.7 V} 3640 380 0 0 0.2 0.2 {}
+T {11 kohm drops 0.3 V or more of the follower current, so QF stays under 1.45 V at 2.7 V} 3640 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4000 400 0 0 {name=RPD_ce w=0.5e-6 l=77.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4000 370 0 0 {name=l78 sig_type=std_logic lab=vb_ce}
 C {lab_pin.sym} 4000 430 0 0 {name=l79 sig_type=std_logic lab=gnd}
@@ -153,20 +153,20 @@ C {lab_pin.sym} 380 800 0 0 {name=l87 sig_type=std_logic lab=vb_vga}
 C {lab_pin.sym} 420 830 0 0 {name=l88 sig_type=std_logic lab=replica_e_vga}
 C {lab_pin.sym} 420 800 0 0 {name=l89 sig_type=std_logic lab=gnd}
 T {one emitter at 40 uA stands in for the 1.75 mA stage} 440 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=RR_vga w=0.5e-6 l=14.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=RR_vga w=0.5e-6 l=10.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 770 0 0 {name=l90 sig_type=std_logic lab=replica_e_vga}
 C {lab_pin.sym} 800 830 0 0 {name=l91 sig_type=std_logic lab=gnd}
-T {sized so the base matches the stage with its 0.2 V emitter resistor} 840 780 0 0 0.2 0.2 {}
+T {sized so the base matches the stage with its 0.12 V emitter resistors} 840 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 800 0 0 {name=QF_vga model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 770 0 0 {name=l92 sig_type=std_logic lab=supply_vga}
 C {lab_pin.sym} 1180 800 0 0 {name=l93 sig_type=std_logic lab=follow_vga}
 C {lab_pin.sym} 1220 830 0 0 {name=l94 sig_type=std_logic lab=vb_vga}
 C {lab_pin.sym} 1220 800 0 0 {name=l95 sig_type=std_logic lab=gnd}
 T {follower feeds the stage bases, so their current does not load the replica} 1240 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RCF_vga w=0.5e-6 l=17.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RCF_vga w=0.5e-6 l=20.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 770 0 0 {name=l96 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1600 830 0 0 {name=l97 sig_type=std_logic lab=supply_vga}
-T {9 kohm drops 0.2 V or more of the follower current, so QF stays under 1.5 V at 2.7 V} 1640 780 0 0 0.2 0.2 {}
+T {11 kohm drops 0.3 V or more of the follower current, so QF stays under 1.45 V at 2.7 V} 1640 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 800 0 0 {name=RPD_vga w=0.5e-6 l=77.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 770 0 0 {name=l98 sig_type=std_logic lab=vb_vga}
 C {lab_pin.sym} 2000 830 0 0 {name=l99 sig_type=std_logic lab=gnd}

@@ -8,8 +8,10 @@ xcsum_n sum_n gnd cparasitic C=12f
 * 70 pH resonates the summing nodes, and the 1:1 windings hand their current to the buffer's common-base
 * emitters. their 13 ohm, seen through the windings and their loss, holds each summing node near 50 ohm,
 * so signed and dumped units see similar collector swings
-xbc sum_p sum_n vcc in_p in_n tap_in balun lp=70p ls=70p k=0.75 kw=0.5
-xcbc_vcc vcc gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
+xbc sum_p sum_n feed_sum in_p in_n tap_in balun lp=70p ls=70p k=0.75 kw=0.5
+xcbc_feed feed_sum gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
+* 4.8 ohm (100 um wide) drops 50 mV of the matrices' 10 mA at ff_hot, so an off unit stays under 1.5 V of VCE
+xrfeed_sum vcc feed_sum gnd rppd w=100e-6 l=1.58e-6 m=1 b=0
 
 * buffer emitter return
 * 48 ohm at the centre tap drops 0.2 V of both sides' 4 mA; it is wide (10 um) for the current density
@@ -22,15 +24,19 @@ xcbc_tap vb_buf gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
 xbuffer in_p in_n out_p out_n vb_buf vb_cbuf gnd buffer
 
 * output balun
-* 450 pH resonates the collectors, and the 15:1 inductance ratio lifts 50 ohm to several hundred ohms across them
-xbo out_p out_n vcc rfout gnd tap_out balun lp=450p ls=30p k=0.75 kw=0.5
-xcbo_vcc vcc gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
+* 450 pH resonates the collectors, and the 7.5:1 inductance ratio lifts 50 ohm to a few hundred ohms across them.
+* the ratio is kept low so that each collector swings under 0.4 V peak at -12 dBm at the fast corners
+xbo out_p out_n feed_out rfout gnd tap_out balun lp=450p ls=60p k=0.75 kw=0.5
+xcbo_feed feed_out gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
+* 16 ohm (30 um wide) drops 60 mV of the buffer's 3.6 mA at ff_cold, which centres the cascode's swing under 1.5 V
+xrfeed_out vcc feed_out gnd rppd w=30e-6 l=1.58e-6 m=1 b=0
 xcout_p out_p gnd cparasitic C=5f
 xcout_n out_n gnd cparasitic C=5f
 xcrfout rfout gnd cparasitic C=10f
 
 * back termination
-* 3.2 kohm across the collectors sets the output match, because the cascode alone looks like an open circuit
-xrout out_p out_n gnd rppd w=0.5e-6 l=6e-6 m=1 b=0
+* 6.4 kohm across the collectors sets the output match, because the cascode alone looks like an open circuit.
+* it takes a small share of the signal current, which the lower balun ratio needs
+xrout out_p out_n gnd rppd w=0.5e-6 l=12e-6 m=1 b=0
 
 .ends combiner

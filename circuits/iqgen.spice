@@ -23,13 +23,14 @@ xcb2 b2 gnd cap_cmim w=16e-6 l=16e-6
 * it sets the current gain of the whole chain, which holds the vga pairs at 0.74 of their bias at -12 dBm
 * at ff_cold, where they compress first
 xle e1 tail1 ind l=1100p
-* re1 is 64 ohm (4.5 um by 0.835 um) because le carries 36 ohm of series resistance, so q1 runs at the
-* 2.0 mA of q2 and both cb emitters see the same impedance
-xre1 tail1 gnd gnd rppd w=4.5e-6 l=0.835e-6 m=1 b=0
+* re1 is 40 ohm (7.2 um by 0.835 um) because le carries 36 ohm of series resistance, so q1 runs at the
+* 2.0 mA of q2 and both cb emitters see the same impedance. the emitter sits at 0.15 V, low enough
+* that q1 keeps 0.4 V of VCE under the -12 dBm tone at ss_hot
+xre1 tail1 gnd gnd rppd w=7.2e-6 l=0.835e-6 m=1 b=0
 * le2 300 pH degenerates q2 at rf without noise, so less of its base noise reaches the isolated port.
-* re2 is 90 ohm (4 um by 1.12 um) beside the 10 ohm of le2, 0.2 V at 2.0 mA, wide so that q1 and q2 match in current
+* re2 is 66 ohm (4 um by 0.75 um) beside the 10 ohm of le2, the 76 ohm of q1's emitter, so that q1 and q2 match in current
 xle2 e2 tail2 ind l=300p
-xre2 tail2 gnd gnd rppd w=4e-6 l=1.12e-6 m=1 b=0
+xre2 tail2 gnd gnd rppd w=4e-6 l=0.75e-6 m=1 b=0
 * ce1 400 fF (16.3 um square) bypasses re1, so le alone sets the rf degeneration
 xce1 tail1 gnd cap_cmim w=16.3e-6 l=16.3e-6
 
