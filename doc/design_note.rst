@@ -27,13 +27,19 @@ Section II).
 Supply
 ------
 
-Every stack is 0.2 V of emitter degeneration, a CE HBT, a CB HBT and an inductive load with
-almost no DC drop, so the two collector-emitter voltages share vcc less 0.2 V. With the CB
+Every stack is 0.12 to 0.15 V of emitter degeneration, a CE HBT, a CB HBT and an inductive load
+with almost no DC drop, so the two collector-emitter voltages share what is left of vcc. With the CB
 emitters held near 1.2 to 1.3 V this gives each HBT about 1.0 to 1.3 V at 2.5 V, at least 0.4 V
 at 2.3 V and -40 C, and at most 1.5 V at 2.7 V, inside the npn13G2's 1.6 V limit. A higher supply would
 need a third device in each stack or would exceed the limit; a lower one would leave the CE
 device near saturation at cold. The CB base rails then sit near vcc and are driven by PMOS
 replica loops, which may saturate at 2.3 V and cold, where the window for the CB emitters widens.
+
+Under the -12 dBm tone the collectors swing on top of these levels, and the project holds every
+HBT between 0.4 and 1.5 V there too. The buffer cascode swings most, about 0.8 V peak to peak at
+the fast corners, so the output balun steps 50 ohm up by 7.5:1 rather than 15:1 and its centre tap
+is fed through 16 ohm, which sets the cascode's collector just under vcc. The summing balun's
+centre tap is fed through 4.8 ohm for the same reason at the matrix units.
 
 Lumped passives
 ---------------

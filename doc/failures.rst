@@ -150,7 +150,24 @@ Raised buffer cascode rail left its loop without gain
    the rail's pass PMOS left with about 0.1 V at tt and less at 2.3 V: the rail bench found no
    unity-gain crossing at three corners, and the noise bench's operating point failed at ff_hot.
    The target is back at its first value, and the collector reaches 1.60 V at ff_cold and 1.56 V
-   at ff_hot under the tone; the VCE row under the tone stays listed in signoff/pending.
+   at ff_hot under the tone. The next section gives the fix.
+
+VCE under the tone outside 0.4 to 1.5 V
+   With the cascode rail at its first value the compression bench still read 1.60 V at ff_cold
+   and 1.55 V at ff_hot on the buffer cascode, and 0.38 V at ss_hot on the VGA CE pairs, whose
+   collectors sit 0.5 V under the matrix rail at 125 C because the units' low beta drops 0.5 V in
+   R_u. The buffer cascode swings 1.0 V peak to peak at ff_hot, which left no DC level inside the
+   window, and a feed resistor alone drops more at ff_hot than at ff_cold, because the buffer's
+   current rises with temperature. The fix takes swing and DC apart: the output balun's ratio went
+   from 450:30 to 450:60 pH with the back termination from 3.2 to 6.4 kohm, which cut the
+   collector swing by about 28 % with the gain at ss_hot 0.2 dB higher (ac runs at 78.5 GHz); 16
+   ohm feeds the output balun's centre tap and 4.8 ohm the summing balun's. The VGA pairs' emitter
+   resistors went from 87 to 43 ohm and Q1's and Q2's from 64 and 90 to 40 and 66 ohm, with their
+   replica resistors re-sized for the same currents at tt, so the CE devices gain 0.06 to 0.11 V;
+   Q1 had sat at 0.386 V at ss_hot behind the VGA pairs. Two bias followers then reached 1.46 V at
+   ff_cold and their collector resistors went from 9 to 11 kohm. On the extracted core (scratch
+   runs of the compression bench on commit 60406f3) every HBT stays between 0.45 and 1.46 V at the
+   five corners.
 
 Headroom probes named devices the extracted matrix does not have
    Once the drawn leaves were simulated extracted, the compression bench failed on every matrix
