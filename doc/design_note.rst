@@ -36,7 +36,7 @@ device near saturation at cold. The CB base rails then sit near vcc and are driv
 replica loops, which may saturate at 2.3 V and cold, where the window for the CB emitters widens.
 
 Under the -12 dBm tone the collectors swing on top of these levels, and the project holds every
-HBT between 0.4 and 1.5 V there too. The buffer cascode swings most, about 0.8 V peak to peak at
+HBT between 0.4 and 1.5 V there too. The buffer cascode swings most, up to 0.75 V peak to peak at
 the fast corners, so the output balun steps 50 ohm up by 7.5:1 rather than 15:1 and its centre tap
 is fed through 16 ohm, which sets the cascode's collector just under vcc. The summing balun's
 centre tap is fed through 4.8 ohm for the same reason at the matrix units.
