@@ -153,10 +153,10 @@ C {lab_pin.sym} 380 800 0 0 {name=l87 sig_type=std_logic lab=vb_vga}
 C {lab_pin.sym} 420 830 0 0 {name=l88 sig_type=std_logic lab=replica_e_vga}
 C {lab_pin.sym} 420 800 0 0 {name=l89 sig_type=std_logic lab=gnd}
 T {one emitter at 40 uA stands in for the 1.75 mA stage} 440 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=RR_vga w=0.5e-6 l=10.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=RR_vga w=0.5e-6 l=11.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 770 0 0 {name=l90 sig_type=std_logic lab=replica_e_vga}
 C {lab_pin.sym} 800 830 0 0 {name=l91 sig_type=std_logic lab=gnd}
-T {sized so the base matches the stage with its 0.12 V emitter resistors} 840 780 0 0 0.2 0.2 {}
+T {sized so the base matches the stage with its 0.16 V emitter resistors} 840 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 800 0 0 {name=QF_vga model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1220 770 0 0 {name=l92 sig_type=std_logic lab=supply_vga}
 C {lab_pin.sym} 1180 800 0 0 {name=l93 sig_type=std_logic lab=follow_vga}

@@ -50,7 +50,9 @@ xbalun_i c3 vcc mid_i i_p i_n tap_i balun lp=101p ls=404p k=0.85 kw=0.5
 * cold end bypass 390 fF (16 um square rf mim) at the balun, apart from the q balun
 xcold_i vcc gnd gnd cap_rfcmim w=16e-6 l=16e-6 wfeed=10e-6
 xrtap_i vb_vga tap_i gnd rppd w=0.5e-6 l=0.5e-6 m=1 b=0
-xctap_i tap_i gnd cap_cmim w=16e-6 l=16e-6
+* ctap 1.5 pF (32 um square) holds the centre tap against a kick's common-mode charge, which would
+* otherwise reach vb_vga and ring its replica loop for over a nanosecond
+xctap_i tap_i gnd cap_cmim w=32e-6 l=32e-6
 
 * q balun
 * the q secondary is wound so that q leads i by 90 degrees, as the decode table expects
@@ -58,5 +60,5 @@ xctap_i tap_i gnd cap_cmim w=16e-6 l=16e-6
 xbalun_q c4 vcc mid_q q_p q_n tap_q balun lp=101p ls=404p k=0.85 kw=0.5
 xcold_q vcc gnd gnd cap_rfcmim w=16e-6 l=16e-6 wfeed=10e-6
 xrtap_q vb_vga tap_q gnd rppd w=0.5e-6 l=0.5e-6 m=1 b=0
-xctap_q tap_q gnd cap_cmim w=16e-6 l=16e-6
+xctap_q tap_q gnd cap_cmim w=32e-6 l=32e-6
 .ends iqgen
