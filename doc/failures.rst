@@ -161,13 +161,25 @@ VCE under the tone outside 0.4 to 1.5 V
    current rises with temperature. The fix takes swing and DC apart: the output balun's ratio went
    from 450:30 to 450:60 pH with the back termination from 3.2 to 6.4 kohm, which cut the
    collector swing by about 28 % with the gain at ss_hot 0.2 dB higher (ac runs at 78.5 GHz); 16
-   ohm feeds the output balun's centre tap and 4.8 ohm the summing balun's. The VGA pairs' emitter
-   resistors went from 87 to 43 ohm and Q1's and Q2's from 64 and 90 to 40 and 66 ohm, with their
-   replica resistors re-sized for the same currents at tt, so the CE devices gain 0.06 to 0.11 V;
+   ohm feeds the output balun's centre tap and 4.8 ohm the summing balun's. Q1's and Q2's emitter
+   resistors went from 64 and 90 to 40 and 66 ohm and the VGA pairs' from 87 to 62 ohm, with their
+   replica resistors re-sized for the same currents at tt, so the CE devices gain about 0.06 V;
    Q1 had sat at 0.386 V at ss_hot behind the VGA pairs. Two bias followers then reached 1.46 V at
-   ff_cold and their collector resistors went from 9 to 11 kohm. On the extracted core (scratch
-   runs of the compression bench on commit 60406f3) every HBT stays between 0.45 and 1.46 V at the
-   five corners.
+   ff_cold and their collector resistors went from 9 to 11 kohm.
+
+Common-mode kick rang the VGA bias rail
+   With the VGA emitter resistors first cut to 43 ohm, the kick bench read 0.57 at ff_hot and 0.76
+   at ss_hot against 0.5, in the common mode of the I and Q balun secondaries (scratch runs on
+   commit 60406f3, extracted core). The node voltages of one state showed the cause: the kick's
+   charge lifts the balun's centre tap by about 1 mV, which reaches vb_vga through the 400 ohm tap
+   resistor and sets the VGA rail's replica loop moving for over a nanosecond; the late window
+   reads that slow tail. It was there with 87 ohm too, where a larger fast ring in the early
+   window hid it (0.21 in the same state). The centre-tap capacitors went from 390 fF to 1.5 pF,
+   which cut the ratio in that state to 0.02 at ss_hot and 0.002 at ff_hot, and the emitter
+   resistors settled at 62 ohm, which keeps more common-mode degeneration.
+   Scratch runs of the kick and compression benches on commit 92e6acd (extracted core) read a ratio of
+   0.004 to 0.14 over the five corners, and every HBT between 0.44 V (ss_hot) and 1.46 V (ff_hot)
+   under the tone, with a drop of at most 0.56 dB.
 
 Headroom probes named devices the extracted matrix does not have
    Once the drawn leaves were simulated extracted, the compression bench failed on every matrix
