@@ -115,7 +115,7 @@ C {lab_pin.sym} 2000 430 0 0 {name=l65 sig_type=std_logic lab=replica_ce}
 T {10 kohm drops 0.4 V of the replica current, so QR stays under 1.5 V at -40 C} 2040 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2400 400 0 0 {name=QR_ce model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2420 370 0 0 {name=l66 sig_type=std_logic lab=replica_ce}
-C {lab_pin.sym} 2380 400 0 0 {name=l67 sig_type=std_logic lab=vb_ce}
+C {lab_pin.sym} 2380 400 0 0 {name=l67 sig_type=std_logic lab=sense_ce}
 C {lab_pin.sym} 2420 430 0 0 {name=l68 sig_type=std_logic lab=replica_e_ce}
 C {lab_pin.sym} 2420 400 0 0 {name=l69 sig_type=std_logic lab=gnd}
 T {one emitter at 40 uA stands in for the 2.0 mA stage} 2440 380 0 0 0.2 0.2 {}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 0 830 0 0 {name=l85 sig_type=std_logic lab=replica_vga}
 T {10 kohm drops 0.4 V of the replica current, so QR stays under 1.5 V at -40 C} 40 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 800 0 0 {name=QR_vga model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 770 0 0 {name=l86 sig_type=std_logic lab=replica_vga}
-C {lab_pin.sym} 380 800 0 0 {name=l87 sig_type=std_logic lab=vb_vga}
+C {lab_pin.sym} 380 800 0 0 {name=l87 sig_type=std_logic lab=sense_vga}
 C {lab_pin.sym} 420 830 0 0 {name=l88 sig_type=std_logic lab=replica_e_vga}
 C {lab_pin.sym} 420 800 0 0 {name=l89 sig_type=std_logic lab=gnd}
 T {one emitter at 40 uA stands in for the 1.75 mA stage} 440 780 0 0 0.2 0.2 {}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 2800 830 0 0 {name=l105 sig_type=std_logic lab=replica_buf}
 T {10 kohm drops 0.4 V of the replica current, so QR stays under 1.5 V at -40 C} 2840 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3200 800 0 0 {name=QR_buf model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3220 770 0 0 {name=l106 sig_type=std_logic lab=replica_buf}
-C {lab_pin.sym} 3180 800 0 0 {name=l107 sig_type=std_logic lab=vb_buf}
+C {lab_pin.sym} 3180 800 0 0 {name=l107 sig_type=std_logic lab=sense_buf}
 C {lab_pin.sym} 3220 830 0 0 {name=l108 sig_type=std_logic lab=replica_e_buf}
 C {lab_pin.sym} 3220 800 0 0 {name=l109 sig_type=std_logic lab=gnd}
 T {one emitter at 40 uA stands in for the 2.0 mA stage} 3240 780 0 0 0.2 0.2 {}
@@ -473,3 +473,30 @@ C {sg13g2_pr/cap_cmim.sym} 3600 2800 0 0 {name=CR_mx model=cap_cmim w=115e-6 l=1
 C {lab_pin.sym} 3600 2770 0 0 {name=l284 sig_type=std_logic lab=vb_mx}
 C {lab_pin.sym} 3600 2830 0 0 {name=l285 sig_type=std_logic lab=gnd}
 T {20 pF makes the rail the dominant pole against the 6.6 kohm of the off units} 3640 2780 0 0 0.2 0.2 {}
+T {ce replica loop break and compensation} -40 2940 0 0 0.2 0.2 {}
+C {vsource.sym} 0 3200 0 0 {name=vbreak_ce value="0" savecurrent=false}
+C {lab_pin.sym} 0 3170 0 0 {name=l900 sig_type=std_logic lab=vb_ce}
+C {lab_pin.sym} 0 3230 0 0 {name=l901 sig_type=std_logic lab=sense_ce}
+T {0 V in the replica's sense line, where the rails bench breaks the loop} 40 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 3200 0 0 {name=CC_ce model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 3170 0 0 {name=l902 sig_type=std_logic lab=follow_ce}
+C {lab_pin.sym} 400 3230 0 0 {name=l903 sig_type=std_logic lab=gnd}
+T {0.5 pF makes the follower's base the dominant pole: 80 deg of margin near 40 MHz, where the rail's own pole left 19 to 37 deg} 440 3180 0 0 0.2 0.2 {}
+T {vga replica loop break and compensation} 1160 2940 0 0 0.2 0.2 {}
+C {vsource.sym} 1200 3200 0 0 {name=vbreak_vga value="0" savecurrent=false}
+C {lab_pin.sym} 1200 3170 0 0 {name=l904 sig_type=std_logic lab=vb_vga}
+C {lab_pin.sym} 1200 3230 0 0 {name=l905 sig_type=std_logic lab=sense_vga}
+T {0 V in the replica's sense line, where the rails bench breaks the loop} 1240 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 3200 0 0 {name=CC_vga model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 3170 0 0 {name=l906 sig_type=std_logic lab=follow_vga}
+C {lab_pin.sym} 1600 3230 0 0 {name=l907 sig_type=std_logic lab=gnd}
+T {0.5 pF makes the follower's base the dominant pole: 80 deg of margin near 40 MHz, where the rail's own pole left 19 to 37 deg} 1640 3180 0 0 0.2 0.2 {}
+T {buf replica loop break and compensation} 2360 2940 0 0 0.2 0.2 {}
+C {vsource.sym} 2400 3200 0 0 {name=vbreak_buf value="0" savecurrent=false}
+C {lab_pin.sym} 2400 3170 0 0 {name=l908 sig_type=std_logic lab=vb_buf}
+C {lab_pin.sym} 2400 3230 0 0 {name=l909 sig_type=std_logic lab=sense_buf}
+T {0 V in the replica's sense line, where the rails bench breaks the loop} 2440 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 3200 0 0 {name=CC_buf model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 3170 0 0 {name=l910 sig_type=std_logic lab=follow_buf}
+C {lab_pin.sym} 2800 3230 0 0 {name=l911 sig_type=std_logic lab=gnd}
+T {0.5 pF makes the follower's base the dominant pole: 80 deg of margin near 40 MHz, where the rail's own pole left 19 to 37 deg} 2840 3180 0 0 0.2 0.2 {}
