@@ -42,9 +42,10 @@ foreach code 0 $worst_state
     * reset drops options set in .control, so they are set again after it
     option method=trap reltol=1e-4
     .include ../build/probes/bipolars.save
-    save v(rfout) @q.xdut.xiq.xcore.xq1.qnpn13g2[ic] @q.xdut.xiq.xcore.xq3.qnpn13g2[ic] @q.xdut.xiq.xcore.xq4.qnpn13g2[ic] @q.xdut.xvga_i.xgm.xqa.qnpn13g2[ic] @q.xdut.xvga_q.xgm.xqa.qnpn13g2[ic] @q.xdut.xcombiner.xbuffer.xq1.qnpn13g2[ic] @q.xdut.xcombiner.xbuffer.xq3.qnpn13g2[ic]
+    * the two units of a VGA side share base and emitter, so one unit's peak ratio is the side's
+    save v(rfout) @q.xdut.xiq.xcore.xq1.qnpn13g2[ic] @q.xdut.xiq.xcore.xq3.qnpn13g2[ic] @q.xdut.xiq.xcore.xq4.qnpn13g2[ic] @q.xdut.xvga_i.xgm.xqa1.qnpn13g2[ic] @q.xdut.xvga_q.xgm.xqa1.qnpn13g2[ic] @q.xdut.xcombiner.xbuffer.xq1.qnpn13g2[ic] @q.xdut.xcombiner.xbuffer.xq3.qnpn13g2[ic]
     tran 0.2p 1.0n 0.6n 0.2p
-    wrdata compression_{$code}_{$level} v(rfout) @q.xdut.xiq.xcore.xq1.qnpn13g2[ic] @q.xdut.xiq.xcore.xq3.qnpn13g2[ic] @q.xdut.xiq.xcore.xq4.qnpn13g2[ic] @q.xdut.xvga_i.xgm.xqa.qnpn13g2[ic] @q.xdut.xvga_q.xgm.xqa.qnpn13g2[ic] @q.xdut.xcombiner.xbuffer.xq1.qnpn13g2[ic] @q.xdut.xcombiner.xbuffer.xq3.qnpn13g2[ic]
+    wrdata compression_{$code}_{$level} v(rfout) @q.xdut.xiq.xcore.xq1.qnpn13g2[ic] @q.xdut.xiq.xcore.xq3.qnpn13g2[ic] @q.xdut.xiq.xcore.xq4.qnpn13g2[ic] @q.xdut.xvga_i.xgm.xqa1.qnpn13g2[ic] @q.xdut.xvga_q.xgm.xqa1.qnpn13g2[ic] @q.xdut.xcombiner.xbuffer.xq1.qnpn13g2[ic] @q.xdut.xcombiner.xbuffer.xq3.qnpn13g2[ic]
     if $amplitude > 0.1
       set swing_file = compression_{$code}_swing
       .include ../build/probes/bipolars.swing

@@ -44,8 +44,9 @@ xrs3 s3 e3 gnd rppd w=12e-6 l=1.27e-6 m=1 b=0
 xrs4 s4 e4 gnd rppd w=12e-6 l=1.27e-6 m=1 b=0
 
 * i balun
-* lp 101 pH resonates the collector of q3, ls 404 pH the vga input pair with 0.7 dB more step-up, k 0.85 for a wide band
-xbalun_i c3 vcc mid_i i_p i_n tap_i balun lp=101p ls=404p k=0.85 kw=0.5
+* lp 101 pH resonates the collector of q3, ls 600 pH the vga input pair behind its 25 fF series capacitors, k 0.85 for a wide band.
+* the series capacitors pass only part of an area error of the pair to this node, and 600 pH restores the gain
+xbalun_i c3 vcc mid_i i_p i_n tap_i balun lp=101p ls=600p k=0.85 kw=0.5
 * cold end bypass 390 fF (16 um square rf mim) at the balun, apart from the q balun
 xcold_i vcc gnd gnd cap_rfcmim w=16e-6 l=16e-6 wfeed=10e-6
 xrtap_i vb_vga tap_i gnd rppd w=0.5e-6 l=0.5e-6 m=1 b=0
@@ -54,7 +55,7 @@ xctap_i tap_i gnd cap_cmim w=16e-6 l=16e-6
 * q balun
 * the q secondary is wound so that q leads i by 90 degrees, as the decode table expects
 * it copies the i balun, since the coupler alone sets the balance
-xbalun_q c4 vcc mid_q q_p q_n tap_q balun lp=101p ls=404p k=0.85 kw=0.5
+xbalun_q c4 vcc mid_q q_p q_n tap_q balun lp=101p ls=600p k=0.85 kw=0.5
 xcold_q vcc gnd gnd cap_rfcmim w=16e-6 l=16e-6 wfeed=10e-6
 xrtap_q vb_vga tap_q gnd rppd w=0.5e-6 l=0.5e-6 m=1 b=0
 xctap_q tap_q gnd cap_cmim w=16e-6 l=16e-6

@@ -31,7 +31,7 @@ STAGES = {
 # the input devices of each stack, whose emitter currents are the block's supply current
 INPUTS = {
     "iqgen": ("xdut.xiq.xcore.xq1", "xdut.xiq.xcore.xq2"),
-    "vga": ("xdut.xvga_i.xgm.xqa", "xdut.xvga_i.xgm.xqb", "xdut.xvga_q.xgm.xqa", "xdut.xvga_q.xgm.xqb"),
+    "vga": tuple(f"xdut.xvga_{path}.xgm.xq{side}{unit}" for path in "iq" for side in "ab" for unit in (1, 2)),
     "output": ("xdut.xcombiner.xbuffer.xq1", "xdut.xcombiner.xbuffer.xq2"),
 }
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")

@@ -44,7 +44,7 @@ def even_peaks(value=0.5):
 SHARES = {
     "q.xdut.xiq.xcore.xq1.qnpn13g2": 0.5,
     "n.xdut.xvga_i.xgm.xrdegeneration_a.nr1": 0.2,
-    "q.xdut.xvga_q.xgm.xqa.qnpn13g2": 0.1,
+    "q.xdut.xvga_q.xgm.xqa1.qnpn13g2": 0.1,
     "q.xdut.xcombiner.xbuffer.xq1.qnpn13g2": 0.2,
 }
 
@@ -133,7 +133,8 @@ def chain_folders(tmp_path, corner, gains):
     folder = compression / "spec" / "compression" / corner
     compression_log(folder / "post.log", even_peaks())
     devices = [name for names in budget.INPUTS.values() for name in names] + ["xdut.xiq.xcore.xq3"]
-    rows = [f"{name} 1.2 0.6 -0.002" for name in devices]
+    # each VGA side is two units that share its current
+    rows = [f"{name} 1.2 0.6 {-0.001 if '.xgm.' in name else -0.002}" for name in devices]
     (folder / "compression_0_swing").write_text("\n".join([f"bipolars = {len(rows)}"] + rows) + "\n")
     return chain, compression
 
@@ -167,7 +168,7 @@ def test_swing_file_without_an_input_device_fails(tmp_path):
     gains = {"gain_iqgen_db": 4.0, "gain_vga_db": -4.0, "gain_output_db": 3.0, "gain_chain_db": 3.0}
     chain, compression = chain_folders(tmp_path, "tt", gains)
     path = compression / "spec" / "compression" / "tt" / "compression_0_swing"
-    rows = [line for line in path.read_text().splitlines()[1:] if not line.startswith("xdut.xvga_q.xgm.xqb ")]
+    rows = [line for line in path.read_text().splitlines()[1:] if not line.startswith("xdut.xvga_q.xgm.xqb2 ")]
     path.write_text("\n".join([f"bipolars = {len(rows)}"] + rows) + "\n")
-    with pytest.raises(budget.BudgetError, match="xvga_q.xgm.xqb"):
+    with pytest.raises(budget.BudgetError, match="xvga_q.xgm.xqb2"):
         budget.corner_budget(chain, compression, "tt")

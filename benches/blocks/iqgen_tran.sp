@@ -48,9 +48,9 @@ let bias_q1 = @q.xdut.xcore.xq1.qnpn13g2[ic]
 let bias_q2 = @q.xdut.xcore.xq2.qnpn13g2[ic]
 let bias_q3 = @q.xdut.xcore.xq3.qnpn13g2[ic]
 let bias_q4 = @q.xdut.xcore.xq4.qnpn13g2[ic]
-let bias_vga = @q.xvga_i.xqa.qnpn13g2[ic]
+let bias_vga = @q.xvga_i.xqa1.qnpn13g2[ic]
 
-save @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic] @q.xdut.xcore.xq3.qnpn13g2[ic] @q.xdut.xcore.xq4.qnpn13g2[ic] @q.xvga_i.xqa.qnpn13g2[ic] i_p i_n q_p q_n
+save @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic] @q.xdut.xcore.xq3.qnpn13g2[ic] @q.xdut.xcore.xq4.qnpn13g2[ic] @q.xvga_i.xqa1.qnpn13g2[ic] i_p i_n q_p q_n
 tran 0.2p 500p 0 0.2p
 
 * the last 12 cycles, after the bias nodes settle from the rectified drive
@@ -58,7 +58,7 @@ let signal_q1 = abs(@q.xdut.xcore.xq1.qnpn13g2[ic] - op1.bias_q1)
 let signal_q2 = abs(@q.xdut.xcore.xq2.qnpn13g2[ic] - op1.bias_q2)
 let signal_q3 = abs(@q.xdut.xcore.xq3.qnpn13g2[ic] - op1.bias_q3)
 let signal_q4 = abs(@q.xdut.xcore.xq4.qnpn13g2[ic] - op1.bias_q4)
-let signal_vga = abs(@q.xvga_i.xqa.qnpn13g2[ic] - op1.bias_vga)
+let signal_vga = abs(@q.xvga_i.xqa1.qnpn13g2[ic] - op1.bias_vga)
 meas tran peak_q1 max signal_q1 from=348p to=500p
 meas tran peak_q2 max signal_q2 from=348p to=500p
 meas tran peak_q3 max signal_q3 from=348p to=500p
