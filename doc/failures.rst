@@ -164,3 +164,54 @@ Compression bench ran gear under a trap setting
    runs used the configuration's gear at 0.2 ps. The gain drop compares two runs with the same
    integration, so it moved little, but the setting now follows each ``reset``. The clean-clone
    run of 0b008ce reads each state's small-signal tone gain within 0.05 dB of .sp.
+
+VGA CE pairs set the I/Q imbalance under mismatch
+   The twelve fixed-seed mismatch samples at tt gave the I/Q phase imbalance a 3 sigma of 16.3
+   degrees about a mean of -0.3 degree, and a worst RMS phase error of 8.9 degrees (mismatch bench,
+   extracted core), against targets of 10 and 6 degrees. Each VGA CE pair is the capacitance of its
+   resonant interstage, the secondary of B_I or B_Q, and the kit draws one 10 % area error per HBT
+   instance, so an area error detunes one path and rotates I against Q. A one-sigma run on the
+   extracted core (mismatch note) put 3.4 and 3.7 degrees on the I and Q pairs, 1.2 on Q3 and 0.6
+   on Q4. Three attempts followed, each recorded below, and the third was adopted. Each changes the
+   instance list, so each run draws different errors for the VGA pairs than the others; Q3 and Q4
+   keep theirs.
+
+Mismatch attempt 1: each VGA CE transistor as two Nx = 1 units
+   Qa and Qb each became two Nx = 1 instances sharing base and emitter, so the pair's capacitance
+   averages two independent area errors. The one-sigma run rated the imbalance's sigma 3.78 degrees
+   (5.19 before) at an unchanged gain (3.11 against 3.09 dB, mean of states 0, 4, 8 and 12 at tt).
+   The mismatch run gave a 3 sigma of 11.6 degrees about a mean of -1.4 degrees and a worst RMS
+   phase error of 8.9 degrees, sample 3, whose imbalance is -8.2 degrees. The sp run at ss_hot gave
+   -2.34 dB of average gain, 7.2 degrees of RMS phase error at 76 GHz and 0.62 dB of RMS gain error.
+   The noise run gave 18.9 dB at tt and the compression run at ff_cold a drop of 0.60 dB, with
+   the buffer cascode's collector at 1.60 V under the tone, as before. Not adopted alone.
+
+Mismatch attempt 2: a series capacitor at each VGA base, the secondary retuned
+   A 4 um square MIM (about 25 fF) in series with each base passes only part of an area error of the
+   pair to the interstage, and a 2 kohm rppd beside it carries the base current. The secondary of
+   B_I and B_Q went from 404 to 600 pH to hold the gain. A sweep of the series capacitor from 150
+   down to 25 fF, each with its secondary set for about the same gain at tt, cut the shift of one
+   VGA transistor from 2.43 to 1.63 degrees for a one-sigma area error, and 600 pH also gave 0.47 dB
+   more gain at ss_hot; a fixed capacitor across the base pair with a smaller secondary did not help
+   at the same tuning (mismatch note). The one-sigma run rated the imbalance's sigma 3.73 degrees at
+   3.01 dB. The sp run at ss_hot gave -1.90 dB of average gain, 7.5 degrees of RMS phase error at 76
+   GHz and 0.62 dB of RMS gain error. The mismatch run gave a 3 sigma of 12.6 degrees about a mean
+   of -2.7 degrees and a worst RMS phase error of 9.5 degrees, sample 2, whose imbalance is -8.1
+   degrees. The noise and compression benches were not run on it. Not adopted alone.
+
+Mismatch attempt 3: both, adopted
+   Two Nx = 1 units a side behind the 25 fF series capacitors, with the 600 pH secondaries. The
+   one-sigma run rated the imbalance's sigma 2.87 degrees (3 sigma 8.6) at 3.02 dB. The mismatch run
+   gave a 3 sigma of 10.8 degrees about a mean of -1.5 degrees and a worst RMS phase error of 9.1
+   degrees, again sample 3 (imbalance -8.3 degrees), whose draw puts Q3 at 0.76 of its area (-2.4
+   sigma); by the one-sigma shifts that alone moves the imbalance by about -3 degrees, and the I
+   pair's units are drawn low and the Q pair's high. The sp run gave +3.66 dB of average gain at tt
+   and -1.87 dB at ss_hot, RMS phase errors at ss_hot of 7.5, 5.7 and 5.2 degrees at 76, 79 and 81
+   GHz and -17.0 dB of S11. The noise run gave 18.4 dB at tt, and the stab run a lowest mu of 1.04
+   at tt. The compression run at ff_cold gave a drop of 0.55 dB, with the VGA pairs at 0.69 of their
+   bias, and the buffer cascode's collector at 1.58 V under the tone. The clean-clone run of
+   0b008ce, on the circuit before, gave -2.4 dB at ss_hot, 7.2, 5.1 and 4.5 degrees, 18.9 dB, 1.04,
+   a 0.60 dB drop and 1.60 V. It is adopted because it keeps every row above, gains 0.5 dB at ss_hot
+   and cuts the 3 sigma by a third. It misses both targets: the 3 sigma stays near 10 degrees, and
+   the worst sample's RMS phase error comes largely from Q3's draw and from the nominal imbalance
+   of about -1.5 degrees, which adds to a negative draw.
