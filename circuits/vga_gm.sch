@@ -30,7 +30,7 @@ T {27 ohm unbypassed keeps the peak current under 0.7 of bias and the emitter re
 C {sg13g2_pr/rppd.sym} 20 300 0 0 {name=Remitter_a w=5.6e-6 l=1.07e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 270 0 0 {name=l7 lab=tail_a}
 C {lab_pin.sym} 20 330 0 0 {name=l8 lab=gnd}
-T {62 ohm in series with 27 ohm gives 89 ohm, 0.16 V at 1.75 mA: the pair keeps 0.44 V of VCE under the tone at ss_hot, and less would slow the common mode's settling} 60 290 0 0 0.2 0.2 {}
+T {62 ohm in series with 27 ohm gives 89 ohm, 0.16 V at 1.75 mA: the units keep 0.5 V of VCE under the tone at ss_hot, and less would slow the common mode's settling} 60 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 500 -100 0 0 {name=Cwire_x_a model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 0 {name=l9 lab=x_a}
 C {lab_pin.sym} 500 -70 0 0 {name=l10 lab=gnd}

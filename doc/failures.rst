@@ -181,6 +181,17 @@ Common-mode kick rang the VGA bias rail
    0.004 to 0.14 over the five corners, and every HBT between 0.44 V (ss_hot) and 1.46 V (ff_hot)
    under the tone, with a drop of at most 0.56 dB.
 
+Replica-follower loops had no loop-gain run
+   The rails bench broke the three PMOS rail loops only. The slow tail that the kick bench found on
+   vb_vga led to a loop-gain run of the three replica-follower loops (vb_ce, vb_vga, vb_buf), each
+   broken at its replica's base: at ff_hot they crossed 0 dB near 300 to 470 MHz with 73, 37 and
+   19 degrees of margin (scratch run on commit 92e6acd, extracted core), because the follower's
+   output pole on the rail's bypass sits below the crossover that the replica's 45 dB of gain sets.
+   A 0.5 pF MIM from each follower's base to ground now sets the dominant pole, a 0 V source in each
+   sense line lets the rails bench break the loop, and the bench holds all six loops: the least
+   margin of the replica loops is 64 deg at ff_hot, near 40 MHz, and the least of all six is still
+   the mx loop's 55.8 deg at ff_hot (scratch runs at the five corners on commit 2a13e27).
+
 Headroom probes named devices the extracted matrix does not have
    Once the drawn leaves were simulated extracted, the compression bench failed on every matrix
    unit: the extracted vga_matrix names its transistors X30 to X59 rather than after the schematic,
