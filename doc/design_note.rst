@@ -10,7 +10,8 @@ HBT cascodes
 ------------
 
 At 79 GHz the stage gain of a transistor is set by fT/f. The npn13G2 reaches about 290 GHz at
-the 1.75 to 2 mA of the CE stages with Nx = 2, against well under 200 GHz for the kit's MOS
+the 2 mA of the I/Q generator's Nx = 2 devices, and about 345 GHz at the 0.875 mA of each Nx = 1
+unit of the VGA pairs, against well under 200 GHz for the kit's MOS
 devices, so each stage gives useful current gain with emitter degeneration left in for
 linearity. A common-base device on top of each CE stage isolates the output from the input,
 which is what lets the gain matrix switch units without disturbing the I/Q generator. The
