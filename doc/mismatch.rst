@@ -243,7 +243,7 @@ are different draws; Q3 and Q4, drawn before the VGAs, keep theirs.
      - Mean of the imbalance
      - 3 sigma about the mean
      - Worst RMS phase error
-   * - first cut
+   * - one Nx = 2 device a side (commit 3779b2f)
      - -0.3 deg
      - 16.3 deg
      - 8.9 deg (sample 3, imbalance -8.1 deg)
