@@ -11,12 +11,9 @@ fixed-seed samples, the samples of the rows ``rms_phase_79_mismatch`` and
 failed row is printed and the sweep goes on; the target exits non-zero if any step failed. Each
 run's deck and log stay under ``build/corners``.
 
-The run below is ``make corners`` at commit 7bb6d70, on the schematic (xschem leaf netlists,
-SPICE upper levels, lumped passives with Q = 15); nothing in it is extracted or comes from a
-model. It predates the drawn core and the common-base buffer, so its figures are those of the
-first cut; the present circuit's figures at every corner and under mismatch, from the clean-clone
-run of commit 0b008ce with the drawn core extracted, are in the datasheet. ``make corners`` was not
-run again on the present circuit.
+The run below is ``make corners`` at commit 1272496, with iq_core and vga_matrix extracted from
+the drawn core (capacitance only), the other leaves from their xschem schematics, SPICE upper
+levels and lumped passives with Q = 15. Nothing in it comes from a model.
 
 Summary
 -------
@@ -32,44 +29,46 @@ Summary
      - I/Q phase imbalance
      - sp rows
    * - tt
-     - 10.10 dB
-     - 0.33 dB
-     - 4.19 / 2.58 / 2.74 deg
-     - -12.62 dB
-     - -0.51 deg
+     - 3.38 dB
+     - 0.43 dB
+     - 5.32 / 4.06 / 4.27 deg
+     - -12.14 dB
+     - -1.67 deg
      - 7 met
    * - ss_cold
-     - 4.14 dB
-     - 0.29 dB
-     - 4.09 / 1.54 / 2.79 deg
-     - -18.76 dB
-     - +0.25 deg
+     - -0.18 dB
+     - 0.43 dB
+     - 6.08 / 4.08 / 4.35 deg
+     - -16.74 dB
+     - -2.45 deg
      - 7 met
    * - ss_hot
-     - 0.77 dB
-     - 0.29 dB
-     - 5.20 / 2.34 / 2.14 deg
-     - -17.20 dB
-     - -1.57 deg
+     - -1.86 dB
+     - 0.46 dB
+     - 7.51 / 5.74 / 5.28 deg
+     - -17.81 dB
+     - -5.40 deg
      - 7 met
    * - ff_hot
-     - 13.51 dB
-     - 0.43 dB
-     - 2.76 / 1.92 / 2.56 deg
-     - -9.18 dB
-     - +1.62 deg
+     - 5.41 dB
+     - 0.41 dB
+     - 3.55 / 2.75 / 3.31 deg
+     - -9.15 dB
+     - +1.66 deg
      - 7 met
    * - ff_cold
-     - 13.70 dB
-     - 0.49 dB
-     - 2.99 / 1.90 / 2.51 deg
-     - -8.54 dB
-     - +3.72 deg
+     - 5.15 dB
+     - 0.45 dB
+     - 3.56 / 2.45 / 2.91 deg
+     - -8.52 dB
+     - +3.33 deg
      - 7 met
 
 The seven rows are gain_79, rms_phase_76, rms_phase_79, rms_phase_81, rms_gain, s11 and the
-stretch row rms_phase_79_stretch; none failed. The lowest average gain, 0.77 dB at ss_hot, is
-3.8 dB above the row's -3 dB, and the worst S11, -8.54 dB at ff_cold, 1.5 dB inside its -7 dB.
+stretch row rms_phase_79_stretch; none failed. The lowest average gain, -1.86 dB at ss_hot, is
+1.1 dB above the row's -3 dB, and the worst S11, -8.52 dB at ff_cold, 1.5 dB inside its -7 dB.
+The sign-off tool labels its rows "on the schematic", but the configuration simulates both drawn
+leaves from their extracted netlists.
 
 Constellations
 --------------
@@ -77,171 +76,171 @@ Constellations
 At tt::
 
     state  levels (I, Q)  gain dB  phase deg  error deg
-        0  +3, +0           9.58       0.00      +0.00
-        1  +3, +1          10.15      19.65      -2.85
-        2  +2, +2          10.57      41.67      -3.33
-        3  +1, +3          10.18      65.69      -1.81
-        4  +0, +3           9.63      89.49      -0.51
-        5  -1, +3          10.13     109.10      -3.40
-        6  -2, +2          10.49     131.41      -3.59
-        7  -3, +1          10.10     155.88      -1.62
-        8  -3, +0           9.58     180.00      -0.00
-        9  -3, -1          10.15     199.65      -2.85
-       10  -2, -2          10.57     221.67      -3.33
-       11  -1, -3          10.18     245.69      -1.81
-       12  +0, -3           9.63     269.49      -0.51
-       13  +1, -3          10.13     289.10      -3.40
-       14  +2, -2          10.49     311.41      -3.59
-       15  +3, -1          10.10     335.88      -1.62
+        0  +3, +0           2.67       0.00      +0.00
+        1  +3, +1           3.53      21.31      -1.19
+        2  +2, +2           4.19      43.82      -1.18
+        3  +1, +3           3.86      66.78      -0.72
+        4  +0, +3           3.20      88.75      -1.25
+        5  -1, +3           3.66     108.04      -4.46
+        6  -2, +2           3.86     130.10      -4.90
+        7  -3, +1           3.30     154.10      -3.40
+        8  -3, +0           2.67     177.43      -2.57
+        9  -3, -1           3.29     197.68      -4.82
+       10  -2, -2           3.77     219.66      -5.34
+       11  -1, -3           3.39     242.70      -4.80
+       12  +0, -3           2.73     265.24      -4.76
+       13  +1, -3           3.23     285.73      -6.77
+       14  +2, -2           3.56     309.42      -5.58
+       15  +3, -1           3.16     335.14      -2.36
 
-    average gain at 79 GHz        10.10 dB
-    RMS gain error at 79 GHz       0.33 dB
-    RMS phase error at 76 GHz      4.19 deg
-    RMS phase error at 79 GHz      2.58 deg
-    RMS phase error at 81 GHz      2.74 deg
-    worst S11, 76 to 81 GHz      -12.62 dB
-    I/Q phase imbalance           -0.51 deg
+    average gain at 79 GHz         3.38 dB
+    RMS gain error at 79 GHz       0.43 dB
+    RMS phase error at 76 GHz      5.32 deg
+    RMS phase error at 79 GHz      4.06 deg
+    RMS phase error at 81 GHz      4.27 deg
+    worst S11, 76 to 81 GHz      -12.14 dB
+    I/Q phase imbalance           -1.67 deg
 
 At ss_cold::
 
     state  levels (I, Q)  gain dB  phase deg  error deg
-        0  +3, +0           3.63       0.00      +0.00
-        1  +3, +1           4.09      20.80      -1.70
-        2  +2, +2           4.50      43.53      -1.47
-        3  +1, +3           4.21      67.38      -0.12
-        4  +0, +3           3.79      90.25      +0.25
-        5  -1, +3           4.24     110.25      -2.25
-        6  -2, +2           4.54     132.47      -2.53
-        7  -3, +1           4.12     156.46      -1.04
-        8  -3, +0           3.63     180.00      -0.00
-        9  -3, -1           4.09     200.80      -1.70
-       10  -2, -2           4.50     223.53      -1.47
-       11  -1, -3           4.21     247.38      -0.12
-       12  +0, -3           3.79     270.25      +0.25
-       13  +1, -3           4.24     290.25      -2.25
-       14  +2, -2           4.54     312.47      -2.53
-       15  +3, -1           4.12     336.46      -1.04
+        0  +3, +0          -0.90       0.00      +0.00
+        1  +3, +1          -0.04      21.36      -1.14
+        2  +2, +2           0.66      43.56      -1.44
+        3  +1, +3           0.39      66.26      -1.24
+        4  +0, +3          -0.22      88.12      -1.88
+        5  -1, +3           0.12     107.41      -5.09
+        6  -2, +2           0.22     129.75      -5.25
+        7  -3, +1          -0.34     154.35      -3.15
+        8  -3, +0          -0.88     178.20      -1.80
+        9  -3, -1          -0.27     198.74      -3.76
+       10  -2, -2           0.22     220.53      -4.47
+       11  -1, -3          -0.11     243.07      -4.43
+       12  +0, -3          -0.73     265.09      -4.91
+       13  +1, -3          -0.35     285.29      -7.21
+       14  +2, -2          -0.11     308.84      -6.16
+       15  +3, -1          -0.52     334.79      -2.71
 
-    average gain at 79 GHz         4.14 dB
-    RMS gain error at 79 GHz       0.29 dB
-    RMS phase error at 76 GHz      4.09 deg
-    RMS phase error at 79 GHz      1.54 deg
-    RMS phase error at 81 GHz      2.79 deg
-    worst S11, 76 to 81 GHz      -18.76 dB
-    I/Q phase imbalance           +0.25 deg
+    average gain at 79 GHz        -0.18 dB
+    RMS gain error at 79 GHz       0.43 dB
+    RMS phase error at 76 GHz      6.08 deg
+    RMS phase error at 79 GHz      4.08 deg
+    RMS phase error at 81 GHz      4.35 deg
+    worst S11, 76 to 81 GHz      -16.74 dB
+    I/Q phase imbalance           -2.45 deg
 
 At ss_hot::
 
     state  levels (I, Q)  gain dB  phase deg  error deg
-        0  +3, +0           0.41       0.00      +0.00
-        1  +3, +1           0.91      19.95      -2.55
-        2  +2, +2           1.25      41.79      -3.21
-        3  +1, +3           0.84      65.23      -2.27
-        4  +0, +3           0.30      88.43      -1.57
-        5  -1, +3           0.67     109.33      -3.17
-        6  -2, +2           1.02     132.53      -2.47
-        7  -3, +1           0.76     156.88      -0.62
-        8  -3, +0           0.41     180.00      -0.00
-        9  -3, -1           0.91     199.95      -2.55
-       10  -2, -2           1.25     221.79      -3.21
-       11  -1, -3           0.84     245.23      -2.27
-       12  +0, -3           0.30     268.43      -1.57
-       13  +1, -3           0.67     289.33      -3.17
-       14  +2, -2           1.02     312.53      -2.47
-       15  +3, -1           0.76     336.88      -0.62
+        0  +3, +0          -2.51       0.00      +0.00
+        1  +3, +1          -1.57      20.35      -2.15
+        2  +2, +2          -0.89      41.37      -3.63
+        3  +1, +3          -1.23      63.41      -4.09
+        4  +0, +3          -1.95      85.35      -4.65
+        5  -1, +3          -1.78     105.12      -7.38
+        6  -2, +2          -1.70     128.72      -6.28
+        7  -3, +1          -2.09     154.44      -3.06
+        8  -3, +0          -2.40     178.44      -1.56
+        9  -3, -1          -1.71     198.00      -4.50
+       10  -2, -2          -1.22     218.61      -6.39
+       11  -1, -3          -1.64     240.32      -7.18
+       12  +0, -3          -2.39     262.19      -7.81
+       13  +1, -3          -2.23     282.75      -9.75
+       14  +2, -2          -2.07     307.53      -7.47
+       15  +3, -1          -2.34     334.63      -2.87
 
-    average gain at 79 GHz         0.77 dB
-    RMS gain error at 79 GHz       0.29 dB
-    RMS phase error at 76 GHz      5.20 deg
-    RMS phase error at 79 GHz      2.34 deg
-    RMS phase error at 81 GHz      2.14 deg
-    worst S11, 76 to 81 GHz      -17.20 dB
-    I/Q phase imbalance           -1.57 deg
+    average gain at 79 GHz        -1.86 dB
+    RMS gain error at 79 GHz       0.46 dB
+    RMS phase error at 76 GHz      7.51 deg
+    RMS phase error at 79 GHz      5.74 deg
+    RMS phase error at 81 GHz      5.28 deg
+    worst S11, 76 to 81 GHz      -17.81 dB
+    I/Q phase imbalance           -5.40 deg
 
 At ff_hot::
 
     state  levels (I, Q)  gain dB  phase deg  error deg
-        0  +3, +0          12.87       0.00      +0.00
-        1  +3, +1          13.50      19.65      -2.85
-        2  +2, +2          13.93      42.46      -2.54
-        3  +1, +3          13.49      67.32      -0.18
-        4  +0, +3          12.85      91.62      +1.62
-        5  -1, +3          13.65     110.89      -1.61
-        6  -2, +2          14.17     132.55      -2.45
-        7  -3, +1          13.66     156.20      -1.30
-        8  -3, +0          12.87     180.00      +0.00
-        9  -3, -1          13.50     199.65      -2.85
-       10  -2, -2          13.93     222.46      -2.54
-       11  -1, -3          13.49     247.32      -0.18
-       12  +0, -3          12.85     271.62      +1.62
-       13  +1, -3          13.65     290.89      -1.61
-       14  +2, -2          14.17     312.55      -2.45
-       15  +3, -1          13.66     336.20      -1.30
+        0  +3, +0           4.72       0.00      +0.00
+        1  +3, +1           5.38      21.54      -0.96
+        2  +2, +2           5.90      45.63      +0.63
+        3  +1, +3           5.63      69.94      +2.44
+        4  +0, +3           5.10      91.98      +1.98
+        5  -1, +3           5.78     110.99      -1.51
+        6  -2, +2           6.13     132.29      -2.71
+        7  -3, +1           5.57     154.97      -2.53
+        8  -3, +0           4.77     177.05      -2.95
+        9  -3, -1           5.25     197.34      -5.16
+       10  -2, -2           5.61     220.80      -4.20
+       11  -1, -3           5.28     245.37      -2.13
+       12  +0, -3           4.74     268.30      -1.70
+       13  +1, -3           5.44     288.67      -3.83
+       14  +2, -2           5.88     311.81      -3.19
+       15  +3, -1           5.43     336.39      -1.11
 
-    average gain at 79 GHz        13.51 dB
-    RMS gain error at 79 GHz       0.43 dB
-    RMS phase error at 76 GHz      2.76 deg
-    RMS phase error at 79 GHz      1.92 deg
-    RMS phase error at 81 GHz      2.56 deg
-    worst S11, 76 to 81 GHz       -9.18 dB
-    I/Q phase imbalance           +1.62 deg
+    average gain at 79 GHz         5.41 dB
+    RMS gain error at 79 GHz       0.41 dB
+    RMS phase error at 76 GHz      3.55 deg
+    RMS phase error at 79 GHz      2.75 deg
+    RMS phase error at 81 GHz      3.31 deg
+    worst S11, 76 to 81 GHz       -9.15 dB
+    I/Q phase imbalance           +1.66 deg
 
 At ff_cold::
 
     state  levels (I, Q)  gain dB  phase deg  error deg
-        0  +3, +0          13.10       0.00      +0.00
-        1  +3, +1          13.64      19.83      -2.67
-        2  +2, +2          13.98      43.36      -1.64
-        3  +1, +3          13.51      69.00      +1.50
-        4  +0, +3          12.92      93.72      +3.72
-        5  -1, +3          13.90     113.31      +0.81
-        6  -2, +2          14.54     134.49      -0.51
-        7  -3, +1          14.02     157.08      -0.42
-        8  -3, +0          13.10     180.00      +0.00
-        9  -3, -1          13.64     199.83      -2.67
-       10  -2, -2          13.98     223.36      -1.64
-       11  -1, -3          13.51     249.00      +1.50
-       12  +0, -3          12.92     273.72      +3.72
-       13  +1, -3          13.90     293.31      +0.81
-       14  +2, -2          14.54     314.49      -0.51
-       15  +3, -1          14.02     337.08      -0.42
+        0  +3, +0           4.57       0.00      +0.00
+        1  +3, +1           5.12      21.69      -0.81
+        2  +2, +2           5.53      45.99      +0.99
+        3  +1, +3           5.18      70.79      +3.29
+        4  +0, +3           4.69      93.56      +3.56
+        5  -1, +3           5.52     113.26      +0.76
+        6  -2, +2           6.01     134.02      -0.98
+        7  -3, +1           5.47     155.53      -1.97
+        8  -3, +0           4.61     176.89      -3.11
+        9  -3, -1           5.00     197.30      -5.20
+       10  -2, -2           5.26     220.94      -4.06
+       11  -1, -3           4.85     246.09      -1.41
+       12  +0, -3           4.34     269.89      -0.11
+       13  +1, -3           5.19     291.04      -1.46
+       14  +2, -2           5.78     313.70      -1.30
+       15  +3, -1           5.34     337.12      -0.38
 
-    average gain at 79 GHz        13.70 dB
-    RMS gain error at 79 GHz       0.49 dB
-    RMS phase error at 76 GHz      2.99 deg
-    RMS phase error at 79 GHz      1.90 deg
-    RMS phase error at 81 GHz      2.51 deg
-    worst S11, 76 to 81 GHz       -8.54 dB
-    I/Q phase imbalance           +3.72 deg
+    average gain at 79 GHz         5.15 dB
+    RMS gain error at 79 GHz       0.45 dB
+    RMS phase error at 76 GHz      3.56 deg
+    RMS phase error at 79 GHz      2.45 deg
+    RMS phase error at 81 GHz      2.91 deg
+    worst S11, 76 to 81 GHz       -8.52 dB
+    I/Q phase imbalance           +3.33 deg
 
 Mismatch at tt
 --------------
 
 The sign-off tool printed, for the 12 samples::
 
-    row rms_phase_79_mismatch, met on the schematic: 8.94372 deg (at most 11) at tt sample 8; 12 values from 1.8291 to 8.9437
-    row iq_imbalance_mismatch, measured on the schematic: -14.14941 deg (no limit) at tt, 3sigma of 12 samples; 2 values from -14.149 to 18.799
+    row rms_phase_79_mismatch, met on the schematic: 9.01942 deg (at most 11) at tt sample 3; 12 values from 2.4772 to 9.0194
+    row iq_imbalance_mismatch, measured on the schematic: -12.08901 deg (no limit) at tt, 3sigma of 12 samples; 2 values from -12.089 to 9.0851
 
-and ``phasor.report`` then printed each sample (shown here as it prints now, with the first
-column widened since the run; the figures are that run's)::
+and ``phasor.report`` then printed each sample::
 
     sample        RMS phase error deg  I/Q phase imbalance deg
-    tt_sample_1                  2.41                    +2.92
-    tt_sample_2                  3.69                    +6.52
-    tt_sample_3                  4.17                    -2.97
-    tt_sample_4                  7.09                    +6.54
-    tt_sample_5                  1.83                    +2.93
-    tt_sample_6                  1.90                    +3.02
-    tt_sample_7                  2.43                    +0.32
-    tt_sample_8                  8.94                   +14.18
-    tt_sample_9                  4.69                    -3.20
-    tt_sample_10                 5.86                    -4.16
-    tt_sample_11                 3.99                    +5.70
-    tt_sample_12                 4.79                    -3.90
+    tt_sample_1                  4.98                    -3.23
+    tt_sample_2                  4.50                    -1.69
+    tt_sample_3                  9.02                    -8.26
+    tt_sample_4                  6.16                    -3.43
+    tt_sample_5                  3.49                    +2.14
+    tt_sample_6                  3.46                    +1.38
+    tt_sample_7                  3.53                    -1.08
+    tt_sample_8                  3.40                    +3.49
+    tt_sample_9                  4.64                    -2.40
+    tt_sample_10                 7.28                    -4.24
+    tt_sample_11                 5.51                    -4.02
+    tt_sample_12                 2.48                    +3.32
 
-    I/Q phase imbalance, 12 samples: mean +2.33 deg, 3 sigma 16.47 deg
+    I/Q phase imbalance, 12 samples: mean -1.50 deg, 3 sigma 10.59 deg
 
-Every sample meets the row of 11 degrees RMS phase error, the worst being sample 8 at 8.94
-degrees; that sample also has the largest I/Q phase imbalance, +14.2 degrees. The stretch row
-for the imbalance has no limit, and its band of mean plus and minus 3 sigma runs from -14.1 to
-+18.8 degrees.
+Every sample meets the row of 11 degrees RMS phase error, the worst being sample 3 at 9.02
+degrees, which also has the most negative I/Q phase imbalance, -8.3 degrees. The imbalance's 3
+sigma of 10.6 degrees misses the target of 10 degrees, and three samples (3, 4 and 10) exceed the
+target of 6 degrees RMS phase error; both targets stay in signoff/pending, and doc/mismatch.rst
+has the attempts behind them.

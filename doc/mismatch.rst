@@ -259,6 +259,10 @@ are different draws; Q3 and Q4, drawn before the VGAs, keep theirs.
      - -1.5 deg
      - 10.8 deg
      - 9.1 deg (sample 3, imbalance -8.3 deg)
+   * - both, with the headroom changes of the failure notes (make corners, commit 1272496)
+     - -1.5 deg
+     - 10.6 deg
+     - 9.0 deg (sample 3, imbalance -8.3 deg)
 
 With the adopted circuit the samples' RMS phase errors run from 2.4 to 9.1 degrees, and three of
 the twelve exceed 6 degrees, all with an imbalance below -3.5 degrees. Sample 3 draws Q3 at 0.76 of
