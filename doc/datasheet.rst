@@ -102,63 +102,63 @@ plots come from that run's sp bench at tt and were made by doc/plots.py.
      - ff_hot
      - ff_cold
    * - Average gain at 79 GHz, dB
-     - 3.7
-     - -0.8
-     - -2.4
-     - 6.6
-     - 5.6
-   * - RMS phase error at 76 / 79 / 81 GHz, deg
-     - 5.3 / 3.9 / 3.9
-     - 6.0 / 3.7 / 3.9
-     - 7.2 / 5.1 / 4.5
-     - 3.6 / 2.7 / 3.1
-     - 3.6 / 2.5 / 2.8
-   * - RMS gain error, worst 76 to 81 GHz, dB
-     - 0.55
-     - 0.60
-     - 0.62
-     - 0.53
-     - 0.58
-   * - Worst S11, 76 to 81 GHz, dB
-     - -12.3
-     - -17.0
-     - -17.0
-     - -9.3
-     - -8.6
-   * - I/Q phase imbalance at 79 GHz, deg
-     - -1.5
+     - 3.4
+     - -0.2
      - -1.9
-     - -4.4
-     - +1.5
+     - 5.4
+     - 5.2
+   * - RMS phase error at 76 / 79 / 81 GHz, deg
+     - 5.3 / 4.1 / 4.3
+     - 6.1 / 4.1 / 4.3
+     - 7.5 / 5.7 / 5.3
+     - 3.6 / 2.8 / 3.3
+     - 3.6 / 2.4 / 2.9
+   * - RMS gain error, worst 76 to 81 GHz, dB
+     - 0.56
+     - 0.61
+     - 0.62
+     - 0.52
+     - 0.57
+   * - Worst S11, 76 to 81 GHz, dB
+     - -12.1
+     - -16.7
+     - -17.8
+     - -9.2
+     - -8.5
+   * - I/Q phase imbalance at 79 GHz, deg
+     - -1.7
+     - -2.5
+     - -5.4
+     - +1.7
      - +3.3
    * - Average noise figure at 79 GHz, dB
-     - 18.9
-     - 19.5
-     - 22.3
-     - 19.2
-     - 16.9
+     - 18.5
+     - 18.8
+     - 21.7
+     - 19.0
+     - 16.5
    * - Function: worst state phase error / worst drift between windows, deg
-     - 6.3 / 0.05
-     - 6.5 / 0.06
-     - 8.8 / 0.36
-     - 4.9 / 0.02
-     - 5.2 / 0.01
+     - 6.8 / 0.04
+     - 7.2 / 0.05
+     - 9.9 / 0.16
+     - 5.1 / 0.04
+     - 5.1 / 0.02
    * - Highest / lowest HBT VCE, no tone, V
      - 1.30 / 0.74
      - 1.34 / 0.81
-     - 1.42 / 0.48
+     - 1.38 / 0.54
      - 1.41 / 0.62
      - 1.38 / 0.81
    * - Highest reverse VEB, V
      - 1.12
      - 0.98
-     - 0.70
-     - 1.20
+     - 0.75
+     - 1.21
      - 1.39
    * - Rail loop phase margin, least, deg
      - 60.7
-     - 66.2
-     - 82.9
+     - 66.1
+     - 72.8
      - 55.8
      - 59.8
 
@@ -193,35 +193,35 @@ shift they would make under a longer tone is not in these figures.
      - ff_hot
      - ff_cold
    * - Gain drop at -12 dBm, worst state, dB
-     - 0.42
-     - 0.53
-     - 0.16
-     - 0.29
-     - 0.60
+     - 0.39
+     - 0.58
+     - 0.20
+     - 0.20
+     - 0.47
    * - Peak ratio: Q1 / Q3 / Q4
-     - 0.20 / 0.29 / 0.29
-     - 0.28 / 0.38 / 0.39
+     - 0.20 / 0.28 / 0.29
+     - 0.27 / 0.38 / 0.39
      - 0.17 / 0.23 / 0.24
-     - 0.13 / 0.21 / 0.20
-     - 0.23 / 0.35 / 0.33
+     - 0.13 / 0.20 / 0.20
+     - 0.22 / 0.34 / 0.32
    * - Peak ratio: VGA CE pairs, I / Q
-     - 0.59 / 0.59
-     - 0.67 / 0.68
-     - 0.39 / 0.40
-     - 0.50 / 0.50
-     - 0.71 / 0.70
+     - 0.60 / 0.61
+     - 0.73 / 0.75
+     - 0.45 / 0.47
+     - 0.46 / 0.47
+     - 0.69 / 0.69
    * - Peak ratio: buffer input / cascode
-     - 0.48 / 0.47
-     - 0.45 / 0.41
-     - 0.25 / 0.23
-     - 0.45 / 0.45
-     - 0.66 / 0.67
+     - 0.48 / 0.46
+     - 0.48 / 0.45
+     - 0.26 / 0.24
+     - 0.40 / 0.40
+     - 0.64 / 0.64
    * - Highest / lowest VCE under the tone, V
-     - 1.39 / 0.62
-     - 1.35 / 0.59
-     - 1.47 / 0.38
-     - 1.55 / 0.53
-     - 1.60 / 0.70
+     - 1.34 / 0.67
+     - 1.34 / 0.62
+     - 1.40 / 0.45
+     - 1.45 / 0.62
+     - 1.43 / 0.78
 
 The VGA CE pairs compress first at every corner. Under the tone the buffer cascode's collector
 reaches 1.55 V at ff_hot and 1.60 V at ff_cold, and a VGA CE transistor falls to 0.38 V at

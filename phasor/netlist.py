@@ -10,6 +10,10 @@ BIPOLAR = "npn13g2"
 # windings of the lumped passives, as groups of port positions joined at DC
 WINDINGS = {"ind": [(0, 1)], "coupler": [(0, 1), (2, 3)], "balun": [(0, 1, 2), (3, 4, 5)]}
 
+# a supply feed resistor carries a stack's current from vcc to a balun's centre tap, so its two
+# ends count as one net when the supply current is split by stack
+FEED = re.compile(r"^xrfeed_\w+$", re.IGNORECASE)
+
 
 class NetlistError(ValueError):
     pass
@@ -66,7 +70,8 @@ class DcNets:
 def bipolars(subcircuits, top_name, top_instance, top_nodes, dc_nets=None):
     """Flattened instance paths and terminal nets of every npn13G2 under one top-level instance.
 
-    dc_nets, if given, learns which nets the windings of the lumped passives join at DC.
+    dc_nets, if given, learns which nets the windings of the lumped passives and the supply feed
+    resistors join at DC.
     """
     found = []
 
@@ -77,6 +82,8 @@ def bipolars(subcircuits, top_name, top_instance, top_nodes, dc_nets=None):
                 for group in WINDINGS[model]:
                     for position in group[1:]:
                         dc_nets.join(mapped[group[0]], mapped[position])
+            if dc_nets is not None and model == "rppd" and FEED.match(name):
+                dc_nets.join(mapped[0], mapped[1])
             if model == BIPOLAR:
                 found.append((f"{path}.{name}", mapped))
             elif model in subcircuits:

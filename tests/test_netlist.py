@@ -11,6 +11,8 @@ xr1 tail gnd gnd rppd w=1u l=1u
 xl1 mid x2
 + ind l=100p
 xq2 out bias x2 gnd npn13G2 Nx=2
+xrfeed_out vcc out gnd rppd w=10u l=1.58u
+xrload out in gnd rppd w=1u l=1u
 .ends
 .subckt top rfin rfout vcc gnd
 xa rfin inner vcc gnd stage
@@ -55,3 +57,11 @@ def test_swing_lines_measure_every_device(tmp_path):
     assert sum(line.startswith("echo") for line in lines) == 4
     assert "let vce_high = vecmax(@q.xdut.xa.xq1.qnpn13g2[vbe] - @q.xdut.xa.xq1.qnpn13g2[vbc])" in lines
     assert all(f"@q.{path}.qnpn13g2[ie]" in save_line(devices) for path, _ in devices)
+
+
+def test_feed_resistors_join_at_dc_and_others_do_not(tmp_path):
+    nets = DcNets()
+    found = dict(bipolars(cells(tmp_path), "top", "xdut", ["a", "b", "vcc", "0"], nets))
+    assert nets.find(found["xdut.xb.xq2"][0]) == nets.find("vcc")
+    assert nets.find(found["xdut.xa.xq1"][1]) != nets.find(found["xdut.xa.xq2"][0])
+
