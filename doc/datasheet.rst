@@ -89,8 +89,10 @@ Results
 -------
 
 The figures come from one run of ``.ci/run`` (which runs ``signoff run`` on signoff/core.toml
-and signoff/phasor.toml) in a fresh clone of commit 0b008ce, with the drawn core extracted. The
-plots come from that run's sp bench at tt and were made by doc/plots.py.
+and signoff/phasor.toml) in a fresh clone of commit 7d56ab2, with the drawn core extracted. Later
+commits change the order of the benches in the configuration, the planted Q balun fault's patch
+and the supply split's accounting, none of which moves a figure. The plots come from that run's
+sp bench at tt and were made by doc/plots.py.
 
 .. list-table:: Main figures at each corner
    :header-rows: 1
@@ -162,10 +164,11 @@ plots come from that run's sp bench at tt and were made by doc/plots.py.
      - 55.8
      - 59.8
 
-Edwards-Sinsky mu is at least 1.04 from 1 to 200 GHz in every state at every corner, least at
+Edwards-Sinsky mu is at least 1.08 from 1 to 200 GHz in every state at every corner, least at
 1 GHz. The noise row (14 dB) is missed at every corner and stays in signoff/pending; the design
-note gives the analysis. The gain at ss_hot has 0.6 dB of margin to the row, and with the lumped
-passives at Q = 10 instead of 15 it falls to -5.5 dB there (doc/crossings.rst).
+note gives the analysis. The gain at ss_hot has 1.1 dB of margin to the row; on the earlier
+circuit of doc/crossings.rst it fell to -5.5 dB there with the lumped passives at Q = 10 instead of
+15, which was not run again.
 
 .. image:: constellation.png
 
@@ -223,17 +226,18 @@ shift they would make under a longer tone is not in these figures.
      - 1.45 / 0.62
      - 1.43 / 0.78
 
-The VGA CE pairs compress first at every corner. Under the tone the buffer cascode's collector
-reaches 1.55 V at ff_hot and 1.60 V at ff_cold, and a VGA CE transistor falls to 0.38 V at
-ss_hot; both project rows are missed there and are listed in signoff/pending with the reasons.
-The highest-gain state is state 2 at tt and the slow corners and state 6 at the fast ones.
+The VGA CE pairs compress first at every corner. Under the tone every HBT stays between 0.45 V
+(Q1 at ss_hot) and 1.45 V (a matrix unit at ff_hot), so both project rows are met; the failure
+notes give the changes that brought them in. The highest-gain state is state 2 at tt and the slow
+corners and state 6 at the fast ones.
 
 Supply current
 --------------
 
-From the power bench at tt, 2.5 V and 27 C, in the run above. The block split counts each
-stack's collector current once; the bias figure is the rest of the supply current, the off units'
-0.35 mA included.
+From the power bench at tt, 2.5 V and 27 C, run by ``signoff sim`` at commit e91f6c6 (the run
+above reads the same 15.68 mA in total, but its block split predates the supply feed resistors'
+accounting). The block split counts each stack's collector current once; the bias figure is the
+rest of the supply current, the off units' 0.35 mA included.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +249,7 @@ stack's collector current once; the bias figure is the rest of the supply curren
      - 4.01
      - 4.0
    * - vga_i, vga_q
-     - 3.47 each
+     - 3.36 each
      - 3.5 each
    * - combiner and buffer
      - 4.08
@@ -254,7 +258,7 @@ stack's collector current once; the bias figure is the rest of the supply curren
      - 0.88
      - 1.0
    * - total from vcc
-     - 15.90 (39.8 mW with the logic rail and the reference)
+     - 15.68 (39.2 mW with the logic rail and the reference)
      - 16
 
 Noise
@@ -262,8 +266,8 @@ Noise
 
 The noise bench runs .noise at 79 GHz in each state against a 290 K source, with noiseless port
 terminations, and prints each device's share of the output noise. In state 0 at tt, in the run
-above, the largest shares are Q3 (15 %), the two CE transistors of the I-side VGA (12 % each), Q4
-(9 %), and the swamping resistors and the VGA's degeneration resistors (3 to 4 % each). The poly
+above, the largest shares are Q3 (17 %), Q4 (10 %), the four CE units of the I-side VGA (4.5 %
+each), the swamping resistors (4 % each) and the VGA's degeneration resistors (3 % each). The poly
 resistors make noise in .noise (their shares are printed with the rest). The row of 14 dB is
 missed at every corner and is listed in signoff/pending with its best figure; the design note
 gives each block's part of the noise at every corner and the analysis of noise against
@@ -279,26 +283,28 @@ output phase is read over two whole periods after 0.14 ns of settling. The run i
 at a relative tolerance of 1e-3, with a step pacer that holds about 50 points a period while a
 window is read; each state's gain and phase then agree with the sp bench within 0.11 dB and 0.32
 degree at tt, ss_cold and ff_hot (doc/transient_accuracy.rst). In the run above, at tt, it took
-41,261 time points and 660 s on one thread, with eight simulations sharing the machine's eight
-cores.
+41,461 time points and 538 s of analysis on one thread, with eight simulations sharing the
+machine's eight cores.
 
 Mismatch
 --------
 
 Twelve fixed-seed mismatch samples at tt, in the run above, gave RMS phase errors at 79 GHz of
-2.4 to 8.9 degrees (the row allows 11) and an I/Q phase imbalance between -16.6 and +15.9 degrees
-at 3 sigma about its mean of -0.3 degree. A one-sigma sensitivity run on the schematic of the
-first cut finds the kit's HBT area mismatch of the VGA CE pairs dominant (4.4 and 4.6 degrees of
-the imbalance's 6.6 degree sigma), with Q3 and Q4 next (1.3 and 1.0 degrees); doc/mismatch.rst
-has the table. The targets of a 3 sigma under 10 degrees and every sample under 6 degrees are not
-met and are listed in signoff/pending.
+2.5 to 9.0 degrees (the row allows 11) and an I/Q phase imbalance between -12.1 and +9.1 degrees
+at 3 sigma about its mean of -1.5 degrees. A one-sigma sensitivity run on the schematic of the
+first cut found the kit's HBT area mismatch of the VGA CE pairs dominant (4.4 and 4.6 degrees of
+the imbalance's 6.6 degree sigma), with Q3 and Q4 next (1.3 and 1.0 degrees). Each side of a
+VGA pair is now two Nx = 1 units behind a 25 fF series capacitor, which took the 3 sigma from
+16.3 to 10.6 degrees; doc/mismatch.rst has the tables and the attempts. The targets of a 3 sigma
+under 10 degrees and every sample under 6 degrees are not met and are listed in
+signoff/pending.
 
 The kit's HBT mismatch leaves beta alone, yet a unit's current follows beta through the drop
 across R_u. By hand: a unit's base sits Ib R_u below vb_mx, and R_u / beta (about 130 ohm in the plan's estimate)
 acts as base-side degeneration against re of about 74 ohm, so a beta error of
 epsilon moves the unit's current by about 0.64 epsilon. With an assumed 3 % sigma of beta between
 units (the kit gives no figure), a group's weight moves by about 2 %, and the RMS phase error by
-about 0.4 degree, small beside the 8.9 degrees of the area mismatch above. This is an estimate,
+about 0.4 degree, small beside the 9.0 degrees of the area mismatch above. This is an estimate,
 not a simulation.
 
 Drawn core

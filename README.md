@@ -20,41 +20,44 @@ iref --> bias --> mirrors and regulated rails        beam_reg --> off_i[8:0], of
 ## Results
 
 Every figure comes from one run of `.ci/run` (`make check`, so `signoff run` on
-`signoff/core.toml` and `signoff/phasor.toml`) in a fresh clone of commit 0b008ce, with iq_core
+`signoff/core.toml` and `signoff/phasor.toml`) in a fresh clone of commit 7d56ab2, with iq_core
 and vga_matrix extracted from the drawn core (capacitance only), the other leaves from their
 xschem schematics, SPICE upper levels and lumped passives with Q = 15. No figure comes from a
 model. Worst over the five corners unless a corner is named.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Average gain at 79 GHz | at least -3 dB | -2.4 dB (+3.7 dB at tt, +6.6 dB at ff_hot) | ss_hot | met |
-| RMS phase error at 76 / 79 / 81 GHz | at most 11 deg | 7.2 / 5.1 / 4.5 deg | ss_hot | met |
+| Average gain at 79 GHz | at least -3 dB | -1.9 dB (+3.4 dB at tt, +5.4 dB at ff_hot) | ss_hot | met |
+| RMS phase error at 76 / 79 / 81 GHz | at most 11 deg | 7.5 / 5.7 / 5.3 deg | ss_hot | met |
 | RMS gain error, 76 to 81 GHz | at most 2 dB | 0.62 dB | ss_hot | met |
-| S11, 76 to 81 GHz, every state | at most -7 dB | -8.6 dB (-12.3 dB at tt) | ff_cold | met |
-| Average noise figure at 79 GHz | at most 14 dB | 22.3 dB (18.9 dB at tt) | ss_hot | missed, listed |
+| S11, 76 to 81 GHz, every state | at most -7 dB | -8.5 dB (-12.1 dB at tt) | ff_cold | met |
+| Average noise figure at 79 GHz | at most 14 dB | 21.7 dB (18.5 dB at tt) | ss_hot | missed, listed |
 | Input P1dB at 79 GHz, on the model | at least -12 dBm | no model yet | | not built, listed |
-| Gain drop at -12 dBm against -30 dBm, 79 GHz (project row) | at most 0.7 dB | 0.60 dB | ff_cold | met |
-| Highest / lowest HBT VCE under the -12 dBm tone (project rows) | 1.5 V / 0.4 V | 1.60 V / 0.38 V | ff_cold / ss_hot | missed, listed |
-| Power at tt | at most 80 mW | 39.8 mW (15.9 mA from 2.5 V) | tt | met |
-| Highest / lowest HBT VCE, no tone | 1.5 V / 0.4 V | 1.42 V / 0.48 V | ss_hot | met |
+| Gain drop at -12 dBm against -30 dBm, 79 GHz (project row) | at most 0.7 dB | 0.58 dB | ss_cold | met |
+| Highest / lowest HBT VCE under the -12 dBm tone (project rows) | 1.5 V / 0.4 V | 1.45 V / 0.45 V | ff_hot / ss_hot | met |
+| Power at tt | at most 80 mW | 39.2 mW (15.7 mA from 2.5 V) | tt | met |
+| Highest / lowest HBT VCE, no tone | 1.5 V / 0.4 V | 1.41 V / 0.54 V | ff_hot / ss_hot | met |
 | Highest reverse VEB (project row) | at most 1.6 V | 1.39 V | ff_cold | met |
-| Edwards-Sinsky mu, 1 to 200 GHz | at least 1 | 1.04, at 1 GHz | every corner | met |
-| Rail loop phase margin | at least 45 deg | 55.8 deg | ff_hot | met |
-| Function, 16 states through the beam register | at most 11.25 deg | 6.3 deg at tt, 8.8 deg worst | ss_hot | met |
-| RMS phase error at 79 GHz, 12 mismatch samples | at most 11 deg | 8.9 deg | tt | met |
+| Edwards-Sinsky mu, 1 to 200 GHz | at least 1 | 1.08, at 1 GHz | every corner | met |
+| Rail loop phase margin, six loops | at least 45 deg | 55.8 deg | ff_hot | met |
+| Function, 16 states through the beam register | at most 11.25 deg | 6.8 deg at tt, 9.9 deg worst | ss_hot | met |
+| RMS phase error at 79 GHz, 12 mismatch samples | at most 11 deg | 9.0 deg | tt | met |
 | Beam register bench, states checked, unknowns after reset | 0, 16, 0 | 0, 16, 0 | RTL | met |
 | Beam register flow (routing, slack) | 0 violations, slack at least 0 | no flow yet | | not built, listed |
-| Switching 0, 8, 0, 4: unit VCE bound / CE VCE (project rows) | 1.5 V / 0.4 V | 1.42 V / 0.63 V | ss_hot | met |
-| Kick ringing left after 0.7 ns (project row) | at most 0.5 | 0.23 | ss_hot | met |
-| Drawn core: DRC, LVS, RMS phase error at 79 GHz, RMS gain error (core.toml) | 0, match, 11 deg, 2 dB | 0, match, 5.1 deg, 0.62 dB | ss_hot | met |
-| Stretch: RMS phase error at 79 GHz, tt | at most 6 deg | 3.9 deg | tt | met |
-| Stretch: noise figure, tt | at most 11 dB | 18.9 dB | tt | missed |
+| Switching 0, 8, 0, 4: unit VCE bound / CE VCE (project rows) | 1.5 V / 0.4 V | 1.41 V / 0.74 V | ff_hot / ss_hot | met |
+| Kick ringing left after 0.7 ns (project row) | at most 0.5 | 0.02 | ss_hot | met |
+| Drawn core: DRC, LVS, RMS phase error at 79 GHz, RMS gain error (core.toml) | 0, match, 11 deg, 2 dB | 0, match, 5.7 deg, 0.62 dB | ss_hot | met |
+| Stretch: RMS phase error at 79 GHz, tt | at most 6 deg | 4.1 deg | tt | met |
+| Stretch: noise figure, tt | at most 11 dB | 18.5 dB | tt | missed |
+| Stretch: I/Q phase imbalance under mismatch, 3 sigma (target 10 deg) | no limit | 10.6 deg | tt | target missed, listed |
 
-That run's verdicts were SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the phase shifter:
-every item that failed is listed in `signoff/pending`, and the run took 47 minutes on 8 cores
-while two other simulations shared the machine. The datasheet (doc/datasheet.rst) has every figure at every corner, the design note
-(doc/design_note.rst) the gain, noise and compression of each block and the analysis of noise
-against compression, and the failure notes (doc/failures.rst) the attempts behind them.
+That run's verdicts were SIGNOFF PASS for the drawn core, and for the phase shifter every row
+failed only where listed in `signoff/pending`, but its planted Q balun fault failed to apply to
+the retuned balun, so the run ended SIGNOFF FAIL after 36 minutes 50 s on 8 cores. The patch is
+mended in the next commit. The datasheet (doc/datasheet.rst) has every figure at every corner,
+the design note (doc/design_note.rst) the gain, noise and compression of each block and the
+analysis of noise against compression, and the failure notes (doc/failures.rst) the attempts
+behind them.
 
 ## Set-up
 
