@@ -90,8 +90,8 @@ Results
 
 The figures come from one run of ``.ci/run`` (which runs ``signoff run`` on signoff/core.toml
 and signoff/phasor.toml) in a fresh clone of commit 7d56ab2, with the drawn core extracted. Later
-commits change the order of the benches in the configuration, the planted Q balun fault's patch
-and the supply split's accounting, none of which moves a figure. The plots come from that run's
+commits change the planted Q balun fault's patch and the supply split's accounting, neither of
+which moves a figure. The plots come from that run's
 sp bench at tt and were made by doc/plots.py.
 
 .. list-table:: Main figures at each corner
