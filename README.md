@@ -54,7 +54,7 @@ model. Worst over the five corners unless a corner is named.
 That run's verdicts were SIGNOFF PASS for the drawn core, and for the phase shifter every row
 failed only where listed in `signoff/pending`, but its planted Q balun fault failed to apply to
 the retuned balun, so the run ended SIGNOFF FAIL after 36 minutes 50 s on 8 cores. The next
-commit, 29adb04, mends the patch and changes no figure; its clean-clone run gave SIGNOFF PASS for the drawn core and, for the phase shifter, the spec check OPEN with 24 of 32 items met and every failure in signoff/pending; its faults check was still running 42 minutes into the run when this was written. The datasheet (doc/datasheet.rst) has every figure at every corner,
+commit, 29adb04, mends the patch and changes no figure; its clean-clone run gave SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the phase shifter (24 of 32 spec items met, every failure in signoff/pending, the Q balun fault caught), exit 0, in 42 minutes 58 s on 8 cores, over the 30-minute aim. The datasheet (doc/datasheet.rst) has every figure at every corner,
 the design note (doc/design_note.rst) the gain, noise and compression of each block and the
 analysis of noise against compression, and the failure notes (doc/failures.rst) the attempts
 behind them.
