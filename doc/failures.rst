@@ -192,6 +192,20 @@ Replica-follower loops had no loop-gain run
    margin of the replica loops is 64 deg at ff_hot, near 40 MHz, and the least of all six is still
    the mx loop's 55.8 deg at ff_hot (scratch runs at the five corners on commit 2a13e27).
 
+Q balun fault patch stopped applying after the retune
+   The planted fault's patch carried the Q balun line with its 404 pH secondary, so once the
+   secondaries went to 600 pH the clean-clone run of 7d56ab2 could not apply it and its faults check
+   errored (SIGNOFF FAIL). The patch was re-made against the present line, and the run of 29adb04
+   caught the fault.
+
+Supply split lost the stacks behind the feed resistors
+   The power bench splits the supply current by the stacks whose collectors reach vcc through the
+   windings. With the feed resistors at the balun centre taps, the matrices and the buffer no longer
+   did, and their current was read as bias (0 mA for vga_i and the combiner in the run of 7d56ab2;
+   the total was right). The probe netlist now joins the two ends of each supply feed resistor, with
+   a test, and ``signoff sim`` of the power bench at tt on commit e91f6c6 gives 4.01, 3.36, 3.36,
+   4.08 and 0.88 mA.
+
 Headroom probes named devices the extracted matrix does not have
    Once the drawn leaves were simulated extracted, the compression bench failed on every matrix
    unit: the extracted vga_matrix names its transistors X30 to X59 rather than after the schematic,
