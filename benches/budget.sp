@@ -1,6 +1,7 @@
 drift-phasor gain of each block in the whole chain at 79 GHz, state 0
 .include fixture.spice
 .include static_bits.spice
+.include held_bits.spice
 
 * the source is 1 V behind 50 ohm, so a matched input sees 0.5 V and the block gains multiply to s21
 vsource source 0 dc 0 ac 1

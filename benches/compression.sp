@@ -1,6 +1,7 @@
 drift-phasor compression: whole-chain gain drop at -12 dBm against -30 dBm at 79 GHz
 .include fixture.spice
 .include static_bits.spice
+.include held_bits.spice
 
 * the ports carry their own 50 ohm, so the open-circuit peak is 2 sqrt(2 P 50): 0.1589 V is -12 dBm
 .param tone_amplitude = 0.02

@@ -1,5 +1,6 @@
 drift-phasor function: the beam register steps the 16 states with a gated 79 GHz tone
 .include fixture.spice
+.include drivers.spice
 
 * schedule, matching tb/function_driver.sv: state k is strobed at 175 + 60 k ns and its old units
 * go off 20 ns later; the tone is on in two windows 15 and 28 ns after that
@@ -31,6 +32,10 @@ bpace_sine pace_sine 0 v = 2 + (v(pace_a) + v(pace_b)) * sin(2 * 3.1415926535897
 cpace_sine pace_sine 0 1p
 bpace_cosine pace_cosine 0 v = 2 + (v(pace_a) + v(pace_b)) * cos(2 * 3.14159265358979 * 325e9 * time)
 cpace_cosine pace_cosine 0 1p
+
+* KLU, which takes a sixth off this run; the benches with static bits stay on the default solver,
+* which found every operating point there where KLU lost one of the compression bench's
+.option klu
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 drift-phasor headroom: every bipolar's junction voltages in each beam state
 .include fixture.spice
 .include static_bits.spice
+.include held_bits.spice
 
 vport_in rfin 0 0
 rport_in rfin 0 50

@@ -1,6 +1,7 @@
 drift-phasor kick: every interstage pair struck on one side, no RF input
 .include fixture.spice
 .include static_bits.spice
+.include held_bits.spice
 
 vport_in rfin 0 0
 rport_in rfin 0 50

@@ -1,6 +1,7 @@
 drift-phasor noise figure at 79 GHz in each beam state
 .include fixture.spice
 .include static_bits.spice
+.include held_bits.spice
 
 * noiseless terminations, so that the figure is the circuit's own against a 290 K source
 vnoise_source source 0 dc 0 ac 1

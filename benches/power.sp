@@ -1,6 +1,7 @@
 drift-phasor idle supply currents in beam state 0
 .include fixture.spice
 .include static_bits.spice
+.include drivers.spice
 
 vport_in rfin 0 0
 rport_in rfin 0 50

@@ -1,6 +1,7 @@
 rail regulation loop gains, broken at each pmos gate and each replica's sense line, on the whole phase shifter in beam state 0
 .include fixture.spice
 .include static_bits.spice
+.include held_bits.spice
 
 vport_in rfin 0 0
 rport_in rfin 0 50

@@ -5,6 +5,7 @@ drift-phasor s-parameters of the 16 beam states, 70 to 90 GHz
 .include ../build/netlist/buffer.spice
 .include ../build/netlist/bias.spice
 .include static_bits.spice
+.include held_bits.spice
 
 vport_in rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport_out rfout 0 dc 0 ac 0 portnum 2 z0 50

@@ -1,6 +1,7 @@
 drift-phasor stability of the 16 beam states, 1 to 200 GHz
 .include fixture.spice
 .include static_bits.spice
+.include held_bits.spice
 
 vport_in rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport_out rfout 0 dc 0 ac 0 portnum 2 z0 50

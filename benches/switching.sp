@@ -1,5 +1,6 @@
 drift-phasor switching: states 0, 8, 0 and 4 through the beam register, VGA nodes throughout
 .include fixture.spice
+.include drivers.spice
 
 .include beam_cosim.spice
 .model beam d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/switching_driver.vvp"] delay=10p

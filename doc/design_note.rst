@@ -192,3 +192,23 @@ That is 1.6 W from 2.5 V against the 80 mW power row, so no current meets both r
 taken ahead of the VGAs. Both rows together need the noise after Q1 lowered without more gain
 ahead of the VGAs: in the 10 pH copy Q3, Q4, the VGA pairs and their matrix units still give
 over half of F - 1 at ss_hot.
+
+Benches
+-------
+
+Where the bits move, the benches drive the off lines as the beam register does: the function and
+switching benches run the register under co-simulation through sg13g2_buf_2 cells. The power bench
+keeps the cells to read the idle current of the logic supply, and the mismatch bench keeps them
+ahead of the phase shifter, as they stood inside the fixture before, so that every device keeps its
+draw for a given seed. Where the bits stand still a driver only holds a rail, so
+benches/held_bits.spice ties each off line to its static bit through 680 ohm, between the
+buf_2's output resistance of 485 ohm low and 860 ohm high at tt. In scratch runs of commit 53b48c2
+at tt, the 79 GHz .sp of states 3 and 6 agreed with the buf_2 cells to six digits, and one state of
+the kick bench took 32 s of CPU with the cells against 23 s with the resistors.
+
+The function and mismatch benches use the KLU solver. In the same scratch runs it found a mismatch
+sample's operating point in a quarter of the iterations of the default solver, with the same
+s-parameters to ten digits, and took a sixth off the function bench at tt with the same figures.
+The other benches keep the default solver. The noise analysis refuses KLU, the sp and stab sweeps
+ran slower with it, and with the off lines held it lost the operating point of one state in the
+kick bench and one in the compression bench at tt, where the default solver found both.

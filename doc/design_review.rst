@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand against the kit's model cards. A second reading of the plan added cases S1 to S3,
 and a reading of the revised gain, noise and compression budget after the first transistor cut
-added cases T1 to T7. Each row gives the failing case, its severity, the fix or the reason for
+added cases T1 to T7, and a change of the bench fixture for CI time added case B1. Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Where a cover is still open it is listed in ``signoff/pending``.
 
 .. list-table::
@@ -186,3 +186,13 @@ none, and the test or run that covers it. Where a cover is still open it is list
        transient bench that reads an RF amplitude or phase.
      - The transient accuracy note: per-state gain and phase of the function bench against sp at
        tt, ss_cold and ff_hot; the compression bench prints its small-signal gain against .sp.
+   * - B1
+     - Benches with static bits held the off lines through 72 buf_2 transistors, which took a third
+       of the kick bench's time. Holding the gates from ideal sources instead would leave the
+       switches' gates with no source impedance behind them.
+     - Minor
+     - Static benches hold each off line through 680 ohm, between the buf_2's output resistance
+       low and high at tt. The benches whose bits move keep the cells, as do the power and
+       mismatch benches.
+     - The design note's section on benches: the 79 GHz .sp of states 3 and 6 at tt agreed with the
+       cells to six digits.

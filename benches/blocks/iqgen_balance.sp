@@ -2,6 +2,7 @@ iqgen i/q balance through the whole chain, states 0 and 4
 
 .include ../fixture.spice
 .include ../static_bits.spice
+.include ../held_bits.spice
 
 vport_in rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport_out rfout 0 dc 0 ac 0 portnum 2 z0 50
