@@ -89,9 +89,8 @@ Results
 -------
 
 The figures come from one run of ``.ci/run`` (which runs ``signoff run`` on signoff/core.toml
-and signoff/phasor.toml) in a fresh clone of commit 7d56ab2, with the drawn core extracted. Later
-commits change the planted Q balun fault's patch and the supply split's accounting, neither of
-which moves a figure. The plots come from that run's
+and signoff/phasor.toml) in a fresh clone of commit ebf665f, with the drawn core extracted. The
+earlier run of 7d56ab2 gave the same figures. The plots come from that earlier run's
 sp bench at tt and were made by doc/plots.py.
 
 .. list-table:: Main figures at each corner

@@ -163,7 +163,7 @@ states 0 and 5, where it damped the fast ringing of the early window, and low in
 ``reltol=1e-3`` ahead of its ``reset``, which dropped it, so it ran at 1e-4 all along. With trap at
 0.25 ps the bench reads 0.103 at tt and 0.179 at ff_hot, both in state 12 on the I/Q generator's Q
 pair in common mode, against the limit of 0.5; the ac synthesis for that state gives 0.105 at tt
-and 0.163 at ff_hot. A run takes 35 to 47 s of CPU a state, 10 to 12.5 minutes a corner. Runs:
+and 0.163 at ff_hot. At the time a run took 35 to 47 s of CPU a state, 10 to 12.5 minutes a corner. Runs:
 ``signoff sim signoff/phasor.toml kick --corner tt`` before and after the change (commits 7828c54
 and d97955b) and ``--corner ff_hot`` after it, on the schematic.
 

@@ -20,7 +20,7 @@ iref --> bias --> mirrors and regulated rails        beam_reg --> off_i[8:0], of
 ## Results
 
 Every figure comes from one run of `.ci/run` (`make check`, so `signoff run` on
-`signoff/core.toml` and `signoff/phasor.toml`) in a fresh clone of commit 7d56ab2, with iq_core
+`signoff/core.toml` and `signoff/phasor.toml`) in a fresh clone of commit ebf665f, with iq_core
 and vga_matrix extracted from the drawn core (capacitance only), the other leaves from their
 xschem schematics, SPICE upper levels and lumped passives with Q = 15. No figure comes from a
 model. Worst over the five corners unless a corner is named.
@@ -51,10 +51,12 @@ model. Worst over the five corners unless a corner is named.
 | Stretch: noise figure, tt | at most 11 dB | 18.5 dB | tt | missed |
 | Stretch: I/Q phase imbalance under mismatch, 3 sigma (target 10 deg) | no limit | 10.6 deg | tt | target missed, listed |
 
-That run's verdicts were SIGNOFF PASS for the drawn core, and for the phase shifter every row
-failed only where listed in `signoff/pending`, but its planted Q balun fault failed to apply to
-the retuned balun, so the run ended SIGNOFF FAIL after 36 minutes 50 s on 8 cores. The next
-commit, 29adb04, mends the patch and changes no figure; its clean-clone run gave SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the phase shifter (24 of 32 spec items met, every failure in signoff/pending, the Q balun fault caught), exit 0, in 42 minutes 58 s on 8 cores, over the 30-minute aim. The datasheet (doc/datasheet.rst) has every figure at every corner,
+That run gave SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the phase shifter (24 of 32
+spec items met, every failure listed in `signoff/pending`, the planted Q balun fault caught), exit
+0, in 20 minutes 34 s on 8 cores. The earlier clean-clone runs of 7d56ab2 and 29adb04 gave the
+same figures in 36 minutes 50 s and 42 minutes 58 s, before the benches with static bits held
+the off lines through resistors and the function and mismatch benches moved to the KLU solver
+(design note, section Benches). The datasheet (doc/datasheet.rst) has every figure at every corner,
 the design note (doc/design_note.rst) the gain, noise and compression of each block and the
 analysis of noise against compression, and the failure notes (doc/failures.rst) the attempts
 behind them.
