@@ -90,8 +90,8 @@ Results
 
 The figures come from one run of ``.ci/run`` (which runs ``signoff run`` on signoff/core.toml
 and signoff/phasor.toml) in a fresh clone of commit ebf665f, with the drawn core extracted. The
-earlier run of 7d56ab2 gave the same figures. The plots come from that earlier run's
-sp bench at tt and were made by doc/plots.py.
+earlier run of 7d56ab2 gave the same figures. The plots come from the sp bench at tt of the run
+of ebf665f and were made by doc/plots.py.
 
 .. list-table:: Main figures at each corner
    :header-rows: 1
@@ -270,7 +270,10 @@ each), the swamping resistors (4 % each) and the VGA's degeneration resistors (3
 resistors make noise in .noise (their shares are printed with the rest). The row of 14 dB is
 missed at every corner and is listed in signoff/pending with its best figure; the design note
 gives each block's part of the noise at every corner and the analysis of noise against
-compression.
+compression. The plot gives each state's noise figure at every corner from the noise bench of the
+run above (doc/plots.py).
+
+.. image:: noise.png
 
 Function bench
 --------------

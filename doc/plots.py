@@ -48,9 +48,43 @@ def band_plot(result, path):
     plt.close(figure)
 
 
+def state_figures(path, name):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        key, separator, value = line.partition("=")
+        key = key.strip()
+        if separator and key.startswith(f"{name}_state_") and key.endswith("_db"):
+            values[int(key[len(name) + 7:-3])] = float(value)
+    if sorted(values) != list(range(16)):
+        raise SystemExit(f"{path}: expected {name}_state_0_db to {name}_state_15_db")
+    return [values[state] for state in range(16)]
+
+
+def noise_plot(spec, path):
+    figure, axes = plt.subplots(figsize=(6.2, 3.2))
+    for corner in CORNERS:
+        axes.plot(range(16), state_figures(spec / "noise" / corner / "post.log", "nf"), "o-", markersize=3, label=corner)
+    axes.axhline(14, color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("state")
+    axes.set_ylabel("noise figure at 79 GHz, dB")
+    axes.set_xticks(range(16))
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    axes.grid(alpha=0.3)
+    axes.set_title("noise figure by state, drawn core extracted (limit 14 dB dashed)", fontsize=9)
+    figure.text(0.01, 0.01, "made by doc/plots.py", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        raise SystemExit("usage: python3 doc/plots.py SP_RUN_FOLDER")
-    result = Constellation.from_networks(read_states(Path(sys.argv[1]), "sp_{:02d}.s2p"))
+        raise SystemExit("usage: python3 doc/plots.py SPEC_FOLDER (build/signoff/phasor/spec of a run)")
+    spec = Path(sys.argv[1])
+    result = Constellation.from_networks(read_states(spec / "sp" / "tt", "sp_{:02d}.s2p"))
     constellation_plot(result, HERE / "constellation.png")
     band_plot(result, HERE / "band.png")
+    noise_plot(spec, HERE / "noise.png")
