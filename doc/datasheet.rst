@@ -85,6 +85,65 @@ group is ever left with every unit off while the new bases charge through R_u. T
 straight from flip-flops and move on no other cycle. An asynchronous active-low reset puts both
 registers in state 0 (off_i = 110110110, off_q = 011011011).
 
+Beam register
+-------------
+
+The beam register, rtl/beam_reg.sv, is synchronous to the rising edge of clk at 100 MHz on the
+1.2 V logic supply, and is built from sg13g2_stdcell cells. It holds three 18-bit registers: the
+shadow register, which holds the decoded state last loaded, the active register, which drives
+the off lines, and the target of a strobe still in its break phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - clock, 100 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low; puts every register in state 0
+   * - load
+     - input
+     - decodes state[3:0] into the shadow register at the next edge
+   * - state[3:0]
+     - input
+     - requested state, 22.5 degrees a step
+   * - strobe
+     - input
+     - starts the change to the shadow register's state at the next edge
+   * - off_i[8:0], off_q[8:0]
+     - output
+     - matrix controls, straight from the active register; a 1 turns a unit off
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Condition
+     - Effect
+   * - n
+     - load high
+     - shadow takes decode(state)
+   * - n
+     - strobe high
+     - active takes active AND shadow, so the new units turn on and the old ones stay on;
+       target takes shadow
+   * - n + 2
+     - after a strobe at edge n, with no strobe between
+     - active takes target, so the old units turn off
+   * - any time
+     - rst_n low
+     - shadow, active and target take state 0
+
+A load and a strobe at the same edge copy the shadow as it stood before that edge, so the new
+state waits for the next strobe. A strobe during the break phase keeps every unit that is on in
+either state and restarts the two-cycle count. The self-checking bench, tb/beam_reg_tb.sv, checks
+every state in both orders of load and strobe against a reference decode, and the reset test fails
+on any unknown output (logic bench rows, RTL in Icarus).
+
 Results
 -------
 
