@@ -46,7 +46,7 @@ python: build/python.stamp
 
 build/python.stamp:
 	@mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scikit-rf matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
 	@touch $@
 
 probes: build/probes/bipolars.control
@@ -129,8 +129,19 @@ check: all test
 	done
 	@echo "pending items:"; cat signoff/pending
 
-model p1db:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# the model bench at every corner, one simulation at a time; a failed corner is printed and the
+# sweep goes on, so that one run shows every corner
+model: all
+	@status=0; for corner in $(corner_names); do \
+		$(SIGNOFF) sim signoff/phasor.toml model --corner $$corner -j 1 --out build/model/$$corner || status=1; \
+	done; exit $$status
+
+# the model fitted at every corner, then its compression swept across 76 to 81 GHz into doc/p1db.rst;
+# signoff sim exits 1 while a row is missed, so its status is ignored here and doc/p1db.py reports
+# every corner whose model is missing or failed its check
+p1db: all
+	-$(SIGNOFF) sim signoff/phasor.toml model --corner $(corner_list) -j 1 --out build/p1db/model
+	$(PYTHON) doc/p1db.py build/p1db doc/p1db.rst
 
 clean:
 	rm -rf build

@@ -1,0 +1,161 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+// the signed weight of a decode level; a negative level crosses the outputs
+analog function real weight;
+    input level, level_1, level_2, level_3;
+    real level, level_1, level_2, level_3;
+    begin
+        if (abs(level) > 2.5)
+            weight = level_3;
+        else if (abs(level) > 1.5)
+            weight = level_2;
+        else if (abs(level) > 0.5)
+            weight = level_1;
+        else
+            weight = 0.0;
+        if (level < 0)
+            weight = -weight;
+    end
+endfunction
+
+module phasor(rfin, rfout);
+    inout rfin, rfout;
+    electrical rfin, rfout;
+
+    // each stage is a bandpass (low-pass state and its scaled rate) and a first-order all-pass
+    electrical iq_i_low, iq_i_rate, iq_i_pass;
+    electrical iq_q_low, iq_q_rate, iq_q_pass;
+    electrical vga_i_low, vga_i_rate, vga_i_pass;
+    electrical vga_q_low, vga_q_rate, vga_q_pass;
+    electrical buffer_low, buffer_rate, buffer_pass;
+
+    parameter integer state = 0 from [0:15];
+    parameter real resistance = 50.0 from (0:inf);
+    parameter real weight_frequency = 79e9 from (0:inf);
+
+    // I and Q paths of the I/Q generator, referred to the incident voltage at rfin
+    parameter real iq_i_gain = 1.0;
+    parameter real iq_i_centre = 79e9 from (0:inf);
+    parameter real iq_i_q = 1.0 from (0:inf);
+    parameter real iq_i_allpass = 0.0 from [0:inf);
+    parameter real iq_i_knee = 1.0 from (0:inf);
+    parameter real iq_q_gain = 1.0;
+    parameter real iq_q_centre = 79e9 from (0:inf);
+    parameter real iq_q_q = 1.0 from (0:inf);
+    parameter real iq_q_allpass = 0.0 from [0:inf);
+    parameter real iq_q_knee = 1.0 from (0:inf);
+
+    // each VGA at level 3, from its input to the summing node
+    parameter real vga_i_gain = 1.0;
+    parameter real vga_i_centre = 79e9 from (0:inf);
+    parameter real vga_i_q = 1.0 from (0:inf);
+    parameter real vga_i_allpass = 0.0 from [0:inf);
+    parameter real vga_i_knee = 1.0 from (0:inf);
+    parameter real vga_q_gain = 1.0;
+    parameter real vga_q_centre = 79e9 from (0:inf);
+    parameter real vga_q_q = 1.0 from (0:inf);
+    parameter real vga_q_allpass = 0.0 from [0:inf);
+    parameter real vga_q_knee = 1.0 from (0:inf);
+
+    // levels 1 and 2 against level 3, in phase and in quadrature at weight_frequency
+    parameter real weight_i_1 = 0.4;
+    parameter real weight_i_1_quadrature = 0.0;
+    parameter real weight_i_2 = 0.8;
+    parameter real weight_i_2_quadrature = 0.0;
+    parameter real weight_q_1 = 0.4;
+    parameter real weight_q_1_quadrature = 0.0;
+    parameter real weight_q_2 = 0.8;
+    parameter real weight_q_2_quadrature = 0.0;
+
+    // combiner and buffer, from the summing node to rfout loaded by 50 ohm
+    parameter real buffer_gain = 1.0;
+    parameter real buffer_centre = 79e9 from (0:inf);
+    parameter real buffer_q = 1.0 from (0:inf);
+    parameter real buffer_allpass = 0.0 from [0:inf);
+    parameter real buffer_knee = 1.0 from (0:inf);
+
+    real level_i, level_q;
+    real iq_i, iq_q, vga_i, vga_q, sum, buffer;
+    real in_phase_i, quadrature_i, in_phase_q, quadrature_q;
+
+    analog begin
+        // decode table levels, rounded as the static bench does
+        level_i = floor(3.0 * cos(state * `M_PI / 8.0) + 0.5);
+        level_q = floor(3.0 * sin(state * `M_PI / 8.0) + 0.5);
+        in_phase_i = weight(level_i, weight_i_1, weight_i_2, 1.0);
+        quadrature_i = weight(level_i, weight_i_1_quadrature, weight_i_2_quadrature, 0.0);
+        in_phase_q = weight(level_q, weight_q_1, weight_q_2, 1.0);
+        quadrature_q = weight(level_q, weight_q_1_quadrature, weight_q_2_quadrature, 0.0);
+
+        // matched input
+        I(rfin) <+ V(rfin) / resistance;
+
+        // i path of the i/q generator
+        I(iq_i_low) <+ V(iq_i_rate) - ddt(V(iq_i_low)) / (`M_TWO_PI * iq_i_centre);
+        I(iq_i_rate) <+ ddt(V(iq_i_rate)) / (`M_TWO_PI * iq_i_centre) + V(iq_i_rate) / iq_i_q + V(iq_i_low) - V(rfin);
+        if (iq_i_allpass > 0) begin
+            I(iq_i_pass) <+ ddt(V(iq_i_pass)) / (`M_TWO_PI * iq_i_allpass) + V(iq_i_pass) - iq_i_gain / iq_i_q * V(iq_i_rate);
+            iq_i = 2.0 * V(iq_i_pass) - iq_i_gain / iq_i_q * V(iq_i_rate);
+        end else begin
+            I(iq_i_pass) <+ V(iq_i_pass) - iq_i_gain / iq_i_q * V(iq_i_rate);
+            iq_i = V(iq_i_pass);
+        end
+        iq_i = iq_i_knee * tanh(iq_i / iq_i_knee);
+
+        // q path of the i/q generator
+        I(iq_q_low) <+ V(iq_q_rate) - ddt(V(iq_q_low)) / (`M_TWO_PI * iq_q_centre);
+        I(iq_q_rate) <+ ddt(V(iq_q_rate)) / (`M_TWO_PI * iq_q_centre) + V(iq_q_rate) / iq_q_q + V(iq_q_low) - V(rfin);
+        if (iq_q_allpass > 0) begin
+            I(iq_q_pass) <+ ddt(V(iq_q_pass)) / (`M_TWO_PI * iq_q_allpass) + V(iq_q_pass) - iq_q_gain / iq_q_q * V(iq_q_rate);
+            iq_q = 2.0 * V(iq_q_pass) - iq_q_gain / iq_q_q * V(iq_q_rate);
+        end else begin
+            I(iq_q_pass) <+ V(iq_q_pass) - iq_q_gain / iq_q_q * V(iq_q_rate);
+            iq_q = V(iq_q_pass);
+        end
+        iq_q = iq_q_knee * tanh(iq_q / iq_q_knee);
+
+        // i vga at level 3
+        I(vga_i_low) <+ V(vga_i_rate) - ddt(V(vga_i_low)) / (`M_TWO_PI * vga_i_centre);
+        I(vga_i_rate) <+ ddt(V(vga_i_rate)) / (`M_TWO_PI * vga_i_centre) + V(vga_i_rate) / vga_i_q + V(vga_i_low) - iq_i;
+        if (vga_i_allpass > 0) begin
+            I(vga_i_pass) <+ ddt(V(vga_i_pass)) / (`M_TWO_PI * vga_i_allpass) + V(vga_i_pass) - vga_i_gain / vga_i_q * V(vga_i_rate);
+            vga_i = 2.0 * V(vga_i_pass) - vga_i_gain / vga_i_q * V(vga_i_rate);
+        end else begin
+            I(vga_i_pass) <+ V(vga_i_pass) - vga_i_gain / vga_i_q * V(vga_i_rate);
+            vga_i = V(vga_i_pass);
+        end
+        vga_i = vga_i_knee * tanh(vga_i / vga_i_knee);
+
+        // q vga at level 3
+        I(vga_q_low) <+ V(vga_q_rate) - ddt(V(vga_q_low)) / (`M_TWO_PI * vga_q_centre);
+        I(vga_q_rate) <+ ddt(V(vga_q_rate)) / (`M_TWO_PI * vga_q_centre) + V(vga_q_rate) / vga_q_q + V(vga_q_low) - iq_q;
+        if (vga_q_allpass > 0) begin
+            I(vga_q_pass) <+ ddt(V(vga_q_pass)) / (`M_TWO_PI * vga_q_allpass) + V(vga_q_pass) - vga_q_gain / vga_q_q * V(vga_q_rate);
+            vga_q = 2.0 * V(vga_q_pass) - vga_q_gain / vga_q_q * V(vga_q_rate);
+        end else begin
+            I(vga_q_pass) <+ V(vga_q_pass) - vga_q_gain / vga_q_q * V(vga_q_rate);
+            vga_q = V(vga_q_pass);
+        end
+        vga_q = vga_q_knee * tanh(vga_q / vga_q_knee);
+
+        // summing node: each side's weight, its quadrature part as a derivative scaled at weight_frequency
+        sum = in_phase_i * vga_i + quadrature_i * ddt(vga_i) / (`M_TWO_PI * weight_frequency)
+            + in_phase_q * vga_q + quadrature_q * ddt(vga_q) / (`M_TWO_PI * weight_frequency);
+
+        // combiner and buffer
+        I(buffer_low) <+ V(buffer_rate) - ddt(V(buffer_low)) / (`M_TWO_PI * buffer_centre);
+        I(buffer_rate) <+ ddt(V(buffer_rate)) / (`M_TWO_PI * buffer_centre) + V(buffer_rate) / buffer_q + V(buffer_low) - sum;
+        if (buffer_allpass > 0) begin
+            I(buffer_pass) <+ ddt(V(buffer_pass)) / (`M_TWO_PI * buffer_allpass) + V(buffer_pass) - buffer_gain / buffer_q * V(buffer_rate);
+            buffer = 2.0 * V(buffer_pass) - buffer_gain / buffer_q * V(buffer_rate);
+        end else begin
+            I(buffer_pass) <+ V(buffer_pass) - buffer_gain / buffer_q * V(buffer_rate);
+            buffer = V(buffer_pass);
+        end
+        buffer = buffer_knee * tanh(buffer / buffer_knee);
+
+        // output: twice the stage voltage behind 50 ohm, so a 50 ohm load sees the stage voltage
+        I(rfout) <+ (V(rfout) - 2.0 * buffer) / resistance;
+    end
+endmodule
