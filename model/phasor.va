@@ -1,24 +1,6 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// the signed weight of a decode level; a negative level crosses the outputs
-analog function real weight;
-    input level, level_1, level_2, level_3;
-    real level, level_1, level_2, level_3;
-    begin
-        if (abs(level) > 2.5)
-            weight = level_3;
-        else if (abs(level) > 1.5)
-            weight = level_2;
-        else if (abs(level) > 0.5)
-            weight = level_1;
-        else
-            weight = 0.0;
-        if (level < 0)
-            weight = -weight;
-    end
-endfunction
-
 module phasor(rfin, rfout);
     inout rfin, rfout;
     electrical rfin, rfout;
@@ -74,6 +56,24 @@ module phasor(rfin, rfout);
     parameter real buffer_q = 1.0 from (0:inf);
     parameter real buffer_allpass = 0.0 from [0:inf);
     parameter real buffer_knee = 1.0 from (0:inf);
+
+    // the signed weight of a decode level; a negative level crosses the outputs
+    analog function real weight;
+        input level, level_1, level_2, level_3;
+        real level, level_1, level_2, level_3;
+        begin
+            if (abs(level) > 2.5)
+                weight = level_3;
+            else if (abs(level) > 1.5)
+                weight = level_2;
+            else if (abs(level) > 0.5)
+                weight = level_1;
+            else
+                weight = 0.0;
+            if (level < 0)
+                weight = -weight;
+        end
+    endfunction
 
     real level_i, level_q;
     real iq_i, iq_q, vga_i, vga_q, sum, buffer;

@@ -339,6 +339,11 @@ def tone_phasors(time, signals, windows, frequency=TONE):
             for name, value in signals.items()}
 
 
+def amplitude_key(amplitude):
+    """An amplitude as the model deck writes it and ngspice echoes it back."""
+    return f"{amplitude:.9g}"
+
+
 def read_model_tones(path, states, amplitudes):
     """The model sweep's lines 'tone STATE AMPLITUDE COSINE SINE', one for every state and amplitude."""
     path = Path(path)
@@ -358,8 +363,8 @@ def read_model_tones(path, states, amplitudes):
             raise ModelError(f"{path}:{number}: not a number: {line}") from None
         if not all(math.isfinite(value) for value in (amplitude, cosine, sine)):
             raise ModelError(f"{path}:{number}: a value is not finite")
-        found[(state, round(amplitude, 9))] = complex(cosine, sine)
-    wanted = [(state, round(amplitude, 9)) for state in states for amplitude in amplitudes]
+        found[(state, amplitude_key(amplitude))] = complex(cosine, sine)
+    wanted = [(state, amplitude_key(amplitude)) for state in states for amplitude in amplitudes]
     missing = [key for key in wanted if key not in found]
     if missing:
         raise ModelError(f"{path}: {len(missing)} of {len(wanted)} tones missing, first state {missing[0][0]} at {missing[0][1]} V")
@@ -532,7 +537,7 @@ def model_deck(card, osdi, amplitudes, frequencies=(TONE,), states=range(STATES)
     for index, frequency in enumerate(frequencies):
         start, stop = model_window(frequency)
         blocks.append(f"""  alterparam frequency = {frequency:.9g}
-  foreach amplitude {" ".join(f"{a:.9g}" for a in amplitudes)}
+  foreach amplitude {" ".join(amplitude_key(a) for a in amplitudes)}
     alterparam amplitude = $amplitude
     reset
     option method=trap reltol=1e-4
@@ -579,7 +584,7 @@ def tone_gains(tones, frequency, states, amplitudes):
     for state in states:
         row = []
         for amplitude in amplitudes:
-            integral = tones[(state, round(amplitude, 9))]
+            integral = tones[(state, amplitude_key(amplitude))]
             phasor = 2.0 * (integral.real - 1j * integral.imag) / (stop - start)
             if phasor == 0:
                 raise ModelError(f"state {state}: the model's output is zero at {amplitude:g} V")
@@ -602,3 +607,17 @@ def run_tool(command, log, minutes, cwd):
     if errors:
         raise ModelError(f"{log}: {errors[0]}")
     return time.monotonic() - start
+
+
+def model_s21(stages, weights, state, frequency, weight_frequency=TONE):
+    """The model's small-signal S21 in one state, from its equations: what model/phasor.va computes."""
+    frequency = np.asarray(frequency, dtype=float)
+    total = np.zeros(frequency.shape, dtype=complex)
+    for column, side in enumerate(SIDES):
+        level = LEVELS[state][column]
+        if level == 0:
+            continue
+        gain = 1.0 if abs(level) == 3 else weights[side][abs(level) - 1]
+        weight = np.sign(level) * (gain.real + 1j * gain.imag * frequency / weight_frequency)
+        total = total + stages[f"iq_{side}"].response(frequency) * stages[f"vga_{side}"].response(frequency) * weight
+    return total * stages["buffer"].response(frequency)

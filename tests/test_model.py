@@ -313,3 +313,11 @@ def test_tone_schedule_reads_each_level_before_the_next_ramp():
     assert windows[1][0] > points[2][0]
     with pytest.raises(ModelError, match="rise"):
         tone_schedule((-12.0, -30.0))
+
+
+def test_model_levels_round_as_the_decode_table():
+    # model/phasor.va and benches/static_bits.spice both round 3 cos and 3 sin of 22.5 k degrees this way
+    for state in range(STATES):
+        level_i = math.floor(3 * math.cos(state * math.pi / 8) + 0.5)
+        level_q = math.floor(3 * math.sin(state * math.pi / 8) + 0.5)
+        assert (level_i, level_q) == LEVELS[state]

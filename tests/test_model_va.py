@@ -1,0 +1,65 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from phasor.decode import STATES
+from phasor.model import Stage, model_card, model_s21
+from phasor.spice import read_sparameters
+
+ROOT = Path(__file__).resolve().parents[1]
+STAGES = {
+    "iq_i": Stage(gain=1.3, centre=78e9, q=2.0, allpass=120e9, knee=50.0),
+    "iq_q": Stage(gain=-1.2, centre=81e9, q=1.5, knee=50.0),
+    "vga_i": Stage(gain=0.9, centre=80e9, q=1.2, knee=50.0),
+    "vga_q": Stage(gain=0.95, centre=77e9, q=1.1, allpass=200e9, knee=50.0),
+    "buffer": Stage(gain=-1.4, centre=79.5e9, q=2.5, knee=50.0),
+}
+WEIGHTS = {"i": [0.38 + 0.02j, 0.81 - 0.04j], "q": [0.42 - 0.03j, 0.77 + 0.01j]}
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    """The Verilog-A model compiled with OpenVAF and run in ngspice's .sp in every state."""
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not installed, so the model cannot be checked"
+    folder = tmp_path_factory.mktemp("model")
+    subprocess.run(["openvaf", str(ROOT / "model/phasor.va"), "-o", str(folder / "phasor.osdi")], check=True, capture_output=True)
+    (folder / "card.spice").write_text(model_card(STAGES, WEIGHTS))
+    states = " ".join(str(state) for state in range(STATES))
+    (folder / "model.sp").write_text(f"""model check
+.param state = 0
+.include card.spice
+nphasor rfin rfout phasor_card
+vport_in rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport_out rfout 0 dc 0 ac 0 portnum 2 z0 50
+.control
+pre_osdi {folder / "phasor.osdi"}
+set num_threads=1
+foreach code {states}
+  alterparam state = $code
+  reset
+  sp lin 6 76g 81g
+  wrdata sp_state_$code s_1_1 s_2_1 s_1_2 s_2_2
+  destroy all
+end
+.endc
+.end
+""")
+    subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, check=True, capture_output=True, timeout=120)
+    return {state: read_sparameters(folder / f"sp_state_{state}") for state in range(STATES)}
+
+
+def test_model_equations_match_the_fit_in_every_state(simulated):
+    for state in range(STATES):
+        frequency, s = simulated[state]
+        expected = model_s21(STAGES, WEIGHTS, state, frequency)
+        assert np.allclose(s[:, 1, 0], expected, rtol=1e-4, atol=1e-9), f"state {state}"
+
+
+def test_model_input_and_output_are_matched(simulated):
+    _, s = simulated[0]
+    assert np.all(np.abs(s[:, 0, 0]) < 1e-6) and np.all(np.abs(s[:, 1, 1]) < 1e-6)
+    assert np.all(np.abs(s[:, 0, 1]) < 1e-9)

@@ -72,6 +72,8 @@ Python 3 and the project's sign-off tool `signoff`. Two commands do the rest, th
 | `make budget` | simulates the budget, noise and compression benches at the five corners into build/budget and prints the gain, noise and compression table of each block (doc/budget.py) |
 | `make corners` | what `make typ` prints, at each of the five corners, then the I/Q phase imbalance and RMS phase error of the 12 fixed-seed mismatch samples at typical (doc/corners.rst) |
 | `make compression` | the compression bench at every corner: the whole chain's gain drop at -12 dBm, each stage's peak signal current against its bias and every HBT's VCE under the tone |
+| `make model` | the model bench at every corner: AC and stepped tones of the whole circuit, the fit of each block, the Verilog-A model (model/phasor.va) compiled with OpenVAF and checked against the circuit, its input P1dB at 79 GHz and its agreement of RMS phase error (doc/model.rst) |
+| `make p1db` | fits the model at every corner, sweeps its compression at 76 to 81 GHz in every state and writes doc/p1db.rst (doc/p1db.py), failures too |
 | `make check` | what CI runs: builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Both install the Python packages that the measurement code and its tests import (numpy,
@@ -93,7 +95,8 @@ everything that failed is listed in `signoff/pending`, each row with its reason.
 | circuits/ | leaf cells as xschem schematics (iq_core, vga_gm, vga_matrix, buffer, bias), upper levels as SPICE (iqgen, vga, combiner, phasor), and the lumped passives |
 | benches/ | the ngspice decks of every bench, their measurement scripts, and the block benches in benches/blocks |
 | rtl/, tb/ | the beam register, its self-checking bench and the co-simulation driver |
-| phasor/ | measurement code: Touchstone reading, constellation figures, mu, tone phase, headroom |
+| model/ | the behavioural Verilog-A model of the phase shifter, whose parameters the model bench fits at each corner |
+| phasor/ | measurement code: Touchstone reading, constellation figures, mu, tone phase, headroom, and the model's fit |
 | tests/ | pytest tests; inputs made here in tests/cases; planted faults in tests/faults |
 | layout/ | the drawn core: layout/core.tcl draws iq_core and vga_matrix in Magic from the kit's cells and the PCells that layout/pcells.py makes in KLayout |
 | signoff/ | the sign-off configurations (phasor, and core for the drawn leaves), the locked limits and the pending list |
