@@ -25,6 +25,7 @@ from phasor.model import (
     read_tone,
     rms_phase_error,
     run_tool,
+    side_weight,
     state_check,
     tone_gains,
     tone_phasors,
@@ -33,9 +34,9 @@ from phasor.model import (
 from phasor.spice import SpiceOutputError, read_sparameters
 
 ROOT = Path.cwd()
-TONE_LEVELS_DBM = (-30.0, -15.0, -12.0, -9.0, -6.0)
-# the model's sweep: a small-signal reference, then 1 dB steps through the compression
-SWEEP_DBM = (-30.0,) + tuple(float(level) for level in range(-20, 7))
+TONE_LEVELS_DBM = (-30.0, -12.0, -9.0, -6.0)
+# the model's sweep: a small-signal reference, then 2 dB steps through the compression
+SWEEP_DBM = (-30.0,) + tuple(float(level) for level in range(-20, 7, 2))
 GAIN_TOLERANCE_DB = 0.5
 PHASE_TOLERANCE_DEG = 3.0
 CIRCUIT_MINUTES = 8
@@ -83,11 +84,9 @@ def fit_knees(folder, blocks, tone_states):
         columns = []
         passed = []
         for column, side in enumerate(("i", "q")):
-            gains = blocks["weights"][point][side]
-            level = levels[column]
-            weight = 0.0 if level == 0 else np.sign(level) * gains[abs(level) - 1] / gains[2]
-            columns.append(gains[2] * readings[state][side])
-            passed.append(weight)
+            weights = blocks["weights"][point][side]
+            columns.append(weights["gain"] * readings[state][side])
+            passed.append(side_weight(levels[column], weights))
         columns = np.array(columns).T
         linear = columns @ np.array(passed)
         scale = readings[state]["sum"][0] / linear[0]
@@ -140,7 +139,11 @@ def main():
     for state, drop in drops.items():
         level = TONE_LEVELS_DBM.index(-12.0)
         figure(f"circuit_gain_drop_12dbm_state_{state}_db", drop[level], 4)
-    weights = {side: blocks["weights"][point][side][:2] / blocks["weights"][point][side][2] for side in ("i", "q")}
+    weights = blocks["weights"][point]
+    for side in ("i", "q"):
+        levels = ", ".join(f"{abs(value):.4f} at {np.angle(value, deg=True):+.2f} deg" for value in weights[side]["levels"])
+        crossed = weights[side]["crossed"]
+        print(f"note: {side} weights of levels 1 and 2 {levels}, crossed outputs {abs(crossed):.4f} at {np.angle(crossed, deg=True):+.2f} deg")
     card = folder / "phasor_card.spice"
     card.write_text(model_card(stages, weights))
 

@@ -50,6 +50,12 @@ module phasor(rfin, rfout);
     parameter real weight_q_2 = 0.8;
     parameter real weight_q_2_quadrature = 0.0;
 
+    // a negative level crosses the matrix outputs: its gain against the straight outputs'
+    parameter real weight_i_crossed = 1.0;
+    parameter real weight_i_crossed_quadrature = 0.0;
+    parameter real weight_q_crossed = 1.0;
+    parameter real weight_q_crossed_quadrature = 0.0;
+
     // combiner and buffer, from the summing node to rfout loaded by 50 ohm
     parameter real buffer_gain = 1.0;
     parameter real buffer_centre = 79e9 from (0:inf);
@@ -57,25 +63,7 @@ module phasor(rfin, rfout);
     parameter real buffer_allpass = 0.0 from [0:inf);
     parameter real buffer_knee = 1.0 from (0:inf);
 
-    // the signed weight of a decode level; a negative level crosses the outputs
-    analog function real weight;
-        input level, level_1, level_2, level_3;
-        real level, level_1, level_2, level_3;
-        begin
-            if (abs(level) > 2.5)
-                weight = level_3;
-            else if (abs(level) > 1.5)
-                weight = level_2;
-            else if (abs(level) > 0.5)
-                weight = level_1;
-            else
-                weight = 0.0;
-            if (level < 0)
-                weight = -weight;
-        end
-    endfunction
-
-    real level_i, level_q;
+    real level_i, level_q, crossed;
     real iq_i, iq_q, vga_i, vga_q, sum, buffer;
     real in_phase_i, quadrature_i, in_phase_q, quadrature_q;
 
@@ -83,10 +71,44 @@ module phasor(rfin, rfout);
         // decode table levels, rounded as the static bench does
         level_i = floor(3.0 * cos(state * `M_PI / 8.0) + 0.5);
         level_q = floor(3.0 * sin(state * `M_PI / 8.0) + 0.5);
-        in_phase_i = weight(level_i, weight_i_1, weight_i_2, 1.0);
-        quadrature_i = weight(level_i, weight_i_1_quadrature, weight_i_2_quadrature, 0.0);
-        in_phase_q = weight(level_q, weight_q_1, weight_q_2, 1.0);
-        quadrature_q = weight(level_q, weight_q_1_quadrature, weight_q_2_quadrature, 0.0);
+
+        // each side's weight: 1 at level 3, fitted at levels 1 and 2, nothing at level 0
+        if (abs(level_i) > 2.5) begin
+            in_phase_i = 1.0;
+            quadrature_i = 0.0;
+        end else if (abs(level_i) > 1.5) begin
+            in_phase_i = weight_i_2;
+            quadrature_i = weight_i_2_quadrature;
+        end else if (abs(level_i) > 0.5) begin
+            in_phase_i = weight_i_1;
+            quadrature_i = weight_i_1_quadrature;
+        end else begin
+            in_phase_i = 0.0;
+            quadrature_i = 0.0;
+        end
+        if (level_i < 0) begin
+            crossed = in_phase_i * weight_i_crossed - quadrature_i * weight_i_crossed_quadrature;
+            quadrature_i = -(in_phase_i * weight_i_crossed_quadrature + quadrature_i * weight_i_crossed);
+            in_phase_i = -crossed;
+        end
+        if (abs(level_q) > 2.5) begin
+            in_phase_q = 1.0;
+            quadrature_q = 0.0;
+        end else if (abs(level_q) > 1.5) begin
+            in_phase_q = weight_q_2;
+            quadrature_q = weight_q_2_quadrature;
+        end else if (abs(level_q) > 0.5) begin
+            in_phase_q = weight_q_1;
+            quadrature_q = weight_q_1_quadrature;
+        end else begin
+            in_phase_q = 0.0;
+            quadrature_q = 0.0;
+        end
+        if (level_q < 0) begin
+            crossed = in_phase_q * weight_q_crossed - quadrature_q * weight_q_crossed_quadrature;
+            quadrature_q = -(in_phase_q * weight_q_crossed_quadrature + quadrature_q * weight_q_crossed);
+            in_phase_q = -crossed;
+        end
 
         // matched input
         I(rfin) <+ V(rfin) / resistance;

@@ -132,27 +132,59 @@ def level_matrix():
     return np.array(LEVELS, dtype=int)
 
 
-def fit_weights(v_i, v_q, v_sum):
-    """Each side's complex gain to the summing node at levels 1, 2 and 3, by least squares over 16 states.
+def side_weight(level, weights):
+    """The complex weight of a signed level: 1 at level 3, the fitted levels 1 and 2, and the
+    crossed outputs' factor with a minus sign for a negative level."""
+    if level == 0:
+        return 0.0
+    weight = 1.0 if abs(level) == 3 else weights["levels"][abs(level) - 1]
+    return weight if level > 0 else -weight * weights["crossed"]
 
-    v_i, v_q and v_sum are the states' phasors at one frequency. The summing node is taken as the
-    sum of each side's input times the signed gain of its level, so a level of -l gives minus the
-    gain of l and level 0 gives nothing. Returns ({side: [g1, g2, g3]}, RMS residual against the
-    RMS summing-node phasor).
+
+def fit_weights(v_i, v_q, v_sum):
+    """Each side's gain to the summing node at level 3 and the weights of its other levels.
+
+    v_i, v_q and v_sum are the 16 states' phasors at one frequency. The summing node is taken as
+    the sum over the sides of gain times weight times input, where the weight is 1 at level 3,
+    complex at levels 1 and 2, and a negative level takes minus the weight times a complex factor
+    of the crossed outputs. The least squares, relative to each state's summing node, starts from
+    the decode table's weights. Returns ({side: {"gain", "levels", "crossed"}}, the RMS residual
+    against the RMS summing-node phasor).
     """
     v_i, v_q, v_sum = (np.asarray(values, dtype=complex) for values in (v_i, v_q, v_sum))
     if not v_i.shape == v_q.shape == v_sum.shape == (STATES,):
         raise ModelError(f"expected {STATES} states of each phasor")
+    if np.any(v_sum == 0):
+        raise ModelError("the summing node carries no signal in a state")
     levels = level_matrix()
-    design = np.zeros((STATES, 6), dtype=complex)
-    for column, inputs in enumerate((v_i, v_q)):
-        for state in range(STATES):
-            level = levels[state, column]
-            if level != 0:
-                design[state, 3 * column + abs(level) - 1] = np.sign(level) * inputs[state]
-    solution, *_ = np.linalg.lstsq(design, v_sum, rcond=None)
-    residual = float(np.sqrt(np.mean(np.abs(design @ solution - v_sum) ** 2)) / np.sqrt(np.mean(np.abs(v_sum) ** 2)))
-    return {"i": solution[:3], "q": solution[3:]}, residual
+    inputs = (v_i, v_q)
+
+    def unpack(values):
+        numbers = values[0::2] + 1j * values[1::2]
+        return {side: {"gain": numbers[4 * column], "crossed": numbers[4 * column + 1], "levels": numbers[4 * column + 2:4 * column + 4]}
+                for column, side in enumerate(SIDES)}
+
+    def predicted(values):
+        weights = unpack(values)
+        total = np.zeros(STATES, dtype=complex)
+        for column, side in enumerate(SIDES):
+            for state in range(STATES):
+                total[state] += weights[side]["gain"] * side_weight(levels[state, column], weights[side]) * inputs[column][state]
+        return total
+
+    def misfit(values):
+        error = (predicted(values) - v_sum) / np.abs(v_sum)
+        return np.concatenate([error.real, error.imag])
+
+    start = []
+    for column in range(2):
+        full = [state for state in range(STATES) if levels[state, column] == 3 and levels[state, 1 - column] == 0]
+        gain = np.mean(v_sum[full] / inputs[column][full])
+        for number in (gain, 1.0, 0.4, 0.8):
+            start += [complex(number).real, complex(number).imag]
+    result = least_squares(misfit, start)
+    residual = float(np.sqrt(np.mean(np.abs(predicted(result.x) - v_sum) ** 2)) / np.sqrt(np.mean(np.abs(v_sum) ** 2)))
+    return unpack(result.x), residual
 
 
 def compression(normalised):
@@ -231,9 +263,12 @@ def fit_knee(drive, measured, weights=None, ceiling=1000.0):
 
 
 def p1db(power_dbm, gain_db):
-    """Input power where the gain first falls 1 dB below that of the lowest power, interpolated.
+    """Input power where the gain first falls 1 dB below that of the lowest power.
 
-    The powers must rise; a sweep that never falls 1 dB fails rather than report its last point.
+    Between the two powers that bracket the fall, the logarithm of the drop is interpolated
+    linearly in power, since a weak compression grows with the square of the amplitude; a drop
+    of zero or less there falls back to a straight line. The powers must rise, and a sweep that
+    never falls 1 dB fails rather than report its last point.
     """
     power = np.asarray(power_dbm, dtype=float)
     gain = np.asarray(gain_db, dtype=float)
@@ -249,7 +284,10 @@ def p1db(power_dbm, gain_db):
         raise ModelError(f"the gain fell only {np.max(drop):.2f} dB up to {power[-1]:g} dBm, short of 1 dB")
     upper = int(beyond[0])
     lower = upper - 1
-    share = (1.0 - drop[lower]) / (drop[upper] - drop[lower])
+    if drop[lower] > 0:
+        share = math.log(1.0 / drop[lower]) / math.log(drop[upper] / drop[lower])
+    else:
+        share = (1.0 - drop[lower]) / (drop[upper] - drop[lower])
     return float(power[lower] + share * (power[upper] - power[lower]))
 
 
@@ -271,7 +309,7 @@ def block_responses(runs, frequency, source=1.0):
 
     runs[state] is (frequency grid, {node: phasor}) with a source of the given open-circuit
     amplitude behind 50 ohm. Returns the I and Q generator responses referred to the incident
-    voltage (the mean over the states), the summing-node gains of each side's levels, the
+    voltage (the mean over the states), each side's gain and weights to the summing node, the
     combiner response (the mean of rfout over the summing node over the states), the circuit's
     S21 and the weights' misfit at each point.
     """
@@ -296,8 +334,8 @@ def block_responses(runs, frequency, source=1.0):
         gains, misfit = fit_weights(v_i, v_q, v_sum)
         result["iq_i"].append(np.mean(v_i) / incident)
         result["iq_q"].append(np.mean(v_q) / incident)
-        result["vga_i"].append(gains["i"][2])
-        result["vga_q"].append(gains["q"][2])
+        result["vga_i"].append(gains["i"]["gain"])
+        result["vga_q"].append(gains["q"]["gain"])
         result["buffer"].append(np.mean(v_out / v_sum))
         result["s21"].append(2.0 * v_out / source)
         result["weights"].append(gains)
@@ -404,11 +442,11 @@ def rms_phase_error(s21):
 
 
 # tone steps of the circuit run: each level is held, and read over its last whole periods
-TONE_SETTLE = 0.35e-9
-TONE_HOLD = 0.25e-9
+TONE_SETTLE = 0.3e-9
+TONE_HOLD = 0.19e-9
 TONE_RAMP = 0.01e-9
 TONE_READ_PERIODS = 8
-TONE_SAVE_FROM = 0.2e-9
+TONE_SAVE_FROM = 0.15e-9
 
 
 def tone_schedule(levels_dbm, frequency=TONE):
@@ -504,7 +542,7 @@ def read_compressing_state(path, circuit_s21):
 
 
 # the model's own runs: a tone of each amplitude, read over whole periods after it settles
-MODEL_STOP = 0.5e-9
+MODEL_STOP = 0.4e-9
 MODEL_READ = 0.2e-9
 
 
@@ -522,8 +560,10 @@ def model_card(stages, weights, name="phasor_card"):
                      f"{key}_allpass={stage.allpass:.9g} {key}_knee={stage.knee:.9g}")
     for side in SIDES:
         for level in (1, 2):
-            value = weights[side][level - 1]
+            value = complex(weights[side]["levels"][level - 1])
             lines.append(f"+ weight_{side}_{level}={value.real:.9g} weight_{side}_{level}_quadrature={value.imag:.9g}")
+        value = complex(weights[side]["crossed"])
+        lines.append(f"+ weight_{side}_crossed={value.real:.9g} weight_{side}_crossed_quadrature={value.imag:.9g}")
     return "\n".join(lines) + "\n"
 
 
@@ -614,10 +654,7 @@ def model_s21(stages, weights, state, frequency, weight_frequency=TONE):
     frequency = np.asarray(frequency, dtype=float)
     total = np.zeros(frequency.shape, dtype=complex)
     for column, side in enumerate(SIDES):
-        level = LEVELS[state][column]
-        if level == 0:
-            continue
-        gain = 1.0 if abs(level) == 3 else weights[side][abs(level) - 1]
-        weight = np.sign(level) * (gain.real + 1j * gain.imag * frequency / weight_frequency)
+        weight = complex(side_weight(LEVELS[state][column], weights[side]))
+        weight = weight.real + 1j * weight.imag * frequency / weight_frequency
         total = total + stages[f"iq_{side}"].response(frequency) * stages[f"vga_{side}"].response(frequency) * weight
     return total * stages["buffer"].response(frequency)

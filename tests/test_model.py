@@ -20,6 +20,7 @@ from phasor.model import (
     read_compressing_state,
     read_model_tones,
     read_tone,
+    side_weight,
     state_check,
     tanh_one_db_amplitude,
     tone_schedule,
@@ -81,19 +82,25 @@ def test_tanh_one_db_point_matches_its_fundamental():
 
 
 def test_tanh_of_known_knee_gives_its_known_p1db():
+    # the reference at -50 dBm is linear to 1e-4 dB, so the sweep's P1dB is the tanh's own
     knee, gain = 0.3, 2.0
-    powers = np.arange(-30.0, 6.0, 1.0)
+    powers = np.concatenate([[-50.0], np.arange(-20.0, 6.0, 1.0)])
     gains = []
     for power in powers:
         incident = amplitude_of_dbm(power) / 2
         gains.append(20 * math.log10(fundamental_of_tanh(gain * incident, knee) / incident))
     expected = dbm_of_amplitude(2 * tanh_one_db_amplitude() * knee / gain)
-    assert p1db(powers, gains) == pytest.approx(expected, abs=0.05)
-    assert p1db(powers, np.array(gains) + 6.0) == pytest.approx(expected, abs=0.05)
+    assert expected == pytest.approx(-9.42, abs=0.01)
+    assert p1db(powers, gains) == pytest.approx(expected, abs=0.01)
+    assert p1db(powers, np.array(gains) + 6.0) == pytest.approx(expected, abs=0.01)
+    coarse = np.concatenate([[0], np.arange(1, powers.size, 2)])
+    assert p1db(powers[coarse], np.array(gains)[coarse]) == pytest.approx(expected, abs=0.02)
+    assert p1db(powers, np.array(gains) * 2) != pytest.approx(expected, abs=0.5)
 
 
 def test_p1db_takes_the_first_fall_of_one_db():
-    assert p1db([0, 1, 2, 3], [10.0, 9.5, 8.5, 6.0]) == pytest.approx(1.5)
+    assert p1db([0, 1, 2, 3], [10.0, 10.0, 8.0, 6.0]) == pytest.approx(1.5)
+    assert p1db([0, 1, 2, 3], [10.0, 9.75, 8.0, 6.0]) == pytest.approx(1 + 2 / 3)
     assert p1db([0, 1, 2, 3], [10.0, 9.0, 10.0, 6.0]) == pytest.approx(1.0)
 
 
@@ -134,31 +141,42 @@ def sides(state):
     return complex(1.0, 0.1) * (1 + 0.01 * state), complex(0.05, 1.1) * (1 - 0.01 * state)
 
 
-def summing_node(gains):
+def summing_node(weights):
     v_i, v_q, v_sum = [], [], []
     for state in range(STATES):
         i, q = sides(state)
-        total = 0
-        for level, value, side in ((LEVELS[state][0], i, "i"), (LEVELS[state][1], q, "q")):
-            if level:
-                total += np.sign(level) * gains[side][abs(level) - 1] * value
+        v_sum.append(sum(weights[side]["gain"] * side_weight(LEVELS[state][column], weights[side]) * value
+                         for column, (side, value) in enumerate((("i", i), ("q", q)))))
         v_i.append(i)
         v_q.append(q)
-        v_sum.append(total)
     return np.array(v_i), np.array(v_q), np.array(v_sum)
 
 
-def test_level_gains_are_recovered_from_the_summing_node():
-    gains = {"i": [0.41 + 0.02j, 0.79 - 0.03j, 1.2 + 0.1j], "q": [0.38 - 0.01j, 0.82 + 0.05j, 1.1 - 0.2j]}
-    fitted, misfit = fit_weights(*summing_node(gains))
-    assert np.allclose(fitted["i"], gains["i"]) and np.allclose(fitted["q"], gains["q"])
-    assert misfit < 1e-12
+KNOWN_WEIGHTS = {
+    "i": {"gain": 1.2 + 0.1j, "crossed": 0.99 - 0.04j, "levels": [0.41 + 0.02j, 0.79 - 0.03j]},
+    "q": {"gain": 1.1 - 0.2j, "crossed": 0.96 - 0.06j, "levels": [0.38 - 0.01j, 0.82 + 0.05j]},
+}
 
 
-def test_swapped_sides_are_not_recovered_as_the_same_gains():
-    gains = {"i": [0.4, 0.8, 1.0], "q": [0.4, 0.8, -1.0]}
-    fitted, _ = fit_weights(*summing_node(gains))
-    assert fitted["q"][2] == pytest.approx(-1.0)
+def test_level_weights_and_crossed_outputs_are_recovered_from_the_summing_node():
+    fitted, misfit = fit_weights(*summing_node(KNOWN_WEIGHTS))
+    for side in ("i", "q"):
+        assert fitted[side]["gain"] == pytest.approx(KNOWN_WEIGHTS[side]["gain"], abs=1e-7)
+        assert fitted[side]["crossed"] == pytest.approx(KNOWN_WEIGHTS[side]["crossed"], abs=1e-7)
+        assert np.allclose(fitted[side]["levels"], KNOWN_WEIGHTS[side]["levels"], atol=1e-7)
+    assert misfit < 1e-9
+
+
+def test_swapped_crossed_outputs_are_fitted_as_a_sign():
+    weights = {"i": dict(KNOWN_WEIGHTS["i"]), "q": dict(KNOWN_WEIGHTS["q"], crossed=-1.0)}
+    fitted, _ = fit_weights(*summing_node(weights))
+    assert fitted["q"]["crossed"] == pytest.approx(-1.0, abs=1e-7)
+    assert fitted["i"]["crossed"] == pytest.approx(KNOWN_WEIGHTS["i"]["crossed"], abs=1e-7)
+
+
+def test_side_weight_follows_the_decode_levels():
+    weights = {"levels": [0.4, 0.8], "crossed": 1.0}
+    assert [side_weight(level, weights) for level in (-3, -2, -1, 0, 1, 2, 3)] == [-1.0, -0.8, -0.4, 0.0, 0.4, 0.8, 1.0]
 
 
 def s21_of(errors_db, errors_deg):
@@ -202,10 +220,11 @@ def write_ac(path, frequency, nodes):
 def ac_runs(tmp_path, gain=0.5):
     grid = np.arange(76e9, 81.5e9, 1e9)
     runs = {}
+    ideal = {side: {"gain": 1.0, "crossed": 1.0, "levels": [0.4, 0.8]} for side in ("i", "q")}
+    _, _, totals = summing_node(ideal)
     for state in range(STATES):
         i, q = sides(state)
-        level_i, level_q = LEVELS[state]
-        total = 0.4 * (level_i * i + level_q * q)
+        total = totals[state]
         nodes = {"rfin": np.full(grid.size, 0.5), "i_p": np.full(grid.size, i / 2), "i_n": np.full(grid.size, -i / 2),
                  "q_p": np.full(grid.size, q / 2), "q_n": np.full(grid.size, -q / 2),
                  "sum_p": np.full(grid.size, total / 2 + 0.01), "sum_n": np.full(grid.size, -total / 2 + 0.01),
@@ -219,9 +238,11 @@ def test_block_responses_of_known_blocks(tmp_path):
     blocks = block_responses(ac_runs(tmp_path), FIT_FREQUENCIES)
     assert blocks["buffer"] == pytest.approx(np.full(3, 0.5))
     assert blocks["iq_i"][0] == pytest.approx(np.mean([sides(s)[0] for s in range(STATES)]) / 0.5)
-    assert blocks["weights"][1]["i"] == pytest.approx([0.4, 0.8, 1.2])
+    assert blocks["vga_q"][1] == pytest.approx(1.0)
+    assert np.allclose(blocks["weights"][1]["i"]["levels"], [0.4, 0.8])
+    assert blocks["weights"][1]["q"]["crossed"] == pytest.approx(1.0)
     assert blocks["s21"].shape == (STATES, 3)
-    assert blocks["s21"][0, 1] == pytest.approx(2 * 0.5 * 1.2 * sides(0)[0])
+    assert blocks["s21"][0, 1] == pytest.approx(2 * 0.5 * sides(0)[0])
 
 
 def test_missing_ac_state_fails(tmp_path):

@@ -17,7 +17,10 @@ STAGES = {
     "vga_q": Stage(gain=0.95, centre=77e9, q=1.1, allpass=200e9, knee=50.0),
     "buffer": Stage(gain=-1.4, centre=79.5e9, q=2.5, knee=50.0),
 }
-WEIGHTS = {"i": [0.38 + 0.02j, 0.81 - 0.04j], "q": [0.42 - 0.03j, 0.77 + 0.01j]}
+WEIGHTS = {
+    "i": {"gain": 1.0, "crossed": 0.98 - 0.05j, "levels": [0.38 + 0.02j, 0.81 - 0.04j]},
+    "q": {"gain": 1.0, "crossed": 1.01 + 0.03j, "levels": [0.42 - 0.03j, 0.77 + 0.01j]},
+}
 
 
 @pytest.fixture(scope="module")
