@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from phasor.decode import LEVELS, STATES
+from phasor.decode import STATES
 from phasor.model import (
     FIT_FREQUENCIES,
     TONE,
@@ -25,7 +25,7 @@ from phasor.model import (
     read_tone,
     rms_phase_error,
     run_tool,
-    side_weight,
+    state_weight,
     state_check,
     tone_gains,
     tone_phasors,
@@ -78,22 +78,21 @@ def fit_knees(folder, blocks, tone_states):
         drive = np.concatenate([readings[s][side][0] / incident[0] * incident for s in tone_states])
         measured = np.concatenate([np.abs(readings[s][side]) for s in tone_states])
         knees[f"iq_{side}"] = fit_knee(drive, measured)
-    drives, weights, measured = [], [], []
+    drives, passes, measured = [], [], []
     for state in tone_states:
-        levels = LEVELS[state]
         columns = []
         passed = []
         for column, side in enumerate(("i", "q")):
-            weights = blocks["weights"][point][side]
-            columns.append(weights["gain"] * readings[state][side])
-            passed.append(side_weight(levels[column], weights))
+            weights = blocks["weights"][point]
+            columns.append(weights[side]["gain"] * readings[state][side])
+            passed.append(state_weight(state, column, weights))
         columns = np.array(columns).T
         linear = columns @ np.array(passed)
         scale = readings[state]["sum"][0] / linear[0]
         drives.append(columns)
-        weights.append(np.tile(np.array(passed) * scale, (len(TONE_LEVELS_DBM), 1)))
+        passes.append(np.tile(np.array(passed) * scale, (len(TONE_LEVELS_DBM), 1)))
         measured.append(np.abs(readings[state]["sum"]))
-    knee = fit_knee(np.vstack(drives), np.concatenate(measured), np.vstack(weights))
+    knee = fit_knee(np.vstack(drives), np.concatenate(measured), np.vstack(passes))
     knees["vga_i"] = knees["vga_q"] = knee
     drive = np.concatenate([readings[s]["sum"] * readings[s]["out"][0] / readings[s]["sum"][0] for s in tone_states])
     measured = np.concatenate([np.abs(readings[s]["out"]) for s in tone_states])
@@ -144,6 +143,7 @@ def main():
         levels = ", ".join(f"{abs(value):.4f} at {np.angle(value, deg=True):+.2f} deg" for value in weights[side]["levels"])
         crossed = weights[side]["crossed"]
         print(f"note: {side} weights of levels 1 and 2 {levels}, crossed outputs {abs(crossed):.4f} at {np.angle(crossed, deg=True):+.2f} deg")
+    print(f"note: odd states' summing node {abs(weights['odd']):.4f} at {np.angle(weights['odd'], deg=True):+.2f} deg")
     card = folder / "phasor_card.spice"
     card.write_text(model_card(stages, weights))
 

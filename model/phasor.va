@@ -56,6 +56,10 @@ module phasor(rfin, rfout);
     parameter real weight_q_crossed = 1.0;
     parameter real weight_q_crossed_quadrature = 0.0;
 
+    // the summing node in the odd states, whose seven signed units load it more than five do
+    parameter real weight_odd = 1.0;
+    parameter real weight_odd_quadrature = 0.0;
+
     // combiner and buffer, from the summing node to rfout loaded by 50 ohm
     parameter real buffer_gain = 1.0;
     parameter real buffer_centre = 79e9 from (0:inf);
@@ -108,6 +112,14 @@ module phasor(rfin, rfout);
             crossed = in_phase_q * weight_q_crossed - quadrature_q * weight_q_crossed_quadrature;
             quadrature_q = -(in_phase_q * weight_q_crossed_quadrature + quadrature_q * weight_q_crossed);
             in_phase_q = -crossed;
+        end
+        if (state % 2 == 1) begin
+            crossed = in_phase_i * weight_odd - quadrature_i * weight_odd_quadrature;
+            quadrature_i = in_phase_i * weight_odd_quadrature + quadrature_i * weight_odd;
+            in_phase_i = crossed;
+            crossed = in_phase_q * weight_odd - quadrature_q * weight_odd_quadrature;
+            quadrature_q = in_phase_q * weight_odd_quadrature + quadrature_q * weight_odd;
+            in_phase_q = crossed;
         end
 
         // matched input

@@ -141,47 +141,56 @@ def side_weight(level, weights):
     return weight if level > 0 else -weight * weights["crossed"]
 
 
+def state_weight(state, column, weights):
+    """One side's weight in a state, with the summing node's factor of the odd states."""
+    weight = side_weight(LEVELS[state][column], weights[SIDES[column]])
+    return weight * weights["odd"] if state % 2 else weight
+
+
 def fit_weights(v_i, v_q, v_sum):
-    """Each side's gain to the summing node at level 3 and the weights of its other levels.
+    """Each side's gain to the summing node at level 3, the weights of its other levels and the odd states' factor.
 
     v_i, v_q and v_sum are the 16 states' phasors at one frequency. The summing node is taken as
-    the sum over the sides of gain times weight times input, where the weight is 1 at level 3,
-    complex at levels 1 and 2, and a negative level takes minus the weight times a complex factor
-    of the crossed outputs. The least squares, relative to each state's summing node, starts from
-    the decode table's weights. Returns ({side: {"gain", "levels", "crossed"}}, the RMS residual
-    against the RMS summing-node phasor).
+    the sum over the sides of gain times weight times input. The weight is 1 at level 3, complex
+    at levels 1 and 2, and a negative level takes minus the weight times a complex factor of the
+    crossed outputs. In the odd states, where seven units are signed against five in states 0, 4,
+    8 and 12, the whole sum takes one more complex factor; the diagonal states' eight signed units
+    cannot be told from the level-2 weights, which hold them. The least squares, relative to each
+    state's summing node, starts from the decode table's weights. Returns ({"i": {"gain",
+    "levels", "crossed"}, "q": {...}, "odd": factor}, the RMS residual against the RMS
+    summing-node phasor).
     """
     v_i, v_q, v_sum = (np.asarray(values, dtype=complex) for values in (v_i, v_q, v_sum))
     if not v_i.shape == v_q.shape == v_sum.shape == (STATES,):
         raise ModelError(f"expected {STATES} states of each phasor")
     if np.any(v_sum == 0):
         raise ModelError("the summing node carries no signal in a state")
-    levels = level_matrix()
     inputs = (v_i, v_q)
 
     def unpack(values):
         numbers = values[0::2] + 1j * values[1::2]
-        return {side: {"gain": numbers[4 * column], "crossed": numbers[4 * column + 1], "levels": numbers[4 * column + 2:4 * column + 4]}
-                for column, side in enumerate(SIDES)}
+        weights = {side: {"gain": numbers[4 * column], "crossed": numbers[4 * column + 1], "levels": numbers[4 * column + 2:4 * column + 4]}
+                   for column, side in enumerate(SIDES)}
+        weights["odd"] = numbers[8]
+        return weights
 
     def predicted(values):
         weights = unpack(values)
-        total = np.zeros(STATES, dtype=complex)
-        for column, side in enumerate(SIDES):
-            for state in range(STATES):
-                total[state] += weights[side]["gain"] * side_weight(levels[state, column], weights[side]) * inputs[column][state]
-        return total
+        return np.array([sum(weights[side]["gain"] * state_weight(state, column, weights) * inputs[column][state]
+                             for column, side in enumerate(SIDES)) for state in range(STATES)])
 
     def misfit(values):
         error = (predicted(values) - v_sum) / np.abs(v_sum)
         return np.concatenate([error.real, error.imag])
 
+    levels = level_matrix()
     start = []
     for column in range(2):
         full = [state for state in range(STATES) if levels[state, column] == 3 and levels[state, 1 - column] == 0]
         gain = np.mean(v_sum[full] / inputs[column][full])
         for number in (gain, 1.0, 0.4, 0.8):
             start += [complex(number).real, complex(number).imag]
+    start += [1.0, 0.0]
     result = least_squares(misfit, start)
     residual = float(np.sqrt(np.mean(np.abs(predicted(result.x) - v_sum) ** 2)) / np.sqrt(np.mean(np.abs(v_sum) ** 2)))
     return unpack(result.x), residual
@@ -331,7 +340,8 @@ def block_responses(runs, frequency, source=1.0):
         v_out = np.array([c["rfout"] for c in columns])
         if np.any(np.abs(v_sum) == 0) or np.any(np.abs(v_i) == 0) or np.any(np.abs(v_q) == 0):
             raise ModelError(f"a block node carries no signal at {point / 1e9:g} GHz")
-        gains, misfit = fit_weights(v_i, v_q, v_sum)
+        # the model's I and Q paths do not see the state, so the weights are fitted to the mean
+        gains, misfit = fit_weights(np.full(STATES, np.mean(v_i)), np.full(STATES, np.mean(v_q)), v_sum)
         result["iq_i"].append(np.mean(v_i) / incident)
         result["iq_q"].append(np.mean(v_q) / incident)
         result["vga_i"].append(gains["i"]["gain"])
@@ -564,6 +574,8 @@ def model_card(stages, weights, name="phasor_card"):
             lines.append(f"+ weight_{side}_{level}={value.real:.9g} weight_{side}_{level}_quadrature={value.imag:.9g}")
         value = complex(weights[side]["crossed"])
         lines.append(f"+ weight_{side}_crossed={value.real:.9g} weight_{side}_crossed_quadrature={value.imag:.9g}")
+    value = complex(weights["odd"])
+    lines.append(f"+ weight_odd={value.real:.9g} weight_odd_quadrature={value.imag:.9g}")
     return "\n".join(lines) + "\n"
 
 
@@ -654,7 +666,7 @@ def model_s21(stages, weights, state, frequency, weight_frequency=TONE):
     frequency = np.asarray(frequency, dtype=float)
     total = np.zeros(frequency.shape, dtype=complex)
     for column, side in enumerate(SIDES):
-        weight = complex(side_weight(LEVELS[state][column], weights[side]))
+        weight = complex(state_weight(state, column, weights))
         weight = weight.real + 1j * weight.imag * frequency / weight_frequency
         total = total + stages[f"iq_{side}"].response(frequency) * stages[f"vga_{side}"].response(frequency) * weight
     return total * stages["buffer"].response(frequency)

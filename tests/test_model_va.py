@@ -20,6 +20,7 @@ STAGES = {
 WEIGHTS = {
     "i": {"gain": 1.0, "crossed": 0.98 - 0.05j, "levels": [0.38 + 0.02j, 0.81 - 0.04j]},
     "q": {"gain": 1.0, "crossed": 1.01 + 0.03j, "levels": [0.42 - 0.03j, 0.77 + 0.01j]},
+    "odd": 0.99 - 0.03j,
 }
 
 
