@@ -46,11 +46,20 @@ The signal runs through five stages:
 
 The levels are l_I = floor(3 cos(22.5 k deg) + 0.5) and l_Q = floor(3 sin(22.5 k deg) + 0.5) for
 state k, rounded as benches/static_bits.spice and phasor/decode.py round them. The weight of a
-level is w(0) = 0, w(3) = 1, and w(1) and w(2) are complex numbers fitted against level 3; a
-negative level takes the negative weight. A weight's quadrature part b acts as b/(2 pi 79 GHz)
-d/dt, so it is exact at 79 GHz and about 3 % off at the band edges, on a part that is a few
-hundredths of the weight. The VGA's tanh sits ahead of the weight, because the common-emitter
-pair compresses on its full drive whatever the matrix passes on.
+level is
+
+.. code-block:: text
+
+   w(0) = 0,  w(3) = 1,  w(1), w(2) fitted,  w(-l) = -x w(l),  times o in the odd states
+
+where x is the crossed outputs' factor of that side (a negative level sends x_a to out_n, through
+other routes than a positive one) and o the summing node's factor in the odd states, whose seven
+signed units load the node more than the five of states 0, 4, 8 and 12 (design review R9). The
+diagonal states' eight signed units cannot be told apart from the level-2 weights, which hold
+them. Every weight is complex; its quadrature part b acts as b/(2 pi 79 GHz) d/dt, so it is exact
+at 79 GHz and about 3 % off at the band edges, on a part of a few hundredths. The VGA's tanh sits
+ahead of the weight, because the common-emitter pair compresses on its full drive whatever the
+matrix passes on.
 
 Parameters
 ----------
@@ -63,14 +72,16 @@ iq_i_*, iq_q_*                  ac of the whole circuit in all 16 states at 76, 
                                 secondary over the incident voltage at rfin, averaged over
                                 the states, fitted in gain, centre, Q and all-pass
 vga_i_*, vga_q_*                the same ac runs: the summing node's differential voltage
-                                over each side's input, solved for each side's complex gain
-                                at levels 1, 2 and 3 by least squares over the 16 states;
-                                level 3 is fitted as the stage
-weight_{i,q}_{1,2}[_quadrature] the same least squares at 79 GHz: levels 1 and 2 over
-                                level 3
+                                against each side's input, both taken as the mean over the
+                                states as the model sees them, solved with the weights below
+                                by least squares over the 16 states at each frequency; each
+                                side's level-3 gain is fitted as the stage
+weight_*                        the same least squares at 79 GHz: levels 1 and 2 against
+                                level 3, the crossed outputs' factor of each side and the odd
+                                states' factor, each in phase and in quadrature
 buffer_*                        the same ac runs: rfout over the summing node, averaged
-buffer_knee, iq_*_knee,         stepped tones of the whole circuit at 79 GHz (-30, -15,
-vga_*_knee                      -12, -9 and -6 dBm) in state 0 and in the highest-gain
+buffer_knee, iq_*_knee,         stepped tones of the whole circuit at 79 GHz (-30, -12,
+vga_*_knee                      -9 and -6 dBm) in state 0 and in the highest-gain
                                 state: each stage's output against its input as read in
                                 the same run, fitted to the tanh's fundamental; both VGAs
                                 share one knee
@@ -78,9 +89,11 @@ vga_*_knee                      -12, -9 and -6 dBm) in state 0 and in the highes
 
 Every block is simulated with its real neighbours as loads, because the nodes are read inside the
 whole circuit rather than in block benches. The tones use trap at a 0.2 ps maximum step, as the
-compression bench does (doc/transient_accuracy.rst); each level is held for 0.25 ns (0.35 ns for
-the first) and read over its last eight periods. A stage that shows no compression up to -6 dBm
-gets a knee of a thousand times its largest drive, which leaves it linear.
+compression bench does (doc/transient_accuracy.rst); each level is held for 0.19 ns after a
+10 ps ramp (0.3 ns for the first) and read over its last eight periods. In a scratch run at tt in
+state 0 with the levels held for 0.6 ns, the gain drop read 0.08 ns after the ramp to -12 dBm or
+-6 dBm lay within 0.01 dB of that read 0.49 ns after it. A stage that shows no compression up to
+-6 dBm gets a knee of a thousand times its largest drive, which leaves it linear.
 
 Bench
 -----
@@ -93,8 +106,10 @@ The model bench runs at each corner in one command, with no result shared with a
 3. OpenVAF compiles model/phasor.va;
 4. the model's .sp at 76 to 81 GHz in every state, checked against the circuit's S21 at 79 GHz:
    the bench fails if any state is off by more than 0.5 dB or 3 degrees;
-5. the model's tone at 79 GHz from -30 dBm and from -20 to +6 dBm in 1 dB steps in every state,
-   whose input P1dB is where the gain has fallen 1 dB below that at -30 dBm, interpolated.
+5. the model's tone at 79 GHz at -30 dBm and from -20 to +6 dBm in 2 dB steps in every state,
+   each 0.4 ns long and read over its last 0.2 ns; the input P1dB is where the gain has fallen
+   1 dB below that at -30 dBm, with the logarithm of the drop interpolated in power between the
+   two levels that bracket it (within 0.02 dB of a tanh's exact P1dB in the tests).
 
 =========================  ====================================================================
 Figure                     Meaning

@@ -18,7 +18,7 @@ from phasor.model import (
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 FREQUENCIES = (76e9, 77e9, 78e9, 79e9, 80e9, 81e9)
-SWEEP_DBM = (-30.0,) + tuple(float(level) for level in range(-20, 9))
+SWEEP_DBM = (-30.0,) + tuple(float(level) for level in range(-20, 9, 2))
 MINUTES = 20
 
 
@@ -88,7 +88,7 @@ def main(build, output):
         "",
         f"make p1db fitted the Verilog-A model (model/phasor.va) at each corner with the model bench, on commit "
         f"{commit()}, and swept a tone at each frequency from {SWEEP_DBM[0]:g} dBm and from {SWEEP_DBM[1]:g} to "
-        f"{SWEEP_DBM[-1]:g} dBm in 1 dB steps in each of the 16 states. Every figure here comes from the model, "
+        f"{SWEEP_DBM[-1]:g} dBm in 2 dB steps in each of the 16 states. Every figure here comes from the model, "
         "none from the circuit; the model bench fitted each model to the circuit with the drawn leaves extracted. "
         "Input P1dB is the available source power at which the gain has fallen 1 dB below its value at -30 dBm.",
         "",
