@@ -127,3 +127,48 @@ model_gain_drop_12dbm_*    the same drop on the model, interpolated from its swe
 
 ``make model`` runs the bench at every corner, and ``make p1db`` sweeps each corner's model at
 76 to 81 GHz into doc/p1db.rst.
+
+Figures at tt
+-------------
+
+From one run of ``signoff sim signoff/phasor.toml model --corner tt`` on commit 6bf0555, with
+iq_core and vga_matrix extracted from the drawn core (capacitance only) and the other leaves from
+their schematics. The circuit figures come from the circuit in that run, the others from the
+model fitted in it. The command took 145 s on one core, 123 s of it in the circuit's runs and
+16 s in the model's.
+
+=====================================  ===========  =====================================
+Figure                                 Value        From
+=====================================  ===========  =====================================
+p1db_avg_79_dbm                        -7.87 dBm    model, average of the 16 states
+p1db_worst_79_dbm                      -8.14 dBm    model, state 5
+phase_agreement_deg                    0.80 deg     model 3.25 deg less circuit 4.06 deg
+model gain, average at 79 GHz          3.49 dB      model .sp (circuit 3.38 dB)
+worst state against the circuit        0.29 dB,     model .sp against circuit ac
+                                       1.5 deg
+gain drop at -12 dBm, state 0          0.37 dB      model (circuit 0.36 dB)
+gain drop at -12 dBm, state 2          0.43 dB      model (circuit 0.39 dB)
+=====================================  ===========  =====================================
+
+================  =========  ===========  =====  ===========  ==========
+Stage             Gain       Centre, GHz  Q      All-pass,    Knee, V
+                                                 GHz
+================  =========  ===========  =====  ===========  ==========
+I/Q generator, I  2.53       81.47        4.92   243.6        1.59
+I/Q generator, Q  -3.11      83.58        6.70   23.3         1.26
+VGA, I            -0.438     78.92        2.85   117.6        0.253
+VGA, Q            -0.445     79.08        2.85   117.7        0.253
+combiner, buffer  1.338      75.98        2.47   130.2        0.471
+================  =========  ===========  =====  ===========  ==========
+
+The stage fits leave at most 0.10 dB and 0.71 degrees at 76, 79 and 81 GHz, and the knees
+0.05 dB at the four tone levels. The weights of levels 1 and 2 came out at 0.399 and 0.796 of
+level 3 (the decode table's 0.4 and 0.8), 2.1 degrees behind at level 2; the crossed outputs give
+0.987 at -1.9 degrees on the I side and 0.957 at -3.2 degrees on the Q side, and the odd states'
+summing node 0.996 at -1.4 degrees. The summing node's residual after the least squares is 1.3 %
+of its RMS phasor. The VGAs' knee, 0.25 V at the summing node against 0.47 V for the buffer at
+rfout, makes them the first stage to compress, as the compression bench found.
+
+With the planted fault tests/faults/vga_degeneration_bypassed.patch applied to a copy, the same
+command at tt printed p1db_avg_79_dbm = -13.9 dBm (row missed) and phase_agreement_deg =
+1.09 deg: the bypass raises the VGAs' gain by 3.5 dB and lowers their knee to 0.226 V.
