@@ -140,6 +140,8 @@ model: all
 # signoff sim exits 1 while a row is missed, so its status is ignored here and doc/p1db.py reports
 # every corner whose model is missing or failed its check
 p1db: all
+	@mkdir -p build/p1db
+	@git describe --always --dirty > build/p1db/commit
 	-$(SIGNOFF) sim signoff/phasor.toml model --corner $(corner_list) -j 1 --out build/p1db/model
 	$(PYTHON) doc/p1db.py build/p1db doc/p1db.rst
 

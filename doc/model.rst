@@ -67,21 +67,21 @@ Parameters
 ==============================  ==========================================================
 Parameter                       Where it comes from
 ==============================  ==========================================================
-iq_i_*, iq_q_*                  ac of the whole circuit in all 16 states at 76, 79 and
+``iq_i_*``, ``iq_q_*``          ac of the whole circuit in all 16 states at 76, 79 and
                                 81 GHz: the differential voltage of the I (Q) balun
                                 secondary over the incident voltage at rfin, averaged over
                                 the states, fitted in gain, centre, Q and all-pass
-vga_i_*, vga_q_*                the same ac runs: the summing node's differential voltage
+``vga_i_*``, ``vga_q_*``        the same ac runs: the summing node's differential voltage
                                 against each side's input, both taken as the mean over the
                                 states as the model sees them, solved with the weights below
                                 by least squares over the 16 states at each frequency; each
                                 side's level-3 gain is fitted as the stage
-weight_*                        the same least squares at 79 GHz: levels 1 and 2 against
+``weight_*``                    the same least squares at 79 GHz: levels 1 and 2 against
                                 level 3, the crossed outputs' factor of each side and the odd
                                 states' factor, each in phase and in quadrature
-buffer_*                        the same ac runs: rfout over the summing node, averaged
-buffer_knee, iq_*_knee,         stepped tones of the whole circuit at 79 GHz (-30, -12,
-vga_*_knee                      -9 and -6 dBm) in state 0 and in the highest-gain
+``buffer_*``                    the same ac runs: rfout over the summing node, averaged
+``*_knee``                      stepped tones of the whole circuit at 79 GHz (-30, -12,
+                                -9 and -6 dBm) in state 0 and in the highest-gain
                                 state: each stage's output against its input as read in
                                 the same run, fitted to the tanh's fundamental; both VGAs
                                 share one knee

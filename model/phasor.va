@@ -67,7 +67,7 @@ module phasor(rfin, rfout);
     parameter real buffer_allpass = 0.0 from [0:inf);
     parameter real buffer_knee = 1.0 from (0:inf);
 
-    real level_i, level_q, crossed;
+    real level_i, level_q, product;
     real iq_i, iq_q, vga_i, vga_q, sum, buffer;
     real in_phase_i, quadrature_i, in_phase_q, quadrature_q;
 
@@ -91,9 +91,9 @@ module phasor(rfin, rfout);
             quadrature_i = 0.0;
         end
         if (level_i < 0) begin
-            crossed = in_phase_i * weight_i_crossed - quadrature_i * weight_i_crossed_quadrature;
+            product = in_phase_i * weight_i_crossed - quadrature_i * weight_i_crossed_quadrature;
             quadrature_i = -(in_phase_i * weight_i_crossed_quadrature + quadrature_i * weight_i_crossed);
-            in_phase_i = -crossed;
+            in_phase_i = -product;
         end
         if (abs(level_q) > 2.5) begin
             in_phase_q = 1.0;
@@ -109,17 +109,17 @@ module phasor(rfin, rfout);
             quadrature_q = 0.0;
         end
         if (level_q < 0) begin
-            crossed = in_phase_q * weight_q_crossed - quadrature_q * weight_q_crossed_quadrature;
+            product = in_phase_q * weight_q_crossed - quadrature_q * weight_q_crossed_quadrature;
             quadrature_q = -(in_phase_q * weight_q_crossed_quadrature + quadrature_q * weight_q_crossed);
-            in_phase_q = -crossed;
+            in_phase_q = -product;
         end
         if (state % 2 == 1) begin
-            crossed = in_phase_i * weight_odd - quadrature_i * weight_odd_quadrature;
+            product = in_phase_i * weight_odd - quadrature_i * weight_odd_quadrature;
             quadrature_i = in_phase_i * weight_odd_quadrature + quadrature_i * weight_odd;
-            in_phase_i = crossed;
-            crossed = in_phase_q * weight_odd - quadrature_q * weight_odd_quadrature;
+            in_phase_i = product;
+            product = in_phase_q * weight_odd - quadrature_q * weight_odd_quadrature;
             quadrature_q = in_phase_q * weight_odd_quadrature + quadrature_q * weight_odd;
-            in_phase_q = crossed;
+            in_phase_q = product;
         end
 
         // matched input

@@ -6,7 +6,16 @@ import numpy as np
 import pytest
 
 from phasor.decode import STATES
-from phasor.model import Stage, model_card, model_s21
+from phasor.model import (
+    Stage,
+    amplitude_of_dbm,
+    compression,
+    model_card,
+    model_deck,
+    model_s21,
+    read_model_tones,
+    tone_gains,
+)
 from phasor.spice import read_sparameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,3 +76,19 @@ def test_model_input_and_output_are_matched(simulated):
     _, s = simulated[0]
     assert np.all(np.abs(s[:, 0, 0]) < 1e-6) and np.all(np.abs(s[:, 1, 1]) < 1e-6)
     assert np.all(np.abs(s[:, 0, 1]) < 1e-9)
+
+
+def test_tanh_of_the_last_stage_compresses_as_its_fundamental(tmp_path):
+    """A tone on the compiled model, with only the buffer's knee in reach, against the tanh's describing function."""
+    stages = {key: Stage(stage.gain, stage.centre, stage.q, stage.allpass, knee=1e3) for key, stage in STAGES.items()}
+    stages["buffer"].knee = 0.2
+    subprocess.run(["openvaf", str(ROOT / "model/phasor.va"), "-o", str(tmp_path / "phasor.osdi")], check=True, capture_output=True)
+    (tmp_path / "card.spice").write_text(model_card(stages, WEIGHTS))
+    amplitudes = [amplitude_of_dbm(-40.0), amplitude_of_dbm(-10.0)]
+    (tmp_path / "model.sp").write_text(model_deck(tmp_path / "card.spice", tmp_path / "phasor.osdi", amplitudes, states=[0], sp=False))
+    subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    gains = tone_gains(read_model_tones(tmp_path / "model_tones_0", [0], amplitudes), 79e9, [0], amplitudes)[0]
+    drive = abs(model_s21(stages, WEIGHTS, 0, 79e9)) * np.array(amplitudes) / 2
+    expected = 20 * np.log10(compression(drive[0] / 0.2)[0] / compression(drive[1] / 0.2)[0])
+    assert expected > 1.0
+    assert gains[0] - gains[1] == pytest.approx(expected, abs=0.02)
