@@ -169,6 +169,36 @@ summing node 0.996 at -1.4 degrees. The summing node's residual after the least 
 of its RMS phasor. The VGAs' knee, 0.25 V at the summing node against 0.47 V for the buffer at
 rfout, makes them the first stage to compress, as the compression bench found.
 
-With the planted fault tests/faults/vga_degeneration_bypassed.patch applied to a copy, the same
-command at tt printed p1db_avg_79_dbm = -13.9 dBm (row missed) and phase_agreement_deg =
-1.09 deg: the bypass raises the VGAs' gain by 3.5 dB and lowers their knee to 0.226 V.
+Figures at every corner
+-----------------------
+
+From ``make model`` on commit d25143a (the model bench at each corner in turn, two simulations on
+the machine at a time), with the core extracted as above. The P1dB and the RMS phase errors at 79
+GHz are the model's except the circuit's column; doc/p1db.rst has the model's P1dB from 76 to
+81 GHz at each corner.
+
+=======  ============  ============  ===========  ===========  ===========  =======
+Corner   P1dB          P1dB lowest   Agreement,   Circuit RMS  Model RMS    Command
+         average, dBm  state, dBm    deg          phase, deg   phase, deg   time, s
+=======  ============  ============  ===========  ===========  ===========  =======
+tt       -7.87         -8.14         0.80         4.06         3.25         128
+ss_cold  -9.57         -9.92         0.95         4.08         3.13         110
+ss_hot   -4.83         -5.10         1.11         5.74         4.63         140
+ff_hot   -5.02         -5.45         0.45         2.75         2.30         183
+ff_cold  -9.11         -9.61         0.19         2.45         2.26         155
+=======  ============  ============  ===========  ===========  ===========  =======
+
+The worst state against the circuit at any corner was 0.36 dB (ss_hot) and 1.5 degrees (tt),
+inside the bench's 0.5 dB and 3 degrees. The model reads 0.2 to 1.1 degrees less RMS phase error
+than the circuit, since its weights cannot follow every state's own load on the summing node.
+
+Planted fault
+-------------
+
+tests/faults/vga_degeneration_bypassed.patch puts a 3.75 pF capacitor across the emitters of the
+VGA's common-emitter pair, which bypasses its degeneration for the differential signal. In
+``signoff run signoff/phasor.toml --only faults`` on commit d25143a the model bench on the patched
+copy printed p1db_avg_79_dbm of -13.94 (tt), -14.48 (ss_cold), -8.30 (ss_hot), -12.70 (ff_hot)
+and -17.32 dBm (ff_cold), so p1db_79 failed at four corners, while phase_agreement_deg stayed
+between 0.38 and 1.23 degrees. At tt the bypass raised the VGAs' gain by 3.5 dB and lowered
+their knee from 0.253 V to 0.226 V.
