@@ -79,7 +79,7 @@ Python 3 and the project's sign-off tool `signoff`. Two commands do the rest, th
 | `make check` | what CI runs: builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Both install the Python packages that the measurement code and its tests import (numpy,
-scikit-rf, matplotlib and pytest, from PyPI) on their first run. CI runs `.ci/run`, which checks
+scipy, scikit-rf, matplotlib and pytest, from PyPI) on their first run. CI runs `.ci/run`, which checks
 the tools and calls `make check`.
 
 ## Sign-off
