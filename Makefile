@@ -8,7 +8,7 @@ cells := $(basename $(notdir $(wildcard circuits/*.sch)))
 netlists := $(patsubst %,build/netlist/%.spice,$(cells))
 configurations := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all python netlist probes cosim layout logic-bench typ compression budget test check corners core model p1db clean
+.PHONY: all python netlist probes cosim layout logic-bench flow typ compression budget test check corners core model p1db clean
 
 all: python netlist probes cosim layout
 
@@ -80,6 +80,10 @@ build/logic/beam_reg_tb.vvp: rtl/beam_reg.sv tb/beam_reg_tb.sv
 
 logic-bench: build/logic/beam_reg_tb.vvp
 	vvp -n $<
+
+# the beam register through the stock OpenROAD flow, then timed at the slow and fast corners
+flow:
+	flow/run.sh
 
 typ: all
 	$(SIGNOFF) sim signoff/phasor.toml sp --corner tt

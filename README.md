@@ -62,8 +62,8 @@ behind them.
 ## Set-up
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with
-XSPICE and the Icarus co-simulation library, Icarus Verilog, xschem, Magic, KLayout, GNU make,
-Python 3 and the project's sign-off tool `signoff`. Two commands do the rest, the Python packages included:
+XSPICE and the Icarus co-simulation library, Icarus Verilog, xschem, Magic, KLayout, Yosys, OpenROAD and
+OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`), GNU make, Python 3 and the project's sign-off tool `signoff`. Two commands do the rest, the Python packages included:
 
 | Command | What it does |
 |---|---|
@@ -72,6 +72,7 @@ Python 3 and the project's sign-off tool `signoff`. Two commands do the rest, th
 | `make budget` | simulates the budget, noise and compression benches at the five corners into build/budget and prints the gain, noise and compression table of each block (doc/budget.py) |
 | `make corners` | what `make typ` prints, at each of the five corners, then the I/Q phase imbalance and RMS phase error of the 12 fixed-seed mismatch samples at typical (doc/corners.rst) |
 | `make compression` | the compression bench at every corner: the whole chain's gain drop at -12 dBm, each stage's peak signal current against its bias and every HBT's VCE under the tone |
+| `make flow` | runs the beam register through the stock OpenROAD flow into build/flow (flow/run.sh), then times the routed block at the slow and fast library corners with a 5 % derate and prints the routing violations and the four slacks |
 | `make check` | what CI runs: builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Both install the Python packages that the measurement code and its tests import (numpy,
@@ -92,6 +93,7 @@ everything that failed is listed in `signoff/pending`, each row with its reason.
 |---|---|
 | circuits/ | leaf cells as xschem schematics (iq_core, vga_gm, vga_matrix, buffer, bias), upper levels as SPICE (iqgen, vga, combiner, phasor), and the lumped passives |
 | benches/ | the ngspice decks of every bench, their measurement scripts, and the block benches in benches/blocks |
+| flow/ | the beam register's OpenROAD flow: its configuration, SDC, tracks and routing layer settings, the timing script, and flow/run.sh, which runs and times it |
 | rtl/, tb/ | the beam register, its self-checking bench and the co-simulation driver |
 | phasor/ | measurement code: Touchstone reading, constellation figures, mu, tone phase, headroom |
 | tests/ | pytest tests; inputs made here in tests/cases; planted faults in tests/faults |
