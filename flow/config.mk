@@ -7,6 +7,9 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(project)/rtl/beam_reg.sv
 export SDC_FILE = $(project)/flow/beam_reg.sdc
 
+# Yosys's own reader stops at the return statements of the decode functions
+export SYNTH_HDL_FRONTEND = slang
+
 # repair at both library corners, not at the typical one alone
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
