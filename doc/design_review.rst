@@ -24,6 +24,9 @@ none, and the test or run that covers it. Where a cover is still open it is list
      - The decoder sits ahead of the shadow register, and every off line comes from a flip-flop
        of the active register.
      - Logic bench: the off lines move only on a strobe cycle and on the break cycle after it.
+       The zero-delay bench cannot see the hazard itself, so ``make flow`` also checks that
+       each off line of the routed netlist comes from a flip-flop through single-input cells
+       at most.
    * - R2
      - An off unit sees x_a as reverse emitter-base voltage; at 1.45 V and above that nears the
        kit's 1.6 V.
@@ -109,7 +112,8 @@ none, and the test or run that covers it. Where a cover is still open it is list
      - Make before break: a strobe turns the new units on and keeps the old ones, which go off
        two clock cycles later once the new bases have charged.
      - Logic bench: a strobe only turns units on, the break only turns them off, and no group
-       ever has every unit off. switching bench: 0 to 8 and 0 to 4 through the beam register,
+       ever has every unit off; the planted fault break_before_make must fail it. switching
+       bench: 0 to 8 and 0 to 4 through the beam register,
        x_a and the unit VCE recorded throughout.
    * - S2
      - With a series-only match all input current enters Q1's base, so at -12 dBm and -40 C the
