@@ -61,6 +61,10 @@ for corner in slow fast; do
         echo "timing at the $corner corner reported errors: ${log#$project/}"
         exit 1
     fi
+    if grep -E '^Warning: There (is|are) ' "$log"; then
+        echo "check_setup found unconstrained or unclocked paths at the $corner corner"
+        exit 1
+    fi
     unannotated=$(read_number "$log" 'Found ([0-9]+) unannotated drivers')
     partial=$(read_number "$log" 'Found ([0-9]+) partially unannotated drivers')
     if [ "$unannotated" != 0 ] || [ "$partial" != 0 ]; then

@@ -15,7 +15,9 @@ report_checks -path_delay max -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -fields {slew cap input_pins} -digits 3
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
-# every output comes from a flip-flop through single-input cells at most, so no decoder hazard reaches it
+
+# each output must come from a flip-flop through single-input cells at most, so that no decoder
+# hazard reaches the matrix switches
 set outputs 0
 foreach bterm [[ord::get_db_block] getBTerms] {
   if {[$bterm getIoType] ne "OUTPUT"} {
@@ -41,5 +43,4 @@ foreach bterm [[ord::get_db_block] getBTerms] {
   incr outputs
 }
 puts "outputs from flip-flops: $outputs"
-
 puts "timing done"
