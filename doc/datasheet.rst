@@ -85,14 +85,72 @@ group is ever left with every unit off while the new bases charge through R_u. T
 straight from flip-flops and move on no other cycle. An asynchronous active-low reset puts both
 registers in state 0 (off_i = 110110110, off_q = 011011011).
 
+Beam register
+-------------
+
+The beam register, rtl/beam_reg.sv, is synchronous to the rising edge of clk at 100 MHz on the
+1.2 V logic supply, and is built from sg13g2_stdcell cells. It holds three 18-bit registers: the
+shadow register, which holds the decoded state last loaded, the active register, which drives
+the off lines, and the target of a strobe still in its break phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - clock, 100 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low; puts every register in state 0
+   * - load
+     - input
+     - decodes state[3:0] into the shadow register at the next edge
+   * - state[3:0]
+     - input
+     - requested state, 22.5 degrees a step
+   * - strobe
+     - input
+     - starts the change to the shadow register's state at the next edge
+   * - off_i[8:0], off_q[8:0]
+     - output
+     - matrix controls, straight from the active register; a 1 turns a unit off
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Condition
+     - Effect
+   * - n
+     - load high
+     - shadow takes decode(state)
+   * - n
+     - strobe high
+     - active takes active AND shadow, so the new units turn on and the old ones stay on;
+       target takes shadow
+   * - n + 2
+     - after a strobe at edge n, with no strobe between
+     - active takes target, so the old units turn off
+   * - any time
+     - rst_n low
+     - shadow, active and target take state 0
+
+A load and a strobe at the same edge copy the shadow as it stood before that edge, so the new
+state waits for the next strobe. A strobe during the break phase keeps every unit that is on in
+either state and restarts the two-cycle count. The self-checking bench, tb/beam_reg_tb.sv, checks
+every state in both orders of load and strobe against a reference decode, and the reset test fails
+on any unknown output (logic bench rows, RTL in Icarus).
+
 Results
 -------
 
 The figures come from one run of ``.ci/run`` (which runs ``signoff run`` on signoff/core.toml
-and signoff/phasor.toml) in a fresh clone of commit 7d56ab2, with the drawn core extracted. Later
-commits change the planted Q balun fault's patch and the supply split's accounting, neither of
-which moves a figure. The plots come from that run's
-sp bench at tt and were made by doc/plots.py.
+and signoff/phasor.toml) in a fresh clone of commit ebf665f, with the drawn core extracted. The
+earlier run of 7d56ab2 gave the same figures. The plots come from the sp bench at tt of the run
+of ebf665f and were made by doc/plots.py.
 
 .. list-table:: Main figures at each corner
    :header-rows: 1
@@ -271,7 +329,10 @@ each), the swamping resistors (4 % each) and the VGA's degeneration resistors (3
 resistors make noise in .noise (their shares are printed with the rest). The row of 14 dB is
 missed at every corner and is listed in signoff/pending with its best figure; the design note
 gives each block's part of the noise at every corner and the analysis of noise against
-compression.
+compression. The plot gives each state's noise figure at every corner from the noise bench of the
+run above (doc/plots.py).
+
+.. image:: noise.png
 
 Function bench
 --------------
