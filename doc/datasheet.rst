@@ -144,6 +144,88 @@ either state and restarts the two-cycle count. The self-checking bench, tb/beam_
 every state in both orders of load and strobe against a reference decode, and the reset test fails
 on any unknown output (logic bench rows, RTL in Icarus).
 
+Beam register implementation
+----------------------------
+
+The beam register (rtl/beam_reg.sv) is placed and routed in sg13g2_stdcell by the kit's stock
+OpenROAD flow scripts, run by ``make flow`` (flow/run.sh with flow/config.mk and the constraints
+of flow/beam_reg.sdc). Yosys reads the SystemVerilog through its slang front end. The flow
+repairs timing at the slow and fast library corners together, with a hold margin of 0.1 ns, on
+two threads. Routing uses Metal2 to Metal5; the power grid is the platform's, with its ring on
+TopMetal1 and TopMetal2.
+
+.. list-table:: Constraints
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Clock clk
+     - 100 MHz (10 ns), uncertainty 0.2 ns for setup and 0.05 ns for hold, 0.15 ns transition
+   * - Inputs rst_n, load, state[3:0], strobe
+     - from the controller's flip-flops on the same clock, 0.2 to 3.0 ns after the edge, driven
+       by sg13g2_buf_4
+   * - Outputs off_i[8:0], off_q[8:0]
+     - 50 fF each (two hv switch gates and their route), 0 to 2.0 ns before the next edge
+   * - Derate for sign-off timing
+     - 0.95 early and 1.05 late, on cell and net delays
+
+.. list-table:: Cells of the routed block
+   :header-rows: 1
+
+   * - Kind
+     - Count
+     - Area, um^2
+   * - Flip-flops (sg13g2_dfrbpq_1): shadow 18, active 18, target 18, break count 2
+     - 56
+     - 2743
+   * - Decode and control logic
+     - 141
+     - 1488
+   * - Inverters
+     - 30
+     - 163
+   * - Timing repair buffers and one hold delay cell
+     - 53
+     - 394
+   * - Clock tree buffers
+     - 9
+     - 131
+   * - Total without fill
+     - 289
+     - 4919
+
+The die is 141.7 by 141.7 um, of which the core is 106.1 by 102.1 um (10,827 um^2, 45 % used by
+cells, the rest filled with sg13g2_fill_1 and sg13g2_fill_2; no decap cells). Each off line
+comes from a flip-flop of the active register through single-input cells (buffers, delay
+cells or inverters) at most, which the flow script checks on the routed netlist, so no decoder
+hazard reaches the matrix switches.
+
+After the flow, the script times the routed block in OpenSTA (through openroad) with one library
+loaded at a time, the clock propagated, the 5 % derate, and the parasitics that the flow's
+OpenRCX extraction wrote with the platform's one rule set, used at both corners. Hold includes
+the removal checks of the asynchronous reset and setup the recovery checks.
+
+.. list-table:: Routing and timing of the routed block
+   :header-rows: 1
+
+   * - Figure
+     - Slow (1.08 V, 125 C)
+     - Fast (1.32 V, -40 C)
+   * - Detailed-routing violations
+     - 0
+     - 0
+   * - Setup slack, ns
+     - 5.297 (load to shadow[5])
+     - 6.169
+   * - Hold slack, ns
+     - 0.121 (state[0] to shadow[7])
+     - 0.120 (break count to itself)
+
+These figures come from ``signoff sim signoff/phasor.toml flow --corner tt`` at commit 55c5cd4,
+which printed the same five numbers as a plain ``make flow`` of the same files. The flow took
+2 min 16 s of wall time and 169 s of CPU time there (2 min 35 s and 192 s in the plain run), on
+two threads.
+
 Results
 -------
 
@@ -404,85 +486,3 @@ height.
        figure of 805 fF adds 512 fF on the resistor bodies, which the extraction leaves floating
 
 .. image:: core.png
-
-Beam register implementation
-----------------------------
-
-The beam register (rtl/beam_reg.sv) is placed and routed in sg13g2_stdcell by the kit's stock
-OpenROAD flow scripts, run by ``make flow`` (flow/run.sh with flow/config.mk and the constraints
-of flow/beam_reg.sdc). Yosys reads the SystemVerilog through its slang front end. The flow
-repairs timing at the slow and fast library corners together, with a hold margin of 0.1 ns, on
-two threads. Routing uses Metal2 to Metal5; the power grid is the platform's, with its ring on
-TopMetal1 and TopMetal2.
-
-.. list-table:: Constraints
-   :header-rows: 1
-
-   * - Item
-     - Value
-   * - Clock clk
-     - 100 MHz (10 ns), uncertainty 0.2 ns for setup and 0.05 ns for hold, 0.15 ns transition
-   * - Inputs rst_n, load, state[3:0], strobe
-     - from the controller's flip-flops on the same clock, 0.2 to 3.0 ns after the edge, driven
-       by sg13g2_buf_4
-   * - Outputs off_i[8:0], off_q[8:0]
-     - 50 fF each (two hv switch gates and their route), 0 to 2.0 ns before the next edge
-   * - Derate for sign-off timing
-     - 0.95 early and 1.05 late, on cell and net delays
-
-.. list-table:: Cells of the routed block
-   :header-rows: 1
-
-   * - Kind
-     - Count
-     - Area, um^2
-   * - Flip-flops (sg13g2_dfrbpq_1): shadow 18, active 18, target 18, break count 2
-     - 56
-     - 2743
-   * - Decode and control logic
-     - 141
-     - 1488
-   * - Inverters
-     - 30
-     - 163
-   * - Timing repair buffers and one hold delay cell
-     - 53
-     - 394
-   * - Clock tree buffers
-     - 9
-     - 131
-   * - Total without fill
-     - 289
-     - 4919
-
-The die is 141.7 by 141.7 um, of which the core is 106.1 by 102.1 um (10,827 um^2, 45 % used by
-cells, the rest filled with sg13g2_fill_1 and sg13g2_fill_2; no decap cells). Each off line
-comes from a flip-flop of the active register through single-input cells (buffers, delay
-cells or inverters) at most, which the flow script checks on the routed netlist, so no decoder
-hazard reaches the matrix switches.
-
-After the flow, the script times the routed block in OpenSTA (through openroad) with one library
-loaded at a time, the clock propagated, the 5 % derate, and the parasitics that the flow's
-OpenRCX extraction wrote with the platform's one rule set, used at both corners. Hold includes
-the removal checks of the asynchronous reset and setup the recovery checks.
-
-.. list-table:: Routing and timing of the routed block
-   :header-rows: 1
-
-   * - Figure
-     - Slow (1.08 V, 125 C)
-     - Fast (1.32 V, -40 C)
-   * - Detailed-routing violations
-     - 0
-     - 0
-   * - Setup slack, ns
-     - 5.297 (load to shadow[5])
-     - 6.169
-   * - Hold slack, ns
-     - 0.121 (state[0] to shadow[7])
-     - 0.120 (break count to itself)
-
-These figures come from ``signoff sim signoff/phasor.toml flow --corner tt`` at commit 55c5cd4,
-which printed the same five numbers as a plain ``make flow`` of the same files. The flow took
-2 min 16 s of wall time and 169 s of CPU time there (2 min 35 s and 192 s in the plain run), on
-two threads.
