@@ -221,10 +221,11 @@ the removal checks of the asynchronous reset and setup the recovery checks.
      - 0.121 (state[0] to shadow[7])
      - 0.120 (break count to itself)
 
-These figures come from ``signoff sim signoff/phasor.toml flow --corner tt`` at commit 55c5cd4,
-which printed the same five numbers as a plain ``make flow`` of the same files. The flow took
-2 min 16 s of wall time and 169 s of CPU time there (2 min 35 s and 192 s in the plain run), on
-two threads.
+These figures come from ``signoff sim signoff/phasor.toml flow --corner tt`` at commit 43f06b4,
+which took 2 min 29 s of wall time and 186 s of CPU time on two threads. Two earlier runs of the
+same configuration, constraints and RTL at commit 55c5cd4, one through ``signoff sim`` and one a
+plain ``make flow``, printed the same five numbers in 2 min 16 s and 2 min 35 s (169 s and 192 s
+of CPU time).
 
 Results
 -------

@@ -43,7 +43,7 @@ model. Worst over the five corners unless a corner is named.
 | Function, 16 states through the beam register | at most 11.25 deg | 6.8 deg at tt, 9.9 deg worst | ss_hot | met |
 | RMS phase error at 79 GHz, 12 mismatch samples | at most 11 deg | 9.0 deg | tt | met |
 | Beam register bench, states checked, unknowns after reset | 0, 16, 0 | 0, 16, 0 | RTL | met |
-| Beam register flow (routing, slack) | 0 violations, slack at least 0 | 0 violations, setup 5.30 ns, hold 0.120 ns (`signoff sim` of the flow bench at 55c5cd4, not in that run) | slow / fast | met |
+| Beam register flow (routing, slack) | 0 violations, slack at least 0 | 0 violations, setup 5.30 ns, hold 0.120 ns (`signoff sim` of the flow bench at 43f06b4, not in that run) | slow / fast | met |
 | Switching 0, 8, 0, 4: unit VCE bound / CE VCE (project rows) | 1.5 V / 0.4 V | 1.41 V / 0.74 V | ff_hot / ss_hot | met |
 | Kick ringing left after 0.7 ns (project row) | at most 0.5 | 0.02 | ss_hot | met |
 | Drawn core: DRC, LVS, RMS phase error at 79 GHz, RMS gain error (core.toml) | 0, match, 11 deg, 2 dB | 0, match, 5.7 deg, 0.62 dB | ss_hot | met |
