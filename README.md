@@ -43,7 +43,7 @@ model. Worst over the five corners unless a corner is named.
 | Function, 16 states through the beam register | at most 11.25 deg | 6.8 deg at tt, 9.9 deg worst | ss_hot | met |
 | RMS phase error at 79 GHz, 12 mismatch samples | at most 11 deg | 9.0 deg | tt | met |
 | Beam register bench, states checked, unknowns after reset | 0, 16, 0 | 0, 16, 0 | RTL | met |
-| Beam register flow (routing, slack) | 0 violations, slack at least 0 | no flow yet | | not built, listed |
+| Beam register flow (routing, slack) | 0 violations, slack at least 0 | 0 violations, setup 5.30 ns, hold 0.120 ns (`signoff sim` of the flow bench at 43f06b4, not in that run) | slow / fast | met |
 | Switching 0, 8, 0, 4: unit VCE bound / CE VCE (project rows) | 1.5 V / 0.4 V | 1.41 V / 0.74 V | ff_hot / ss_hot | met |
 | Kick ringing left after 0.7 ns (project row) | at most 0.5 | 0.02 | ss_hot | met |
 | Drawn core: DRC, LVS, RMS phase error at 79 GHz, RMS gain error (core.toml) | 0, match, 11 deg, 2 dB | 0, match, 5.7 deg, 0.62 dB | ss_hot | met |
@@ -64,8 +64,8 @@ behind them.
 ## Set-up
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with
-XSPICE and the Icarus co-simulation library, Icarus Verilog, xschem, Magic, KLayout, GNU make,
-Python 3 and the project's sign-off tool `signoff`. Two commands do the rest, the Python packages included:
+XSPICE and the Icarus co-simulation library, Icarus Verilog, xschem, Magic, KLayout, Yosys, OpenROAD and
+OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`), GNU make, Python 3 and the project's sign-off tool `signoff`. Two commands do the rest, the Python packages included:
 
 | Command | What it does |
 |---|---|
@@ -76,6 +76,7 @@ Python 3 and the project's sign-off tool `signoff`. Two commands do the rest, th
 | `make compression` | the compression bench at every corner: the whole chain's gain drop at -12 dBm, each stage's peak signal current against its bias and every HBT's VCE under the tone |
 | `make model` | the model bench at every corner: AC and stepped tones of the whole circuit, the fit of each block, the Verilog-A model (model/phasor.va) compiled with OpenVAF and checked against the circuit, its input P1dB at 79 GHz and its agreement of RMS phase error (doc/model.rst) |
 | `make p1db` | fits the model at every corner, sweeps its compression at 76 to 81 GHz in every state and writes doc/p1db.rst (doc/p1db.py), failures too |
+| `make flow` | runs the beam register through the stock OpenROAD flow into build/flow (flow/run.sh), then times the routed block at the slow and fast library corners with a 5 % derate and prints the routing violations and the four slacks |
 | `make check` | what CI runs: builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Both install the Python packages that the measurement code and its tests import (numpy,
@@ -96,6 +97,7 @@ everything that failed is listed in `signoff/pending`, each row with its reason.
 |---|---|
 | circuits/ | leaf cells as xschem schematics (iq_core, vga_gm, vga_matrix, buffer, bias), upper levels as SPICE (iqgen, vga, combiner, phasor), and the lumped passives |
 | benches/ | the ngspice decks of every bench, their measurement scripts, and the block benches in benches/blocks |
+| flow/ | the beam register's OpenROAD flow: its configuration, SDC, tracks and routing layer settings, the timing script, and flow/run.sh, which runs and times it |
 | rtl/, tb/ | the beam register, its self-checking bench and the co-simulation driver |
 | model/ | the behavioural Verilog-A model of the phase shifter, whose parameters the model bench fits at each corner |
 | phasor/ | measurement code: Touchstone reading, constellation figures, mu, tone phase, headroom, and the model's fit |
