@@ -11,7 +11,8 @@ sets the matrix switches.
 Every figure below comes from simulations in which the drawn leaves, iq_core and vga_matrix, are
 their extracted layouts (capacitance only) and the other leaves are their xschem schematics, with
 the upper levels in SPICE and the lumped passives of circuits/passives.spice, unless it says
-otherwise. No figure comes from a model, which is not built yet.
+otherwise. The input P1dB and the model's agreement come from the Verilog-A model, fitted at each
+corner in the same run (doc/model.rst), and say so.
 
 Ports
 -----
@@ -221,19 +222,18 @@ the removal checks of the asynchronous reset and setup the recovery checks.
      - 0.121 (state[0] to shadow[7])
      - 0.120 (break count to itself)
 
-These figures come from ``signoff sim signoff/phasor.toml flow --corner tt`` at commit 43f06b4,
-which took 2 min 29 s of wall time and 186 s of CPU time on two threads. Two earlier runs of the
-same configuration, constraints and RTL at commit 55c5cd4, one through ``signoff sim`` and one a
-plain ``make flow``, printed the same five numbers in 2 min 16 s and 2 min 35 s (169 s and 192 s
-of CPU time).
+These figures come from the flow bench of the clean-clone CI run of commit b9726b9, where it took
+2 min 46 s. Runs of ``signoff sim signoff/phasor.toml flow --corner tt`` at commits 43f06b4 and
+55c5cd4 and a plain ``make flow`` printed the same five numbers in 2 min 16 s to 2 min 35 s of wall
+time (169 s to 192 s of CPU time on two threads).
 
 Results
 -------
 
 The figures come from one run of ``.ci/run`` (which runs ``signoff run`` on signoff/core.toml
-and signoff/phasor.toml) in a fresh clone of commit ebf665f, with the drawn core extracted. The
-earlier run of 7d56ab2 gave the same figures. The plots come from the sp bench at tt of the run
-of ebf665f and were made by doc/plots.py.
+and signoff/phasor.toml) in a fresh clone of commit b9726b9, with the drawn core extracted. The
+transistor figures are the same as in the earlier runs of 7d56ab2 and ebf665f. The plots come from
+the run of b9726b9 and were made by doc/plots.py.
 
 .. list-table:: Main figures at each corner
    :header-rows: 1
@@ -304,6 +304,18 @@ of ebf665f and were made by doc/plots.py.
      - 72.8
      - 55.8
      - 59.8
+   * - Input P1dB at 79 GHz, average of 16 states, on the model, dBm
+     - -7.9
+     - -9.6
+     - -4.8
+     - -5.0
+     - -9.1
+   * - Model against circuit, RMS phase error at 79 GHz, deg
+     - 0.80
+     - 0.95
+     - 1.11
+     - 0.45
+     - 0.19
 
 Edwards-Sinsky mu is at least 1.08 from 1 to 200 GHz in every state at every corner, least at
 1 GHz. The noise row (14 dB) is missed at every corner and stays in signoff/pending; the design
@@ -326,6 +338,15 @@ each stage's peak signal current against its bias and every HBT's highest and lo
 the -12 dBm tone. Its small-signal tone gain agrees with .sp within 0.05 dB at every corner. The
 bias rails and their slow loops are held by their bypass capacitors over the 1 ns run, so any
 shift they would make under a longer tone is not in these figures.
+
+The input P1dB row is judged on the model, whose every stage compresses as a tanh with its knee
+fitted at that corner to stepped tones of the whole circuit (doc/model.rst). The model's average
+P1dB at 79 GHz is -9.6 dBm at ss_cold and -4.8 dBm at ss_hot against the row of -12 dBm, and its
+drop at -12 dBm in state 0 is within 0.04 dB of the circuit's at every corner. ``make p1db`` sweeps
+the model across 76 to 81 GHz (doc/p1db.rst). The plot gives the model's gain, averaged over the
+16 states, against input power at each corner, from the model bench of the run above.
+
+.. image:: compression.png
 
 .. list-table::
    :header-rows: 1

@@ -269,3 +269,25 @@ Mismatch attempt 3: both, adopted
    and cuts the 3 sigma by a third. It misses both targets: the 3 sigma stays near 10 degrees, and
    the worst sample's RMS phase error comes largely from Q3's draw and from the nominal imbalance
    of about -1.5 degrees, which adds to a negative draw.
+
+Model with ideal weights
+   The first model weighted each side by the decode table's 0, 2/5, 4/5 and 1 with the sign alone,
+   and read 1.26 degrees of RMS phase error at 79 GHz at tt against the circuit's 4.06, so its
+   agreement (2.8 degrees) missed the 2 degree row. The circuit's AC at the block nodes showed why:
+   a negative level, which crosses the matrix outputs, lags the positive one by 2 to 3 degrees,
+   and the summing node lags by about 1.4 degrees in the odd states, whose seven signed units load
+   it more than five do. The model now has a complex factor for the crossed outputs of each side
+   and one for the odd states, each fitted at the corner, and agrees within 0.2 to 1.1 degrees at
+   every corner (clean-clone run of b9726b9).
+
+KLU with the off lines held
+   With the off lines held through the static bits, KLU lost the operating point of state 1 in the
+   compression bench and of one state in the kick bench at tt ("timestep too small" after a
+   singular matrix), where the default solver found both. Only the function and mismatch benches,
+   which keep the buf_2 drivers, use KLU (design note, section Benches).
+
+CI over 30 minutes with the model
+   The clean-clone run of b9726b9 took 31 minutes 58 s against the 30-minute aim, where the run of
+   ebf665f had taken 20 minutes 34 s. The model bench takes 2 to 3.5 minutes a corner, and signoff
+   runs each planted fault's five corners two at a time, so the model fault alone takes 7 minutes
+   after the spec rows. Open, and listed in signoff/pending.

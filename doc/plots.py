@@ -8,6 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from phasor import Constellation, read_states
+from phasor.model import TONE, TONE_LINE, dbm_of_amplitude, read_model_tones, tone_gains
 
 HERE = Path(__file__).resolve().parent
 
@@ -77,6 +78,37 @@ def noise_plot(spec, path):
     plt.close(figure)
 
 
+def model_gains(path):
+    amplitudes = set()
+    for line in Path(path).read_text().splitlines():
+        match = TONE_LINE.match(line.strip())
+        if match:
+            amplitudes.add(float(match.group(2)))
+    amplitudes = sorted(amplitudes)
+    if len(amplitudes) < 2:
+        raise SystemExit(f"{path}: fewer than two tone amplitudes")
+    gains = tone_gains(read_model_tones(path, range(16), amplitudes), TONE, range(16), amplitudes)
+    power = [dbm_of_amplitude(amplitude) for amplitude in amplitudes]
+    return np.array(power), np.mean([gains[state] for state in range(16)], axis=0)
+
+
+def compression_plot(spec, path):
+    figure, axes = plt.subplots(figsize=(6.2, 3.2))
+    for corner in CORNERS:
+        power, gain = model_gains(spec / "model" / corner / "model_tones_0")
+        axes.plot(power, gain, "o-", markersize=3, label=corner)
+    axes.axvline(-12, color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("input power at 79 GHz, dBm")
+    axes.set_ylabel("gain, average of 16 states, dB")
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    axes.grid(alpha=0.3)
+    axes.set_title("gain against input power on the model (P1dB limit -12 dBm dashed)", fontsize=9)
+    figure.text(0.01, 0.01, "made by doc/plots.py", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 
 
@@ -88,3 +120,4 @@ if __name__ == "__main__":
     constellation_plot(result, HERE / "constellation.png")
     band_plot(result, HERE / "band.png")
     noise_plot(spec, HERE / "noise.png")
+    compression_plot(spec, HERE / "compression.png")

@@ -20,10 +20,11 @@ iref --> bias --> mirrors and regulated rails        beam_reg --> off_i[8:0], of
 ## Results
 
 Every figure comes from one run of `.ci/run` (`make check`, so `signoff run` on
-`signoff/core.toml` and `signoff/phasor.toml`) in a fresh clone of commit ebf665f, with iq_core
+`signoff/core.toml` and `signoff/phasor.toml`) in a fresh clone of commit b9726b9, with iq_core
 and vga_matrix extracted from the drawn core (capacitance only), the other leaves from their
-xschem schematics, SPICE upper levels and lumped passives with Q = 15. No figure comes from a
-model. Worst over the five corners unless a corner is named.
+xschem schematics, SPICE upper levels and lumped passives with Q = 15. The input P1dB and the
+model's agreement come from the Verilog-A model, fitted at each corner in the same run; every
+other figure comes from the transistors. Worst over the five corners unless a corner is named.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -32,7 +33,8 @@ model. Worst over the five corners unless a corner is named.
 | RMS gain error, 76 to 81 GHz | at most 2 dB | 0.62 dB | ss_hot | met |
 | S11, 76 to 81 GHz, every state | at most -7 dB | -8.5 dB (-12.1 dB at tt) | ff_cold | met |
 | Average noise figure at 79 GHz | at most 14 dB | 21.7 dB (18.5 dB at tt) | ss_hot | missed, listed |
-| Input P1dB at 79 GHz, on the model | at least -12 dBm | no model yet | | not built, listed |
+| Input P1dB at 79 GHz, average of 16 states, on the model | at least -12 dBm | -9.6 dBm (-7.9 dBm at tt) | ss_cold | met |
+| Model against extracted circuit, RMS phase error at 79 GHz | at most 2 deg | 1.11 deg | ss_hot | met |
 | Gain drop at -12 dBm against -30 dBm, 79 GHz (project row) | at most 0.7 dB | 0.58 dB | ss_cold | met |
 | Highest / lowest HBT VCE under the -12 dBm tone (project rows) | 1.5 V / 0.4 V | 1.45 V / 0.45 V | ff_hot / ss_hot | met |
 | Power at tt | at most 80 mW | 39.2 mW (15.7 mA from 2.5 V) | tt | met |
@@ -43,7 +45,7 @@ model. Worst over the five corners unless a corner is named.
 | Function, 16 states through the beam register | at most 11.25 deg | 6.8 deg at tt, 9.9 deg worst | ss_hot | met |
 | RMS phase error at 79 GHz, 12 mismatch samples | at most 11 deg | 9.0 deg | tt | met |
 | Beam register bench, states checked, unknowns after reset | 0, 16, 0 | 0, 16, 0 | RTL | met |
-| Beam register flow (routing, slack) | 0 violations, slack at least 0 | 0 violations, setup 5.30 ns, hold 0.120 ns (`signoff sim` of the flow bench at 43f06b4, not in that run) | slow / fast | met |
+| Beam register flow: routing violations, setup / hold slack, 5 % derate | 0, at least 0 ns | 0; 5.30 / 0.121 ns slow, 6.17 / 0.120 ns fast | slow, fast | met |
 | Switching 0, 8, 0, 4: unit VCE bound / CE VCE (project rows) | 1.5 V / 0.4 V | 1.41 V / 0.74 V | ff_hot / ss_hot | met |
 | Kick ringing left after 0.7 ns (project row) | at most 0.5 | 0.02 | ss_hot | met |
 | Drawn core: DRC, LVS, RMS phase error at 79 GHz, RMS gain error (core.toml) | 0, match, 11 deg, 2 dB | 0, match, 5.7 deg, 0.62 dB | ss_hot | met |
@@ -51,12 +53,15 @@ model. Worst over the five corners unless a corner is named.
 | Stretch: noise figure, tt | at most 11 dB | 18.5 dB | tt | missed |
 | Stretch: I/Q phase imbalance under mismatch, 3 sigma (target 10 deg) | no limit | 10.6 deg | tt | target missed, listed |
 
-That run gave SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the phase shifter (24 of 32
-spec items met, every failure listed in `signoff/pending`, the planted Q balun fault caught), exit
-0, in 20 minutes 34 s on 8 cores. The earlier clean-clone runs of 7d56ab2 and 29adb04 gave the
-same figures in 36 minutes 50 s and 42 minutes 58 s, before the benches with static bits held
-the off lines through resistors and the function and mismatch benches moved to the KLU solver
-(design note, section Benches). The datasheet (doc/datasheet.rst) has every figure at every corner,
+That run gave SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the phase shifter (31 of 32
+spec items met; the noise row, the one miss, is listed in `signoff/pending`; the three planted
+faults, in the Q balun, the VGA's degeneration and the beam register's break phase, all caught),
+exit 0, in 31 minutes 58 s on 8 cores. That is over the 30-minute aim and is listed in
+`signoff/pending`: the model bench adds about 2.5 minutes a corner and its planted fault reruns
+it at every corner. The clean-clone run of ebf665f, before the model and the flow, took 20 minutes
+34 s, after the benches with static bits came to hold the off lines through resistors and the
+function and mismatch benches moved to the KLU solver (design note, section Benches); the earlier
+runs of 7d56ab2 and 29adb04 gave the same transistor figures in 36 minutes 50 s and 42 minutes 58 s. The datasheet (doc/datasheet.rst) has every figure at every corner,
 the design note (doc/design_note.rst) the gain, noise and compression of each block and the
 analysis of noise against compression, and the failure notes (doc/failures.rst) the attempts
 behind them.
