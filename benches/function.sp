@@ -33,8 +33,8 @@ cpace_sine pace_sine 0 1p
 bpace_cosine pace_cosine 0 v = 2 + (v(pace_a) + v(pace_b)) * cos(2 * 3.14159265358979 * 325e9 * time)
 cpace_cosine pace_cosine 0 1p
 
-* KLU, which takes a sixth off this run; the benches with static bits stay on the default solver,
-* which found every operating point there where KLU lost one of the compression bench's
+* KLU, which takes a sixth off this run; the benches with held off lines keep the default solver,
+* because KLU lost an operating point there in the compression and kick benches
 .option klu
 
 .control

@@ -203,8 +203,9 @@ ahead of the phase shifter, as they stood inside the fixture before, so that eve
 draw for a given seed. Where the bits stand still a driver only holds a rail, so
 benches/held_bits.spice ties each off line to its static bit through 680 ohm, between the
 buf_2's output resistance of 485 ohm low and 860 ohm high at tt. In scratch runs of commit 53b48c2
-at tt, the 79 GHz .sp of states 3 and 6 agreed with the buf_2 cells to six digits, and one state of
-the kick bench took 32 s of CPU with the cells against 23 s with the resistors.
+at tt on the extracted core, the 79 GHz .sp of states 3 and 6 agreed with the buf_2 cells to six
+digits, and one state of the kick bench took 32 s of CPU with the cells against 23 s with the
+resistors.
 
 The function and mismatch benches use the KLU solver. In the same scratch runs it found a mismatch
 sample's operating point in a quarter of the iterations of the default solver, with the same

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand against the kit's model cards. A second reading of the plan added cases S1 to S3,
 and a reading of the revised gain, noise and compression budget after the first transistor cut
-added cases T1 to T7, and a change of the bench fixture for CI time added case B1. Each row gives the failing case, its severity, the fix or the reason for
-none, and the test or run that covers it. Where a cover is still open it is listed in ``signoff/pending``.
+added cases T1 to T7, and a change of the bench fixture for CI time added case B1. Each row gives
+the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where a cover is still open it is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -291,3 +291,9 @@ CI over 30 minutes with the model
    ebf665f had taken 20 minutes 34 s. The model bench takes 2 to 3.5 minutes a corner, and signoff
    runs each planted fault's five corners two at a time, so the model fault alone takes 7 minutes
    after the spec rows. Open, and listed in signoff/pending.
+
+Flow synthesis stopped at the decode functions
+   The first run of flow/run.sh failed in synthesis: Yosys's own SystemVerilog reader stopped with a
+   syntax error at the return statements of the decode functions in rtl/beam_reg.sv. The flow now
+   reads the RTL through the slang front end built into Yosys (SYNTH_HDL_FRONTEND = slang in
+   flow/config.mk), and the RTL is unchanged.

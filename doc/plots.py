@@ -61,6 +61,16 @@ def state_figures(path, name):
     return [values[state] for state in range(16)]
 
 
+def finish_corner_plot(figure, axes, title, path):
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    axes.grid(alpha=0.3)
+    axes.set_title(title, fontsize=9)
+    figure.text(0.01, 0.01, "made by doc/plots.py", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 def noise_plot(spec, path):
     figure, axes = plt.subplots(figsize=(6.2, 3.2))
     for corner in CORNERS:
@@ -69,13 +79,7 @@ def noise_plot(spec, path):
     axes.set_xlabel("state")
     axes.set_ylabel("noise figure at 79 GHz, dB")
     axes.set_xticks(range(16))
-    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.0, 0.5))
-    axes.grid(alpha=0.3)
-    axes.set_title("noise figure by state, drawn core extracted (limit 14 dB dashed)", fontsize=9)
-    figure.text(0.01, 0.01, "made by doc/plots.py", fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    finish_corner_plot(figure, axes, "noise figure by state, drawn core extracted (limit 14 dB dashed)", path)
 
 
 def model_gains(path):
@@ -100,13 +104,7 @@ def compression_plot(spec, path):
     axes.axvline(-12, color="black", linewidth=0.8, linestyle="--")
     axes.set_xlabel("input power at 79 GHz, dBm")
     axes.set_ylabel("gain, average of 16 states, dB")
-    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.0, 0.5))
-    axes.grid(alpha=0.3)
-    axes.set_title("gain against input power on the model (P1dB limit -12 dBm dashed)", fontsize=9)
-    figure.text(0.01, 0.01, "made by doc/plots.py", fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    finish_corner_plot(figure, axes, "gain against input power on the model (P1dB limit -12 dBm dashed)", path)
 
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
