@@ -112,7 +112,7 @@ compression: all
 		$(SIGNOFF) sim signoff/phasor.toml compression --corner $$corner || exit 1; \
 	done
 
-# gain, noise and compression of each block at every corner, as the design note's tables
+# gain, noise, compression and dynamic range of each block at every corner, as the design note's tables
 corner_list := tt,ss_cold,ss_hot,ff_hot,ff_cold
 
 # signoff sim exits 1 while a row is missed, so its status is ignored here; doc/budget.py fails on
@@ -120,7 +120,8 @@ corner_list := tt,ss_cold,ss_hot,ff_hot,ff_cold
 budget: all
 	-$(SIGNOFF) sim signoff/phasor.toml budget noise --corner $(corner_list) -j 1 --out build/budget/chain
 	-$(SIGNOFF) sim signoff/phasor.toml compression --corner $(corner_list) -j 1 --out build/budget/compression
-	$(PYTHON) doc/budget.py build/budget/chain build/budget/compression
+	-$(SIGNOFF) sim signoff/phasor.toml model --corner $(corner_list) -j 1 --out build/budget/model
+	$(PYTHON) doc/budget.py build/budget/chain build/budget/compression build/budget/model
 
 test: python
 	$(PYTHON) -m pytest -q tests

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from phasor.compression import CompressionError, read_swing
+from phasor.dynamic_range import BLOCK_STAGES, DynamicRangeError, compression_parts, corner_range, current_factor, needed_db_hz, read_card, slowest
 from phasor.noise import BOLTZMANN, SOURCE_KELVIN, NoiseError, device_shares, read_noise_print
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
@@ -34,6 +35,8 @@ INPUTS = {
     "vga": tuple(f"xdut.xvga_{path}.xgm.xq{side}{unit}" for path in "iq" for side in "ab" for unit in (1, 2)),
     "output": ("xdut.xcombiner.xbuffer.xq1", "xdut.xcombiner.xbuffer.xq2"),
 }
+# both rows with no margin, and the plan's own budget of -10 dBm and 13 dB
+ROWS = {"rows": (-12.0, 14.0), "plan": (-10.0, 13.0)}
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 PEAK = re.compile(r"^peak_ratio_(\w+)_state_(\d+)$")
 
@@ -134,7 +137,35 @@ def block_currents(path):
     return {block: sum(abs(devices[name][2]) for name in names) for block, names in INPUTS.items()}
 
 
-def corner_budget(chain, compression, corner):
+def range_budget(chain, model, corner, noise):
+    """A corner's dynamic range from the block parts of state 0 (noise shares and the fitted model's
+    knees) and from its row figures (the 16-state averages of the noise bench and the model).
+
+    The bias block and the bench's drivers add noise but do not compress, so they count in F - 1
+    and add nothing to the bound.
+    """
+    folder = Path(model) / "spec" / "model" / corner
+    try:
+        stages, weights = read_card(folder / "phasor_card.spice")
+        compression = compression_parts(stages, weights)
+    except DynamicRangeError as error:
+        raise BudgetError(str(error)) from None
+    model_log = folder / "command.log"
+    model_figures = read_figures(model_log)
+    noise_log = Path(chain) / "spec" / "noise" / corner / "post.log"
+    noise_row = need(read_figures(noise_log), "nf_avg_79_db", noise_log)
+    parts = {block: noise[block] for block in BLOCK_STAGES}
+    parts["other"] = noise["bias"] + noise["fixture"]
+    compression["other"] = 0.0
+    try:
+        result = corner_range(parts, compression, need(model_figures, "p1db_avg_79_dbm", model_log), noise_row)
+    except DynamicRangeError as error:
+        raise BudgetError(f"{corner}: {error}") from None
+    result.update(noise=parts, compression=compression, model_p1db_dbm=need(model_figures, "model_p1db_state_0_dbm", model_log))
+    return result
+
+
+def corner_budget(chain, compression, model, corner):
     gains_path = Path(chain) / "spec" / "budget" / corner / "run.log"
     gains = read_figures(gains_path)
     gain = {block: need(gains, name, gains_path) for block, name in GAINS.items()}
@@ -145,7 +176,8 @@ def corner_budget(chain, compression, corner):
     folder = Path(compression) / "spec" / "compression" / corner
     drop, peaks = compression_budget(folder / "post.log")
     currents = block_currents(folder / "compression_0_swing")
-    return {"gain": gain, "excess": excess, "noise": noise, "drop": drop, "peaks": peaks, "currents": currents}
+    dynamic_range = range_budget(chain, model, corner, noise)
+    return {"gain": gain, "excess": excess, "noise": noise, "drop": drop, "peaks": peaks, "currents": currents, "range": dynamic_range}
 
 
 def table(header, rows):
@@ -185,15 +217,48 @@ def tables(budgets):
         "gain": table(header, gain_rows),
         "noise": table(header, noise_rows),
         "compression": table(header, compression_rows),
+        "dynamic range": table(header, range_rows(budgets)),
     }
 
 
+def range_rows(budgets):
+    ranges = {corner: budget["range"] for corner, budget in budgets.items()}
+    rows = []
+
+    def add(name, values, text, lowest=None):
+        values = list(values)
+        last = "-" if lowest is None else text(worst(values, highest=not lowest))
+        rows.append([name] + [text(value) for value in values] + [last])
+
+    for block in BLOCK_STAGES:
+        add(f"{NAMES[block]} n", (item["noise"][block] for item in ranges.values()), lambda value: f"{value:.1f}", lowest=False)
+    add("bias and drivers n", (item["noise"]["other"] for item in ranges.values()), lambda value: f"{value:.2f}", lowest=False)
+    for block in BLOCK_STAGES:
+        add(f"{NAMES[block]} p, 1/W", (1000 * item["compression"][block] for item in ranges.values()), lambda value: f"{value:.0f}", lowest=False)
+    for block in BLOCK_STAGES:
+        add(f"{NAMES[block]} sqrt(n p), 1/sqrt(W)",
+            (math.sqrt(1000 * item["noise"][block] * item["compression"][block]) for item in ranges.values()), lambda value: f"{value:.0f}")
+    add("P1dB of the parts, state 0, dBm", (item["p1db_dbm"] for item in ranges.values()), lambda value: f"{value:+.1f}", lowest=True)
+    add("model P1dB, state 0, dBm", (item["model_p1db_dbm"] for item in ranges.values()), lambda value: f"{value:+.1f}", lowest=True)
+    add("DR, state 0, dB Hz", (item["state"] for item in ranges.values()), lambda value: f"{value:.1f}", lowest=True)
+    add("DR bound, dB Hz", (item["bound"] for item in ranges.values()), lambda value: f"{value:.1f}", lowest=True)
+    add("DR of the rows, dB Hz", (item["rows"] for item in ranges.values()), lambda value: f"{value:.1f}", lowest=True)
+    for key, (p1db_dbm, noise_figure_db) in ROWS.items():
+        need_db_hz = needed_db_hz(p1db_dbm, noise_figure_db)
+        shorts = [need_db_hz - item["bound"] for item in ranges.values()]
+        add(f"bound short of {need_db_hz:.1f}, dB", shorts, lambda value: f"{value:.1f}" if value > 0 else "none", lowest=False)
+        add(f"current for {need_db_hz:.1f}, times", (current_factor(short) for short in shorts), lambda value: f"{value:.2f}", lowest=False)
+    return rows
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        raise SystemExit("usage: python3 doc/budget.py CHAIN COMPRESSION")
-    budgets = {corner: corner_budget(arguments[0], arguments[1], corner) for corner in CORNERS}
+    if len(arguments) != 3:
+        raise SystemExit("usage: python3 doc/budget.py CHAIN COMPRESSION MODEL")
+    budgets = {corner: corner_budget(*arguments, corner) for corner in CORNERS}
     for title, text in tables(budgets).items():
         print(f"{title}\n\n{text}\n")
+    corner, value = slowest({corner: budget["range"]["bound"] for corner, budget in budgets.items()})
+    print(f"note: the lowest bound is {value:.1f} dB Hz at {corner}; n and p are parts of F - 1 and of 1/P1dB in state 0")
     for corner, budget in budgets.items():
         stages = ", ".join(f"{NAMES[block]} {budget['peaks'][block][1]}" for block in STAGES)
         print(f"note: {corner} compressing stages: {stages}")

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from phasor.model import TONE, Stage, model_card
 from phasor.noise import BOLTZMANN, SOURCE_KELVIN
 
 SPEC = importlib.util.spec_from_file_location("budget", Path(__file__).resolve().parents[1] / "doc" / "budget.py")
@@ -124,12 +125,27 @@ def test_missing_drop_fails(tmp_path):
         budget.compression_budget(path)
 
 
+def model_folder(folder, corner):
+    """A fitted model of the chain whose buffer alone compresses, and its bench's figures."""
+    stages = {key: Stage(gain=1.0, centre=TONE, q=3.0, allpass=0.0, knee=1e6) for key in ("iq_i", "iq_q", "vga_i", "vga_q")}
+    stages["buffer"] = Stage(gain=2.0, centre=TONE, q=3.0, allpass=0.0, knee=0.5)
+    weights = {side: {"levels": [0.4, 0.8], "crossed": 1.0} for side in "iq"}
+    weights["odd"] = 1.0
+    run = folder / "spec" / "model" / corner
+    run.mkdir(parents=True)
+    (run / "phasor_card.spice").write_text(model_card(stages, weights))
+    (run / "command.log").write_text("note: fitted\nmodel_p1db_state_0_dbm = -8.1\np1db_avg_79_dbm = -8.4\n")
+    return folder
+
+
 def chain_folders(tmp_path, corner, gains):
     chain, compression = tmp_path / "chain", tmp_path / "compression"
     log = chain / "spec" / "budget" / corner / "run.log"
     log.parent.mkdir(parents=True)
     log.write_text("".join(f"{name} = {value}\n" for name, value in gains.items()))
     noise_print(chain / "spec" / "noise" / corner / "noise_state_0", 3.0, SHARES)
+    (chain / "spec" / "noise" / corner / "post.log").write_text("nf_avg_79_db = 6.5\n")
+    model_folder(tmp_path / "model", corner)
     folder = compression / "spec" / "compression" / corner
     compression_log(folder / "post.log", even_peaks())
     devices = [name for names in budget.INPUTS.values() for name in names] + ["xdut.xiq.xcore.xq3"]
@@ -142,7 +158,7 @@ def chain_folders(tmp_path, corner, gains):
 def test_corner_reads_gains_that_add_up_to_the_chain(tmp_path):
     gains = {"gain_iqgen_db": 4.0, "gain_vga_db": -4.0, "gain_output_db": 3.0, "gain_chain_db": 3.0}
     chain, compression = chain_folders(tmp_path, "tt", gains)
-    result = budget.corner_budget(chain, compression, "tt")
+    result = budget.corner_budget(chain, compression, tmp_path / "model", "tt")
     assert result["gain"] == {"iqgen": 4.0, "vga": -4.0, "output": 3.0, "chain": 3.0}
     assert result["excess"] == pytest.approx(3.0)
     text = budget.tables({"tt": result})
@@ -154,14 +170,14 @@ def test_gains_that_do_not_add_up_fail(tmp_path):
     gains = {"gain_iqgen_db": 4.0, "gain_vga_db": -4.0, "gain_output_db": 3.0, "gain_chain_db": 2.0}
     chain, compression = chain_folders(tmp_path, "tt", gains)
     with pytest.raises(budget.BudgetError, match="add up"):
-        budget.corner_budget(chain, compression, "tt")
+        budget.corner_budget(chain, compression, tmp_path / "model", "tt")
 
 
 def test_missing_corner_fails(tmp_path):
     gains = {"gain_iqgen_db": 4.0, "gain_vga_db": -4.0, "gain_output_db": 3.0, "gain_chain_db": 3.0}
     chain, compression = chain_folders(tmp_path, "tt", gains)
     with pytest.raises(budget.BudgetError, match="missing"):
-        budget.corner_budget(chain, compression, "ss_hot")
+        budget.corner_budget(chain, compression, tmp_path / "model", "ss_hot")
 
 
 def test_swing_file_without_an_input_device_fails(tmp_path):
@@ -171,4 +187,43 @@ def test_swing_file_without_an_input_device_fails(tmp_path):
     rows = [line for line in path.read_text().splitlines()[1:] if not line.startswith("xdut.xvga_q.xgm.xqb2 ")]
     path.write_text("\n".join([f"bipolars = {len(rows)}"] + rows) + "\n")
     with pytest.raises(budget.BudgetError, match="xvga_q.xgm.xqb2"):
-        budget.corner_budget(chain, compression, "tt")
+        budget.corner_budget(chain, compression, tmp_path / "model", "tt")
+
+
+def test_corner_dynamic_range_from_the_noise_parts_and_the_model(tmp_path):
+    gains = {"gain_iqgen_db": 4.0, "gain_vga_db": -4.0, "gain_output_db": 3.0, "gain_chain_db": 3.0}
+    chain, compression = chain_folders(tmp_path, "tt", gains)
+    result = budget.corner_budget(chain, compression, tmp_path / "model", "tt")["range"]
+    # only the buffer compresses, so the bound is the output block's own range: n = 0.6, p from its knee
+    p_output = result["compression"]["output"]
+    assert result["compression"]["iqgen"] < 1e-6 * p_output
+    assert result["bound"] == pytest.approx(174 - 10 * math.log10(0.6 * p_output), abs=0.05)
+    assert result["rows"] == pytest.approx(-8.4 + 174 - 10 * math.log10(10 ** 0.65 - 1))
+    assert result["model_p1db_dbm"] == -8.1
+    text = budget.tables({"tt": budget.corner_budget(chain, compression, tmp_path / "model", "tt")})["dynamic range"]
+    assert "DR bound" in text and "short of 148.2" in text
+
+
+def test_missing_model_card_fails(tmp_path):
+    gains = {"gain_iqgen_db": 4.0, "gain_vga_db": -4.0, "gain_output_db": 3.0, "gain_chain_db": 3.0}
+    chain, compression = chain_folders(tmp_path, "tt", gains)
+    (tmp_path / "model" / "spec" / "model" / "tt" / "phasor_card.spice").unlink()
+    with pytest.raises(budget.BudgetError, match="missing"):
+        budget.corner_budget(chain, compression, tmp_path / "model", "tt")
+
+
+@pytest.mark.parametrize("log", ["p1db_avg_79_dbm = -8.4\n", "model_p1db_state_0_dbm = -8.1\np1db_avg_79_dbm = x\n"])
+def test_missing_or_garbled_model_figure_fails(tmp_path, log):
+    gains = {"gain_iqgen_db": 4.0, "gain_vga_db": -4.0, "gain_output_db": 3.0, "gain_chain_db": 3.0}
+    chain, compression = chain_folders(tmp_path, "tt", gains)
+    (tmp_path / "model" / "spec" / "model" / "tt" / "command.log").write_text(log)
+    with pytest.raises(budget.BudgetError):
+        budget.corner_budget(chain, compression, tmp_path / "model", "tt")
+
+
+def test_missing_noise_average_fails(tmp_path):
+    gains = {"gain_iqgen_db": 4.0, "gain_vga_db": -4.0, "gain_output_db": 3.0, "gain_chain_db": 3.0}
+    chain, compression = chain_folders(tmp_path, "tt", gains)
+    (chain / "spec" / "noise" / "tt" / "post.log").write_text("nf_worst_79_db = 7.0\n")
+    with pytest.raises(budget.BudgetError, match="nf_avg_79_db"):
+        budget.corner_budget(chain, compression, tmp_path / "model", "tt")
