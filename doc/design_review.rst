@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand against the kit's model cards. A second reading of the plan added cases S1 to S3,
 and a reading of the revised gain, noise and compression budget after the first transistor cut
-added cases T1 to T7, and a change of the bench fixture for CI time added case B1. Each row gives
+added cases T1 to T7, and a change of the bench fixture for CI time added case B1. A reading of
+the plan beyond the specification (dynamic range, VGA interstage, fine steps, standby and the
+further drawn blocks) added cases U1 to U5. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where a cover is still open it is listed in ``signoff/pending``.
 
 .. list-table::
@@ -200,3 +202,44 @@ the failing case, its severity, the fix or the reason for none, and the test or 
        mismatch benches.
      - The design note's section on benches: the 79 GHz .sp of states 3 and 6 at tt agreed with the
        cells to six digits.
+   * - U1
+     - The dynamic range at which both rows hold, 148.2 dB Hz, has no margin and is reached only
+       with the best gain distribution at that corner; the plan's own budget (-10 dBm, 13 dB)
+       needs 151.2 dB Hz, and the two slow corners together hold 293.2 against 296.4 dB Hz, so no
+       temperature profile alone meets both rows.
+     - Serious
+     - The zero-margin point is stated as such and the specification's current budget stands.
+       Each block's part of F - 1 and of 1/P1dB gives the bound that any gain distribution
+       reaches, and a variant is judged only after its gain is redistributed.
+     - ``make budget`` (doc/budget.py) prints the dynamic-range table at every corner, kept in the
+       design note with its run; ``tests/test_dynamic_range.py`` checks the bound on chains of
+       known answer.
+   * - U3
+     - The 7 to 9 dB that the interstage inductors add cannot all be spent: at ff_cold the chain
+       gain reached +12.2 dB, so -12 dBm asked +0.2 dBm of a buffer good for about -5 dBm, and a
+       signed unit reached 1.65 V. A gain cut that holds at every corner leaves ss_hot near
+       -1.4 dB with a spread of 6.6 to 7.3 dB.
+     - Serious
+     - More matrix current needs a lower summing-node impedance, set by the summing balun's turns,
+       and gain of 0 dB or more at ss_hot needs the spread under about 5.5 dB, so the spread is
+       cut first.
+     - compression bench rows ``gain_drop_12dbm``, ``vce_tone_max`` and ``vce_tone_min`` at every
+       corner; sp's average gain at ff_cold and ss_hot, quoted together in the datasheet.
+   * - U4
+     - The fine mode's 32 states in the function bench at every corner would take 100 to 150
+       CPU-minutes against 120 for the whole of CI.
+     - Serious
+     - The fine states run in the function bench at tt only and in the sp bench at three
+       frequencies, the fine-mode mismatch run belongs to ``make corners``, and each bench's CPU
+       time in the clean-clone run is published.
+     - ``.ci/run`` prints its wall and CPU time at the end, and the README gives each bench's CPU
+       time. The fine-mode benches come with the fine mode, which is not built yet.
+   * - U5
+     - The fine decode's reason read backwards: (5, 3) is 2.8 degrees off and (4, 3) 3.1, and
+       (5, 3) gives 1.46 degrees and 0.50 dB RMS against 1.60 degrees and 0.37 dB; the signed
+       units number five to eight, not one to nine.
+     - Minor
+     - The plan states the trade made, a quarter less RMS gain error for 0.14 degree more RMS
+       phase error, and the real counts.
+     - The logic bench's reference decode and the sp bench's 32 states, which come with the fine
+       mode, not built yet.
