@@ -132,18 +132,24 @@ load vga_matrix -silent
 
 # two rows of kit npn13G2 (Nx=1): each unit's x_a device sits above its x_b device, the two rows mirrored
 # about a channel that holds the collector buses, so that x_a mirrors x_b and out_p mirrors out_n.
-# groups a and b interleave about the centre unit of group c; a shorted dummy ends each row.
+# out_p and out_n change sides once, at the centre, and every p unit has an n unit of its group at the
+# mirrored place, so a crossed destination is drawn as the mirror of a straight one.
+# groups a and b interleave about the centre unit cd; a shorted dummy ends each row.
 set pitch 7.5
 set row 9.5
-set order {ap1 bp1 an1 bn1 ad1 bd1 cp cn cd bd2 ad2 bn2 an2 bp2 ap2}
+set order {ap1 an2 bp1 bn2 ad1 bd1 cp cd cn bd2 ad2 bp2 bn1 ap2 an1}
 set control {ap 0 an 1 ad 2 bp 3 bn 4 bd 5 cp 6 cn 7 cd 8}
 set inner [expr {7 * $pitch + 2.0}]
 set outer [expr {8.5 * $pitch}]
 
 # metal4 buses: collectors in the channel, vcc in its middle; emitters straight over their row
 set bus_width 1.0
-set collector_bus {out_p 3.5 vcc 0.0 out_n -3.5}
+set track 3.5
 set emitter_bus {x_a 1 x_b -1}
+
+# the outputs' twist: out_p drops on metal3 at x = twist and out_n climbs on metal3 at x = -twist, each
+# midway between the centre unit's collector taps and a base strap; out_n then crosses over out_p on metal5
+set twist 1.9
 
 # below the x_b row: switch row, ground tap strip, off lines on metal3, then the resistors hanging down
 set switch_y [expr {-$row - 6.0}]
@@ -160,10 +166,42 @@ proc within {side v} {
     return [expr {$side * ($row - $v)}]
 }
 
-foreach {name y} $collector_bus {
-    rect metal4 [expr {-$inner}] [expr {$y - $bus_width / 2.0}] $inner [expr {$y + $bus_width / 2.0}]
-    pin $name metal4 [expr {-$inner + 0.5}] $y
+# y of a collector bus at x: out_p faces the x_a row left of centre and the x_b row right of it
+proc track_y {net x} {
+    global track
+    if {$net eq "vcc"} {
+        return 0.0
+    }
+    set y [expr {$net eq "out_p" ? $track : -$track}]
+    return [expr {$x < 0 ? $y : -$y}]
 }
+
+set half_width [expr {$bus_width / 2.0}]
+set high [expr {$track + $half_width}]
+set low [expr {$track - $half_width}]
+rect metal4 [expr {-$inner}] [expr {-$half_width}] $inner $half_width
+pin vcc metal4 [expr {-$inner + 0.5}] 0
+
+# out_p
+rect metal4 [expr {-$inner}] $low [expr {$twist + $half_width}] $high
+rect metal3 [expr {$twist - $half_width}] [expr {-$high}] [expr {$twist + $half_width}] $high
+stack 3 4 [expr {$twist - 0.4}] [expr {$low + 0.1}] [expr {$twist + 0.4}] [expr {$high - 0.1}]
+stack 3 4 [expr {$twist - 0.4}] [expr {-$high + 0.1}] [expr {$twist + 0.4}] [expr {-$low - 0.1}]
+rect metal4 [expr {$twist - $half_width}] [expr {-$high}] $inner [expr {-$low}]
+pin out_p metal4 [expr {-$inner + 0.5}] $track
+
+# out_n
+set landing [expr {$twist + 1.5}]
+rect metal4 [expr {-$inner}] [expr {-$high}] [expr {-$twist + $half_width}] [expr {-$low}]
+set rise [expr {$low - 1.1}]
+stack 3 4 [expr {-$twist - 0.4}] [expr {-$high + 0.1}] [expr {-$twist + 0.4}] [expr {-$low - 0.1}]
+rect metal3 [expr {-$twist - $half_width}] [expr {-$high}] [expr {-$twist + $half_width}] [expr {$rise + 0.8}]
+stack 3 5 [expr {-$twist - 0.4}] [expr {$rise + 0.1}] [expr {-$twist + 0.4}] [expr {$rise + 0.7}]
+rect metal5 [expr {-$twist - $half_width}] $rise [expr {-$twist + $half_width}] $high
+rect metal5 [expr {-$twist - $half_width}] $low [expr {$landing + $half_width}] $high
+stack 4 5 [expr {$landing - 0.4}] [expr {$low + 0.1}] [expr {$landing + 0.4}] [expr {$high - 0.1}]
+rect metal4 [expr {$landing - $half_width}] $low $inner $high
+pin out_n metal4 [expr {-$inner + 0.5}] [expr {-$track}]
 foreach {name side} $emitter_bus {
     rect metal4 [expr {-$inner}] [within $side -0.6] $inner [within $side 0.6]
     pin $name metal4 [expr {-$inner + 0.5}] [within $side 0]
@@ -188,7 +226,7 @@ foreach x [list [expr {-8 * $pitch}] [expr {8 * $pitch}]] {
 }
 
 proc device {x side collector} {
-    global collector_bus bus_width row
+    global bus_width row
     if {$side > 0} {
         place npn13G2 $x $row v
     } else {
@@ -196,12 +234,14 @@ proc device {x side collector} {
     }
 
     # collector: metal1 out of the device's channel side, a metal3 tap into the channel, ending on its bus;
-    # the two taps of a unit pass each other, so they sit 1.5 um either side of centre against coupling
-    set tap [expr {$x - 1.5 * $side}]
+    # the two taps of a unit pass each other, so they sit 1.5 um either side of centre against coupling,
+    # mirrored in the right half; the centre unit's taps go straight down the middle to vcc
+    set offset [expr {$x < 0 ? -1.5 * $side : ($x > 0 ? 1.5 * $side : 0.0)}]
+    set tap [expr {$x + $offset}]
     rect metal1 [expr {$x - 0.6}] [within $side 1.01] [expr {$x + 0.6}] [within $side 4.8]
-    rect metal1 $x [within $side 4.2] [expr {$tap - 0.3 * $side}] [within $side 4.8]
+    rect metal1 [expr {min($x, $tap - 0.3)}] [within $side 4.2] [expr {max($x, $tap + 0.3)}] [within $side 4.8]
     stack 1 3 [expr {$tap - 0.3}] [within $side 4.2] [expr {$tap + 0.3}] [within $side 4.8]
-    set y [dict get $collector_bus $collector]
+    set y [track_y $collector $x]
     rect metal3 [expr {$tap - 0.3}] [within $side 4.2] [expr {$tap + 0.3}] [expr {$y - $side * $bus_width / 2.0}]
     stack 3 4 [expr {$tap - 0.25}] [expr {$y - 0.3}] [expr {$tap + 0.25}] [expr {$y + 0.3}]
 
