@@ -148,8 +148,10 @@ set track 3.5
 set emitter_bus {x_a 1 x_b -1}
 
 # the outputs' twist: out_p drops on metal3 at x = twist and out_n climbs on metal3 at x = -twist, each
-# midway between the centre unit's collector taps and a base strap; out_n then crosses over out_p on metal5
+# midway between the centre unit's collector taps and a base strap, and out_n crosses over out_p on metal5;
+# the leads are only as wide as their via stacks, because each square micron of them loads the summing node
 set twist 1.9
+set lead 0.35
 
 # below the x_b row: switch row, ground tap strip, off lines on metal3, then the resistors hanging down
 set switch_y [expr {-$row - 6.0}]
@@ -182,26 +184,34 @@ set low [expr {$track - $half_width}]
 rect metal4 [expr {-$inner}] [expr {-$half_width}] $inner $half_width
 pin vcc metal4 [expr {-$inner + 0.5}] 0
 
+# one via stack from metal level low to high, centred on x and y, as wide as the twist's leads
+proc joint {low high x y} {
+    global lead
+    set cut [expr {$lead - 0.1}]
+    stack $low $high [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
 # out_p
-rect metal4 [expr {-$inner}] $low [expr {$twist + $half_width}] $high
-rect metal3 [expr {$twist - $half_width}] [expr {-$high}] [expr {$twist + $half_width}] $high
-stack 3 4 [expr {$twist - 0.4}] [expr {$low + 0.1}] [expr {$twist + 0.4}] [expr {$high - 0.1}]
-stack 3 4 [expr {$twist - 0.4}] [expr {-$high + 0.1}] [expr {$twist + 0.4}] [expr {-$low - 0.1}]
-rect metal4 [expr {$twist - $half_width}] [expr {-$high}] $inner [expr {-$low}]
+rect metal4 [expr {-$inner}] $low [expr {$twist + $lead}] $high
+joint 3 4 $twist $track
+rect metal3 [expr {$twist - $lead}] [expr {-$track}] [expr {$twist + $lead}] $track
+joint 3 4 $twist [expr {-$track}]
+rect metal4 [expr {$twist - $lead}] [expr {-$high}] $inner [expr {-$low}]
 pin out_p metal4 [expr {-$inner + 0.5}] $track
 
 # out_n
-set landing [expr {$twist + 1.5}]
-rect metal4 [expr {-$inner}] [expr {-$high}] [expr {-$twist + $half_width}] [expr {-$low}]
-set rise [expr {$low - 1.1}]
-stack 3 4 [expr {-$twist - 0.4}] [expr {-$high + 0.1}] [expr {-$twist + 0.4}] [expr {-$low - 0.1}]
-rect metal3 [expr {-$twist - $half_width}] [expr {-$high}] [expr {-$twist + $half_width}] [expr {$rise + 0.8}]
-stack 3 5 [expr {-$twist - 0.4}] [expr {$rise + 0.1}] [expr {-$twist + 0.4}] [expr {$rise + 0.7}]
-rect metal5 [expr {-$twist - $half_width}] $rise [expr {-$twist + $half_width}] $high
-rect metal5 [expr {-$twist - $half_width}] $low [expr {$landing + $half_width}] $high
-stack 4 5 [expr {$landing - 0.4}] [expr {$low + 0.1}] [expr {$landing + 0.4}] [expr {$high - 0.1}]
-rect metal4 [expr {$landing - $half_width}] $low $inner $high
+set rise [expr {$track / 2.0}]
+set landing [expr {$twist + 2.0 * $lead + 0.5}]
+rect metal4 [expr {-$inner}] [expr {-$high}] [expr {-$twist + $lead}] [expr {-$low}]
+joint 3 4 [expr {-$twist}] [expr {-$track}]
+rect metal3 [expr {-$twist - $lead}] [expr {-$track}] [expr {-$twist + $lead}] $rise
+joint 3 5 [expr {-$twist}] $rise
+rect metal5 [expr {-$twist - $lead}] $rise [expr {-$twist + $lead}] $track
+rect metal5 [expr {-$twist - $lead}] [expr {$track - $lead}] $landing [expr {$track + $lead}]
+joint 4 5 $landing $track
+rect metal4 [expr {$landing - $lead}] $low $inner $high
 pin out_n metal4 [expr {-$inner + 0.5}] [expr {-$track}]
+
 foreach {name side} $emitter_bus {
     rect metal4 [expr {-$inner}] [within $side -0.6] $inner [within $side 0.6]
     pin $name metal4 [expr {-$inner + 0.5}] [within $side 0]
