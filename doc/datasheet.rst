@@ -233,7 +233,9 @@ Results
 The figures come from one run of ``.ci/run`` (which runs ``signoff run`` on signoff/core.toml
 and signoff/phasor.toml) in a fresh clone of commit b9726b9, with the drawn core extracted. The
 transistor figures are the same as in the earlier runs of 7d56ab2 and ebf665f. The plots come from
-the run of b9726b9 and were made by doc/plots.py.
+the run of b9726b9 and were made by doc/plots.py. That run had the gain matrix before its outputs
+were twisted (section Drawn core); the sp figures of the twisted matrix at each corner are given
+there, and the other rows have not been run on it yet.
 
 .. list-table:: Main figures at each corner
    :header-rows: 1
@@ -479,16 +481,62 @@ The drawn core is iq_core and the two vga_matrix instances, drawn by layout/core
 the kit's npn13G2 cells and its rfcmim, rppd and hv NMOS PCells, and checked by
 ``signoff run signoff/core.toml`` (the kit's KLayout DRC deck, LVS against the schematic, and the
 whole circuit's sp bench with each drawn leaf extracted, capacitance only). Every figure above
-comes from runs that simulate both leaves from their extracted netlists.
+comes from runs that simulate both leaves from their extracted netlists, with the matrix as drawn
+before the twist described below.
 
 iq_core (98.2 by 27.3 um) is one row, C3, Q3, Q1, Q2, Q4, C4, mirrored about its centre.
 Collectors leave upwards on Metal1 and emitters downwards on Metal2, and each CB base runs to its
 own bypass beside its transistor. vga_matrix (127.6 by 307.6 um) holds two rows of 15 npn13G2 at
 a 7.5 um pitch with a shorted dummy at each end, the x_a devices in the upper row and the x_b
-devices in the lower, mirrored about a channel that carries out_p, vcc and out_n on Metal4.
-Groups a and b interleave about the group c unit at the centre. The switches, a substrate-tap
-strip and the nine off lines sit below the rows, and the 262 um R_u resistors take most of the
-height.
+devices in the lower, mirrored about a channel that carries out_p, vcc and out_n on Metal4. The
+switches, a substrate-tap strip and the nine off lines sit below the rows, and the 262 um R_u
+resistors take most of the height.
+
+The two outputs change sides once, at the centre of the channel: out_p runs beside the x_a row
+in the left half and beside the x_b row in the right half, and out_n the other way round. At the
+twist out_p drops on Metal3 and out_n climbs on Metal3 and crosses over it on Metal5, on leads
+0.7 um wide. The units sit in the order below, so that every p unit has an n unit of its group at
+the mirrored place and every collector tap in the right half mirrors one in the left. A crossed
+destination is then drawn as the mirror image of a straight one, and x_a and x_b each face out_p
+and out_n along equal lengths. Groups a and b interleave about the dump unit of group c at the
+centre, and each signed destination of groups a and b has its centroid half a pitch from the
+centre.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Place
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+   * - Unit
+     - ap1
+     - an2
+     - bp1
+     - bn2
+     - ad1
+     - bd1
+     - cp
+     - cd
+     - cn
+     - bd2
+     - ad2
+     - bp2
+     - bn1
+     - ap2
+     - an1
 
 .. list-table::
    :header-rows: 1
@@ -504,7 +552,186 @@ height.
    * - vga_matrix
      - 0 violations
      - 60 devices and 16 ports match, dummies dropped
-     - 293 fF of wiring (x_a and x_b 18.0 fF each, out_p and out_n 24.8 fF each); the sign-off's
-       figure of 805 fF adds 512 fF on the resistor bodies, which the extraction leaves floating
+     - 294 fF of wiring (x_a 18.0 and x_b 18.0 fF, out_p 25.5 and out_n 25.5 fF); x_a couples
+       1.68 fF to out_p and 1.64 fF to out_n, and x_b 1.64 fF to each; the sign-off's figure of
+       806 fF adds 512 fF on the resistor bodies, which the extraction leaves floating
+
+The table comes from ``signoff run signoff/core.toml`` at commit a1cd0b7, which passed DRC, LVS,
+the sp rows at all five corners and the planted crossed-collector fault (caught by LVS). The
+couplings are sums over the extracted netlist's capacitors.
+
+Before the twist, out_p ran beside the x_a row and out_n beside the x_b row along the whole
+channel, and an n unit's taps crossed the other output to reach theirs. x_a then coupled 2.23 fF
+to out_p and 1.09 fF to out_n (x_b the reverse). That path does not change sign with the level,
+so a negative level was turned against a positive one, and every state with a negative level
+read low. The table compares the sp bench on the extracted core before (commit 8ddadff, ``signoff
+sim signoff/phasor.toml sp`` at tt and at ss_hot) and after (commit a1cd0b7, the core
+configuration's sp row).
+
+.. list-table:: Sign symmetry of the matrix at 79 GHz
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, after
+     - ss_hot, before
+     - ss_hot, after
+   * - State 8 less state 0, less 180 degrees
+     - -2.57
+     - -0.05
+     - -1.56
+     - -0.03
+   * - State 12 less state 4, less 180 degrees
+     - -3.51
+     - -0.07
+     - -3.16
+     - -0.06
+   * - RMS phase error, deg
+     - 4.06
+     - 2.55
+     - 5.74
+     - 4.85
+   * - Average gain, dB
+     - 3.38
+     - 3.36
+     - -1.86
+     - -1.95
+
+With vga_matrix taken from its schematic and iq_core still extracted, the RMS phase error at 79 GHz
+is 1.83 degrees at tt and 4.41 degrees at ss_hot. With the extracted totals of the matrix's signal
+nodes (x_a and x_b 18.0 fF, out_p and out_n 25.5 fF) added to ground in that schematic, it is 2.55
+and 4.99 degrees, and at tt every state lies within 0.06 degree of the twisted layout's. These
+runs used a copy of signoff/phasor.toml without the matrix's layout key, at commit 8ddadff, whose
+schematics are those of a1cd0b7. What is left between
+the extracted core and the bare schematic is therefore the wiring load on x_a and the summing
+nodes, which moves the tuning, and not a difference between crossed and straight destinations.
+The twist costs 0.02 dB of average gain at tt and 0.09 dB at ss_hot, from about 0.7 fF more on
+each output.
+
+.. list-table:: Phase error of each state at 79 GHz, extracted core, deg
+   :header-rows: 1
+
+   * - State
+     - tt, before
+     - tt, after
+     - ss_hot, before
+     - ss_hot, after
+   * - 0
+     - +0.00
+     - +0.00
+     - +0.00
+     - +0.00
+   * - 1
+     - -1.19
+     - -1.71
+     - -2.15
+     - -2.49
+   * - 2
+     - -1.18
+     - -1.95
+     - -3.63
+     - -4.14
+   * - 3
+     - -0.72
+     - -1.45
+     - -4.09
+     - -4.78
+   * - 4
+     - -1.25
+     - -1.69
+     - -4.65
+     - -5.41
+   * - 5
+     - -4.46
+     - -4.29
+     - -7.38
+     - -7.69
+   * - 6
+     - -4.90
+     - -3.93
+     - -6.28
+     - -5.99
+   * - 7
+     - -3.40
+     - -1.60
+     - -3.06
+     - -2.13
+   * - 8
+     - -2.57
+     - -0.05
+     - -1.56
+     - -0.03
+   * - 9
+     - -4.82
+     - -1.78
+     - -4.50
+     - -2.53
+   * - 10
+     - -5.34
+     - -2.04
+     - -6.39
+     - -4.19
+   * - 11
+     - -4.80
+     - -1.53
+     - -7.18
+     - -4.84
+   * - 12
+     - -4.76
+     - -1.76
+     - -7.81
+     - -5.47
+   * - 13
+     - -6.77
+     - -4.34
+     - -9.75
+     - -7.74
+   * - 14
+     - -5.58
+     - -3.94
+     - -7.47
+     - -6.02
+   * - 15
+     - -2.36
+     - -1.58
+     - -2.87
+     - -2.13
+
+.. list-table:: sp figures of the twisted matrix at each corner, extracted core (core configuration, commit a1cd0b7)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - Average gain at 79 GHz, dB
+     - 3.36
+     - -0.27
+     - -1.95
+     - 5.46
+     - 5.20
+   * - RMS phase error at 76 / 79 / 81 GHz, deg
+     - 3.75 / 2.55 / 3.31
+     - 4.75 / 3.05 / 3.82
+     - 6.35 / 4.85 / 4.67
+     - 2.26 / 1.25 / 2.42
+     - 2.66 / 1.66 / 2.62
+   * - State 8 less state 0, less 180 degrees
+     - -0.05
+     - -0.03
+     - -0.03
+     - -0.06
+     - -0.06
+   * - State 12 less state 4, less 180 degrees
+     - -0.07
+     - -0.06
+     - -0.06
+     - -0.08
+     - -0.07
+
+The RMS gain error across 76 to 81 GHz, the core configuration's matrix row, ranges from 0.50 dB
+to 0.59 dB (ss_hot) over the five corners.
 
 .. image:: core.png

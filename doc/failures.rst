@@ -297,3 +297,18 @@ Flow synthesis stopped at the decode functions
    syntax error at the return statements of the decode functions in rtl/beam_reg.sv. The flow now
    reads the RTL through the slang front end built into Yosys (SYNTH_HDL_FRONTEND = slang in
    flow/config.mk), and the RTL is unchanged.
+
+Crossed destinations turned against straight ones in the drawn matrix
+   On the extracted core at tt, state 8 read 177.43 degrees against state 0 and state 12 read 3.51
+   degrees short of state 4 plus 180, and the RMS phase error at 79 GHz was 4.06 degrees against
+   1.83 with the matrix as its schematic (sp bench, commit 8ddadff). out_p ran beside the x_a row
+   and out_n beside the x_b row along the whole channel, so x_a coupled 2.23 fF to out_p and 1.09
+   fF to out_n, and x_b the reverse. That path keeps its sign when a level changes sign, so each
+   negative level was turned against the positive one. The outputs now change sides once at the
+   centre of the channel, and the units are ordered so that every p unit has an n unit of its
+   group at the mirrored place. x_a now couples 1.68 and 1.64 fF to the two outputs, a crossed
+   destination sits within 0.08 degree of the straight one at every corner, and the RMS phase
+   error at 79 GHz is 2.55 degrees at tt and 4.85 degrees at ss_hot, against 5.74 before
+   (``signoff run signoff/core.toml`` at commit a1cd0b7). The schematic matrix with the extracted
+   node capacitances to ground also gives 2.55 degrees at tt, so the rest of the gap to the
+   schematic is the wiring load (datasheet, section Drawn core).
