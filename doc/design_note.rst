@@ -59,8 +59,8 @@ Gain, noise and compression by block
 The chain splits into the I/Q generator (input match, Q1 to Q4, coupler and the two baluns), the
 two VGAs and the combiner with its buffer and output balun. The tables give each block's share of
 the gain, the noise and the compression at 79 GHz in state 0, where the I VGA carries the signal
-and every Q unit is dumped. They come from ``make budget`` on commit eaa0a4f, which runs the
-budget, noise and compression benches at the five corners and prints the tables with
+and every Q unit is dumped. They come from ``make budget`` on commit b9dd72e, which runs the
+budget, noise, compression and model benches at the five corners and prints the tables with
 doc/budget.py. iq_core and vga_matrix are extracted from the drawn core (capacitance only), the
 other leaves are their schematics, and the passives are the lumped models with Q = 15.
 
@@ -71,10 +71,10 @@ and from the summing node to rfout. The three add up to S21 in dB.
 ===================  ====  =======  ======  ======  =======  =====
 Block                tt    ss_cold  ss_hot  ff_hot  ff_cold  Worst
 ===================  ====  =======  ======  ======  =======  =====
-I/Q generator        +4.4  +3.7     +3.3    +5.0    +3.9     +3.3
-VGAs                 -3.8  -5.2     -5.6    -3.2    -3.2     -5.6
-combiner and buffer  +2.6  +0.0     -0.7    +4.1    +4.4     -0.7
-whole chain (S21)    +3.1  -1.5     -3.0    +6.0    +5.1     -3.0
+I/Q generator        +7.6  +7.3     +7.4    +7.7    +6.7     +6.7
+VGAs                 -7.3  -8.4     -9.5    -6.9    -6.4     -9.5
+combiner and buffer  +2.4  +0.2     -0.5    +4.0    +4.3     -0.5
+whole chain (S21)    +2.7  -0.9     -2.5    +4.7    +4.6     -2.5
 ===================  ====  =======  ======  ======  =======  =====
 
 Noise is each block's part of the noise factor above 1, F - 1, summed from the noise bench's
@@ -84,11 +84,11 @@ bench's drivers give less than 0.05 at every corner and are left out.
 ===========================  ====  =======  ======  ======  =======  =====
 Block                        tt    ss_cold  ss_hot  ff_hot  ff_cold  Worst
 ===========================  ====  =======  ======  ======  =======  =====
-I/Q generator                31.1  25.9     47.4    41.6    22.3     47.4
-VGAs                         36.7  44.9     79.9    33.9    19.6     79.9
-combiner and buffer          6.0   15.6     39.7    3.1     1.9      39.7
-F - 1                        73.7  86.4     167.0   78.6    43.8     167.0
-noise figure in state 0, dB  18.7  19.4     22.3    19.0    16.5     22.3
+I/Q generator                31.4  26.1     48.5    42.1    22.4     48.5
+VGAs                         29.2  34.0     62.8    28.6    16.1     62.8
+combiner and buffer          6.2   13.9     36.8    3.9     2.0      36.8
+F - 1                        66.8  74.0     148.1   74.6    40.5     148.1
+noise figure in state 0, dB  18.3  18.8     21.7    18.8    16.2     21.7
 ===========================  ====  =======  ======  ======  =======  =====
 
 Compression is the highest peak signal current against the bias current of any HBT stage in the
@@ -100,20 +100,20 @@ at -12 dBm against -30 dBm.
 ===============================  ====  =======  ======  ======  =======  =====
 Block                            tt    ss_cold  ss_hot  ff_hot  ff_cold  Worst
 ===============================  ====  =======  ======  ======  =======  =====
-I/Q generator                    0.29  0.39     0.24    0.21    0.35     0.39
-VGAs                             0.59  0.68     0.40    0.50    0.71     0.71
-combiner and buffer              0.48  0.45     0.25    0.45    0.67     0.67
-I/Q generator current, mA        4.03  2.87     4.61    5.85    3.52     -
-VGAs current, mA                 7.03  4.95     8.17    10.32   6.17     -
-combiner and buffer current, mA  4.11  2.87     4.83    6.09    3.62     -
-gain drop at -12 dBm, dB         0.42  0.53     0.16    0.29    0.60     0.60
+I/Q generator                    0.29  0.39     0.24    0.20    0.34     0.39
+VGAs                             0.61  0.75     0.47    0.47    0.69     0.75
+combiner and buffer              0.48  0.48     0.26    0.40    0.64     0.64
+I/Q generator current, mA        4.07  2.90     4.58    5.91    3.62     -
+VGAs current, mA                 6.82  4.83     7.52    10.01   6.13     -
+combiner and buffer current, mA  4.11  2.87     4.83    6.08    3.62     -
+gain drop at -12 dBm, dB         0.39  0.58     0.20    0.20    0.47     0.58
 ===============================  ====  =======  ======  ======  =======  =====
 
 The VGAs and the I/Q generator's common-base devices Q3 and Q4 carry most of the noise, and Q1
-gives 1.6 % of it at tt: the 1.1 nH in Q1's emitter holds the I/Q generator to 3 to 5 dB of gain,
-so everything after Q1 counts almost in full. The noise is worst at ss_hot, where the VGAs lose
-1.8 dB and the combiner and buffer 3.2 dB of gain against tt. The VGA pairs compress first at
-every corner, and most at ff_cold.
+gives 1.8 % of it at tt (noise bench at tt on the same commit): the 1.1 nH in Q1's emitter holds
+the I/Q generator to 7 to 8 dB of voltage gain, so everything after Q1 counts almost in full. The
+noise is worst at ss_hot, where the VGAs lose 2.2 dB and the combiner and buffer 2.9 dB of gain
+against tt. The VGA pairs compress first at every corner, and most at ss_cold.
 
 Noise against compression
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -192,6 +192,67 @@ That is 1.6 W from 2.5 V against the 80 mW power row, so no current meets both r
 taken ahead of the VGAs. Both rows together need the noise after Q1 lowered without more gain
 ahead of the VGAs: in the 10 pH copy Q3, Q4, the VGA pairs and their matrix units still give
 over half of F - 1 at ss_hot.
+
+That figure held the later stages' gain fixed while the front gain rose, so it says what one
+gain distribution needs, not what the currents can reach. The dynamic-range budget below
+replaces it.
+
+Dynamic range
+~~~~~~~~~~~~~
+
+The noise row and the P1dB row pull against each other, so they are judged together by the
+dynamic range DR = P1dB + 174 - 10 log10(F - 1), in dB Hz, with P1dB in dBm. Each block i adds a
+part n_i to F - 1 and a part p_i to 1/P1dB. Gain ahead of a block divides its n_i and multiplies
+its p_i by the same factor, so the product n_i p_i belongs to the block alone, and the best that
+any gain distribution reaches is 1/DR = kT0 (sum of sqrt(n_i p_i))^2. Both rows hold with no
+margin at 148.2 dB Hz (-12 dBm and 14 dB), and the plan's own budget of -10 dBm and 13 dB needs
+151.2 dB Hz.
+
+The table comes from the same ``make budget`` run of commit b9dd72e. n_i is the block's part of
+F - 1 in state 0 from the noise bench's device shares. p_i comes from the model fitted at that
+corner: each stage's knee and the model's small-signal gain ahead of it give the input power at
+which that stage alone would compress the chain by 1 dB, and the parts add in 1/P. Their sum
+lands within 0.1 dB of the model's own P1dB in state 0 at every corner, which checks the
+addition. The bias block and the bench's drivers add noise but do not compress, so they count in
+F - 1 and add nothing to the bound. The DR of the rows uses the 16-state averages that the rows
+judge (the noise bench's average and the model's average P1dB). The last rows give how far the
+bound falls short of each target, and the current that would close it if a block's dynamic range
+followed its current.
+
+========================================  =====  =======  ======  ======  =======  =====
+Block                                     tt     ss_cold  ss_hot  ff_hot  ff_cold  Worst
+========================================  =====  =======  ======  ======  =======  =====
+I/Q generator n                           31.4   26.1     48.5    42.1    22.4     48.5
+VGAs n                                    29.2   34.0     62.8    28.6    16.1     62.8
+combiner and buffer n                     6.2    13.9     36.8    3.9     2.0      36.8
+bias and drivers n                        0.01   0.01     0.01    0.02    0.01     0.02
+I/Q generator p, 1/W                      456    327      0       227     648      648
+VGAs p, 1/W                               3449   6094     2283    1474    3793     6094
+combiner and buffer p, 1/W                1724   1792     545     1228    3324     3324
+I/Q generator sqrt(n p), 1/sqrt(W)        120    92       1       98      121      -
+VGAs sqrt(n p), 1/sqrt(W)                 318    455      379     205     247      -
+combiner and buffer sqrt(n p), 1/sqrt(W)  103    158      142     69      82       -
+P1dB of the parts, state 0, dBm           -7.5   -9.1     -4.5    -4.7    -8.9     -9.1
+model P1dB, state 0, dBm                  -7.4   -9.1     -4.5    -4.6    -8.8     -9.1
+DR, state 0, dB Hz                        148.2  146.2    147.8   150.6   149.0    146.2
+DR bound, dB Hz                           149.3  147.0    149.7   152.6   151.0    147.0
+DR of the rows, dB Hz                     147.7  145.7    147.5   150.0   148.4    145.7
+bound short of 148.2, dB                  none   1.1      none    none    none     1.1
+current for 148.2, times                  1.00   1.30     1.00    1.00    1.00     1.30
+bound short of 151.2, dB                  1.9    4.2      1.6     none    0.3      4.2
+current for 151.2, times                  1.54   2.62     1.43    1.00    1.06     2.62
+========================================  =====  =======  ======  ======  =======  =====
+
+At tt, ss_hot, ff_hot and ff_cold the bound clears 148.2 dB Hz, so both rows could hold there
+with the present currents if the gain were placed at its best at each corner. The present
+distribution sits 0.8 to 2.0 dB under the bound, and the VGAs carry the largest product n p at
+every corner. ss_cold sets the budget: its bound is 147.0 dB Hz, 1.1 dB short of both rows with no margin and
+4.2 dB short of the plan's budget, which the present currents would need 1.3 and 2.6 times over
+to close. The cold corners carry the least stage current (about 30 % less than tt at ss_cold),
+and the VGAs' product there is the largest of any block at any corner. The VGA interstage, a
+stage current that rises less with temperature, and a gain distribution set by ratios are the
+levers that act on it, in that order.
+
 
 Benches
 -------
