@@ -9,13 +9,14 @@ PAIRS = ("iq_i", "iq_q", "vga_i", "vga_q", "sum", "buffer_in", "buffer_mid", "bu
 KICK = 0.1e-9
 EARLY = (KICK + 0.02e-9, KICK + 0.32e-9)
 LATE = (KICK + 0.7e-9, KICK + 1.0e-9)
-STATES = 16
+# the states that benches/kick.sp strikes
+STATES = (6, 8, 9, 11, 12)
 
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     ratios = {}
-    for state in range(STATES):
+    for state in STATES:
         data = np.loadtxt(run / f"kick_state_{state}")
         if data.ndim != 2 or data.shape[1] != 4 * len(PAIRS):
             raise SystemExit(f"kick_state_{state}: expected {2 * len(PAIRS)} vectors")

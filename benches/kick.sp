@@ -21,13 +21,18 @@ ikick_buffer_out_p 0 xdut.xcombiner.out_p pulse(0 {kick} 0.1n 1p 1p 2p 1 1)
 
 .control
 set num_threads=1
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+* one state of each pair of level magnitudes: (2, 2), (3, 0), (3, 1), (1, 3) and (0, 3); the
+* other states repeat them with signs swapped, and of all 16 at each corner the worst ratio came
+* from states 6, 8 and 11 (design note, section Benches)
+foreach code 6 8 9 11 12
   alterparam state = $code
+  * reset, not altered bits: without it the next state's transient lost its operating point
   reset
-  * reset drops the options set here, so set them after it on every pass
+  * reset drops the options and saves set here, so set them after it on every pass
   * trap at 0.25 ps: against the ratio synthesized from the ac response, gear at 1 ps read the
   * worst ratio 11 % below to 38 % above it, trap at 0.5 ps 25 % below, trap at 0.25 ps within 3 %
   option method=trap
+  save v(xdut.i_p) v(xdut.i_n) v(xdut.q_p) v(xdut.q_n) v(xdut.xvga_i.x_a) v(xdut.xvga_i.x_b) v(xdut.xvga_q.x_a) v(xdut.xvga_q.x_b) v(xdut.sum_p) v(xdut.sum_n) v(xdut.xcombiner.in_p) v(xdut.xcombiner.in_n) v(xdut.xcombiner.xbuffer.mid_p) v(xdut.xcombiner.xbuffer.mid_n) v(xdut.xcombiner.out_p) v(xdut.xcombiner.out_n)
   tran 0.25p 1.1n 0 0.25p
   wrdata kick_state_$code v(xdut.i_p) v(xdut.i_n) v(xdut.q_p) v(xdut.q_n) v(xdut.xvga_i.x_a) v(xdut.xvga_i.x_b) v(xdut.xvga_q.x_a) v(xdut.xvga_q.x_b) v(xdut.sum_p) v(xdut.sum_n) v(xdut.xcombiner.in_p) v(xdut.xcombiner.in_n) v(xdut.xcombiner.xbuffer.mid_p) v(xdut.xcombiner.xbuffer.mid_n) v(xdut.xcombiner.out_p) v(xdut.xcombiner.out_n)
   destroy

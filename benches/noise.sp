@@ -11,8 +11,7 @@ rload rfout 0 50 noisy=0
 .control
 set num_threads=1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam state = $code
-  reset
+  .include static_bits.control
   noise v(rfout) vnoise_source lin 1 79g 79g 1
   setplot noise1
   print all > noise_state_$code

@@ -13,8 +13,7 @@ vport_out rfout 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam state = $code
-  reset
+  .include static_bits.control
   sp lin 41 70g 90g
   wrdata sp_state_$code s_1_1 s_2_1 s_1_2 s_2_2
   destroy

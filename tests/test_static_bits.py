@@ -1,0 +1,52 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from phasor.decode import STATES, off_words
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+NAMES = [f"{side}{index}" for side in "iq" for index in range(9)]
+FUNCTIONS = {"floor": math.floor, "cos": math.cos, "sin": math.sin, "abs": abs}
+
+
+def expected_bits(state):
+    words = off_words(state)
+    return [(words[position // 9] >> (position % 9)) & 1 for position in range(18)]
+
+
+def netlist_bits(state):
+    """Each vbit source's level over vlogic, from the .func lines of static_bits.spice."""
+    text = (BENCHES / "static_bits.spice").read_text()
+    functions = {}
+    for name, arguments, body in re.findall(r"^\.func (\w+)\(([^)]*)\) = (.+)$", text, re.M):
+        functions[name] = eval(f"lambda {arguments}: {body}", dict(FUNCTIONS, **functions))
+    sources = dict(re.findall(r"^vbit_(\w+) \S+ 0 \{vlogic\*(.+)\}$", text, re.M))
+    return [int(eval(sources[name], dict(FUNCTIONS, **functions), {"state": state})) for name in NAMES]
+
+
+def control_bits(state):
+    """Each vbit source's level over vlogic, as static_bits.control alters it."""
+    text = (BENCHES / "static_bits.control").read_text().replace("$code", str(state))
+    values = {"logic_high": 1}
+    bits = {}
+    for line in text.splitlines():
+        if match := re.match(r"^let (\w+) = (.+)$", line):
+            expression = match[2].replace(" gt ", " > ").replace(" lt ", " < ")
+            if match[1] != "logic_high":
+                values[match[1]] = eval(expression, dict(FUNCTIONS), values)
+        elif match := re.match(r"^alter vbit_(\w+) dc = \$&(\w+)$", line):
+            bits[match[1]] = int(values[match[2]])
+    return [bits[name] for name in NAMES]
+
+
+@pytest.mark.parametrize("state", range(STATES))
+def test_static_bits_match_the_decode_table(state):
+    assert netlist_bits(state) == expected_bits(state)
+    assert control_bits(state) == expected_bits(state)
+
+
+def test_a_changed_bit_is_seen():
+    assert expected_bits(1) != expected_bits(0)
+    assert control_bits(1) != control_bits(0)
