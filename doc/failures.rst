@@ -297,3 +297,13 @@ Flow synthesis stopped at the decode functions
    syntax error at the return statements of the decode functions in rtl/beam_reg.sv. The flow now
    reads the RTL through the slang front end built into Yosys (SYNTH_HDL_FRONTEND = slang in
    flow/config.mk), and the RTL is unchanged.
+
+Kick bench lost its operating point without a reset
+   With the static bits set on their sources by alter in place of alterparam and reset, the
+   kick bench's second state failed its transient operating point at tt ("Transient op failed,
+   timestep too small", gmin and source stepping both failed), with the gmin steps tenfold or
+   a hundredfold, and the states after it gave one time point. There each operating point
+   followed a transient on the same circuit; the .sp, stability, noise and mismatch benches, which
+   run no transient, alter the bits and found every operating point at tt and ss_hot. The kick
+   bench keeps alterparam and reset, and so does the headroom bench, a transient in each state,
+   which was not tried with alter.

@@ -167,6 +167,13 @@ and 0.163 at ff_hot. At the time a run took 35 to 47 s of CPU a state, 10 to 12.
 ``signoff sim signoff/phasor.toml kick --corner tt`` before and after the change (commits 7828c54
 and d97955b) and ``--corner ff_hot`` after it, on the schematic.
 
+The bench now strikes five states, 6, 8, 9, 11 and 12, one of each pair of level magnitudes, with
+the same integration, step and windows; it saves only the 16 nodes that it reads. The ratio is
+read as before, and in a run of all 16 states at each corner on the extracted core (commit
+8ddadff) these five states gave the same worst ratio as the 16 at every corner (design note,
+section Benches). The check against the ac synthesis above was not repeated on the present
+circuit.
+
 Block transients
 ----------------
 

@@ -503,8 +503,7 @@ set num_threads=1
 set worst_state = 0
 set worst_gain = 0
 foreach code {states}
-  alterparam state = $code
-  reset
+  .include {root}/benches/static_bits.control
   ac lin 6 76g 81g
   wrdata ac_state_$code {ac_nodes}
   let gain = mag(v(rfout)[3])
