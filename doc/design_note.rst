@@ -213,3 +213,65 @@ s-parameters to ten digits, and took a sixth off the function bench at tt with t
 The other benches keep the default solver. The noise analysis refuses KLU, the sp and stab sweeps
 ran slower with it, and with the off lines held it lost the operating point of one state in the
 kick bench and one in the compression bench at tt, where the default solver found both.
+
+Bench time
+~~~~~~~~~~
+
+Every figure in this subsection is CPU time on one thread from single-bench runs, ``signoff sim
+signoff/phasor.toml BENCH --corner CORNER -j 1``, on the extracted core, with the machine's other
+cores busy with other work, so a figure can move by a tenth from one run to the next.
+
+The kick bench strikes states 6, 8, 9, 11 and 12, one of each pair of level magnitudes (|I|, |Q|):
+(2, 2), (3, 0), (3, 1), (1, 3) and (0, 3). The other eleven states repeat these with the signs
+swapped. All 16 states were run at the five corners on commit 8ddadff, and the table gives the
+worst ratio of the 16 and of the five, the state and pair it came from, and the spread between the
+state with the highest worst ratio and the one with the lowest.
+
+=======  ===========  ===========  =========================  ======
+Corner   16 states    5 states     Worst state, pair, mode    Spread
+=======  ===========  ===========  =========================  ======
+tt       0.001862     0.001862     8, VGA Q input, common     4 %
+ss_cold  0.001357     0.001357     8, VGA Q input, common     12 %
+ss_hot   0.01636      0.01636      11, VGA Q input, common    14 %
+ff_hot   0.002368     0.002368     11, VGA Q input, common    2 %
+ff_cold  0.000203     0.000203     6 and 14, summing node,    22 %
+                                   common
+=======  ===========  ===========  =========================  ======
+
+In every state the worst ratio is a common mode: a VGA's input pair at four corners and the
+summing node at ff_cold, all differential ratios staying below 0.0001. The ratio of a VGA side
+depends on both sides' levels and on the corner, and states with the signs swapped differ by
+up to 3 % (state 9, 0.01635, against state 1, 0.01586, at ss_hot), so the five states are the
+negative-level ones, which ran highest at ss_hot, with state 6 for (2, 2), which ran highest at
+ff_cold. With five states and only the 16 read nodes saved, the bench took 80 s at tt, 88 s at
+ss_cold and 93 s at ss_hot, against 1667 s for the five corners of 16 states (about 330 s a
+corner; 344 s at tt, 326 s at ss_hot). The integration is unchanged (transient accuracy note).
+
+The .sp, stability, noise and mismatch benches and the model bench's ac runs set each state's
+bits on the vbit sources with alter (benches/static_bits.control) instead of alterparam and a
+reset, which parses the whole deck again. 16 operating points of the whole circuit, as a study
+deck of ``op`` runs with the bits held, took in seconds:
+
+=========================================  =======  =======  =======
+Setting                                    tt       ss_hot   ss_cold
+=========================================  =======  =======  =======
+alterparam and reset, gmin steps tenfold   27.1     41.5     9.0
+alter, tenfold (the setting now)           22.5     38.1     7.9
+alter, thirtyfold                          17.4     40.6     not run
+alter, a hundredfold                       15.9     59.6     not run
+alter, a thousandfold                      17.0     not run  not run
+alterparam and reset, a hundredfold        24.3     not run  not run
+alter, tenfold, KLU                        30.9     not run  not run
+=========================================  =======  =======  =======
+
+Each figure includes ngspice's start and the model load, about 3 s. A gmin factor of a hundred
+took 15.9 s against 22.5 s at tt, but 59.6 s against 38.1 s at ss_hot, where five of the 16
+dynamic gmin stepping runs failed and fell back to true gmin stepping, so the factor stays at
+ngspice's ten. Nodesets taken from state 0's solution (every node that ngspice's wrnodev writes)
+with the plain Newton start did not help: state 0 alone took 10 s of gmin stepping. In the benches
+the saving of alter is within the spread of the runs (the .sp bench at ss_hot 37 s before, 31 s
+after; at tt 23 s and 27 s). At tt and ss_hot every figure of the .sp, stability, noise and model
+benches, and of two mismatch samples at tt, was the same to the digits printed, but for the state
+of lowest mu at tt, where states 0 and 9 tie to six digits at 1 GHz. The transient benches keep
+alterparam and reset, because without it the kick bench lost the second state's operating point
+(failure notes).
