@@ -275,3 +275,14 @@ benches, and of two mismatch samples at tt, was the same to the digits printed, 
 of lowest mu at tt, where states 0 and 9 tie to six digits at 1 GHz. The transient benches keep
 alterparam and reset, because without it the kick bench lost the second state's operating point
 (failure notes).
+
+The function bench, at 206 s at tt and 219 s at ss_hot, is now the longest. Of its 31,441 accepted
+time points at tt, 23,307 fall in the 32 paced tone windows (about 730 each, at 50.9 points a
+period), and 10,017 more time points were rejected; its windows and their pace come from measured
+settling and from its agreement with ``sp`` (transient accuracy note), so it was left as it was.
+The mismatch bench takes about 98 s a sample (196 s for two samples at tt, 203 s before): with
+the beam register's drivers in the fixture, dynamic gmin stepping failed in all 16 states of a
+sample and true gmin stepping found each operating point. Two samples with the default solver took
+244 s, and source stepping alone (gminsteps=0) lost every operating point, so the bench keeps KLU.
+The compression bench's deck is unchanged: its 16 .sp runs and four tone transients took 126 s at
+tt and 143 s at ss_hot.

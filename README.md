@@ -96,6 +96,39 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 everything that failed is listed in `signoff/pending`, each row with its reason. While designing,
 `signoff sim signoff/phasor.toml BENCH --corner tt` runs one bench at one corner.
 
+## CI time
+
+`.ci/run` installs what it uses, the Debian packages where missing (make, patch, git, perl and
+time) and the Python packages, checks the tools that come with the machine, runs `make check`, and
+prints its wall time and its CPU time, its children's user and system time included, at the end
+of every run, whatever its exit status.
+
+A run of `make check` simulates each bench below at the five corners, the mismatch bench's 12
+samples at tt, the model bench again at five corners for the VGA degeneration fault, and the .sp
+bench again at five corners for the Q balun fault and for `signoff/core.toml`; the logic bench and
+the flow run once. CPU time of one bench at one corner, in seconds, from single-bench runs
+`signoff sim signoff/phasor.toml BENCH --corner CORNER -j 1` on the extracted core, on this machine
+with other work on its other cores. The kick, .sp, stability, noise, model and mismatch benches
+were run on commit d8538ba, the others, whose decks it left as they were, on commit 8ddadff.
+
+| Bench | tt | ss_hot | Runs in CI |
+|---|---|---|---|
+| function | 206 | 219 | 5 |
+| compression | 126 | 143 | 5 |
+| kick | 80 | 93 | 5 |
+| model | 68 | 94 | 10 |
+| headroom | 32 | 43 | 5 |
+| switching | 30 | 35 | 5 |
+| noise | 26 | 34 | 5 |
+| stab | 24 | 37 | 5 |
+| sp | 27 | 31 | 15 |
+| rails | 20 | 17 | 5 |
+| power | 5 | 6 | 5 |
+| budget | 5 | 5 | 5 |
+| mismatch, a sample | 98 | - | 12 |
+| logic | 0.1 | - | 1 |
+| flow | FLOW | - | 1 |
+
 ## Layout of the project
 
 | Folder | Contents |
