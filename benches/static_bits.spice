@@ -1,5 +1,6 @@
 * static beam state bits from the decode table, set by alterparam state
 * the levels are the nearest integers to 3 cos and 3 sin of 22.5 degrees a state
+* static_bits.control sets the same bits without a reset; keep the two equal
 .param state = 0
 .func level_i(k) = floor(3*cos(k*0.392699081698724) + 0.5)
 .func level_q(k) = floor(3*sin(k*0.392699081698724) + 0.5)
