@@ -132,7 +132,8 @@ the failing case, its severity, the fix or the reason for none, and the test or 
      - The VGA's emitter resistor is split into an unbypassed part and a part bypassed between
        the tails, so the VGA input keeps a positive real part from 1 to 200 GHz in both modes.
      - kick bench: each interstage pair kicked in differential and common mode with no RF
-       input, the ringing required to decay in every state and corner.
+       input, the ringing required to decay at every corner in five states, one of each pair of
+       level magnitudes, which gave the worst of all 16 at every corner (design note, Benches).
    * - T1
      - At -12 dBm and -40 C, power gain into the CB emitters of Q3 and Q4 needs 2.5 to 2.9 mA
        peak against 1.55 mA of bias; a higher impedance at Q1's collector only moves the excess
