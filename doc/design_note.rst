@@ -272,7 +272,9 @@ with the plain Newton start did not help: state 0 alone took 10 s of gmin steppi
 the saving of alter is within the spread of the runs (the .sp bench at ss_hot 37 s before, 31 s
 after; at tt 23 s and 27 s). At tt and ss_hot every figure of the .sp, stability, noise and model
 benches, and of two mismatch samples at tt, was the same to the digits printed, but for the state
-of lowest mu at tt, where states 0 and 9 tie to six digits at 1 GHz. The transient benches keep
+of lowest mu at tt, where states 0 and 9 tie to six digits at 1 GHz; at ss_cold, ff_hot and
+ff_cold they found every operating point too, and the kick bench gave the ratios of the table
+above at all five corners. The transient benches keep
 alterparam and reset, because without it the kick bench lost the second state's operating point
 (failure notes).
 
