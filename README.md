@@ -132,8 +132,9 @@ were run on commit d8538ba, the others, whose decks it left as they were, on com
 With the kick, .sp, stability, noise and model benches at all five corners as run and the others
 at the mean of tt and ss_hot, these add up to about 94 CPU-minutes (simulations 91, flow 2, build
 and pytest 0.4), against about 115 for the same sum before this change, in which the kick bench
-took 1667 s for its five corners; `signoff run`'s DRC, LVS and extraction of the core and the
-crossed-collectors fault were not measured. The clean-clone run of b9726b9 took 174 to 191
+took 1667 s for its five corners. The core's DRC and LVS took 21 s (`signoff run
+signoff/core.toml --only drc,lvs`); the extractions and the crossed-collectors fault were not
+measured. The clean-clone run of b9726b9 took 174 to 191
 CPU-minutes where this sum gives about 115 for it, so a clean-clone run now would take about 140
 to 155 CPU-minutes, over the 120 aimed at; the function, mismatch, model (twice, with its fault)
 and compression benches take 70 % of it. These are single-bench figures: a clean-clone run of
