@@ -125,20 +125,19 @@ were run on commit d8538ba, the others, whose decks it left as they were, on com
 | rails | 20 | 17 | 5 |
 | power | 5 | 6 | 5 |
 | budget | 5 | 5 | 5 |
-| mismatch, a sample | 98 | - | 12 |
+| mismatch, a sample | 88 | - | 12 |
 | logic | 0.1 | - | 1 |
 | flow | 120 | - | 1 |
 
-With the kick, .sp, stability, noise and model benches at all five corners as run and the others
-at the mean of tt and ss_hot, these add up to about 94 CPU-minutes (simulations 91, flow 2, build
-and pytest 0.4), against about 115 for the same sum before this change, in which the kick bench
-took 1667 s for its five corners. The core's DRC and LVS took 21 s (`signoff run
-signoff/core.toml --only drc,lvs`); the extractions and the crossed-collectors fault were not
-measured. The clean-clone run of b9726b9 took 174 to 191
-CPU-minutes where this sum gives about 115 for it, so a clean-clone run now would take about 140
-to 155 CPU-minutes, over the 120 aimed at; the function, mismatch, model (twice, with its fault)
-and compression benches take 70 % of it. These are single-bench figures: a clean-clone run of
-`.ci/run` will replace them.
+With the kick, .sp, stability, noise and model benches at all five corners as run, the others at
+the mean of tt and ss_hot, and the mismatch bench's 12 samples as run (1058 s), these add up to
+about 92 CPU-minutes (simulations 89, flow 2, build and pytest 0.4, the core's DRC and LVS 0.4,
+from `signoff run signoff/core.toml --only drc,lvs`); the extractions and the crossed-collectors
+fault were not measured. The same sum before this change gives about 115, in which the kick bench
+took 1667 s for its five corners and two mismatch samples 203 s. The clean-clone run of b9726b9
+took 174 to 191 CPU-minutes, so a clean-clone run now would take about 140 to 155, over the 120
+aimed at; the function, mismatch, model (twice, with its fault) and compression benches take 70 %
+of it. These are single-bench figures: a clean-clone run of `.ci/run` will replace them.
 
 ## Layout of the project
 
