@@ -283,11 +283,13 @@ time points at tt, 23,307 fall in the 32 paced tone windows (about 730 each, at 
 period), and 10,017 more time points were rejected; its windows and their pace come from measured
 settling and from its agreement with ``sp`` (transient accuracy note), so it was left as it was.
 The mismatch bench takes about 88 s a sample (1058 s for the 12 at tt, with a worst RMS phase error
-of 9.02 degrees and an I/Q phase imbalance of -1.50 degrees with a 3 sigma of 10.59 degrees, as
-before; two samples took 196 s, and 203 s before the change). With the beam register's drivers in
-the fixture, dynamic gmin stepping failed in 15 or 16 of a sample's 16 states, and true gmin
-stepping found each operating point. Two samples took 244 s with the default solver and 206 s with
-itl2 at 20, and lost every operating point with source stepping alone (gminsteps=0); a gmin factor
-of 3 ran slower and was stopped. The bench keeps KLU and ngspice's settings.
+of 9.02 degrees and an I/Q phase imbalance of -1.50 degrees with a 3 sigma of 10.59 degrees, the
+figures of the clean-clone run of b9726b9; two samples took 196 s, and 203 s before the change).
+With the beam register's drivers in the fixture, dynamic gmin stepping failed in 15 or 16 of a
+sample's 16 states, and true gmin stepping found each operating point. Two samples took 244 s with
+the default solver and 206 s with itl2 at 20, and lost every operating point with source stepping
+alone (gminsteps=0); a gmin factor of 3 ran slower and was stopped. The bench keeps KLU and
+ngspice's settings.
+
 The compression bench's deck is unchanged: its 16 .sp runs and four tone transients took 126 s at
 tt and 143 s at ss_hot.
