@@ -108,8 +108,9 @@ samples at tt, the model bench again at five corners for the VGA degeneration fa
 bench again at five corners for the Q balun fault and for `signoff/core.toml`; the logic bench and
 the flow run once. CPU time of one bench at one corner, in seconds, from single-bench runs
 `signoff sim signoff/phasor.toml BENCH --corner CORNER -j 1` on the extracted core, on this machine
-with other work on its other cores. The kick, .sp, stability, noise, model and mismatch benches
-were run on commit d8538ba, the others, whose decks it left as they were, on commit 8ddadff.
+with other work on its other cores. The kick, .sp, stability, noise and model benches were run on
+commit d8538ba, the mismatch bench on 280a771, whose decks differ from it in comments only, and the
+others, whose decks neither changed, on commit 8ddadff.
 
 | Bench | tt | ss_hot | Runs in CI |
 |---|---|---|---|
