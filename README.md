@@ -109,7 +109,7 @@ bench again at five corners for the Q balun fault and for `signoff/core.toml`; t
 the flow run once. CPU time of one bench at one corner, in seconds, from single-bench runs
 `signoff sim signoff/phasor.toml BENCH --corner CORNER -j 1` on the extracted core, on this machine
 with other work on its other cores. The kick, .sp, stability, noise and model benches were run on
-commit d8538ba, the mismatch bench on 280a771, whose decks differ from it in comments only, and the
+commit d8538ba, the mismatch bench on 9351c48, whose decks differ from it in comments only, and the
 others, whose decks neither changed, on commit 8ddadff.
 
 | Bench | tt | ss_hot | Runs in CI |
