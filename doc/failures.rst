@@ -312,3 +312,13 @@ Crossed destinations turned against straight ones in the drawn matrix
    (``signoff run signoff/core.toml`` at commit a1cd0b7). The schematic matrix with the extracted
    node capacitances to ground also gives 2.55 degrees at tt, so the rest of the gap to the
    schematic is the wiring load (datasheet, section Drawn core).
+
+Kick bench lost its operating point without a reset
+   With the static bits set on their sources by alter in place of alterparam and reset, the
+   kick bench's second state failed its transient operating point at tt ("Transient op failed,
+   timestep too small", gmin and source stepping both failed), with the gmin steps tenfold or
+   a hundredfold, and the states after it gave one time point. There each operating point
+   followed a transient on the same circuit; the .sp, stability, noise and mismatch benches, which
+   run no transient, alter the bits and found every operating point at tt and ss_hot. The kick
+   bench keeps alterparam and reset, and so does the headroom bench, a transient in each state,
+   which was not tried with alter.
