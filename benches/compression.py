@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from phasor.compression import CompressionError, read_sp_gains, read_swing, swing_figures, tone_gain_db
+from phasor.compression import CompressionError, read_sp_gains, read_swing, small_tone_error, swing_figures, tone_gain_db
 from phasor.ring import swing
 
 TONE = 79e9
@@ -15,7 +15,7 @@ STAGES = ("q1", "q3", "q4", "vga_i_ce", "vga_q_ce", "buffer_input", "buffer_casc
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     gains, worst_state = read_sp_gains(run / "compression_sp")
-    drops = {}
+    drops, small = {}, {}
     for state in sorted({0, worst_state}):
         tone = {}
         for level in AMPLITUDE:
@@ -30,6 +30,7 @@ def main():
                     peak = swing(data[:, 0], current, *WINDOW) / 2
                     print(f"peak_ratio_{stage}_state_{state} = {peak / np.mean(current[inside]):.4f}")
         drops[state] = tone["small"] - tone["large"]
+        small[state] = tone["small"]
         print(f"gain_small_state_{state}_db = {tone['small']:.3f}")
         print(f"gain_large_state_{state}_db = {tone['large']:.3f}")
         print(f"gain_sp_state_{state}_db = {gains[state]:.3f}")
@@ -41,7 +42,10 @@ def main():
         print(f"note: state {state} highest VCE {figures['worst_high'][0]:.3f} V at {figures['worst_high'][1]}, "
               f"lowest {figures['worst_low'][0]:.3f} V at {figures['worst_low'][1]}")
         drops[state] = (drops[state], figures)
+    error, error_state = small_tone_error(small, gains)
     print(f"compressing_state = {worst_state}")
+    print(f"small_tone_sp_error_db = {error:.3f}")
+    print(f"note: the small tone is furthest from .sp in state {error_state}")
     print(f"gain_drop_db = {max(drop for drop, _ in drops.values()):.3f}")
     print(f"vce_tone_max_v = {max(figures['vce_max_v'] for _, figures in drops.values()):.4f}")
     print(f"vce_tone_min_v = {min(figures['vce_min_v'] for _, figures in drops.values()):.4f}")

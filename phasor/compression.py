@@ -44,6 +44,21 @@ def tone_gain_db(time, output, frequency, amplitude, start, stop):
     return 20 * np.log10(2 * abs(tone_phasor(time, output, frequency, start, stop)) / amplitude)
 
 
+def small_tone_error(tone_gains, sp_gains):
+    """Largest distance of the small tone's gain from .sp over the states run, with its state."""
+    if not tone_gains:
+        raise CompressionError("no small-tone gain was read")
+    missing = sorted(set(tone_gains) - set(sp_gains))
+    if missing:
+        raise CompressionError(f"no .sp gain for states {missing}")
+    errors = {state: tone_gains[state] - sp_gains[state] for state in tone_gains}
+    for state, error in errors.items():
+        if not np.isfinite(error):
+            raise CompressionError(f"state {state}: the small-tone error is not a finite number")
+    state = max(errors, key=lambda key: abs(errors[key]))
+    return abs(errors[state]), state
+
+
 def read_swing(path):
     """Each bipolar's highest and lowest VCE and mean emitter current under the tone."""
     devices, expected = {}, None

@@ -1,7 +1,14 @@
 import numpy as np
 import pytest
 
-from phasor.compression import CompressionError, read_sp_gains, read_swing, swing_figures, tone_gain_db
+from phasor.compression import (
+    CompressionError,
+    read_sp_gains,
+    read_swing,
+    small_tone_error,
+    swing_figures,
+    tone_gain_db,
+)
 
 TONE = 79e9
 
@@ -105,3 +112,32 @@ def test_unmeasured_device_fails(tmp_path):
     path.write_text(path.read_text().replace("1.2 0.7", "1.2"))
     with pytest.raises(CompressionError, match="unread line"):
         read_swing(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_small_tone_error_takes_the_larger_in_either_order(order):
+    states = [0, 6][::order]
+    tone_gains = {states[0]: 5.0, states[1]: 9.0}
+    sp_gains = {states[0]: 5.2, states[1]: 12.1}
+    error, state = small_tone_error(tone_gains, sp_gains)
+    assert error == pytest.approx(3.1) and state == states[1]
+
+
+def test_small_tone_error_counts_a_tone_above_sp():
+    error, state = small_tone_error({0: 4.0, 6: 7.0}, {0: 4.1, 6: 6.2})
+    assert error == pytest.approx(0.8) and state == 6
+
+
+def test_small_tone_error_without_sp_gain_fails():
+    with pytest.raises(CompressionError, match="no .sp gain"):
+        small_tone_error({0: 4.0, 6: 7.0}, {0: 4.1})
+
+
+def test_small_tone_error_of_nothing_fails():
+    with pytest.raises(CompressionError, match="no small-tone"):
+        small_tone_error({}, {0: 4.1})
+
+
+def test_small_tone_error_not_a_number_fails():
+    with pytest.raises(CompressionError, match="finite"):
+        small_tone_error({0: float("nan")}, {0: 4.1})
