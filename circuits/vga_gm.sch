@@ -80,10 +80,3 @@ C {lab_pin.sym} 670 -200 0 0 {name=lb33 lab=in_n}
 C {lab_pin.sym} 730 -200 0 1 {name=lb34 lab=base_b}
 T {4 um square, about 25 fF: in series with the base it passes only part of the pair's capacitance to the interstage, so an area error detunes it less; the secondary of B_I and B_Q is retuned to hold the gain} -440 -150 0 0 0.2 0.2 {}
 T {2 kohm (0.5 um by 3.58 um) carries the base current past the series capacitor and loads the interstage little} -440 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=Cneutral_a model=cap_cmim w=1.48e-6 l=1.48e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -430 0 0 {name=ln1 lab=x_b}
-C {lab_pin.sym} 300 -370 0 0 {name=ln2 lab=base_a}
-C {sg13g2_pr/cap_cmim.sym} 500 -400 0 0 {name=Cneutral_b model=cap_cmim w=1.48e-6 l=1.48e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 -430 0 0 {name=ln3 lab=x_a}
-C {lab_pin.sym} 500 -370 0 0 {name=ln4 lab=base_b}
-T {1.48 um square, about 3.5 fF, from each collector to the opposite base cancels the 2.5 fF of c_bc of a side, which with the interstage inductors gave the tuned input a negative conductance and an 88 GHz oscillation at ff_cold. 4 fF leaves a less damped mode near 117 GHz, and 5 fF over-neutralizes and oscillates near 114 GHz} 560 -420 0 0 0.2 0.2 {}
