@@ -193,6 +193,60 @@ taken ahead of the VGAs. Both rows together need the noise after Q1 lowered with
 ahead of the VGAs: in the 10 pH copy Q3, Q4, the VGA pairs and their matrix units still give
 over half of F - 1 at ss_hot.
 
+VGA interstage
+--------------
+
+The node between each VGA collector and the emitters of its 15 matrix units carries 120 to 150 fF,
+so about half of the VGA's signal current is lost there. An inductor L_m between the collector and
+the matrix resonates that node (Pepe and Zito, Section III-B). It was built, made stable and run, and
+is not in the circuit; doc/interstage_inductors.patch holds the stable variant for a copy.
+
+With 120 pH alone the tuned VGA input oscillated near 88 GHz at ff_cold: the inductive collector
+load and the pair's collector-base capacitance give that input a negative conductance. A 3.5 fF MIM
+from each collector to the opposite base cancels the collector-base capacitance, and the variant then
+settles (commit d918150, extracted core):
+
+=====================================  =========  ================
+Figure                                 Corner     L_m 120 pH
+=====================================  =========  ================
+least damping ratio, loop bench        ff_cold    0.060
+least damping ratio, loop bench        ss_hot     0.107
+kick ring ratio                        ff_cold    0.00025
+kick ring ratio                        ss_cold    0.00021
+-30 dBm tone against .sp, dB           ff_cold    0.041
+noise figure, dB                       tt         16.79
+noise figure, dB                       ss_hot     19.11
+gain drop at -12 dBm, dB               ss_cold    2.72
+=====================================  =========  ================
+
+The noise figure is 1.7 dB lower at tt and 2.6 dB lower at ss_hot than without the inductors, but
+the chain then drops 1.9 to 2.7 dB at -12 dBm. Spending that gain on compression, with more
+unbypassed VGA degeneration and a summing balun of 90:200 pH, held the drop at ss_cold to 0.71 dB
+only at 75 ohm, where the noise figure is 18.66 dB at tt and 20.99 dB at ss_hot against 18.46 and
+21.74 dB without the inductors. Under the -12 dBm tone the VGA collectors compress while their bases
+do not, so the resonated collector costs the pair its linearity at the corner with the least current.
+At ss_cold that variant's dynamic range is 145.1 dB Hz against 145.7 dB Hz without the inductors, so
+the inductors move the noise figure and the P1dB along the same curve rather than raising it, and the
+noise row stays pending. The failure notes list every variant with its runs.
+
+Two checks came out of this work and stand on the circuit as it is. The loop bench injects current
+at the VGA bases and collectors inside the whole circuit from 1 to 200 GHz, in both modes, and prints
+the lowest damping ratio of any parallel resonance it sees; the compression bench prints how far the
+-30 dBm tone's gain lies from .sp. On commit 431eca4 (extracted core):
+
+=========  ==================  ========================  ===================
+Corner     Least damping       -30 dBm tone against      Gain drop at
+           ratio               .sp, dB                   -12 dBm, dB
+=========  ==================  ========================  ===================
+tt         0.107               0.014                     0.39
+ss_cold    0.115               0.021                     0.58
+ss_hot     0.152               0.028                     0.20
+ff_hot     0.108               0.036                     0.20
+ff_cold    0.086               0.034                     0.47
+=========  ==================  ========================  ===================
+
+The least damped resonance is the differential mode of the VGA input, at 88 to 94 GHz.
+
 Benches
 -------
 

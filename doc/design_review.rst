@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand against the kit's model cards. A second reading of the plan added cases S1 to S3,
 and a reading of the revised gain, noise and compression budget after the first transistor cut
-added cases T1 to T7, and a change of the bench fixture for CI time added case B1. Each row gives
+added cases T1 to T7, and a change of the bench fixture for CI time added case B1. A reading of the plan beyond the specification added case U2. Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where a cover is still open it is listed in ``signoff/pending``.
 
 .. list-table::
@@ -200,3 +200,14 @@ the failing case, its severity, the fix or the reason for none, and the test or 
        mismatch benches.
      - The design note's section on benches: the 79 GHz .sp of states 3 and 6 at tt agreed with the
        cells to six digits.
+   * - U2
+     - With 120 pH VGA interstage inductors the -30 dBm tone read 3.1 to 4.7 dB under .sp at
+       ff_cold and the kick bench rang at 5.4: the inductive collector load and the CE pair's
+       collector-base capacitance give the tuned VGA input a negative conductance.
+     - Serious
+     - Cross-coupled 3.5 fF capacitors neutralize the CE pairs, and the inductors are adopted only
+       once the kick settles, the VGA's local loop is damped from 1 to 200 GHz and the small tone
+       agrees with .sp. The stable variant was not adopted, since its gain could not be spent
+       without losing its noise figure at ss_cold (failure notes).
+     - Loop bench, row ``vga_loop_damping``; compression bench, row ``small_tone_sp``; the kick
+       bench at ff_cold and ss_cold.

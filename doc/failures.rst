@@ -297,3 +297,68 @@ Flow synthesis stopped at the decode functions
    syntax error at the return statements of the decode functions in rtl/beam_reg.sv. The flow now
    reads the RTL through the slang front end built into Yosys (SYNTH_HDL_FRONTEND = slang in
    flow/config.mk), and the RTL is unchanged.
+
+VGA interstage inductors oscillated near 88 GHz
+   A 120 pH inductor between each VGA collector and its matrix emitters turns the CE pair's load
+   inductive, and the feedback through its collector-base capacitance then gives the tuned VGA
+   input (the secondary of B_I or B_Q, the series capacitors and the pair) a negative
+   conductance. A driving-point impedance run at the VGA bases inside the whole circuit (the loop
+   bench's method, on a scratch copy of 1dd9c3b with the inductors) found the differential
+   resonance of that input at 88 GHz at ff_cold with a damping ratio of -0.003, where without the
+   inductors it sits at 98 GHz with 0.083; the kick bench had read a ring ratio of 5.4 and the
+   -30 dBm tone 3.1 to 4.7 dB under .sp. The kick bench's slowest pair had been the buffer's mid
+   pair in common mode, and it settled once this differential mode was damped, so it showed the
+   same oscillation further on. Cross-coupled capacitors from each collector to the opposite base
+   cancel the collector-base capacitance, about 2.5 fF a side. Ideal capacitors at ff_cold in
+   state 0 gave a least damping ratio of 0.028 with 2 fF, 0.055 with 3 fF, 0.074 with 3.5 fF,
+   0.062 with 4 fF (a new mode near 117 GHz) and -0.02 with 5 fF, which over-neutralizes and
+   oscillates near 114 GHz; a 100 to 400 ohm resistor across each inductor added less than 0.04.
+   A 1.48 um square cap_cmim, about 3.5 fF, went in (commit d918150, extracted core): the loop
+   bench gave 0.060 at ff_cold and 0.107 at ss_hot, the kick bench 0.00025 at ff_cold and 0.00021
+   at ss_cold, and the -30 dBm tone stayed within 0.041 dB of .sp at ff_cold, 0.022 dB at ss_cold
+   and at tt. The noise figure fell to 16.79 dB at tt and 19.11 dB at ss_hot, but the chain
+   dropped 1.96, 2.72 and 1.88 dB at -12 dBm at ff_cold, ss_cold and tt, with the VGA pairs at
+   0.83, 1.04 and 0.83 of their bias, the buffer at up to 1.07, and the buffer cascode at 1.63 V
+   under the tone at ff_cold. The next attempt spends that gain.
+
+Attempt 4: the interstage inductors, their gain spent on compression
+   The stable variant above (commit d918150, kept as doc/interstage_inductors.patch) gained 7.3
+   dB at tt in state 0 and cut the noise figure by 1.7 dB at tt and 2.6 dB at ss_hot, so its gain
+   was spent on the drop: more unbypassed degeneration in the VGA pairs, with the bypassed part
+   cut by as much so that their 89 ohm and their current stay, and the summing balun at 90:200 pH
+   instead of 70:70 pH, which halves the summing node's impedance and cuts the current into the
+   buffer. Scratch copies of d918150, extracted core. Noise figures in dB are the noise bench's
+   average over the states, drops in dB the compression bench's at -12 dBm, and gains in dB are
+   state 0's at 79 GHz from an ac run of the whole circuit:
+
+   =======  ======  =========  =====  =========  ============  ============  ===========  ============
+   L_m, pH  R, ohm  Balun, pH  NF tt  NF ss_hot  Drop ff_cold  Drop ss_cold  Gain ss_hot  Gain ff_cold
+   =======  ======  =========  =====  =========  ============  ============  ===========  ============
+   none     27      70:70      18.46  21.74      0.47          0.58          -2.5         +4.6
+   120      27      70:70      16.79  19.11      1.96          2.72          +4.6         +10.9
+   120      45      90:200     17.52  19.88      0.93          1.54          +1.5         +6.3
+   120      60      90:200     18.09  20.43      0.56          1.02          +0.0         +4.4
+   80       45      90:200     17.96  20.55      not run       1.00          -0.6         +4.4
+   120      75      90:200     18.66  20.99      not run       0.71          -1.2         +3.0
+   =======  ======  =========  =====  =========  ============  ============  ===========  ============
+
+   R is the unbypassed degeneration of each VGA side. The first row is the circuit as it is
+   (noise figures from the clean-clone run of 1dd9c3b, drops and gains from the compression bench
+   on commit 431eca4, which has the same circuit). The drop at ss_cold sets the trade: holding it
+   at 0.7 dB took 75 ohm, whose noise figure is 0.2 dB above the circuit's at tt and 0.75 dB
+   under it at ss_hot. A tone run at ss_cold on the 60 ohm copy read the cause: at -12 dBm the
+   VGA bases stayed within 0.01 dB of their small-signal level while the VGA collectors lost 0.64
+   dB (0.40 dB at ff_cold), so once the collector sees the resonated load the pair's output
+   current compresses at a lower drive; the circuit as it is drops 0.58 dB at ss_cold with its
+   VGA pairs at 0.72 of their bias, the 75 ohm copy 0.71 dB at 0.58. Each VGA transistor of the
+   60 ohm copy as an Nx = 2 device, to lower its current density, with 7 fF of neutralization,
+   moved the VGA input resonance into the band without a retune (+13.5 dB at ff_cold and +0.2 dB
+   at ss_hot in state 0, ac run) and was not taken further. More degeneration did cut the spread
+   between ff_cold and ss_hot from 7.1 to 4.2 dB in state 0, because the VGA's transconductance
+   then follows its resistor. At ss_cold the 75 ohm copy gave 18.34 dB and a model P1dB of -10.66
+   dBm (model bench), a dynamic range of 145.1 dB Hz against 145.7 for the circuit as it is (18.8
+   dB and -9.6 dBm, drift-phasor architecture, section Dynamic range at each corner); the 27 ohm
+   copy gave 16.18 dB and -16.6 dBm, 141.3 dB Hz, though its model missed the circuit's S21 in
+   state 6 by 0.51 dB against the model bench's 0.5. Not adopted: once its gain is redistributed
+   for the drop at ss_cold the variant gives no lower noise figure at tt and less dynamic range
+   at ss_cold, the corner that sets the rows. The design note gives its figures.
