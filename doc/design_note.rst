@@ -227,7 +227,10 @@ only at 75 ohm, where the noise figure is 18.66 dB at tt and 20.99 dB at ss_hot 
 do not, so the resonated collector costs the pair its linearity at the corner with the least current.
 At ss_cold that variant's dynamic range is 145.1 dB Hz against 145.7 dB Hz without the inductors, so
 the inductors move the noise figure and the P1dB along the same curve rather than raising it, and the
-noise row stays pending. The failure notes list every variant with its runs.
+noise row stays pending. The failure notes list every variant with its runs, and a study of the
+stage currents' temperature profile: currents that rise less with temperature move dynamic range
+from ss_hot to ss_cold at about twice the current ratio in dB, and leave both slow corners about
+1.4 dB short of the 148.2 dB Hz that the rows need.
 
 Two checks came out of this work and stand on the circuit as it is. The loop bench injects current
 at the VGA bases and collectors inside the whole circuit from 1 to 200 GHz, in both modes, and prints

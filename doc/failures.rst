@@ -362,3 +362,23 @@ Attempt 4: the interstage inductors, their gain spent on compression
    state 6 by 0.51 dB against the model bench's 0.5. Not adopted: once its gain is redistributed
    for the drop at ss_cold the variant gives no lower noise figure at tt and less dynamic range
    at ss_cold, the corner that sets the rows. The design note gives its figures.
+
+Temperature profile of the stage currents, a scaled-current study
+   A stage current that rises less with temperature was judged before any change to the bias
+   block, on scratch copies whose three replica mirrors (MP_ce, MP_vga, MP_buf) were widened by
+   40 % or narrowed by 25 % at one corner only, which moves the replica currents and with them
+   every stage current there; a diagnostic, not a circuit. The wider mirrors at ss_cold, which
+   bring the stage currents near their level at tt, cut the drop at -12 dBm there from 0.58 to
+   0.35 dB on the circuit as it is (commit 431eca4) and raised state 0's gain from -0.9 to +2.0
+   dB; on the interstage copy with 45 ohm (attempt 4) it cut the drop only from 1.54 to 1.16 dB,
+   with the VGA pairs at 0.63 of their bias, so the current does not rescue the resonated
+   collector. The narrower mirrors at ss_hot raised the noise figure there from 21.74 to 23.58 dB
+   on the circuit as it is and from 19.88 to 21.38 dB on that copy, because the gain ahead of the
+   later stages follows fT and fT follows current. With the model bench's P1dB, the circuit as it
+   is moves from 145.7 to 148.6 dB Hz of dynamic range at ss_cold (17.88 dB, -7.61 dBm) and from
+   147.5 to 145.1 dB Hz at ss_hot (23.58 dB, -5.34 dBm), against the 148.2 dB Hz that both rows
+   need (drift-phasor architecture, section Dynamic range at each corner). Dynamic range moves by
+   about twice the current ratio in dB at both corners, since the gain follows fT, and the two
+   slow corners together gain 0.5 dB Hz, so any split of the profile leaves each about 1.4 dB
+   short of 148.2; the bias block was left as it is (compression, noise and model benches,
+   extracted core).
