@@ -305,7 +305,8 @@ VGA interstage inductors oscillated near 88 GHz
    conductance. A driving-point impedance run at the VGA bases inside the whole circuit (the loop
    bench's method, on a scratch copy of 1dd9c3b with the inductors) found the differential
    resonance of that input at 88 GHz at ff_cold with a damping ratio of -0.003, where without the
-   inductors it sits at 98 GHz with 0.083; the kick bench had read a ring ratio of 5.4 and the
+   inductors it sits at 98 GHz with 0.083, and the loop bench itself, run later on that copy,
+   read -0.0057 at ff_cold and 0.032 at tt; the kick bench had read a ring ratio of 5.4 and the
    -30 dBm tone 3.1 to 4.7 dB under .sp. The kick bench's slowest pair had been the buffer's mid
    pair in common mode, and it settled once this differential mode was damped, so it showed the
    same oscillation further on. Cross-coupled capacitors from each collector to the opposite base
