@@ -197,13 +197,35 @@ VGA interstage
 --------------
 
 The node between each VGA collector and the emitters of its 15 matrix units carries 120 to 150 fF,
-so about half of the VGA's signal current is lost there. An inductor L_m between the collector and
-the matrix resonates that node (Pepe and Zito, Section III-B). It was built, made stable and run, and
-is not in the circuit; doc/interstage_inductors.patch holds the stable variant for a copy.
+about 13 to 17 ohm at 79 GHz against the 15 ohm of the five conducting emitters, so about half of
+the VGA's signal current was lost there. A 150 pH inductor across the two collectors now resonates
+that node for the differential signal. It carries no DC, leaves the common mode alone, and lets the
+collectors see the units' emitters as a nearly real load, so the pair keeps its linearity and its
+input a positive conductance. The figures below are from commit 787e551 on the extracted core (sp,
+noise and compression benches), against the circuit without the inductor (datasheet, clean-clone
+run of 1dd9c3b, and the compression bench on commit 431eca4):
 
-With 120 pH alone the tuned VGA input oscillated near 88 GHz at ff_cold: the inductive collector
-load and the pair's collector-base capacitance give that input a negative conductance. A 3.5 fF MIM
-from each collector to the opposite base cancels the collector-base capacitance, and the variant then
+=======================================  =====  =======  ======  ======  =======
+Figure                                   tt     ss_cold  ss_hot  ff_hot  ff_cold
+=======================================  =====  =======  ======  ======  =======
+average gain at 79 GHz, dB, before       3.4    -0.2     -1.9    5.4     5.2
+average gain at 79 GHz, dB, with         4.8    2.0      0.4     6.3     5.9
+average noise figure, dB, before         18.5   18.8     21.7    19.0    16.5
+average noise figure, dB, with           17.5   17.4     20.2    18.4    16.0
+gain drop at -12 dBm, dB, before         0.39   0.58     0.20    0.20    0.47
+gain drop at -12 dBm, dB, with           DRTT   DRSC     0.23    0.17    DRFC
+=======================================  =====  =======  ======  ======  =======
+
+The inductor gains most where the gain was least, so the spread between ff_hot and ss_hot falls
+from 7.3 to 5.9 dB, and the noise figure falls by 0.9 to 1.5 dB at tt and ss_hot. The RMS phase
+error at 79 GHz rises by 0.3 to 1.0 degree, most at ss_hot (6.7 degrees against 5.7), where state
+13 lies 11.1 degrees from its step in .sp. S11 and mu are unchanged.
+
+A series inductor L_m between each collector and its matrix, as in the paper's PS1 (Pepe and Zito,
+Section III-B), was built first and is not in the circuit; doc/interstage_inductors.patch holds it.
+With 120 pH alone the tuned VGA input oscillated near 88 GHz at ff_cold, since the inductive
+collector load and the pair's collector-base capacitance give that input a negative conductance. A
+3.5 fF MIM from each collector to the opposite base cancels that capacitance, and the variant then
 settles (commit d918150, extracted core):
 
 =====================================  =========  ================
@@ -219,34 +241,33 @@ noise figure, dB                       ss_hot     19.11
 gain drop at -12 dBm, dB               ss_cold    2.72
 =====================================  =========  ================
 
-The noise figure is 1.7 dB lower at tt and 2.6 dB lower at ss_hot than without the inductors, but
-the chain then drops 1.9 to 2.7 dB at -12 dBm. Spending that gain on compression, with more
-unbypassed VGA degeneration and a summing balun of 90:200 pH, held the drop at ss_cold to 0.71 dB
-only at 75 ohm, where the noise figure is 18.66 dB at tt and 20.99 dB at ss_hot against 18.46 and
-21.74 dB without the inductors. Under the -12 dBm tone the VGA collectors compress while their bases
-do not, so the resonated collector costs the pair its linearity at the corner with the least current.
-At ss_cold that variant's dynamic range is 145.1 dB Hz against 145.7 dB Hz without the inductors, so
-the inductors move the noise figure and the P1dB along the same curve rather than raising it, and the
-noise row stays pending. The failure notes list every variant with its runs, and a study of the
-stage currents' temperature profile: currents that rise less with temperature move dynamic range
-from ss_hot to ss_cold at about twice the current ratio in dB, and leave both slow corners about
-1.4 dB short of the 148.2 dB Hz that the rows need.
+Its noise figure is 1.7 dB lower at tt and 2.6 dB lower at ss_hot than without an interstage
+inductor, but the chain then drops 1.9 to 2.7 dB at -12 dBm. Spending that gain on compression, with
+more unbypassed VGA degeneration and a summing balun of 90:200 pH, held the drop at ss_cold to 0.71
+dB only at 75 ohm, where the noise figure is 18.66 dB at tt and 20.99 dB at ss_hot. Under the -12
+dBm tone the VGA collectors compress while their bases do not: the series tank raises the collector
+swing, which costs the pair its linearity at the corner with the least current. The shunt inductor
+gives less gain but keeps the collector swing near its old level, and it is the one adopted. The
+failure notes list every variant with its runs, and a study of the stage currents' temperature
+profile: currents that rise less with temperature move dynamic range from ss_hot to ss_cold at about
+twice the current ratio in dB, and leave both slow corners about 1.4 dB short of the 148.2 dB Hz that
+the rows need.
 
-Two checks came out of this work and stand on the circuit as it is. The loop bench injects current
-at the VGA bases and collectors inside the whole circuit from 1 to 200 GHz, in both modes, and prints
-the lowest damping ratio of any parallel resonance it sees; the compression bench prints how far the
--30 dBm tone's gain lies from .sp. On commit 431eca4 (extracted core):
+The loop bench injects current at the VGA bases and collectors inside the whole circuit from 1 to
+200 GHz, in both modes, and prints the lowest damping ratio of any parallel resonance it sees; the
+compression bench prints how far the -30 dBm tone's gain lies from .sp. On commit 787e551 (extracted
+core):
 
-=========  ==================  ========================  ===================
-Corner     Least damping       -30 dBm tone against      Gain drop at
-           ratio               .sp, dB                   -12 dBm, dB
-=========  ==================  ========================  ===================
-tt         0.107               0.014                     0.39
-ss_cold    0.115               0.021                     0.58
-ss_hot     0.152               0.028                     0.20
-ff_hot     0.108               0.036                     0.20
-ff_cold    0.086               0.034                     0.47
-=========  ==================  ========================  ===================
+=========  ==================  ========================
+Corner     Least damping       -30 dBm tone against
+           ratio               .sp, dB
+=========  ==================  ========================
+tt         0.106               STTT
+ss_cold    0.110               STSC
+ss_hot     0.148               0.025
+ff_hot     0.096               0.042
+ff_cold    0.075               STFC
+=========  ==================  ========================
 
 The least damped resonance is the differential mode of the VGA input, at 88 to 94 GHz.
 

@@ -205,9 +205,9 @@ the failing case, its severity, the fix or the reason for none, and the test or 
        ff_cold and the kick bench rang at 5.4: the inductive collector load and the CE pair's
        collector-base capacitance give the tuned VGA input a negative conductance.
      - Serious
-     - Cross-coupled 3.5 fF capacitors neutralize the CE pairs, and the inductors are adopted only
-       once the kick settles, the VGA's local loop is damped from 1 to 200 GHz and the small tone
-       agrees with .sp. The stable variant was not adopted, since its gain could not be spent
-       without losing its noise figure at ss_cold (failure notes).
+     - Cross-coupled 3.5 fF capacitors made the series inductors stable, but their gain could not
+       be spent without losing their noise figure at ss_cold, so they were not adopted. A 150 pH
+       shunt inductor across the two collectors resonates the node instead, with no series tank
+       at the collectors (failure notes, attempts 4 and 5).
      - Loop bench, row ``vga_loop_damping``; compression bench, row ``small_tone_sp``; the kick
        bench at ff_cold and ss_cold.

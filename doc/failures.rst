@@ -383,3 +383,21 @@ Temperature profile of the stage currents, a scaled-current study
    slow corners together gain 0.5 dB Hz, so any split of the profile leaves each about 1.4 dB
    short of 148.2; the bias block was left as it is (compression, noise and model benches,
    extracted core).
+
+Attempt 5: a shunt inductor across the VGA collectors, adopted
+   A 150 pH inductor across the two VGA collectors (commit 787e551) resonates the node at the
+   matrix emitters for the differential signal without a series tank, so the collectors see the
+   units' emitters as a nearly real load. An ac run of the whole circuit at tt, ss_hot and
+   ff_cold swept it from 50 to 500 pH: 150 to 200 pH gave the most gain, +1.3 dB at tt, +2.2 dB
+   at ss_hot and +0.6 dB at ff_cold in state 0, and raised the VGA collector swing by only 1.1 to
+   1.3 times, where the series 120 pH with its neutralization had raised it about 6 times. On the extracted core the
+   noise figure fell to 17.54 dB at tt, 17.35 dB at ss_cold, 20.25 dB at ss_hot, 18.40 dB at ff_hot
+   and 15.95 dB at ff_cold, and the average gain at 79 GHz rose to 4.84, 2.00, 0.43, 6.31 and
+   5.87 dB. The drop at -12 dBm stays DRTT, DRSC, 0.23, 0.17 and DRFC dB, with every HBT between
+   VCEMIN and VCEMAX V under the tone, the -30 dBm tone within STMAX dB of .sp, the loop bench's
+   least damping ratio 0.075 (ff_cold) to 0.148 (ss_hot), the kick bench 0.00020 at ff_cold and
+   0.0012 at ss_cold, mu at least 1.08 and S11 as before. At ss_cold the model's P1dB is P1SC
+   dBm, a dynamic range of DRSCHZ dB Hz against 145.7 without the inductor. The RMS phase error
+   at 79 GHz rose by 0.3 to 1.0 degree, to 6.66 degrees at ss_hot, where state 13 lies 11.07
+   degrees from its step in .sp against the function row's 11.25. Adopted; the noise row is still
+   missed at every corner and stays pending.
