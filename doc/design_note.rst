@@ -198,28 +198,38 @@ VGA interstage
 
 The node between each VGA collector and the emitters of its 15 matrix units carries 120 to 150 fF,
 about 13 to 17 ohm at 79 GHz against the 15 ohm of the five conducting emitters, so about half of
-the VGA's signal current was lost there. A 150 pH inductor across the two collectors now resonates
+the VGA's signal current was lost there. A 200 pH inductor across the two collectors now resonates
 that node for the differential signal. It carries no DC, leaves the common mode alone, and lets the
 collectors see the units' emitters as a nearly real load, so the pair keeps its linearity and its
-input a positive conductance. The figures below are from commit 787e551 on the extracted core (sp,
-noise and compression benches), against the circuit without the inductor (datasheet, clean-clone
-run of 1dd9c3b, and the compression bench on commit 431eca4):
+input a positive conductance. The figures below are from commit ce2f3dc on the extracted core (sp,
+noise, compression and model benches), against the circuit without the inductor (datasheet,
+clean-clone run of 1dd9c3b, and the compression bench on commit 431eca4). The dynamic range is
+P1dB - 10 log10(k T0) - 10 log10(F - 1), with the model's P1dB and the average noise figure; both
+rows together need 148.2 dB Hz (drift-phasor architecture, section Dynamic range at each corner).
 
 =======================================  =====  =======  ======  ======  =======
 Figure                                   tt     ss_cold  ss_hot  ff_hot  ff_cold
 =======================================  =====  =======  ======  ======  =======
 average gain at 79 GHz, dB, before       3.4    -0.2     -1.9    5.4     5.2
-average gain at 79 GHz, dB, with         4.8    2.0      0.4     6.3     5.9
+average gain at 79 GHz, dB, with         4.7    1.7      0.1     6.3     5.9
 average noise figure, dB, before         18.5   18.8     21.7    19.0    16.5
-average noise figure, dB, with           17.5   17.4     20.2    18.4    16.0
+average noise figure, dB, with           17.7   17.6     20.5    18.5    16.0
 gain drop at -12 dBm, dB, before         0.39   0.58     0.20    0.20    0.47
-gain drop at -12 dBm, dB, with           DRTT   DRSC     0.23    0.17    DRFC
+gain drop at -12 dBm, dB, with           0.37   0.63     0.23    0.18    0.41
+model P1dB at 79 GHz, dBm, before        -7.9   -9.6     -4.8    -5.0    -9.1
+model P1dB at 79 GHz, dBm, with          -7.9   -10.2    -5.5    -4.6    -8.8
+dynamic range, dB Hz, before             147.7  145.7    147.5   150.1   148.5
+dynamic range, dB Hz, with               148.5  146.4    148.1   151.0   149.3
 =======================================  =====  =======  ======  ======  =======
 
 The inductor gains most where the gain was least, so the spread between ff_hot and ss_hot falls
-from 7.3 to 5.9 dB, and the noise figure falls by 0.9 to 1.5 dB at tt and ss_hot. The RMS phase
-error at 79 GHz rises by 0.3 to 1.0 degree, most at ss_hot (6.7 degrees against 5.7), where state
-13 lies 11.1 degrees from its step in .sp. S11 and mu are unchanged.
+from 7.3 to 6.2 dB, the noise figure falls by 0.8 to 1.3 dB at tt and ss_hot, and the dynamic range
+rises by 0.6 to 0.9 dB at every corner. It now reaches the 148.2 dB Hz of both rows at tt and the fast
+corners, and falls 0.1 dB short at ss_hot and 1.8 dB short at ss_cold, so the noise row stays pending
+until the slow corners gain more. The RMS phase error at 79 GHz rises by 0.3 to 0.8 degree, most at
+ss_hot (6.4 degrees against 5.7), where the function bench's worst state lies 10.8 degrees from its
+step against the row's 11.25. S11 and mu are unchanged. 150 pH gave 0.1 dB less noise at tt and 0.2 dB at ss_hot, but at
+ss_hot the model then missed the circuit's S21 in state 6 by 0.52 dB, over the model bench's 0.5.
 
 A series inductor L_m between each collector and its matrix, as in the paper's PS1 (Pepe and Zito,
 Section III-B), was built first and is not in the circuit; doc/interstage_inductors.patch holds it.
@@ -250,26 +260,27 @@ swing, which costs the pair its linearity at the corner with the least current. 
 gives less gain but keeps the collector swing near its old level, and it is the one adopted. The
 failure notes list every variant with its runs, and a study of the stage currents' temperature
 profile: currents that rise less with temperature move dynamic range from ss_hot to ss_cold at about
-twice the current ratio in dB, and leave both slow corners about 1.4 dB short of the 148.2 dB Hz that
-the rows need.
+twice the current ratio in dB, and left both slow corners of the circuit without the inductor about
+1.4 dB short of the 148.2 dB Hz that the rows need. By the same trade the present circuit would
+leave each about 1 dB short, an estimate that was not run.
 
 The loop bench injects current at the VGA bases and collectors inside the whole circuit from 1 to
 200 GHz, in both modes, and prints the lowest damping ratio of any parallel resonance it sees; the
-compression bench prints how far the -30 dBm tone's gain lies from .sp. On commit 787e551 (extracted
+compression bench prints how far the -30 dBm tone's gain lies from .sp. On commit ce2f3dc (extracted
 core):
 
 =========  ==================  ========================
 Corner     Least damping       -30 dBm tone against
            ratio               .sp, dB
 =========  ==================  ========================
-tt         0.106               STTT
-ss_cold    0.110               STSC
-ss_hot     0.148               0.025
-ff_hot     0.096               0.042
-ff_cold    0.075               STFC
+tt         0.108               0.020
+ss_cold    0.111               0.017
+ss_hot     0.148               0.028
+ff_hot     0.099               0.040
+ff_cold    0.077               0.037
 =========  ==================  ========================
 
-The least damped resonance is the differential mode of the VGA input, at 88 to 94 GHz.
+The least damped resonance is the differential mode of the VGA input, at 87 to 97 GHz.
 
 Benches
 -------

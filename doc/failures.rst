@@ -343,26 +343,27 @@ Attempt 4: the interstage inductors, their gain spent on compression
    120      75      90:200     18.66  20.99      not run       0.71          -1.2         +3.0
    =======  ======  =========  =====  =========  ============  ============  ===========  ============
 
-   R is the unbypassed degeneration of each VGA side. The first row is the circuit as it is
-   (noise figures from the clean-clone run of 1dd9c3b, drops and gains from the compression bench
-   on commit 431eca4, which has the same circuit). The drop at ss_cold sets the trade: holding it
-   at 0.7 dB took 75 ohm, whose noise figure is 0.2 dB above the circuit's at tt and 0.75 dB
-   under it at ss_hot. A tone run at ss_cold on the 60 ohm copy read the cause: at -12 dBm the
-   VGA bases stayed within 0.01 dB of their small-signal level while the VGA collectors lost 0.64
-   dB (0.40 dB at ff_cold), so once the collector sees the resonated load the pair's output
-   current compresses at a lower drive; the circuit as it is drops 0.58 dB at ss_cold with its
-   VGA pairs at 0.72 of their bias, the 75 ohm copy 0.71 dB at 0.58. Each VGA transistor of the
-   60 ohm copy as an Nx = 2 device, to lower its current density, with 7 fF of neutralization,
-   moved the VGA input resonance into the band without a retune (+13.5 dB at ff_cold and +0.2 dB
-   at ss_hot in state 0, ac run) and was not taken further. More degeneration did cut the spread
-   between ff_cold and ss_hot from 7.1 to 4.2 dB in state 0, because the VGA's transconductance
-   then follows its resistor. At ss_cold the 75 ohm copy gave 18.34 dB and a model P1dB of -10.66
-   dBm (model bench), a dynamic range of 145.1 dB Hz against 145.7 for the circuit as it is (18.8
-   dB and -9.6 dBm, drift-phasor architecture, section Dynamic range at each corner); the 27 ohm
-   copy gave 16.18 dB and -16.6 dBm, 141.3 dB Hz, though its model missed the circuit's S21 in
-   state 6 by 0.51 dB against the model bench's 0.5. Not adopted: once its gain is redistributed
-   for the drop at ss_cold the variant gives no lower noise figure at tt and less dynamic range
-   at ss_cold, the corner that sets the rows. The design note gives its figures.
+   R is the unbypassed degeneration of each VGA side. The first row is the circuit without an
+   interstage inductor (noise figures from the clean-clone run of 1dd9c3b, drops and gains from
+   the compression bench on commit 431eca4, which has the same circuit). The drop at ss_cold sets
+   the trade: holding it at 0.7 dB took 75 ohm, whose noise figure is 0.2 dB above the circuit's
+   at tt and 0.75 dB under it at ss_hot. A tone run at ss_cold on the 60 ohm copy read the cause:
+   at -12 dBm the VGA bases stayed within 0.01 dB of their small-signal level while the VGA
+   collectors lost 0.64 dB (0.40 dB at ff_cold), so once the collector sees the resonated load
+   the pair's output current compresses at a lower drive; the circuit without an interstage
+   inductor drops 0.58 dB at ss_cold with its VGA pairs at 0.72 of their bias, the 75 ohm copy
+   0.71 dB at 0.58. Each VGA transistor of the 60 ohm copy as an Nx = 2 device, to lower its
+   current density, with 7 fF of neutralization, moved the VGA input resonance into the band
+   without a retune (+13.5 dB at ff_cold and +0.2 dB at ss_hot in state 0, ac run) and was not
+   taken further. More degeneration did cut the spread between ff_cold and ss_hot from 7.1 to 4.2
+   dB in state 0, because the VGA's transconductance then follows its resistor. At ss_cold the 75
+   ohm copy gave 18.34 dB and a model P1dB of -10.66 dBm (model bench), a dynamic range of 145.1
+   dB Hz against 145.7 for the circuit without an interstage inductor (18.8 dB and -9.6 dBm,
+   drift-phasor architecture, section Dynamic range at each corner); the 27 ohm copy gave 16.18
+   dB and -16.6 dBm, 141.3 dB Hz, though its model missed the circuit's S21 in state 6 by 0.51 dB
+   against the model bench's 0.5. Not adopted: once its gain is redistributed for the drop at
+   ss_cold the variant gives no lower noise figure at tt and less dynamic range at ss_cold, the
+   corner that sets the rows. The design note gives its figures.
 
 Temperature profile of the stage currents, a scaled-current study
    A stage current that rises less with temperature was judged before any change to the bias
@@ -370,34 +371,35 @@ Temperature profile of the stage currents, a scaled-current study
    40 % or narrowed by 25 % at one corner only, which moves the replica currents and with them
    every stage current there; a diagnostic, not a circuit. The wider mirrors at ss_cold, which
    bring the stage currents near their level at tt, cut the drop at -12 dBm there from 0.58 to
-   0.35 dB on the circuit as it is (commit 431eca4) and raised state 0's gain from -0.9 to +2.0
-   dB; on the interstage copy with 45 ohm (attempt 4) it cut the drop only from 1.54 to 1.16 dB,
-   with the VGA pairs at 0.63 of their bias, so the current does not rescue the resonated
-   collector. The narrower mirrors at ss_hot raised the noise figure there from 21.74 to 23.58 dB
-   on the circuit as it is and from 19.88 to 21.38 dB on that copy, because the gain ahead of the
-   later stages follows fT and fT follows current. With the model bench's P1dB, the circuit as it
-   is moves from 145.7 to 148.6 dB Hz of dynamic range at ss_cold (17.88 dB, -7.61 dBm) and from
-   147.5 to 145.1 dB Hz at ss_hot (23.58 dB, -5.34 dBm), against the 148.2 dB Hz that both rows
-   need (drift-phasor architecture, section Dynamic range at each corner). Dynamic range moves by
-   about twice the current ratio in dB at both corners, since the gain follows fT, and the two
-   slow corners together gain 0.5 dB Hz, so any split of the profile leaves each about 1.4 dB
-   short of 148.2; the bias block was left as it is (compression, noise and model benches,
-   extracted core).
+   0.35 dB on the circuit without an interstage inductor (commit 431eca4) and raised state 0's
+   gain from -0.9 to +2.0 dB; on the interstage copy with 45 ohm (attempt 4) it cut the drop only
+   from 1.54 to 1.16 dB, with the VGA pairs at 0.63 of their bias, so the current does not rescue
+   the resonated collector. The narrower mirrors at ss_hot raised the noise figure there from
+   21.74 to 23.58 dB on the circuit without an interstage inductor and from 19.88 to 21.38 dB on
+   that copy, because the gain ahead of the later stages follows fT and fT follows current. With
+   the model bench's P1dB, the circuit without an interstage inductor moves from 145.7 to 148.6
+   dB Hz of dynamic range at ss_cold (17.88 dB, -7.61 dBm) and from 147.5 to 145.1 dB Hz at
+   ss_hot (23.58 dB, -5.34 dBm), against the 148.2 dB Hz that both rows need (drift-phasor
+   architecture, section Dynamic range at each corner). Dynamic range moves by about twice the
+   current ratio in dB at both corners, since the gain follows fT, and the two slow corners
+   together gain 0.5 dB Hz, so any split of the profile leaves each about 1.4 dB short of 148.2;
+   the bias block was left as it is (compression, noise and model benches, extracted core).
 
 Attempt 5: a shunt inductor across the VGA collectors, adopted
-   A 150 pH inductor across the two VGA collectors (commit 787e551) resonates the node at the
-   matrix emitters for the differential signal without a series tank, so the collectors see the
-   units' emitters as a nearly real load. An ac run of the whole circuit at tt, ss_hot and
-   ff_cold swept it from 50 to 500 pH: 150 to 200 pH gave the most gain, +1.3 dB at tt, +2.2 dB
-   at ss_hot and +0.6 dB at ff_cold in state 0, and raised the VGA collector swing by only 1.1 to
-   1.3 times, where the series 120 pH with its neutralization had raised it about 6 times. On the extracted core the
-   noise figure fell to 17.54 dB at tt, 17.35 dB at ss_cold, 20.25 dB at ss_hot, 18.40 dB at ff_hot
-   and 15.95 dB at ff_cold, and the average gain at 79 GHz rose to 4.84, 2.00, 0.43, 6.31 and
-   5.87 dB. The drop at -12 dBm stays DRTT, DRSC, 0.23, 0.17 and DRFC dB, with every HBT between
-   VCEMIN and VCEMAX V under the tone, the -30 dBm tone within STMAX dB of .sp, the loop bench's
-   least damping ratio 0.075 (ff_cold) to 0.148 (ss_hot), the kick bench 0.00020 at ff_cold and
-   0.0012 at ss_cold, mu at least 1.08 and S11 as before. At ss_cold the model's P1dB is P1SC
-   dBm, a dynamic range of DRSCHZ dB Hz against 145.7 without the inductor. The RMS phase error
-   at 79 GHz rose by 0.3 to 1.0 degree, to 6.66 degrees at ss_hot, where state 13 lies 11.07
-   degrees from its step in .sp against the function row's 11.25. Adopted; the noise row is still
-   missed at every corner and stays pending.
+   An inductor across the two VGA collectors resonates the node at the matrix emitters for the
+   differential signal without a series tank, so the collectors see the units' emitters as a
+   nearly real load. An ac run of the whole circuit at tt, ss_hot and ff_cold swept it from 50 to
+   500 pH: 150 to 200 pH gave the most gain, +1.3 dB at tt, +2.2 dB at ss_hot and +0.6 dB at
+   ff_cold in state 0, and raised the VGA collector swing by only 1.1 to 1.3 times, where the
+   series 120 pH with its neutralization had raised it about 6 times. With 150 pH (commit
+   787e551, extracted core) the noise figure fell to 17.54 dB at tt and 20.25 dB at ss_hot, the
+   drop at -12 dBm stayed within 0.17 to 0.62 dB, and the loop bench's least damping ratio was
+   0.075 to 0.148, but at ss_hot the model bench stopped: its fit missed the circuit's S21 in
+   state 6 by 0.52 dB against its 0.5, so the P1dB row had no figure there; the function bench
+   read 11.22 degrees against 11.25 in state 13. At ss_hot 100 pH missed by 0.59 dB, while 200
+   and 250 pH fitted. 200 pH was taken (commit ce2f3dc), whose figures on the extracted core are
+   in the design note, section VGA interstage: the noise figure falls by 0.8 to 1.3 dB at tt and
+   ss_hot, the gain at ss_hot reaches +0.1 dB, every row but the noise row holds at every corner
+   run, and the dynamic range rises by 0.6 to 0.9 dB, to 148.5 dB Hz at tt, 148.1 at ss_hot and
+   146.4 at ss_cold against the 148.2 that both rows need. The noise row is still missed at every
+   corner and stays pending.
