@@ -233,7 +233,10 @@ Results
 The figures come from one run of ``.ci/run`` (which runs ``signoff run`` on signoff/core.toml
 and signoff/phasor.toml) in a fresh clone of commit b9726b9, with the drawn core extracted. The
 transistor figures are the same as in the earlier runs of 7d56ab2 and ebf665f. The plots come from
-the run of b9726b9 and were made by doc/plots.py.
+the run of b9726b9 and were made by doc/plots.py. The circuit has since gained a 200 pH inductor
+across the VGA collectors (commit ce2f3dc), which the table and plots do not include; the design
+note, section VGA interstage, gives its gain, noise figure, gain drop, P1dB and dynamic range at
+every corner from ``signoff sim`` runs on the extracted core.
 
 .. list-table:: Main figures at each corner
    :header-rows: 1
@@ -320,9 +323,9 @@ the run of b9726b9 and were made by doc/plots.py.
 Edwards-Sinsky mu is at least 1.08 from 1 to 200 GHz in every state at every corner, least at
 1 GHz. Mu at the ports cannot see a loop inside the chain, so the loop bench drives the VGA bases
 and collectors from inside the circuit; its least damped resonance, the VGA input's differential
-mode at 88 to 94 GHz, has a damping ratio of 0.086 at ff_cold to 0.152 at ss_hot against a project
-row of 0.03 (loop bench on commit 431eca4, extracted core). The noise row (14 dB) is missed at every corner and stays in signoff/pending; the design
-note gives the analysis. The gain at ss_hot has 1.1 dB of margin to the row; on the earlier
+mode at 87 to 97 GHz, has a damping ratio of 0.077 at ff_cold to 0.148 at ss_hot against a project
+row of 0.03 (loop bench on commit ce2f3dc, extracted core). The noise row (14 dB) is missed at
+every corner and stays in signoff/pending; the design note gives the analysis. The gain at ss_hot has 1.1 dB of margin to the row; on the earlier
 circuit of doc/crossings.rst it fell to -5.5 dB there with the lumped passives at Q = 10 instead of
 15, which was not run again.
 
@@ -338,8 +341,8 @@ available, in state 0 and in the state of highest .sp gain, and reads the gain a
 last 0.35 ns of a 1 ns run, integrated by trap at 0.2 ps. The drop between the two is held to
 0.7 dB by a project row, the transistors' side of the model's P1dB row. The bench also prints
 each stage's peak signal current against its bias and every HBT's highest and lowest VCE under
-the -12 dBm tone. Its -30 dBm tone gain agrees with .sp within 0.036 dB at every corner (commit
-431eca4, extracted core), and a project row holds it within 0.3 dB, since a larger error points
+the -12 dBm tone. Its -30 dBm tone gain agrees with .sp within 0.040 dB at every corner (commit
+ce2f3dc, extracted core), and a project row holds it within 0.3 dB, since a larger error points
 to an oscillation or a bias shift that the ports do not show. The
 bias rails and their slow loops are held by their bypass capacitors over the 1 ns run, so any
 shift they would make under a longer tone is not in these figures.

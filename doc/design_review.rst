@@ -206,7 +206,7 @@ the failing case, its severity, the fix or the reason for none, and the test or 
        collector-base capacitance give the tuned VGA input a negative conductance.
      - Serious
      - Cross-coupled 3.5 fF capacitors made the series inductors stable, but their gain could not
-       be spent without losing their noise figure at ss_cold, so they were not adopted. A 150 pH
+       be spent without losing their noise figure at ss_cold, so they were not adopted. A 200 pH
        shunt inductor across the two collectors resonates the node instead, with no series tank
        at the collectors (failure notes, attempts 4 and 5).
      - Loop bench, row ``vga_loop_damping``; compression bench, row ``small_tone_sp``; the kick
