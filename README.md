@@ -25,6 +25,9 @@ and vga_matrix extracted from the drawn core (capacitance only), the other leave
 xschem schematics, SPICE upper levels and lumped passives with Q = 15. The input P1dB and the
 model's agreement come from the Verilog-A model, fitted at each corner in the same run; every
 other figure comes from the transistors. Worst over the five corners unless a corner is named.
+The circuit has since gained a 200 pH inductor across the VGA collectors (commit ce2f3dc), which
+this table does not include; the design note's section VGA interstage gives its figures at every
+corner from `signoff sim` runs, and the loop bench and the small-tone row are new since that run.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
