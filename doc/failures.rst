@@ -401,5 +401,10 @@ Attempt 5: a shunt inductor across the VGA collectors, adopted
    in the design note, section VGA interstage: the noise figure falls by 0.8 to 1.3 dB at tt and
    ss_hot, the gain at ss_hot reaches +0.1 dB, every row but the noise row holds at every corner
    run, and the dynamic range rises by 0.6 to 0.9 dB, to 148.5 dB Hz at tt, 148.1 at ss_hot and
-   146.4 at ss_cold against the 148.2 that both rows need. The noise row is still missed at every
-   corner and stays pending.
+   146.4 at ss_cold against the 148.2 that both rows need. The model's fit misses the circuit's
+   S21 by at most 0.47 dB, at ss_hot, against the model bench's 0.5; the function bench's worst
+   state lies 7.6 degrees from its step at tt and 10.8 at ss_hot against 11.25; the kick bench
+   reads 0.00019 at ff_cold and 0.0013 at ss_cold; mu is 1.08 at every corner. With the VGA
+   degeneration fault applied the model's P1dB falls to -15.1 dBm at ss_cold, though its fit
+   there misses state 6 by 0.54 dB, so the bench stops and the row has no figure; either way the
+   row fails. The noise row is still missed at every corner and stays pending.
