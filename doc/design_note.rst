@@ -222,16 +222,17 @@ dynamic range, dB Hz, before             147.7  145.7    147.5   150.1   148.5
 dynamic range, dB Hz, with               148.5  146.4    148.1   151.0   149.3
 =======================================  =====  =======  ======  ======  =======
 
-The inductor gains most where the gain was least, so the spread between ff_hot and ss_hot falls
-from 7.3 to 6.2 dB, the noise figure falls by 0.8 to 1.3 dB at tt and ss_hot, and the dynamic range
-rises by 0.6 to 0.9 dB at every corner. It now reaches the 148.2 dB Hz of both rows at tt and the fast
-corners, and falls 0.1 dB short at ss_hot and 1.8 dB short at ss_cold, so the noise row stays pending
-until the slow corners gain more. The RMS phase error at 79 GHz rises by 0.3 to 0.8 degree, most at
-ss_hot (6.4 degrees against 5.7), where the function bench's worst state lies 10.8 degrees from its
-step against the row's 11.25. S11 and mu are unchanged. Under mismatch the twelve samples at tt
-give a worst RMS phase error of 10.3 degrees against the locked 11 (9.0 before) and a 3 sigma I/Q
-phase imbalance of 13.7 degrees against the 10 degree target (10.6 before). 150 pH gave 0.1 dB less noise at tt and 0.2 dB at ss_hot, but at
-ss_hot the model then missed the circuit's S21 in state 6 by 0.52 dB, over the model bench's 0.5.
+The inductor gains most where the gain was least, so the spread between ff_hot and ss_hot falls from
+7.3 to 6.2 dB, the noise figure falls by 0.8 to 1.3 dB at tt and ss_hot, and the dynamic range rises
+by 0.6 to 0.9 dB at every corner. It now reaches the 148.2 dB Hz of both rows at tt and the fast
+corners, and falls 0.1 dB short at ss_hot and 1.8 dB short at ss_cold, so the noise row stays
+pending until the slow corners gain more. The RMS phase error at 79 GHz rises by 0.3 to 0.8 degree,
+most at ss_hot (6.4 degrees against 5.7), where the function bench's worst state lies 10.8 degrees
+from its step against the row's 11.25. S11 and mu are unchanged. Under mismatch the twelve samples
+at tt give a worst RMS phase error of 10.3 degrees against the locked 11 (9.0 before) and a 3 sigma
+I/Q phase imbalance of 13.7 degrees against the 10 degree target (10.6 before). 150 pH gave 0.1 dB
+less noise at tt and 0.2 dB at ss_hot, but at ss_hot the model then missed the circuit's S21 in
+state 6 by 0.52 dB, over the model bench's 0.5.
 
 A series inductor L_m between each collector and its matrix, as in the paper's PS1 (Pepe and Zito,
 Section III-B), was built first and is not in the circuit; doc/interstage_inductors.patch holds it.
