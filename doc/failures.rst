@@ -404,10 +404,11 @@ Attempt 5: a shunt inductor across the VGA collectors, adopted
    146.4 at ss_cold against the 148.2 that both rows need. The model's fit misses the circuit's
    S21 by at most 0.47 dB, at ss_hot, against the model bench's 0.5; the function bench's worst
    state lies 7.6 degrees from its step at tt and 10.8 at ss_hot against 11.25; the kick bench
-   reads 0.00019 at ff_cold and 0.0013 at ss_cold; mu is 1.08 at every corner. The twelve
-   mismatch samples at tt give a worst RMS phase error of 10.31 degrees against the locked 11
-   (9.0 before) and a 3 sigma I/Q phase imbalance of 13.7 degrees against the 10 degree target
-   (10.6 before, make corners on commit 1272496); which draws move it more was not run down. With
-   the VGA degeneration fault applied the model's P1dB falls to -15.1 dBm at ss_cold, though its
-   fit there misses state 6 by 0.54 dB, so the bench stops and the row has no figure; either way
-   the row fails. The noise row is still missed at every corner and stays pending.
+   reads 0.0017 at tt, 0.0013 at ss_cold, 0.017 at ss_hot, 0.0023 at ff_hot and 0.00019 at
+   ff_cold; mu is 1.08 at every corner. The twelve mismatch samples at tt give a worst RMS phase
+   error of 10.31 degrees against the locked 11 (9.0 before) and a 3 sigma I/Q phase imbalance of
+   13.7 degrees against the 10 degree target (10.6 before, make corners on commit 1272496); which
+   draws move it more was not run down. With the VGA degeneration fault applied the model's P1dB
+   falls to -15.1 dBm at ss_cold, though its fit there misses state 6 by 0.54 dB, so the bench
+   stops and the row has no figure; either way the row fails. The noise row is still missed at
+   every corner and stays pending.
