@@ -6,8 +6,9 @@ cases by hand against the kit's model cards. A second reading of the plan added 
 and a reading of the revised gain, noise and compression budget after the first transistor cut
 added cases T1 to T7, and a change of the bench fixture for CI time added case B1. A reading of
 the plan beyond the specification (dynamic range, VGA interstage, fine steps, standby and the
-further drawn blocks) added cases U1 to U5. Each row gives
-the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where a cover is still open it is listed in ``signoff/pending``.
+further drawn blocks) added cases U1 to U5. Each row gives the failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. Where a cover is still open it
+is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -215,6 +216,17 @@ the failing case, its severity, the fix or the reason for none, and the test or 
      - ``make budget`` (doc/budget.py) prints the dynamic-range table at every corner, kept in the
        design note with its run; ``tests/test_dynamic_range.py`` checks the bound on chains of
        known answer.
+   * - U2
+     - With 120 pH VGA interstage inductors the -30 dBm tone read 3.1 to 4.7 dB under .sp at
+       ff_cold and the kick bench rang at 5.4: the inductive collector load and the CE pair's
+       collector-base capacitance give the tuned VGA input a negative conductance.
+     - Serious
+     - Cross-coupled 3.5 fF capacitors made the series inductors stable, but their gain could not
+       be spent without losing their noise figure at ss_cold, so they were not adopted. A 200 pH
+       shunt inductor across the two collectors resonates the node instead, with no series tank
+       at the collectors (failure notes, attempts 4 and 5).
+     - Loop bench, row ``vga_loop_damping``; compression bench, row ``small_tone_sp``; the kick
+       bench at ff_cold and ss_cold.
    * - U3
      - The 7 to 9 dB that the interstage inductors add cannot all be spent: at ff_cold the chain
        gain reached +12.2 dB, so -12 dBm asked +0.2 dBm of a buffer good for about -5 dBm, and a

@@ -322,3 +322,118 @@ Kick bench lost its operating point without a reset
    run no transient, alter the bits and found every operating point at tt and ss_hot. The kick
    bench keeps alterparam and reset, and so does the headroom bench, a transient in each state,
    which was not tried with alter.
+
+VGA interstage inductors oscillated near 88 GHz
+   A 120 pH inductor between each VGA collector and its matrix emitters turns the CE pair's load
+   inductive, and the feedback through its collector-base capacitance then gives the tuned VGA
+   input (the secondary of B_I or B_Q, the series capacitors and the pair) a negative
+   conductance. A driving-point impedance run at the VGA bases inside the whole circuit (the loop
+   bench's method, on a scratch copy of 1dd9c3b with the inductors) found the differential
+   resonance of that input at 88 GHz at ff_cold with a damping ratio of -0.003, where without the
+   inductors it sits at 98 GHz with 0.083, and the loop bench itself, run later on that copy,
+   read -0.0057 at ff_cold and 0.032 at tt; the kick bench had read a ring ratio of 5.4 and the
+   -30 dBm tone 3.1 to 4.7 dB under .sp. The kick bench's slowest pair had been the buffer's mid
+   pair in common mode, and it settled once this differential mode was damped, so it showed the
+   same oscillation further on. Cross-coupled capacitors from each collector to the opposite base
+   cancel the collector-base capacitance, about 2.5 fF a side. Ideal capacitors at ff_cold in
+   state 0 gave a least damping ratio of 0.028 with 2 fF, 0.055 with 3 fF, 0.074 with 3.5 fF,
+   0.062 with 4 fF (a new mode near 117 GHz) and -0.02 with 5 fF, which over-neutralizes and
+   oscillates near 114 GHz; a 100 to 400 ohm resistor across each inductor added less than 0.04.
+   A 1.48 um square cap_cmim, about 3.5 fF, went in (commit d918150, extracted core): the loop
+   bench gave 0.060 at ff_cold and 0.107 at ss_hot, the kick bench 0.00025 at ff_cold and 0.00021
+   at ss_cold, and the -30 dBm tone stayed within 0.041 dB of .sp at ff_cold, 0.022 dB at ss_cold
+   and at tt. The noise figure fell to 16.79 dB at tt and 19.11 dB at ss_hot, but the chain
+   dropped 1.96, 2.72 and 1.88 dB at -12 dBm at ff_cold, ss_cold and tt, with the VGA pairs at
+   0.83, 1.04 and 0.83 of their bias, the buffer at up to 1.07, and the buffer cascode at 1.63 V
+   under the tone at ff_cold. The next attempt spends that gain.
+
+Attempt 4: the interstage inductors, their gain spent on compression
+   The stable variant above (commit d918150) gained 7.3
+   dB at tt in state 0 and cut the noise figure by 1.7 dB at tt and 2.6 dB at ss_hot, so its gain
+   was spent on the drop: more unbypassed degeneration in the VGA pairs, with the bypassed part
+   cut by as much so that their 89 ohm and their current stay, and the summing balun at 90:200 pH
+   instead of 70:70 pH, which halves the summing node's impedance and cuts the current into the
+   buffer. Scratch copies of d918150, extracted core. Noise figures in dB are the noise bench's
+   average over the states, drops in dB the compression bench's at -12 dBm, and gains in dB are
+   state 0's at 79 GHz from an ac run of the whole circuit:
+
+   =======  ======  =========  =====  =========  ============  ============  ===========  ============
+   L_m, pH  R, ohm  Balun, pH  NF tt  NF ss_hot  Drop ff_cold  Drop ss_cold  Gain ss_hot  Gain ff_cold
+   =======  ======  =========  =====  =========  ============  ============  ===========  ============
+   none     27      70:70      18.46  21.74      0.47          0.58          -2.5         +4.6
+   120      27      70:70      16.79  19.11      1.96          2.72          +4.6         +10.9
+   120      45      90:200     17.52  19.88      0.93          1.54          +1.5         +6.3
+   120      60      90:200     18.09  20.43      0.56          1.02          +0.0         +4.4
+   80       45      90:200     17.96  20.55      not run       1.00          -0.6         +4.4
+   120      75      90:200     18.66  20.99      not run       0.71          -1.2         +3.0
+   =======  ======  =========  =====  =========  ============  ============  ===========  ============
+
+   R is the unbypassed degeneration of each VGA side. The first row is the circuit without an
+   interstage inductor (noise figures from the clean-clone run of 1dd9c3b, drops and gains from
+   the compression bench on commit 431eca4, which has the same circuit). The drop at ss_cold sets
+   the trade: holding it at 0.7 dB took 75 ohm, whose noise figure is 0.2 dB above the circuit's
+   at tt and 0.75 dB under it at ss_hot. A tone run at ss_cold on the 60 ohm copy read the cause:
+   at -12 dBm the VGA bases stayed within 0.01 dB of their small-signal level while the VGA
+   collectors lost 0.64 dB (0.40 dB at ff_cold), so once the collector sees the resonated load
+   the pair's output current compresses at a lower drive; the circuit without an interstage
+   inductor drops 0.58 dB at ss_cold with its VGA pairs at 0.72 of their bias, the 75 ohm copy
+   0.71 dB at 0.58. Each VGA transistor of the 60 ohm copy as an Nx = 2 device, to lower its
+   current density, with 7 fF of neutralization, moved the VGA input resonance into the band
+   without a retune (+13.5 dB at ff_cold and +0.2 dB at ss_hot in state 0, ac run) and was not
+   taken further. More degeneration did cut the spread between ff_cold and ss_hot from 7.1 to 4.2
+   dB in state 0, because the VGA's transconductance then follows its resistor. At ss_cold the 75
+   ohm copy gave 18.34 dB and a model P1dB of -10.66 dBm (model bench), a dynamic range of 145.1
+   dB Hz against 145.7 for the circuit without an interstage inductor (18.8 dB and -9.6 dBm,
+   drift-phasor architecture, section Dynamic range at each corner); the 27 ohm copy gave 16.18
+   dB and -16.6 dBm, 141.3 dB Hz, though its model missed the circuit's S21 in state 6 by 0.51 dB
+   against the model bench's 0.5. Not adopted: once its gain is redistributed for the drop at
+   ss_cold the variant gives no lower noise figure at tt and less dynamic range at ss_cold, the
+   corner that sets the rows. The design note gives its figures.
+
+Temperature profile of the stage currents, a scaled-current study
+   A stage current that rises less with temperature was judged before any change to the bias
+   block, on scratch copies whose three replica mirrors (MP_ce, MP_vga, MP_buf) were widened by
+   40 % or narrowed by 25 % at one corner only, which moves the replica currents and with them
+   every stage current there; a diagnostic, not a circuit. The wider mirrors at ss_cold, which
+   bring the stage currents near their level at tt, cut the drop at -12 dBm there from 0.58 to
+   0.35 dB on the circuit without an interstage inductor (commit 431eca4) and raised state 0's
+   gain from -0.9 to +2.0 dB; on the interstage copy with 45 ohm (attempt 4) it cut the drop only
+   from 1.54 to 1.16 dB, with the VGA pairs at 0.63 of their bias, so the current does not rescue
+   the resonated collector. The narrower mirrors at ss_hot raised the noise figure there from
+   21.74 to 23.58 dB on the circuit without an interstage inductor and from 19.88 to 21.38 dB on
+   that copy, because the gain ahead of the later stages follows fT and fT follows current. With
+   the model bench's P1dB, the circuit without an interstage inductor moves from 145.7 to 148.6
+   dB Hz of dynamic range at ss_cold (17.88 dB, -7.61 dBm) and from 147.5 to 145.1 dB Hz at
+   ss_hot (23.58 dB, -5.34 dBm), against the 148.2 dB Hz that both rows need (drift-phasor
+   architecture, section Dynamic range at each corner). Dynamic range moves by about twice the
+   current ratio in dB at both corners, since the gain follows fT, and the two slow corners
+   together gain 0.5 dB Hz, so any split of the profile leaves each about 1.4 dB short of 148.2;
+   the bias block was left as it is (compression, noise and model benches, extracted core).
+
+Attempt 5: a shunt inductor across the VGA collectors, adopted
+   An inductor across the two VGA collectors resonates the node at the matrix emitters for the
+   differential signal without a series tank, so the collectors see the units' emitters as a
+   nearly real load. An ac run of the whole circuit at tt, ss_hot and ff_cold swept it from 50 to
+   500 pH: 150 to 200 pH gave the most gain, +1.3 dB at tt, +2.2 dB at ss_hot and +0.6 dB at
+   ff_cold in state 0, and raised the VGA collector swing by only 1.1 to 1.3 times, where the
+   series 120 pH with its neutralization had raised it about 6 times. With 150 pH (commit
+   787e551, extracted core) the noise figure fell to 17.54 dB at tt and 20.25 dB at ss_hot, the
+   drop at -12 dBm stayed within 0.17 to 0.62 dB, and the loop bench's least damping ratio was
+   0.075 to 0.148, but at ss_hot the model bench stopped: its fit missed the circuit's S21 in
+   state 6 by 0.52 dB against its 0.5, so the P1dB row had no figure there; the function bench
+   read 11.22 degrees against 11.25 in state 13. At ss_hot 100 pH missed by 0.59 dB, while 200
+   and 250 pH fitted. 200 pH was taken (commit ce2f3dc), whose figures on the extracted core are
+   in the design note, section VGA interstage: the noise figure falls by 0.8 to 1.3 dB at tt and
+   ss_hot, the gain at ss_hot reaches +0.1 dB, every row but the noise row holds at every corner
+   run, and the dynamic range rises by 0.6 to 0.9 dB, to 148.5 dB Hz at tt, 148.1 at ss_hot and
+   146.4 at ss_cold against the 148.2 that both rows need. The model's fit misses the circuit's
+   S21 by at most 0.47 dB, at ss_hot, against the model bench's 0.5; the function bench's worst
+   state lies 7.6 degrees from its step at tt and 10.8 at ss_hot against 11.25; the kick bench
+   reads 0.0017 at tt, 0.0013 at ss_cold, 0.017 at ss_hot, 0.0023 at ff_hot and 0.00019 at
+   ff_cold; mu is 1.08 at every corner. The twelve mismatch samples at tt give a worst RMS phase
+   error of 10.31 degrees against the locked 11 (9.0 before) and a 3 sigma I/Q phase imbalance of
+   13.7 degrees against the 10 degree target (10.6 before, make corners on commit 1272496); which
+   draws move it more was not run down. With the VGA degeneration fault applied the model's P1dB
+   falls to -15.1 dBm at ss_cold, though its fit there misses state 6 by 0.54 dB, so the bench
+   stops and the row has no figure; either way the row fails. The noise row is still missed at
+   every corner and stays pending.
