@@ -403,10 +403,11 @@ corners and state 6 at the fast ones.
 Supply current
 --------------
 
-From the power bench at tt, 2.5 V and 27 C, run by ``signoff sim`` at commit e91f6c6 (the run
-above reads the same 15.68 mA in total, but its block split predates the supply feed resistors'
-accounting). The block split counts each stack's collector current once; the bias figure is the
-rest of the supply current, the off units' 0.35 mA included.
+From the power bench at tt, 2.5 V and 27 C, run by ``signoff sim`` at commit 3b7605a on the
+present circuit, with the supply feed resistors of both balun centre taps and the inductor across
+the VGA collectors. The block split counts each stack's collector current once, whether its
+collector reaches vcc through a winding alone or through a feed resistor as well; the bias figure
+is the rest of the supply current, the off units' 0.35 mA included.
 
 .. list-table::
    :header-rows: 1
