@@ -345,6 +345,31 @@ ff_cold    0.077               0.037
 
 The least damped resonance is the differential mode of the VGA input, at 87 to 97 GHz.
 
+Phase error at ss_hot
+---------------------
+
+ss_hot sets the function row and the RMS phase error. The function bench there reads its worst
+state 8.0 degrees from its step, against the row's 11.25 (function bench at ss_hot, commit
+8986e77), and the states that set it are 13 and 5, the levels (+1, -3) and (-1, +3), at 8.0 and
+7.9 degrees. The sp bench puts the same states at -7.85 and -7.79 degrees at 79 GHz (sp bench at
+ss_hot, commit 3b7605a), within 0.2 degree of the function bench.
+
+The Q path lags the I path by 5.73 degrees there (the sp bench's I/Q phase imbalance), so a state
+in which Q carries most of the signal takes most of that lag: states 4 and 12, Q alone, read
+-5.71 and -5.80 degrees. In states 5 and 13 the I side sits at level 1 against Q at level 3, and
+the lag turns their sum by 5.0 degrees. The decode places them at 21.8 degrees from the axis
+rather than 22.5, which adds 0.7 degree, and the remaining 2.1 degrees come from the odd states'
+summing node, which seven signed units load more than five. The even diagonal states (2, 6, 10,
+14) sit 4.2 to 5.9 degrees low and the states next to the I axis (1, 7, 9, 15) 2.0 to 2.5 degrees
+low, for the same reason in smaller measure.
+
+Before the matrix outputs were twisted (datasheet, section Drawn core) the same bench read 10.8
+degrees in state 13 on the circuit with the 200 pH inductor (commit ce2f3dc), and 9.9 degrees
+before the inductor: each crossed destination then added 1.6 to 3.2 degrees at ss_hot, and state
+8 read 2.7 degrees where it now reads 0.15. The twist left the I/Q lag as the term that sets the
+row, so a change that moves the gain of one path against the other at ss_hot moves this row
+first.
+
 Benches
 -------
 
