@@ -350,7 +350,7 @@ Phase error at ss_hot
 
 ss_hot sets the function row and the RMS phase error. The function bench there reads its worst
 state 8.0 degrees from its step, against the row's 11.25 (function bench at ss_hot, commit
-8986e77), and the states that set it are 13 and 5, the levels (+1, -3) and (-1, +3), at 8.0 and
+3b7605a), and the states that set it are 13 and 5, the levels (+1, -3) and (-1, +3), at 8.0 and
 7.9 degrees. The sp bench puts the same states at -7.85 and -7.79 degrees at 79 GHz (sp bench at
 ss_hot, commit 3b7605a), within 0.2 degree of the function bench.
 
