@@ -59,7 +59,7 @@ Gain, noise and compression by block
 The chain splits into the I/Q generator (input match, Q1 to Q4, coupler and the two baluns), the
 two VGAs and the combiner with its buffer and output balun. The tables give each block's share of
 the gain, the noise and the compression at 79 GHz in state 0, where the I VGA carries the signal
-and every Q unit is dumped. They come from ``make budget`` on commit b9dd72e, which runs the
+and every Q unit is dumped. They come from ``make budget`` on commit 3b7605a, which runs the
 budget, noise, compression and model benches at the five corners and prints the tables with
 doc/budget.py. iq_core and vga_matrix are extracted from the drawn core (capacitance only), the
 other leaves are their schematics, and the passives are the lumped models with Q = 15.
@@ -71,10 +71,10 @@ and from the summing node to rfout. The three add up to S21 in dB.
 ===================  ====  =======  ======  ======  =======  =====
 Block                tt    ss_cold  ss_hot  ff_hot  ff_cold  Worst
 ===================  ====  =======  ======  ======  =======  =====
-I/Q generator        +7.6  +7.3     +7.4    +7.7    +6.7     +6.7
-VGAs                 -7.3  -8.4     -9.5    -6.9    -6.4     -9.5
+I/Q generator        +8.1  +7.9     +8.0    +8.1    +7.0     +7.0
+VGAs                 -6.4  -7.2     -8.1    -6.3    -5.8     -8.1
 combiner and buffer  +2.4  +0.2     -0.5    +4.0    +4.3     -0.5
-whole chain (S21)    +2.7  -0.9     -2.5    +4.7    +4.6     -2.5
+whole chain (S21)    +4.0  +0.9     -0.6    +5.7    +5.4     -0.6
 ===================  ====  =======  ======  ======  =======  =====
 
 Noise is each block's part of the noise factor above 1, F - 1, summed from the noise bench's
@@ -84,11 +84,11 @@ bench's drivers give less than 0.05 at every corner and are left out.
 ===========================  ====  =======  ======  ======  =======  =====
 Block                        tt    ss_cold  ss_hot  ff_hot  ff_cold  Worst
 ===========================  ====  =======  ======  ======  =======  =====
-I/Q generator                31.4  26.1     48.5    42.1    22.4     48.5
-VGAs                         29.2  34.0     62.8    28.6    16.1     62.8
-combiner and buffer          6.2   13.9     36.8    3.9     2.0      36.8
-F - 1                        66.8  74.0     148.1   74.6    40.5     148.1
-noise figure in state 0, dB  18.3  18.8     21.7    18.8    16.2     21.7
+I/Q generator                30.6  25.3     46.7    41.1    21.9     46.7
+VGAs                         19.4  20.6     38.5    20.5    11.4     38.5
+combiner and buffer          4.8   9.6      24.6    3.3     1.8      24.6
+F - 1                        54.8  55.5     109.7   65.0    35.1     109.7
+noise figure in state 0, dB  17.5  17.5     20.4    18.2    15.6     20.4
 ===========================  ====  =======  ======  ======  =======  =====
 
 Compression is the highest peak signal current against the bias current of any HBT stage in the
@@ -100,19 +100,19 @@ at -12 dBm against -30 dBm.
 ===============================  ====  =======  ======  ======  =======  =====
 Block                            tt    ss_cold  ss_hot  ff_hot  ff_cold  Worst
 ===============================  ====  =======  ======  ======  =======  =====
-I/Q generator                    0.29  0.39     0.24    0.20    0.34     0.39
-VGAs                             0.61  0.75     0.47    0.47    0.69     0.75
-combiner and buffer              0.48  0.48     0.26    0.40    0.64     0.64
+I/Q generator                    0.29  0.40     0.24    0.20    0.34     0.40
+VGAs                             0.64  0.79     0.48    0.49    0.71     0.79
+combiner and buffer              0.54  0.57     0.31    0.44    0.70     0.70
 I/Q generator current, mA        4.07  2.90     4.58    5.91    3.62     -
-VGAs current, mA                 6.82  4.83     7.52    10.01   6.13     -
-combiner and buffer current, mA  4.11  2.87     4.83    6.08    3.62     -
-gain drop at -12 dBm, dB         0.39  0.58     0.20    0.20    0.47     0.58
+VGAs current, mA                 6.83  4.84     7.53    10.02   6.14     -
+combiner and buffer current, mA  4.12  2.87     4.83    6.09    3.63     -
+gain drop at -12 dBm, dB         0.38  0.63     0.23    0.18    0.42     0.63
 ===============================  ====  =======  ======  ======  =======  =====
 
 The VGAs and the I/Q generator's common-base devices Q3 and Q4 carry most of the noise, and Q1
-gives 1.8 % of it at tt (noise bench at tt on the same commit): the 1.1 nH in Q1's emitter holds
+gives 2.2 % of it at tt (the same run's noise bench): the 1.1 nH in Q1's emitter holds
 the I/Q generator to 7 to 8 dB of voltage gain, so everything after Q1 counts almost in full. The
-noise is worst at ss_hot, where the VGAs lose 2.2 dB and the combiner and buffer 2.9 dB of gain
+noise is worst at ss_hot, where the VGAs lose 1.7 dB and the combiner and buffer 2.9 dB of gain
 against tt. The VGA pairs compress first at every corner, and most at ss_cold.
 
 Noise against compression
@@ -208,7 +208,7 @@ any gain distribution reaches is 1/DR = kT0 (sum of sqrt(n_i p_i))^2. Both rows 
 margin at 148.2 dB Hz (-12 dBm and 14 dB), and the plan's own budget of -10 dBm and 13 dB needs
 151.2 dB Hz.
 
-The table comes from the same ``make budget`` run of commit b9dd72e. n_i is the block's part of
+The table comes from the same ``make budget`` run of commit 3b7605a. n_i is the block's part of
 F - 1 in state 0 from the noise bench's device shares. p_i comes from the model fitted at that
 corner: each stage's knee and the model's small-signal gain ahead of it give the input power at
 which that stage alone would compress the chain by 1 dB, and the parts add in 1/P. Their sum
@@ -222,36 +222,36 @@ followed its current.
 ========================================  =====  =======  ======  ======  =======  =====
 Block                                     tt     ss_cold  ss_hot  ff_hot  ff_cold  Worst
 ========================================  =====  =======  ======  ======  =======  =====
-I/Q generator n                           31.4   26.1     48.5    42.1    22.4     48.5
-VGAs n                                    29.2   34.0     62.8    28.6    16.1     62.8
-combiner and buffer n                     6.2    13.9     36.8    3.9     2.0      36.8
+I/Q generator n                           30.6   25.3     46.7    41.1    21.9     46.7
+VGAs n                                    19.4   20.6     38.5    20.5    11.4     38.5
+combiner and buffer n                     4.8    9.6      24.6    3.3     1.8      24.6
 bias and drivers n                        0.01   0.01     0.01    0.02    0.01     0.02
-I/Q generator p, 1/W                      456    327      0       227     648      648
-VGAs p, 1/W                               3449   6094     2283    1474    3793     6094
-combiner and buffer p, 1/W                1724   1792     545     1228    3324     3324
-I/Q generator sqrt(n p), 1/sqrt(W)        120    92       1       98      121      -
-VGAs sqrt(n p), 1/sqrt(W)                 318    455      379     205     247      -
-combiner and buffer sqrt(n p), 1/sqrt(W)  103    158      142     69      82       -
-P1dB of the parts, state 0, dBm           -7.5   -9.1     -4.5    -4.7    -8.9     -9.1
-model P1dB, state 0, dBm                  -7.4   -9.1     -4.5    -4.6    -8.8     -9.1
-DR, state 0, dB Hz                        148.2  146.2    147.8   150.6   149.0    146.2
-DR bound, dB Hz                           149.3  147.0    149.7   152.6   151.0    147.0
-DR of the rows, dB Hz                     147.7  145.7    147.5   150.0   148.4    145.7
-bound short of 148.2, dB                  none   1.1      none    none    none     1.1
-current for 148.2, times                  1.00   1.30     1.00    1.00    1.00     1.30
-bound short of 151.2, dB                  1.9    4.2      1.6     none    0.3      4.2
-current for 151.2, times                  1.54   2.62     1.43    1.00    1.06     2.62
+I/Q generator p, 1/W                      519    692      98      179     560      692
+VGAs p, 1/W                               2744   5905     2204    883     2434     5905
+combiner and buffer p, 1/W                2411   2806     861     1567    4129     4129
+I/Q generator sqrt(n p), 1/sqrt(W)        126    132      68      86      111      -
+VGAs sqrt(n p), 1/sqrt(W)                 231    349      291     135     167      -
+combiner and buffer sqrt(n p), 1/sqrt(W)  108    164      145     72      86       -
+P1dB of the parts, state 0, dBm           -7.5   -9.7     -5.0    -4.2    -8.5     -9.7
+model P1dB, state 0, dBm                  -7.5   -9.6     -4.9    -4.2    -8.5     -9.6
+DR, state 0, dB Hz                        149.1  146.8    148.6   151.7   150.0    146.8
+DR bound, dB Hz                           150.7  147.8    149.9   154.7   152.8    147.8
+DR of the rows, dB Hz                     148.4  146.3    148.1   150.9   149.3    146.3
+bound short of 148.2, dB                  none   0.4      none    none    none     0.4
+current for 148.2, times                  1.00   1.09     1.00    1.00    1.00     1.09
+bound short of 151.2, dB                  0.6    3.4      1.3     none    none     3.4
+current for 151.2, times                  1.14   2.20     1.34    1.00    1.00     2.20
 ========================================  =====  =======  ======  ======  =======  =====
 
 At tt, ss_hot, ff_hot and ff_cold the bound clears 148.2 dB Hz, so both rows could hold there
 with the present currents if the gain were placed at its best at each corner. The present
-distribution sits 0.8 to 2.0 dB under the bound, and the VGAs carry the largest product n p at
-every corner. ss_cold sets the budget: its bound is 147.0 dB Hz, 1.1 dB short of both rows with no margin and
-4.2 dB short of the plan's budget, which the present currents would need 1.3 and 2.6 times over
-to close. The cold corners carry the least stage current (about 30 % less than tt at ss_cold),
-and the VGAs' product there is the largest of any block at any corner. The VGA interstage, a
-stage current that rises less with temperature, and a gain distribution set by ratios are the
-levers that act on it, in that order.
+distribution sits 1.0 to 3.0 dB under the bound, and the VGAs carry the largest product n p at
+every corner. ss_cold sets the budget: its bound is 147.8 dB Hz, 0.4 dB short of both rows with
+no margin and 3.4 dB short of the plan's budget, which the present currents would need 1.09 and
+2.2 times over to close. The cold corners carry the least stage current (about 30 % less than tt
+at ss_cold), and the VGAs' product there is the largest of any block at any corner. The same run
+on commit b9dd72e, before the inductor across the VGA collectors (section VGA interstage), put
+the bound at ss_cold at 147.0 dB Hz and the others 0.2 to 2.1 dB lower than now.
 
 VGA interstage
 --------------
