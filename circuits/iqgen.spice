@@ -19,14 +19,14 @@ xrb4 vb_cb b4 gnd rppd w=0.5e-6 l=3.58e-6 m=1 b=0
 xcb2 b2 gnd cap_cmim w=16e-6 l=16e-6
 
 * emitter degeneration
-* le 1.1 nH gives the input its real part without a resistor in the signal path, so q1 adds little noise.
-* it sets the current gain of the whole chain, which holds the vga pairs at 0.74 of their bias at -12 dBm
-* at ff_cold, where they compress first
-xle e1 tail1 ind l=1100p
-* re1 is 40 ohm (7.2 um by 0.835 um) because le carries 36 ohm of series resistance, so q1 runs at the
+* le 450 pH gives the input its real part without a resistor in the signal path, so q1 adds little noise.
+* it sets q1's current gain, which divides the noise of the cb pair and its swamping resistors; the vga's
+* unbypassed degeneration takes the drive back, so the vga pairs compress no sooner than with 1.1 nH
+xle e1 tail1 ind l=450p
+* re1 is 61 ohm (7.2 um by 1.426 um) because le carries 15 ohm of series resistance, so q1 runs at the
 * 2.0 mA of q2 and both cb emitters see the same impedance. the emitter sits at 0.15 V, low enough
 * that q1 keeps 0.4 V of VCE under the -12 dBm tone at ss_hot
-xre1 tail1 gnd gnd rppd w=7.2e-6 l=0.835e-6 m=1 b=0
+xre1 tail1 gnd gnd rppd w=7.2e-6 l=1.426e-6 m=1 b=0
 * le2 300 pH degenerates q2 at rf without noise, so less of its base noise reaches the isolated port.
 * re2 is 66 ohm (4 um by 0.75 um) beside the 10 ohm of le2, the 76 ohm of q1's emitter, so that q1 and q2 match in current
 xle2 e2 tail2 ind l=300p

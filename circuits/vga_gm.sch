@@ -23,14 +23,14 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=x_a}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=base_a}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=emitter_a}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=gnd}
-C {sg13g2_pr/rppd.sym} 20 140 0 0 {name=Rdegeneration_a w=8e-6 l=0.56e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 140 0 0 {name=Rdegeneration_a w=8e-6 l=1.115e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 110 0 0 {name=l5 lab=emitter_a}
 C {lab_pin.sym} 20 170 0 0 {name=l6 lab=tail_a}
-T {27 ohm unbypassed keeps the peak current under 0.7 of bias and the emitter resistive at RF} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 300 0 0 {name=Remitter_a w=5.6e-6 l=1.07e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {45 ohm unbypassed sets the pair's transconductance near its resistor, so the gain ahead of it can rise while the peak current stays under 0.8 of bias} 60 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 300 0 0 {name=Remitter_a w=5.6e-6 l=0.678e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 270 0 0 {name=l7 lab=tail_a}
 C {lab_pin.sym} 20 330 0 0 {name=l8 lab=gnd}
-T {62 ohm in series with 27 ohm gives 89 ohm, 0.16 V at 1.75 mA: the units keep 0.5 V of VCE under the tone at ss_hot, and less would slow the common mode's settling} 60 290 0 0 0.2 0.2 {}
+T {44 ohm in series with 45 ohm gives 89 ohm, 0.16 V at 1.75 mA: the units keep 0.5 V of VCE under the tone at ss_hot, and less would slow the common mode's settling} 60 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 500 -100 0 0 {name=Cwire_x_a model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 0 {name=l9 lab=x_a}
 C {lab_pin.sym} 500 -70 0 0 {name=l10 lab=gnd}
@@ -50,10 +50,10 @@ C {lab_pin.sym} 820 -30 0 0 {name=l13 lab=x_b}
 C {lab_pin.sym} 780 0 0 0 {name=l14 lab=base_b}
 C {lab_pin.sym} 820 30 0 0 {name=l15 lab=emitter_b}
 C {lab_pin.sym} 820 0 0 0 {name=l16 lab=gnd}
-C {sg13g2_pr/rppd.sym} 820 140 0 0 {name=Rdegeneration_b w=8e-6 l=0.56e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 140 0 0 {name=Rdegeneration_b w=8e-6 l=1.115e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 110 0 0 {name=l17 lab=emitter_b}
 C {lab_pin.sym} 820 170 0 0 {name=l18 lab=tail_b}
-C {sg13g2_pr/rppd.sym} 820 300 0 0 {name=Remitter_b w=5.6e-6 l=1.07e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 300 0 0 {name=Remitter_b w=5.6e-6 l=0.678e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 270 0 0 {name=l19 lab=tail_b}
 C {lab_pin.sym} 820 330 0 0 {name=l20 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 1300 -100 0 0 {name=Cwire_x_b model=cparasitic C=8f spiceprefix=X}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 1300 170 0 0 {name=l24 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 400 460 0 0 {name=Cbypass model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 430 0 0 {name=l25 lab=tail_a}
 C {lab_pin.sym} 400 490 0 0 {name=l26 lab=tail_b}
-T {3.75 pF across the tails bypasses the 62 ohm parts for the differential signal only, so common mode keeps its full degeneration} 440 450 0 0 0.2 0.2 {}
+T {3.75 pF across the tails bypasses the 44 ohm parts for the differential signal only, so common mode keeps its full degeneration} 440 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 -120 1 0 {name=Cseries_a model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -130 -120 0 0 {name=la31 lab=in_p}
 C {lab_pin.sym} -70 -120 0 1 {name=la32 lab=base_a}
