@@ -437,3 +437,75 @@ Attempt 5: a shunt inductor across the VGA collectors, adopted
    falls to -15.1 dBm at ss_cold, though its fit there misses state 6 by 0.54 dB, so the bench
    stops and the row has no figure; either way the row fails. The noise row is still missed at
    every corner and stays pending.
+
+Attempt 6: gain moved ahead of the common-base pair, adopted
+   The dynamic-range budget of the 200 pH circuit (``make budget`` figures, commit 3b7605a,
+   extracted core) put 22.4 of the 54.8 of F - 1 at tt in Q3, Q4 and their 33 ohm swamping
+   resistors, behind only Q1's current gain, while the I/Q generator peaked at 0.20 to 0.40 of its
+   bias under the -12 dBm tone and the VGA pairs at 0.48 to 0.79. So Q1's emitter inductor Le was
+   cut, with re1 lengthened so that Le's series resistance and re1 still add to 76 ohm and Q1
+   keeps its current, and the VGA pairs' unbypassed degeneration was raised within the same 89
+   ohm, so that their transconductance follows the resistor and the drive that Le adds ahead of
+   them is taken back by a ratio. The input match was left as it was. Scratch copies of 3b7605a,
+   extracted core; noise figures are the noise bench's average, drops the compression bench's at
+   -12 dBm:
+
+   ======  ======  =====  =========  ==========  ============
+   Le, pH  R, ohm  NF tt  NF ss_hot  NF ss_cold  Drop ss_cold
+   ======  ======  =====  =========  ==========  ============
+   1100    27      17.68  20.55      17.61       0.63
+   600     27      15.51  18.86      not run     1.03
+   600     36      15.90  19.30      not run     0.70
+   600     45      16.30  19.77      16.61       0.50
+   450     45      15.31  19.02      15.70       0.64
+   ======  ======  =====  =========  ==========  ============
+
+   R is the unbypassed degeneration of each VGA side. The first row is the circuit as it stood.
+   Le alone at 600 pH pushed the VGA pairs to 0.92 of their bias at ss_cold, and 45 ohm brought
+   them back to 0.72. The last row was taken (commit e33bf35, extracted core), and every bench
+   named below ran on it with ``signoff sim``: at tt, ss_cold, ss_hot, ff_hot and ff_cold the
+   noise, budget, .sp, stability, compression, model, kick, loop, headroom, switching, rails and
+   power benches, the function bench at ss_hot, and the mismatch bench's 12 samples at tt.
+
+   ===========================================  =====  =======  ======  ======  =======
+   Figure                                       tt     ss_cold  ss_hot  ff_hot  ff_cold
+   ===========================================  =====  =======  ======  ======  =======
+   average noise figure at 79 GHz, dB, before   17.68  17.61    20.55   18.46   16.00
+   average noise figure at 79 GHz, dB, after    15.31  15.70    19.02   15.68   12.86
+   model P1dB at 79 GHz, dBm, before            -7.96  -10.13   -5.34   -4.66   -8.82
+   model P1dB at 79 GHz, dBm, after             -8.11  -10.37   -5.82   -5.05   -9.81
+   gain drop at -12 dBm, dB, after              0.38   0.64     0.25    0.20    0.53
+   average gain at 79 GHz, dB, after            5.14   1.97     0.44    6.95    7.10
+   worst S11, 76 to 81 GHz, dB, after           -12.9  -14.8    -12.7   -10.4   -10.3
+   RMS phase error at 79 GHz, deg, after        1.96   2.52     4.39    1.35    1.94
+   DR of the rows, dB Hz, before                148.4  146.3    148.1   150.9   149.3
+   DR of the rows, dB Hz, after                 150.7  148.1    149.2   153.4   151.6
+   DR bound, dB Hz, before                      150.7  147.8    149.9   154.7   152.8
+   DR bound, dB Hz, after                       152.9  149.3    150.3   157.1   155.3
+   ===========================================  =====  =======  ======  ======  =======
+
+   The "before" figures are the ``make budget`` runs of commit 3b7605a, whose gain drop was 0.38,
+   0.63, 0.23, 0.18 and 0.42 dB. The noise figure falls by 1.5 to 3.1 dB and meets the 14 dB row at
+   ff_cold; it is still missed at tt, ss_cold, ff_hot and most at ss_hot, so the row stays pending.
+   The P1dB row keeps 1.6 dB of margin at ss_cold, and the model's fit misses the circuit's S21 by
+   at most 0.27 dB (ss_hot) against the bench's 0.5. The bound rose by 0.4 to 2.5 dB, because the
+   45 ohm pair's own noise and compression both follow its resistor, so the VGAs' product n p fell
+   at every corner. The dynamic range of the rows now clears the 148.2 dB Hz that both rows need
+   at every corner but ss_cold, 0.1 dB short, and the bound clears it at every corner (149.3 dB Hz
+   at ss_cold), so what keeps the noise row out at tt, ss_hot and ff_hot is where the gain sits at
+   each corner, and at ss_cold that and 0.1 dB. The largest parts of F - 1 left are the VGAs' and
+   the I/Q generator's at ss_hot (27.9 and 26.3).
+
+   The other rows on commit e33bf35 hold at every corner run: under the -12 dBm tone every HBT's
+   VCE lies between 0.45 V (ss_hot) and 1.49 V (ff_cold, 1.45 V before), and the -30 dBm tone lies
+   within 0.031 dB of .sp; mu is 1.08; the kick bench reads 0.0017, 0.0012, 0.016, 0.0022 and
+   0.00019 at tt, ss_cold, ss_hot, ff_hot and ff_cold; the loop bench's least damping ratio is
+   0.067 at ff_cold (0.077 before) and 0.086 to 0.132 elsewhere; the headroom bench reads 0.54 to
+   1.41 V of VCE and at most 1.39 V reverse VEB; the power bench at most 62.1 mW. The function
+   bench's worst state at ss_hot lies 7.5 degrees from its step against 11.25 (10.8 before), and
+   the twelve mismatch samples at tt give a worst RMS phase error of 6.56 degrees against the
+   locked 11 (10.31 before) and a 3 sigma I/Q phase imbalance of 8.5 degrees against the 10 degree
+   target (13.7 before); switching and rails hold. The function bench at the other corners was not
+   run. The VGA degeneration fault's patch now names the 44 ohm bypassed part in its context; on a
+   patched copy the model bench at ss_cold gives -17.2 dBm with its fit within 0.39 dB, so the
+   P1dB row fails there as it must (the fault's other corners were not run).

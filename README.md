@@ -28,6 +28,8 @@ other figure comes from the transistors. Worst over the five corners unless a co
 The circuit has since gained a 200 pH inductor across the VGA collectors (commit ce2f3dc), which
 this table does not include; the design note's section VGA interstage gives its figures at every
 corner from `signoff sim` runs, and the loop bench and the small-tone row are new since that run.
+Since then Q1's emitter inductor is 450 pH and each VGA side leaves 45 ohm unbypassed (commit
+e33bf35); the failure notes, attempt 6, give its figures at every corner from `signoff sim` runs.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
