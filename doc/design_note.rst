@@ -254,17 +254,17 @@ stage current that rises less with temperature, and a gain distribution set by r
 levers that act on it, in that order.
 
 The gain distribution has since moved toward the bound (failure notes, attempt 6): Q1's emitter
-inductor is 450 pH instead of 1.1 nH, which raises Q1's current gain and divides the noise of Q3,
-Q4 and their swamping resistors, and each VGA side leaves 45 ohm of its 89 ohm unbypassed instead
-of 27, so that the pair's transconductance follows its resistor and the drive added ahead of it
-does not compress it sooner. Both are ratios, so the move holds at every corner. On commit e33bf35
-(extracted core) the average noise figure is 15.3, 15.7, 19.0, 15.7 and 12.9 dB at tt, ss_cold,
-ss_hot, ff_hot and ff_cold, the model's P1dB -8.1, -10.4, -5.8, -5.0 and -9.8 dBm, and the
-dynamic range of the rows 150.7, 148.1, 149.2, 153.4 and 151.6 dB Hz, against bounds of 152.9,
-149.3, 150.3, 157.1 and 155.3. The bound rose with the change, since the degenerated VGA pair's
-noise and compression both follow its resistor, and it now clears 148.2 dB Hz at every corner,
-ss_cold included. The noise row is met at ff_cold only; at the other corners the remaining gap is
-the gain distribution at each corner, and at ss_cold 0.1 dB of dynamic range as well.
+inductor is 450 pH instead of 1.1 nH, which raises Q1's current gain and divides the noise of Q3, Q4
+and their swamping resistors, and each VGA side leaves 45 ohm of its 89 ohm unbypassed instead of
+27, so that the pair's transconductance follows its resistor and the drive added ahead of it does
+not compress it sooner. On commit e33bf35 (extracted core) the average noise figure is 15.3, 15.7,
+19.0, 15.7 and 12.9 dB at tt, ss_cold, ss_hot, ff_hot and ff_cold, the model's P1dB -8.1, -10.4,
+-5.8, -5.0 and -9.8 dBm, and the dynamic range of the rows 150.7, 148.1, 149.2, 153.4 and 151.6 dB
+Hz, against bounds of 152.9, 149.3, 150.3, 157.1 and 155.3. The bound rose with the change, most
+through the VGAs, whose sqrt(n p) fell from 231 to 167 at tt and from 349 to 265 at ss_cold (``make
+budget`` figures of commit 3b7605a against e33bf35), and it now clears 148.2 dB Hz at every corner,
+ss_cold included. The noise row is met at ff_cold only; at the other corners what remains is where
+the gain sits at each corner, and at ss_cold 0.1 dB of dynamic range as well.
 
 VGA interstage
 --------------

@@ -488,9 +488,9 @@ Attempt 6: gain moved ahead of the common-base pair, adopted
    0.63, 0.23, 0.18 and 0.42 dB. The noise figure falls by 1.5 to 3.1 dB and meets the 14 dB row at
    ff_cold; it is still missed at tt, ss_cold, ff_hot and most at ss_hot, so the row stays pending.
    The P1dB row keeps 1.6 dB of margin at ss_cold, and the model's fit misses the circuit's S21 by
-   at most 0.27 dB (ss_hot) against the bench's 0.5. The bound rose by 0.4 to 2.5 dB, because the
-   45 ohm pair's own noise and compression both follow its resistor, so the VGAs' product n p fell
-   at every corner. The dynamic range of the rows now clears the 148.2 dB Hz that both rows need
+   at most 0.27 dB (ss_hot) against the bench's 0.5. The bound rose by 0.4 to 2.5 dB: the VGAs' sqrt(n p)
+   fell at every corner (231 to 167 at tt, 349 to 265 at ss_cold), and the I/Q generator's at all
+   but ss_hot, where it rose from 68 to 104. The dynamic range of the rows now clears the 148.2 dB Hz that both rows need
    at every corner but ss_cold, 0.1 dB short, and the bound clears it at every corner (149.3 dB Hz
    at ss_cold), so what keeps the noise row out at tt, ss_hot and ff_hot is where the gain sits at
    each corner, and at ss_cold that and 0.1 dB. The largest parts of F - 1 left are the VGAs' and
