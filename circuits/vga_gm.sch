@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 lab=gnd}
 C {sg13g2_pr/rppd.sym} 20 140 0 0 {name=Rdegeneration_a w=8e-6 l=1.115e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 110 0 0 {name=l5 lab=emitter_a}
 C {lab_pin.sym} 20 170 0 0 {name=l6 lab=tail_a}
-T {45 ohm unbypassed sets the pair's transconductance near its resistor, so the gain ahead of it can rise while the peak current stays under 0.8 of bias} 60 130 0 0 0.2 0.2 {}
+T {45 ohm unbypassed sets the pair's transconductance near its resistor, so the gain ahead of it can rise while the peak current stays near 0.8 of bias at ss_cold, as with 27 ohm} 60 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 300 0 0 {name=Remitter_a w=5.6e-6 l=0.678e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 270 0 0 {name=l7 lab=tail_a}
 C {lab_pin.sym} 20 330 0 0 {name=l8 lab=gnd}
