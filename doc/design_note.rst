@@ -411,7 +411,7 @@ Every figure in this subsection is CPU time on one thread from single-bench runs
 signoff/phasor.toml BENCH --corner CORNER -j 1``, on the extracted core, with the machine's other
 cores busy with other work, so a figure can move by a tenth from one run to the next.
 
-The kick bench strikes states 6, 8, 9, 11 and 12, one of each pair of level magnitudes (|I|, |Q|):
+The kick bench strikes states 6, 8, 9, 11 and 12, one of each pair of level magnitudes (the magnitudes of the I and Q levels):
 (2, 2), (3, 0), (3, 1), (1, 3) and (0, 3). The other eleven states repeat these with the signs
 swapped. All 16 states were run at the five corners on commit 8ddadff, and the table gives the
 worst ratio of the 16 and of the five, the state and pair it came from, and the spread between the
