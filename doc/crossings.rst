@@ -471,3 +471,10 @@ loss, because the state-averaged passband at ss_hot already peaks at 75.5 GHz, o
 its value at 79 GHz (-4.8 dB at the peak for Q = 10). A mend therefore needs about 2.5 dB more gain
 at ss_hot without more gain drop at -12 dBm at ff_cold. No such change was measured here, so the
 case stands unmended.
+
+The inductor across the VGA collectors and the gain moved ahead of the common-base pair (design
+note, section VGA interstage, and the failure notes, attempt 6) later raised the gain at ss_hot
+by about 2.8 dB at Q = 15. The sp bench at ss_hot in a scratch copy of commit 79ebb14 with
+``q_passive = 10`` then gives -2.61 dB of average gain at 79 GHz against the row's -3 dB, 5.47
+degrees of RMS phase error at 79 GHz and -11.8 dB of worst S11, so the case now holds and is no
+longer listed in ``signoff/pending``.
