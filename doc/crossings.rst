@@ -474,7 +474,7 @@ case stands unmended.
 
 The inductor across the VGA collectors and the gain moved ahead of the common-base pair (design
 note, section VGA interstage, and the failure notes, attempt 6) later raised the gain at ss_hot
-by about 2.8 dB at Q = 15. The sp bench at ss_hot in a scratch copy of commit 79ebb14 with
+to +0.44 dB at Q = 15 (sp bench, commit e33bf35). The sp bench at ss_hot in a scratch copy of commit 79ebb14 with
 ``q_passive = 10`` then gives -2.61 dB of average gain at 79 GHz against the row's -3 dB, 5.47
 degrees of RMS phase error at 79 GHz and -11.8 dB of worst S11, so the case now holds and is no
 longer listed in ``signoff/pending``.
