@@ -231,11 +231,8 @@ Results
 -------
 
 The figures come from one run of ``.ci/run`` (which runs ``signoff run`` on signoff/core.toml
-and signoff/phasor.toml) in a fresh clone of commit b9726b9, with the drawn core extracted. The
-transistor figures are the same as in the earlier runs of 7d56ab2 and ebf665f. The plots come from
-the run of b9726b9 and were made by doc/plots.py. That run had the gain matrix before its outputs
-were twisted (section Drawn core) and no inductor across the VGA collectors (design note, section
-VGA interstage); the clean-clone run of the present circuit replaces them.
+and signoff/phasor.toml) in a fresh clone of commit 79ebb14, with the drawn core extracted. The
+plots come from the same run and were made by doc/plots.py.
 
 .. list-table:: Main figures at each corner
    :header-rows: 1
@@ -247,52 +244,52 @@ VGA interstage); the clean-clone run of the present circuit replaces them.
      - ff_hot
      - ff_cold
    * - Average gain at 79 GHz, dB
-     - 3.4
-     - -0.2
-     - -1.9
-     - 5.4
-     - 5.2
+     - 5.1
+     - 2.0
+     - 0.4
+     - 6.9
+     - 7.1
    * - RMS phase error at 76 / 79 / 81 GHz, deg
-     - 5.3 / 4.1 / 4.3
-     - 6.1 / 4.1 / 4.3
-     - 7.5 / 5.7 / 5.3
-     - 3.6 / 2.8 / 3.3
-     - 3.6 / 2.4 / 2.9
+     - 3.4 / 2.0 / 3.0
+     - 4.3 / 2.5 / 3.7
+     - 5.7 / 4.4 / 4.6
+     - 2.3 / 1.4 / 2.5
+     - 2.8 / 1.9 / 2.9
    * - RMS gain error, worst 76 to 81 GHz, dB
-     - 0.56
+     - 0.53
      - 0.61
-     - 0.62
-     - 0.52
+     - 0.57
+     - 0.50
      - 0.57
    * - Worst S11, 76 to 81 GHz, dB
-     - -12.1
-     - -16.7
-     - -17.8
-     - -9.2
-     - -8.5
+     - -12.9
+     - -14.8
+     - -12.7
+     - -10.4
+     - -10.3
    * - I/Q phase imbalance at 79 GHz, deg
+     - -0.9
      - -1.7
-     - -2.5
-     - -5.4
-     - +1.7
-     - +3.3
+     - -4.8
+     - +2.4
+     - +3.7
    * - Average noise figure at 79 GHz, dB
-     - 18.5
-     - 18.8
-     - 21.7
+     - 15.3
+     - 15.7
      - 19.0
-     - 16.5
+     - 15.7
+     - 12.9
    * - Function: worst state phase error / worst drift between windows, deg
-     - 6.8 / 0.04
-     - 7.2 / 0.05
-     - 9.9 / 0.16
-     - 5.1 / 0.04
-     - 5.1 / 0.02
+     - 3.5 / 0.03
+     - 4.5 / 0.05
+     - 7.5 / 0.17
+     - 2.5 / 0.03
+     - 3.8 / 0.03
    * - Highest / lowest HBT VCE, no tone, V
      - 1.30 / 0.74
      - 1.34 / 0.81
      - 1.38 / 0.54
-     - 1.41 / 0.62
+     - 1.41 / 0.63
      - 1.38 / 0.81
    * - Highest reverse VEB, V
      - 1.12
@@ -303,30 +300,36 @@ VGA interstage); the clean-clone run of the present circuit replaces them.
    * - Rail loop phase margin, least, deg
      - 60.7
      - 66.1
-     - 72.8
+     - 72.9
      - 55.8
      - 59.8
    * - Input P1dB at 79 GHz, average of 16 states, on the model, dBm
-     - -7.9
-     - -9.6
-     - -4.8
+     - -8.1
+     - -10.4
+     - -5.8
      - -5.0
-     - -9.1
+     - -9.8
    * - Model against circuit, RMS phase error at 79 GHz, deg
-     - 0.80
-     - 0.95
-     - 1.11
-     - 0.45
-     - 0.19
+     - 0.32
+     - 0.47
+     - 0.64
+     - 0.14
+     - 0.21
+   * - VGA loop, least damping ratio, 1 to 200 GHz
+     - 0.093
+     - 0.098
+     - 0.132
+     - 0.086
+     - 0.067
 
 Edwards-Sinsky mu is at least 1.08 from 1 to 200 GHz in every state at every corner, least at
 1 GHz. Mu at the ports cannot see a loop inside the chain, so the loop bench drives the VGA bases
 and collectors from inside the circuit; its least damped resonance, the VGA input's differential
-mode at 87 to 97 GHz, has a damping ratio of 0.077 at ff_cold to 0.148 at ss_hot against a project
-row of 0.03 (loop bench on commit ce2f3dc, extracted core). The noise row (14 dB) is missed at
-every corner and stays in signoff/pending; the design note gives the analysis. The gain at ss_hot has 1.1 dB of margin to the row; on the earlier
-circuit of doc/crossings.rst it fell to -5.5 dB there with the lumped passives at Q = 10 instead of
-15, which was not run again.
+mode at 87 to 97 GHz, has a damping ratio of 0.067 at ff_cold to 0.132 at ss_hot against a project
+row of 0.03. The noise row (14 dB) is met at ff_cold only and stays in signoff/pending; the design
+note gives the analysis and the dynamic-range budget. The gain at ss_hot has 3.4 dB of margin to
+the row, and with the lumped passives at Q = 10 instead of 15 it is -2.6 dB there, inside the row
+(doc/crossings.rst).
 
 .. image:: constellation.png
 
@@ -340,16 +343,16 @@ available, in state 0 and in the state of highest .sp gain, and reads the gain a
 last 0.35 ns of a 1 ns run, integrated by trap at 0.2 ps. The drop between the two is held to
 0.7 dB by a project row, the transistors' side of the model's P1dB row. The bench also prints
 each stage's peak signal current against its bias and every HBT's highest and lowest VCE under
-the -12 dBm tone. Its -30 dBm tone gain agrees with .sp within 0.040 dB at every corner (commit
-ce2f3dc, extracted core), and a project row holds it within 0.3 dB, since a larger error points
+the -12 dBm tone. Its -30 dBm tone gain agrees with .sp within 0.031 dB at every corner, and a
+project row holds it within 0.3 dB, since a larger error points
 to an oscillation or a bias shift that the ports do not show. The
 bias rails and their slow loops are held by their bypass capacitors over the 1 ns run, so any
 shift they would make under a longer tone is not in these figures.
 
 The input P1dB row is judged on the model, whose every stage compresses as a tanh with its knee
 fitted at that corner to stepped tones of the whole circuit (doc/model.rst). The model's average
-P1dB at 79 GHz is -9.6 dBm at ss_cold and -4.8 dBm at ss_hot against the row of -12 dBm, and its
-drop at -12 dBm in state 0 is within 0.04 dB of the circuit's at every corner. ``make p1db`` sweeps
+P1dB at 79 GHz is -10.4 dBm at ss_cold and -5.8 dBm at ss_hot against the row of -12 dBm, and its
+drop at -12 dBm is within 0.16 dB of the circuit's in both tone states at every corner. ``make p1db`` sweeps
 the model across 76 to 81 GHz (doc/p1db.rst). The plot gives the model's gain, averaged over the
 16 states, against input power at each corner, from the model bench of the run above.
 
@@ -365,39 +368,40 @@ the model across 76 to 81 GHz (doc/p1db.rst). The plot gives the model's gain, a
      - ff_hot
      - ff_cold
    * - Gain drop at -12 dBm, worst state, dB
-     - 0.39
-     - 0.58
+     - 0.38
+     - 0.64
+     - 0.25
      - 0.20
-     - 0.20
-     - 0.47
+     - 0.53
    * - Peak ratio: Q1 / Q3 / Q4
-     - 0.20 / 0.28 / 0.29
-     - 0.27 / 0.38 / 0.39
-     - 0.17 / 0.23 / 0.24
-     - 0.13 / 0.20 / 0.20
-     - 0.22 / 0.34 / 0.32
+     - 0.45 / 0.41 / 0.42
+     - 0.61 / 0.53 / 0.55
+     - 0.37 / 0.32 / 0.33
+     - 0.31 / 0.30 / 0.30
+     - 0.53 / 0.52 / 0.50
    * - Peak ratio: VGA CE pairs, I / Q
-     - 0.60 / 0.61
-     - 0.73 / 0.75
-     - 0.45 / 0.47
-     - 0.46 / 0.47
-     - 0.69 / 0.69
+     - 0.65 / 0.67
+     - 0.79 / 0.81
+     - 0.49 / 0.50
+     - 0.50 / 0.51
+     - 0.79 / 0.79
    * - Peak ratio: buffer input / cascode
-     - 0.48 / 0.46
-     - 0.48 / 0.45
-     - 0.26 / 0.24
-     - 0.40 / 0.40
-     - 0.64 / 0.64
+     - 0.56 / 0.55
+     - 0.59 / 0.55
+     - 0.33 / 0.30
+     - 0.47 / 0.47
+     - 0.78 / 0.78
    * - Highest / lowest VCE under the tone, V
-     - 1.34 / 0.67
-     - 1.34 / 0.62
-     - 1.40 / 0.45
-     - 1.45 / 0.62
-     - 1.43 / 0.78
+     - 1.35 / 0.65
+     - 1.34 / 0.68
+     - 1.42 / 0.45
+     - 1.46 / 0.56
+     - 1.49 / 0.70
 
-The VGA CE pairs compress first at every corner. Under the tone every HBT stays between 0.45 V
-(Q1 at ss_hot) and 1.45 V (a matrix unit at ff_hot), so both project rows are met; the failure
-notes give the changes that brought them in. The highest-gain state is state 2 at tt and the slow
+The VGA CE pairs compress first at every corner; at ff_cold the buffer comes within 0.02 of
+them. Under the tone every HBT stays between 0.45 V (a Q-side VGA CE unit at ss_hot) and 1.49 V
+(a buffer cascode device at ff_cold, 8 mV under the limit), so both project rows are met; the
+failure notes give the changes that brought them in. The highest-gain state is state 2 at tt and the slow
 corners and state 6 at the fast ones.
 
 Supply current
@@ -436,10 +440,11 @@ Noise
 
 The noise bench runs .noise at 79 GHz in each state against a 290 K source, with noiseless port
 terminations, and prints each device's share of the output noise. In state 0 at tt, in the run
-above, the largest shares are Q3 (17 %), Q4 (10 %), the four CE units of the I-side VGA (4.5 %
-each), the swamping resistors (4 % each) and the VGA's degeneration resistors (3 % each). The poly
+above, the largest shares are Q3 (16 %), Q4 (8.5 %), the four CE units of the I-side VGA (4.8 %
+each), the VGA's degeneration resistors (4.4 % each), Q3's swamping resistor (4.0 %), the
+buffer's input pair (3.6 % each) and Q1 (3.5 %). The poly
 resistors make noise in .noise (their shares are printed with the rest). The row of 14 dB is
-missed at every corner and is listed in signoff/pending with its best figure; the design note
+met at ff_cold only and is listed in signoff/pending with its best figure; the design note
 gives each block's part of the noise at every corner and the analysis of noise against
 compression. The plot gives each state's noise figure at every corner from the noise bench of the
 run above (doc/plots.py).
@@ -456,20 +461,21 @@ output phase is read over two whole periods after 0.14 ns of settling. The run i
 at a relative tolerance of 1e-3, with a step pacer that holds about 50 points a period while a
 window is read; each state's gain and phase then agree with the sp bench within 0.11 dB and 0.32
 degree at tt, ss_cold and ff_hot (doc/transient_accuracy.rst). In the run above, at tt, it took
-41,461 time points and 538 s of analysis on one thread, with eight simulations sharing the
+42,017 time points and 133 s of analysis on one thread, with eight simulations sharing the
 machine's eight cores.
 
 Mismatch
 --------
 
 Twelve fixed-seed mismatch samples at tt, in the run above, gave RMS phase errors at 79 GHz of
-2.5 to 9.0 degrees (the row allows 11) and an I/Q phase imbalance between -12.1 and +9.1 degrees
-at 3 sigma about its mean of -1.5 degrees. A one-sigma sensitivity run on the schematic of the
+1.8 to 6.6 degrees (the row allows 11) and an I/Q phase imbalance between -9.2 and +7.7 degrees
+at 3 sigma about its mean of -0.75 degrees. A one-sigma sensitivity run on the schematic of the
 first cut found the kit's HBT area mismatch of the VGA CE pairs dominant (4.4 and 4.6 degrees of
 the imbalance's 6.6 degree sigma), with Q3 and Q4 next (1.3 and 1.0 degrees). Each side of a
 VGA pair is now two Nx = 1 units behind a 25 fF series capacitor, which took the 3 sigma from
-16.3 to 10.6 degrees; doc/mismatch.rst has the tables and the attempts. The targets of a 3 sigma
-under 10 degrees and every sample under 6 degrees are not met and are listed in
+16.3 to 10.6 degrees; doc/mismatch.rst has the tables and the attempts. With the later gain
+moves (failure notes, attempt 6) the 3 sigma is 8.5 degrees, inside the target of 10, while the
+worst sample's 6.6 degrees misses the target of every sample under 6 degrees, which is listed in
 signoff/pending.
 
 The kit's HBT mismatch leaves beta alone, yet a unit's current follows beta through the drop
@@ -477,7 +483,7 @@ across R_u. By hand: a unit's base sits Ib R_u below vb_mx, and R_u / beta (abou
 acts as base-side degeneration against re of about 74 ohm, so a beta error of
 epsilon moves the unit's current by about 0.64 epsilon. With an assumed 3 % sigma of beta between
 units (the kit gives no figure), a group's weight moves by about 2 %, and the RMS phase error by
-about 0.4 degree, small beside the 9.0 degrees of the area mismatch above. This is an estimate,
+about 0.4 degree, small beside the 6.6 degrees of the area mismatch above. This is an estimate,
 not a simulation.
 
 Drawn core

@@ -20,56 +20,54 @@ iref --> bias --> mirrors and regulated rails        beam_reg --> off_i[8:0], of
 ## Results
 
 Every figure comes from one run of `.ci/run` (`make check`, so `signoff run` on
-`signoff/core.toml` and `signoff/phasor.toml`) in a fresh clone of commit b9726b9, with iq_core
+`signoff/core.toml` and `signoff/phasor.toml`) in a fresh clone of commit 79ebb14, with iq_core
 and vga_matrix extracted from the drawn core (capacitance only), the other leaves from their
 xschem schematics, SPICE upper levels and lumped passives with Q = 15. The input P1dB and the
 model's agreement come from the Verilog-A model, fitted at each corner in the same run; every
 other figure comes from the transistors. Worst over the five corners unless a corner is named.
-The circuit has since gained a 200 pH inductor across the VGA collectors (commit ce2f3dc), which
-this table does not include; the design note's section VGA interstage gives its figures at every
-corner from `signoff sim` runs, and the loop bench and the small-tone row are new since that run.
-Since then Q1's emitter inductor is 450 pH and each VGA side leaves 45 ohm unbypassed (commit
-e33bf35); the failure notes, attempt 6, give its figures at every corner from `signoff sim` runs.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Average gain at 79 GHz | at least -3 dB | -1.9 dB (+3.4 dB at tt, +5.4 dB at ff_hot) | ss_hot | met |
-| RMS phase error at 76 / 79 / 81 GHz | at most 11 deg | 7.5 / 5.7 / 5.3 deg | ss_hot | met |
-| RMS gain error, 76 to 81 GHz | at most 2 dB | 0.62 dB | ss_hot | met |
-| S11, 76 to 81 GHz, every state | at most -7 dB | -8.5 dB (-12.1 dB at tt) | ff_cold | met |
-| Average noise figure at 79 GHz | at most 14 dB | 21.7 dB (18.5 dB at tt) | ss_hot | missed, listed |
-| Input P1dB at 79 GHz, average of 16 states, on the model | at least -12 dBm | -9.6 dBm (-7.9 dBm at tt) | ss_cold | met |
-| Model against extracted circuit, RMS phase error at 79 GHz | at most 2 deg | 1.11 deg | ss_hot | met |
-| Gain drop at -12 dBm against -30 dBm, 79 GHz (project row) | at most 0.7 dB | 0.58 dB | ss_cold | met |
-| Highest / lowest HBT VCE under the -12 dBm tone (project rows) | 1.5 V / 0.4 V | 1.45 V / 0.45 V | ff_hot / ss_hot | met |
-| Power at tt | at most 80 mW | 39.2 mW (15.7 mA from 2.5 V) | tt | met |
+| Average gain at 79 GHz | at least -3 dB | +0.4 dB (+5.1 dB at tt, +7.1 dB at ff_cold) | ss_hot | met |
+| RMS phase error at 76 / 79 / 81 GHz | at most 11 deg | 5.7 / 4.4 / 4.6 deg | ss_hot | met |
+| RMS gain error, 76 to 81 GHz | at most 2 dB | 0.61 dB | ss_cold | met |
+| S11, 76 to 81 GHz, every state | at most -7 dB | -10.3 dB (-12.9 dB at tt) | ff_cold | met |
+| Average noise figure at 79 GHz | at most 14 dB | 19.0 dB (15.3 dB at tt, 12.9 dB at ff_cold) | ss_hot | missed, listed |
+| Input P1dB at 79 GHz, average of 16 states, on the model | at least -12 dBm | -10.4 dBm (-8.1 dBm at tt) | ss_cold | met |
+| Model against extracted circuit, RMS phase error at 79 GHz | at most 2 deg | 0.64 deg | ss_hot | met |
+| Gain drop at -12 dBm against -30 dBm, 79 GHz (project row) | at most 0.7 dB | 0.64 dB | ss_cold | met |
+| Gain of the -30 dBm tone against .sp (project row) | at most 0.3 dB | 0.031 dB | ff_hot | met |
+| Highest / lowest HBT VCE under the -12 dBm tone (project rows) | 1.5 V / 0.4 V | 1.49 V / 0.45 V | ff_cold / ss_hot | met |
+| Power at tt | at most 80 mW | 39.3 mW (15.7 mA from 2.5 V) | tt | met |
 | Highest / lowest HBT VCE, no tone | 1.5 V / 0.4 V | 1.41 V / 0.54 V | ff_hot / ss_hot | met |
 | Highest reverse VEB (project row) | at most 1.6 V | 1.39 V | ff_cold | met |
 | Edwards-Sinsky mu, 1 to 200 GHz | at least 1 | 1.08, at 1 GHz | every corner | met |
+| VGA loop damping, 1 to 200 GHz (project row) | at least 0.03 | 0.067 | ff_cold | met |
 | Rail loop phase margin, six loops | at least 45 deg | 55.8 deg | ff_hot | met |
-| Function, 16 states through the beam register | at most 11.25 deg | 6.8 deg at tt, 9.9 deg worst | ss_hot | met |
-| RMS phase error at 79 GHz, 12 mismatch samples | at most 11 deg | 9.0 deg | tt | met |
+| Function, 16 states through the beam register | at most 11.25 deg | 3.5 deg at tt, 7.5 deg worst | ss_hot | met |
+| RMS phase error at 79 GHz, 12 mismatch samples | at most 11 deg | 6.6 deg | tt | met |
 | Beam register bench, states checked, unknowns after reset | 0, 16, 0 | 0, 16, 0 | RTL | met |
 | Beam register flow: routing violations, setup / hold slack, 5 % derate | 0, at least 0 ns | 0; 5.30 / 0.121 ns slow, 6.17 / 0.120 ns fast | slow, fast | met |
-| Switching 0, 8, 0, 4: unit VCE bound / CE VCE (project rows) | 1.5 V / 0.4 V | 1.41 V / 0.74 V | ff_hot / ss_hot | met |
-| Kick ringing left after 0.7 ns (project row) | at most 0.5 | 0.02 | ss_hot | met |
-| Drawn core: DRC, LVS, RMS phase error at 79 GHz, RMS gain error (core.toml) | 0, match, 11 deg, 2 dB | 0, match, 5.7 deg, 0.62 dB | ss_hot | met |
-| Stretch: RMS phase error at 79 GHz, tt | at most 6 deg | 4.1 deg | tt | met |
-| Stretch: noise figure, tt | at most 11 dB | 18.5 dB | tt | missed |
-| Stretch: I/Q phase imbalance under mismatch, 3 sigma (target 10 deg) | no limit | 10.6 deg | tt | target missed, listed |
+| Switching 0, 8, 0, 4: unit VCE bound / CE VCE (project rows) | 1.5 V / 0.4 V | 1.42 V / 0.74 V | ff_hot / ss_hot | met |
+| Kick ringing left after 0.7 ns (project row) | at most 0.5 | 0.016 | ss_hot | met |
+| Drawn core: DRC, LVS, RMS phase error at 79 GHz, RMS gain error (core.toml) | 0, match, 11 deg, 2 dB | 0, match, 4.4 deg, 0.61 dB | ss_hot, ss_cold | met |
+| Stretch: RMS phase error at 79 GHz, tt | at most 6 deg | 2.0 deg | tt | met |
+| Stretch: noise figure, tt | at most 11 dB | 15.3 dB | tt | missed |
+| Stretch: I/Q phase imbalance under mismatch, 3 sigma (target 10 deg) | no limit | 8.5 deg about a mean of -0.75 deg | tt | target met |
 
-That run gave SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the phase shifter (31 of 32
-spec items met; the noise row, the one miss, is listed in `signoff/pending`; the three planted
-faults, in the Q balun, the VGA's degeneration and the beam register's break phase, all caught),
-exit 0, in 31 minutes 58 s on 8 cores. That is over the 30-minute aim and is listed in
-`signoff/pending`: the model bench adds about 2.5 minutes a corner and its planted fault reruns
-it at every corner. The clean-clone run of ebf665f, before the model and the flow, took 20 minutes
-34 s, after the benches with static bits came to hold the off lines through resistors and the
-function and mismatch benches moved to the KLU solver (design note, section Benches); the earlier
-runs of 7d56ab2 and 29adb04 gave the same transistor figures in 36 minutes 50 s and 42 minutes 58 s. The datasheet (doc/datasheet.rst) has every figure at every corner,
-the design note (doc/design_note.rst) the gain, noise and compression of each block and the
-analysis of noise against compression, and the failure notes (doc/failures.rst) the attempts
-behind them.
+That run gave SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the phase shifter (33 of 34
+spec items met; the noise row, the one miss, is listed in `signoff/pending` with six recorded
+attempts; the three planted faults, in the Q balun, the VGA's degeneration and the beam register's
+break phase, all caught), exit 0, in 12 minutes 1 s on 8 cores and 66 CPU-minutes. The noise
+figure holds at ff_cold only. By the dynamic-range budget (design note, and the failure notes'
+attempt 6) the best gain distribution at each corner would reach the 148.2 dB Hz at which both
+the noise and the P1dB rows hold with no margin at every corner, and the row figures themselves
+reach it at every corner but ss_cold, 0.1 dB short; no one distribution set by ratios places the
+gain at its best at every corner. The
+worst mismatch sample's RMS phase error, 6.6 degrees, is over the project's 6-degree target and
+stays listed. The datasheet (doc/datasheet.rst) has every figure at every corner, the design
+note (doc/design_note.rst) the gain, noise and compression of each block, the dynamic-range budget
+and the VGA interstage, and the failure notes (doc/failures.rst) the attempts behind them.
 
 ## Set-up
 
@@ -103,47 +101,41 @@ everything that failed is listed in `signoff/pending`, each row with its reason.
 
 ## CI time
 
-`.ci/run` installs what it uses, the Debian packages where missing (make, patch, git, perl and
-time) and the Python packages, checks the tools that come with the machine, runs `make check`, and
+`.ci/run` installs what it uses (the Debian packages make, patch, git, perl and time where missing,
+and the Python packages), checks the tools that come with the machine, runs `make check`, and
 prints its wall time and its CPU time, its children's user and system time included, at the end
 of every run, whatever its exit status.
 
-A run of `make check` simulates each bench below at the five corners, the mismatch bench's 12
-samples at tt, the model bench again at five corners for the VGA degeneration fault, and the .sp
-bench again at five corners for the Q balun fault and for `signoff/core.toml`; the logic bench and
-the flow run once. CPU time of one bench at one corner, in seconds, from single-bench runs
-`signoff sim signoff/phasor.toml BENCH --corner CORNER -j 1` on the extracted core, on this machine
-with other work on its other cores. The kick, .sp, stability, noise and model benches were run on
-commit d8538ba, the mismatch bench on 9351c48, whose decks differ from it in comments only, and the
-others, whose decks neither changed, on commit 8ddadff.
+The clean-clone run of commit 79ebb14 took 12 minutes 1 s on 8 cores and 66 CPU-minutes (3969 s). A run of
+`make check` simulates each bench below at the five corners, the mismatch bench's 12 samples at
+tt, the model bench again at five corners for the VGA degeneration fault, and the .sp bench again
+at five corners for the Q balun fault and for `signoff/core.toml`; the logic bench and the flow
+run once. signoff's report gives each check's wall time only, so the CPU time of each bench comes
+from single-bench runs of `signoff sim signoff/phasor.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 4`
+in a clean clone of commit 8986e77, timed with their ngspice runs by `/usr/bin/time`, with other
+work on the machine. That commit has the circuit before the failure notes' attempt 6, which
+changed two component values and no bench.
 
-| Bench | tt | ss_hot | Runs in CI |
-|---|---|---|---|
-| function | 206 | 219 | 5 |
-| compression | 126 | 143 | 5 |
-| kick | 80 | 93 | 5 |
-| model | 68 | 94 | 10 |
-| headroom | 32 | 43 | 5 |
-| switching | 30 | 35 | 5 |
-| noise | 26 | 34 | 5 |
-| stab | 24 | 37 | 5 |
-| sp | 27 | 31 | 15 |
-| rails | 20 | 17 | 5 |
-| power | 5 | 6 | 5 |
-| budget | 5 | 5 | 5 |
-| mismatch, a sample | 88 | - | 12 |
-| logic | 0.1 | - | 1 |
-| flow | 120 | - | 1 |
+| Bench | CPU, five corners, s | Runs in CI, corners |
+|---|---|---|
+| function | 654 | 5 |
+| compression | 433 | 5 |
+| kick | 318 | 5 |
+| loop | 273 | 5 |
+| model | 266 | 10 (5 and the VGA degeneration fault's 5) |
+| headroom | 135 | 5 |
+| switching | 97 | 5 |
+| rails | 90 | 5 |
+| sp | 81 | 15 (phasor, core and the Q balun fault) |
+| stab | 79 | 5 |
+| noise | 74 | 5 |
+| power | 13 | 5 |
+| mismatch, 12 samples at tt | 730 | 1 |
 
-With the kick, .sp, stability, noise and model benches at all five corners as run, the others at
-the mean of tt and ss_hot, and the mismatch bench's 12 samples as run (1058 s), these add up to
-about 92 CPU-minutes (simulations 89, flow 2, build and pytest 0.4, the core's DRC and LVS 0.4,
-from `signoff run signoff/core.toml --only drc,lvs`); the extractions and the crossed-collectors
-fault were not measured. The same sum before this change gives about 115, in which the kick bench
-took 1667 s for its five corners and two mismatch samples 203 s. The clean-clone run of b9726b9
-took 174 to 191 CPU-minutes, so a clean-clone run now would take about 140 to 155, over the 120
-aimed at; the function, mismatch, model (twice, with its fault) and compression benches take 70 %
-of it. These are single-bench figures: a clean-clone run of `.ci/run` will replace them.
+The flow takes about 120 CPU-s and the logic bench 0.1 s; the build, the extraction and the tests
+take under a minute. Added up with each run counted as often as CI runs it, the benches come to
+about 61 CPU-minutes; the rest of the clean-clone figure is signoff's own work around the runs
+and the cost of eight simulations at once.
 
 ## Layout of the project
 
