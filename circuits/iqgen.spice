@@ -21,7 +21,8 @@ xcb2 b2 gnd cap_cmim w=16e-6 l=16e-6
 * emitter degeneration
 * le 450 pH gives the input its real part without a resistor in the signal path, so q1 adds little noise.
 * it sets q1's current gain, which divides the noise of the cb pair and its swamping resistors; the vga's
-* unbypassed degeneration takes the drive back, so the vga pairs compress no sooner than with 1.1 nH
+* larger unbypassed degeneration takes most of the added drive back, so the chain still drops under 0.7 dB
+* at -12 dBm at every corner
 xle e1 tail1 ind l=450p
 * re1 is 61 ohm (7.2 um by 1.426 um) because le carries 15 ohm of series resistance, so q1 runs at the
 * 2.0 mA of q2 and both cb emitters see the same impedance. the emitter sits at 0.15 V, low enough

@@ -381,7 +381,10 @@ degrees in state 13 on the circuit with the 200 pH inductor (commit ce2f3dc), an
 before the inductor: each crossed destination then added 1.6 to 3.2 degrees at ss_hot, and state
 8 read 2.7 degrees where it now reads 0.15. The twist left the I/Q lag as the term that sets the
 row, so a change that moves the gain of one path against the other at ss_hot moves this row
-first.
+first. The clean-clone run of commit 79ebb14, after the failure notes' attempt 6, reads
+the same pattern with a smaller lag: the I/Q phase imbalance at ss_hot is -4.75 degrees, states
+4 and 12 lie 4.7 and 4.9 degrees from their steps, and states 13 and 5, at 7.5 and 7.4 degrees,
+still set the row (function and sp benches, extracted core).
 
 Benches
 -------

@@ -290,7 +290,19 @@ CI over 30 minutes with the model
    The clean-clone run of b9726b9 took 31 minutes 58 s against the 30-minute aim, where the run of
    ebf665f had taken 20 minutes 34 s. The model bench takes 2 to 3.5 minutes a corner, and signoff
    runs each planted fault's five corners two at a time, so the model fault alone takes 7 minutes
-   after the spec rows. Open, and listed in signoff/pending.
+   after the spec rows. The kick bench now strikes five states that gave the same worst ratio as
+   all sixteen at every corner, and the static benches set their bits without a reset (design
+   note, section Bench time). The clean-clone run of 79ebb14 took 12 minutes 1 s on 8 cores and 66
+   CPU-minutes, so the row left signoff/pending.
+
+Mismatch drivers moved off the off lines
+   A mismatch sample takes about 60 to 90 s of CPU, almost all of it in the operating points of
+   its 16 states, because dynamic gmin stepping fails with the buf_2 drivers in the circuit. A
+   scratch copy of commit bef39c9 kept the 18 drivers first in the deck, so that every device kept
+   its mismatch draw, but drove 5 fF loads with them and held the off lines through 680 ohm from
+   the static bits. Two samples at tt gave the same figures to five digits (4.2509 and 3.157
+   degrees) and took 210 s of CPU against 186 s for the bench as it stands: the drivers' own
+   operating point, not their load on the switches, is what costs. The bench was left as it is.
 
 Flow synthesis stopped at the decode functions
    The first run of flow/run.sh failed in synthesis: Yosys's own SystemVerilog reader stopped with a
@@ -506,6 +518,7 @@ Attempt 6: gain moved ahead of the common-base pair, adopted
    the twelve mismatch samples at tt give a worst RMS phase error of 6.56 degrees against the
    locked 11 (10.31 before) and a 3 sigma I/Q phase imbalance of 8.5 degrees against the 10 degree
    target (13.7 before); switching and rails hold. The function bench at the other corners was not
-   run. The VGA degeneration fault's patch now names the 44 ohm bypassed part in its context; on a
+   run on that commit; the clean-clone run of 79ebb14 ran every bench at every corner and read
+   the function row at 2.5 to 7.5 degrees. The VGA degeneration fault's patch now names the 44 ohm bypassed part in its context; on a
    patched copy the model bench at ss_cold gives -17.2 dBm with its fit within 0.39 dB, so the
    P1dB row fails there as it must (the fault's other corners were not run).
