@@ -11,7 +11,7 @@ vlogic_supply vlogic 0 {vlogic}
 ireference 0 iref 50u
 rreference iref 0 1meg
 
-xdut rfin rfout iref
+xdut rfin rfout iref pd
 + off_i0 off_i1 off_i2 off_i3 off_i4 off_i5 off_i6 off_i7 off_i8
 + off_q0 off_q1 off_q2 off_q3 off_q4 off_q5 off_q6 off_q7 off_q8
 + vcc 0 phasor

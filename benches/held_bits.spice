@@ -19,3 +19,4 @@ rhold_q5 off_q5 bit_q5 680
 rhold_q6 off_q6 bit_q6 680
 rhold_q7 off_q7 bit_q7 680
 rhold_q8 off_q8 bit_q8 680
+rhold_pd pd bit_pd 680

@@ -26,3 +26,6 @@ vbit_q5 bit_q5 0 {vlogic*off_d(level_q(state), 1)}
 vbit_q6 bit_q6 0 {vlogic*off_p(level_q(state), 2)}
 vbit_q7 bit_q7 0 {vlogic*off_n(level_q(state), 2)}
 vbit_q8 bit_q8 0 {vlogic*off_d(level_q(state), 2)}
+
+* awake: standby low
+vbit_pd bit_pd 0 0

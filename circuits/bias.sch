@@ -22,6 +22,8 @@ C {iopin.sym} -600 -320 0 0 {name=p8 lab=vcc}
 C {lab_pin.sym} -600 -320 0 0 {name=l8 sig_type=std_logic lab=vcc}
 C {iopin.sym} -600 -280 0 0 {name=p9 lab=gnd}
 C {lab_pin.sym} -600 -280 0 0 {name=l9 sig_type=std_logic lab=gnd}
+C {iopin.sym} -600 -240 0 0 {name=p10 lab=pd}
+C {lab_pin.sym} -600 -240 0 0 {name=l912 sig_type=std_logic lab=pd}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l10 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=iref}
@@ -500,3 +502,9 @@ C {sg13g2_pr/cap_cmim.sym} 2800 3200 0 0 {name=CC_buf model=cap_cmim w=18.2e-6 l
 C {lab_pin.sym} 2800 3170 0 0 {name=l910 sig_type=std_logic lab=follow_buf}
 C {lab_pin.sym} 2800 3230 0 0 {name=l911 sig_type=std_logic lab=gnd}
 T {0.5 pF makes the follower's base the dominant pole: 80 deg of margin near 40 MHz, where the rail's own pole left 19 to 37 deg} 2840 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3600 0 0 {name=MPD_ref model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=0.87p ad=0.87p ps=8.44u pd=8.44u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 3570 0 0 {name=l913 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 3630 0 0 {name=l914 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 3600 0 0 {name=l915 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -20 3600 0 0 {name=l916 sig_type=std_logic lab=pd}
+T {standby: takes the whole reference current to ground with 1.08 V on its gate} 40 3580 0 0 0.2 0.2 {}

@@ -7,15 +7,18 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -20 100 -20 {}
+L 4 -100 -60 100 -60 {}
 L 4 -100 240 100 240 {}
-L 4 -100 -20 -100 240 {}
-L 4 100 -20 100 240 {}
-T {@symname} -40 -45 0 0 0.3 0.3 {}
-T {@name} 110 -45 0 0 0.2 0.2 {}
+L 4 -100 -60 -100 240 {}
+L 4 100 -60 100 240 {}
+T {@symname} -40 -85 0 0 0.3 0.3 {}
+T {@name} 110 -85 0 0 0.2 0.2 {}
 B 5 -162.5 -2.5 -157.5 2.5 {name=iref dir=inout}
 L 7 -160 0 -100 0 {}
 T {iref} -95 -6 0 0 0.2 0.2 {}
+B 5 -162.5 -42.5 -157.5 -37.5 {name=pd dir=inout}
+L 7 -160 -40 -100 -40 {}
+T {pd} -95 -46 0 0 0.2 0.2 {}
 B 5 157.5 -2.5 162.5 2.5 {name=vb_ce dir=inout}
 L 7 100 0 160 0 {}
 T {vb_ce} 95 -6 0 1 0.2 0.2 {}

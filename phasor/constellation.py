@@ -1,6 +1,6 @@
 import numpy as np
 
-from phasor.decode import STATES, requested_phase
+from phasor.decode import STATES
 
 
 def wrap_degrees(value):
@@ -8,34 +8,38 @@ def wrap_degrees(value):
 
 
 class Constellation:
-    """S21 of the 16 states on a common frequency grid.
+    """S21 of the 16 states, or of the 32 fine states, on a common frequency grid.
 
-    s21 is shaped (16, frequencies) and s11 likewise. Every figure follows the architecture's
+    s21 is shaped (states, frequencies) and s11 likewise. Every figure follows the architecture's
     definitions: phases relative to state 0, errors wrapped to +-180 degrees, RMS phase error over
-    states 1 to 15, average gain as the mean of the gains in dB, and RMS gain error as their
+    every state but state 0, average gain as the mean of the gains in dB, and RMS gain error as their
     standard deviation about that mean.
     """
 
-    def __init__(self, frequency, s21, s11=None):
+    def __init__(self, frequency, s21, s11=None, states=STATES):
         self.frequency = np.asarray(frequency, dtype=float)
         self.s21 = np.asarray(s21, dtype=complex)
         self.s11 = None if s11 is None else np.asarray(s11, dtype=complex)
-        if self.s21.ndim != 2 or self.s21.shape[0] != STATES:
-            raise ValueError(f"expected {STATES} states of S21, got shape {self.s21.shape}")
+        if states not in (16, 32):
+            raise ValueError(f"a constellation has 16 or 32 states, not {states}")
+        self.states = states
+        self.step = 360.0 / states
+        if self.s21.ndim != 2 or self.s21.shape[0] != states:
+            raise ValueError(f"expected {states} states of S21, got shape {self.s21.shape}")
         if self.s21.shape[1] != self.frequency.size:
             raise ValueError("S21 and the frequency grid differ in length")
         if self.s11 is not None and self.s11.shape != self.s21.shape:
             raise ValueError("S11 and S21 differ in shape")
 
     @classmethod
-    def from_networks(cls, networks):
+    def from_networks(cls, networks, states=STATES):
         frequency = networks[0].f
         for network in networks[1:]:
             if network.f.shape != frequency.shape or not np.allclose(network.f, frequency):
                 raise ValueError("the states were simulated on different frequency grids")
         s21 = np.array([network.s[:, 1, 0] for network in networks])
         s11 = np.array([network.s[:, 0, 0] for network in networks])
-        return cls(frequency, s21, s11)
+        return cls(frequency, s21, s11, states)
 
     def index(self, frequency):
         position = int(np.argmin(np.abs(self.frequency - frequency)))
@@ -57,7 +61,7 @@ class Constellation:
         return wrap_degrees(np.angle(column / column[0], deg=True)) % 360.0
 
     def phase_error(self, frequency):
-        requested = np.array([requested_phase(state) for state in range(STATES)])
+        requested = self.step * np.arange(self.states)
         return wrap_degrees(self.relative_phase(frequency) - requested)
 
     def rms_phase_error(self, frequency):
@@ -78,9 +82,10 @@ class Constellation:
         return float(np.max(20.0 * np.log10(np.abs(self.s11[:, self.band(low, high)]))))
 
     def iq_axes(self, frequency):
-        """The I and Q axes from the states that weight one path alone (0 and 8, 4 and 12)."""
+        """The I and Q axes from the states that weight one path alone (0 and 8, 4 and 12 of 16)."""
         column = self.s21[:, self.index(frequency)]
-        return (column[0] - column[8]) / 2.0, (column[4] - column[12]) / 2.0
+        quarter = self.states // 4
+        return (column[0] - column[2 * quarter]) / 2.0, (column[quarter] - column[3 * quarter]) / 2.0
 
     def iq_phase_imbalance(self, frequency):
         in_phase, quadrature = self.iq_axes(frequency)

@@ -130,7 +130,7 @@ if __name__ == "__main__":
     if len(sys.argv) < 3:
         raise SystemExit("usage: python3 -m phasor.netlist OUTPUT SPICE_FILE...")
     cells = read_subcircuits(sys.argv[2:])
-    top_nodes = ["rfin", "rfout", "iref"] + [f"off_{side}{bit}" for side in "iq" for bit in range(9)] + ["vcc", "0"]
+    top_nodes = ["rfin", "rfout", "iref", "pd"] + [f"off_{side}{bit}" for side in "iq" for bit in range(9)] + ["vcc", "0"]
     dc_nets = DcNets()
     devices = bipolars(cells, "phasor", "xdut", top_nodes, dc_nets)
     text = [f"* every npn13G2 of the phase shifter, {len(devices)} in all; written by phasor/netlist.py from the netlists"]
