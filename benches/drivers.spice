@@ -1,4 +1,4 @@
-* matrix and standby drivers, as the beam register's outputs drive them
+* matrix drivers, as the beam register's outputs drive them
 xdrive_i0 off_i0 bit_i0 vlogic 0 sg13g2_buf_2
 xdrive_i1 off_i1 bit_i1 vlogic 0 sg13g2_buf_2
 xdrive_i2 off_i2 bit_i2 vlogic 0 sg13g2_buf_2
@@ -17,4 +17,3 @@ xdrive_q5 off_q5 bit_q5 vlogic 0 sg13g2_buf_2
 xdrive_q6 off_q6 bit_q6 vlogic 0 sg13g2_buf_2
 xdrive_q7 off_q7 bit_q7 vlogic 0 sg13g2_buf_2
 xdrive_q8 off_q8 bit_q8 vlogic 0 sg13g2_buf_2
-xdrive_pd pd bit_pd vlogic 0 sg13g2_buf_2

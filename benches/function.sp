@@ -13,6 +13,7 @@ drift-phasor function: the beam register steps the 16 states with a gated 79 GHz
 .param tone_amplitude = 0.02
 
 .include beam_cosim.spice
+.include standby_driver.spice
 .model beam d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/function_driver.vvp"] delay=10p
 
 * gated tone through 50 ohm, and the 50 ohm load

@@ -4,6 +4,7 @@ drift-phasor mismatch sample: s-parameters of the 16 beam states at 79 GHz
 .include drivers.spice
 .include fixture.spice
 .include static_bits.spice
+.include standby_driver.spice
 
 vport_in rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport_out rfout 0 dc 0 ac 0 portnum 2 z0 50

@@ -2,6 +2,7 @@ drift-phasor idle supply currents in beam state 0
 .include fixture.spice
 .include static_bits.spice
 .include drivers.spice
+.include standby_driver.spice
 
 vport_in rfin 0 0
 rport_in rfin 0 50

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from phasor import Constellation, mu_edwards_sinsky, read_states, write_touchstone
+from phasor.decode import FINE_STATES
 from phasor.spice import read_sparameters
 
 STATES = 16
@@ -39,6 +40,38 @@ def constellation(run):
         figure(f"gain_state_{state}_db", gain[state])
         figure(f"phase_state_{state}_deg", phase[state])
         figure(f"phase_error_state_{state}_deg", error[state])
+    fine_constellation(run)
+
+
+def fine_touchstone_files(run):
+    """All 32 fine states on the odd states' 76 to 81 GHz grid: even ones from the 4-bit runs."""
+    frequency, _ = read_sparameters(run / "sp_fine_state_1")
+    for fine_state in range(FINE_STATES):
+        if fine_state % 2:
+            grid, s = read_sparameters(run / f"sp_fine_state_{fine_state}")
+        else:
+            wide, s = read_sparameters(run / f"sp_state_{fine_state // 2}")
+            picked = [int(np.argmin(np.abs(wide - point))) for point in frequency]
+            grid, s = wide[picked], s[picked]
+        if grid.shape != frequency.shape or not np.allclose(grid, frequency, rtol=1e-9):
+            raise SystemExit(f"fine state {fine_state}: its frequencies are not those of the odd states")
+        write_touchstone(run / f"sp_fine_{fine_state:02d}.s2p", grid, s, f"fine state {fine_state}, written by benches/sparameters.py")
+    return frequency.size
+
+
+def fine_constellation(run):
+    points = fine_touchstone_files(run)
+    result = Constellation.from_networks(read_states(run, "sp_fine_{:02d}.s2p", FINE_STATES, points), FINE_STATES)
+    for frequency, name in ((76e9, "76"), (79e9, "79"), (81e9, "81")):
+        figure(f"fine_rms_phase_{name}_deg", result.rms_phase_error(frequency))
+    figure("fine_gain_avg_79_db", result.average_gain(79e9))
+    figure("fine_rms_gain_worst_db", result.rms_gain_error_worst(76e9, 81e9))
+    figure("fine_rms_gain_79_db", result.rms_gain_error(79e9))
+    gain = result.gain_db(79e9)
+    error = result.phase_error(79e9)
+    for fine_state in range(1, FINE_STATES, 2):
+        figure(f"fine_gain_state_{fine_state}_db", gain[fine_state])
+        figure(f"fine_phase_error_state_{fine_state}_deg", error[fine_state])
 
 
 def mismatch(run):

@@ -3,6 +3,7 @@ drift-phasor switching: states 0, 8, 0 and 4 through the beam register, VGA node
 .include drivers.spice
 
 .include beam_cosim.spice
+.include standby_driver.spice
 .model beam d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/switching_driver.vvp"] delay=10p
 
 vport_in rfin 0 0
