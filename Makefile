@@ -89,7 +89,7 @@ typ: all
 	$(SIGNOFF) sim signoff/phasor.toml sp --corner tt
 	$(PYTHON) -m phasor.report build/signoff/phasor.sim.sp/spec/sp/tt
 
-# make typ at every corner, then the fixed-seed mismatch run of the I/Q phase imbalance at tt;
+# make typ at every corner, then the fixed-seed mismatch runs of the 16 and the 32 fine states at tt;
 # a failed row is printed and the sweep goes on, so that one run shows every corner; one
 # simulation at a time, because signoff sim would otherwise start one a core
 corner_names := tt ss_cold ss_hot ff_hot ff_cold
@@ -105,6 +105,10 @@ corners: all
 	echo "mismatch at tt, $(mismatch_samples) samples"; \
 	$(SIGNOFF) sim signoff/phasor.toml mismatch --corner tt --samples $(mismatch_samples) -j 1 --out build/corners/mismatch || status=1; \
 	$(PYTHON) -m phasor.report --mismatch build/corners/mismatch/spec/mismatch $(mismatch_samples) || status=1; \
+	echo; \
+	echo "fine-mode mismatch at tt, $(mismatch_samples) samples"; \
+	$(SIGNOFF) sim signoff/phasor.toml mismatch_fine --corner tt --samples $(mismatch_samples) -j 1 --out build/corners/mismatch_fine || status=1; \
+	$(PYTHON) -m phasor.report --mismatch build/corners/mismatch_fine/spec/mismatch_fine $(mismatch_samples) || status=1; \
 	exit $$status
 
 compression: all

@@ -15,8 +15,8 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def touchstone_files(run, prefix):
-    for state in range(STATES):
+def touchstone_files(run, prefix, states=STATES):
+    for state in range(states):
         frequency, s = read_sparameters(run / f"{prefix}_state_{state}")
         write_touchstone(run / f"{prefix}_{state:02d}.s2p", frequency, s, f"beam state {state}, written by benches/sparameters.py")
     return frequency.size
@@ -82,6 +82,14 @@ def mismatch(run):
     figure("gain_avg_79_db", result.average_gain(79e9))
 
 
+def fine_mismatch(run):
+    points = touchstone_files(run, "mismatch_fine", FINE_STATES)
+    result = Constellation.from_networks(read_states(run, "mismatch_fine_{:02d}.s2p", FINE_STATES, points), FINE_STATES)
+    figure("rms_phase_79_deg", result.rms_phase_error(79e9))
+    figure("iq_phase_imbalance_deg", result.iq_phase_imbalance(79e9))
+    figure("gain_avg_79_db", result.average_gain(79e9))
+
+
 def stability(run):
     points = touchstone_files(run, "stab")
     networks = read_states(run, "stab_{:02d}.s2p", STATES, points)
@@ -94,4 +102,4 @@ def stability(run):
 
 if __name__ == "__main__":
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    {"sp": constellation, "stab": stability, "mismatch": mismatch}[sys.argv[1]](run)
+    {"sp": constellation, "stab": stability, "mismatch": mismatch, "mismatch_fine": fine_mismatch}[sys.argv[1]](run)

@@ -8,18 +8,19 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from phasor import Constellation, read_states
+from phasor.decode import FINE_STATES
 from phasor.model import TONE, TONE_LINE, dbm_of_amplitude, read_model_tones, tone_gains
 
 HERE = Path(__file__).resolve().parent
 
 
-def constellation_plot(result, path):
+def constellation_plot(result, path, title="S21 of the 16 states at 79 GHz (drawn core extracted, tt)"):
     column = result.s21[:, result.index(79e9)]
     figure, axes = plt.subplots(figsize=(4.2, 4.2), subplot_kw={"projection": "polar"})
     axes.plot(np.angle(column), np.abs(column), "o", color="tab:blue")
     for state, value in enumerate(column):
         axes.annotate(str(state), (np.angle(value), np.abs(value)), textcoords="offset points", xytext=(4, 4), fontsize=7)
-    axes.set_title("S21 of the 16 states at 79 GHz (drawn core extracted, tt)", fontsize=9)
+    axes.set_title(title, fontsize=9)
     figure.text(0.01, 0.01, "made by doc/plots.py", fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(path, dpi=110)
@@ -116,6 +117,8 @@ if __name__ == "__main__":
     spec = Path(sys.argv[1])
     result = Constellation.from_networks(read_states(spec / "sp" / "tt", "sp_{:02d}.s2p"))
     constellation_plot(result, HERE / "constellation.png")
+    fine = Constellation.from_networks(read_states(spec / "sp" / "tt", "sp_fine_{:02d}.s2p", FINE_STATES), FINE_STATES)
+    constellation_plot(fine, HERE / "fine_constellation.png", "S21 of the 32 fine states at 79 GHz (drawn core extracted, tt)")
     band_plot(result, HERE / "band.png")
     noise_plot(spec, HERE / "noise.png")
     compression_plot(spec, HERE / "compression.png")
