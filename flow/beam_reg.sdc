@@ -15,7 +15,8 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_input_delay -clock clk -max 3.0 $inputs
 set_input_delay -clock clk -min 0.2 $inputs
 
-# each off line drives two hv switch gates across the matrix, about 50 fF with its route
+# each off line drives two hv switch gates across the matrix, about 50 fF with its route; pd drives
+# the bias block's standby buffer, less, and is given the same load
 set_load 0.05 [all_outputs]
 set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]

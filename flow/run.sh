@@ -72,8 +72,8 @@ for corner in slow fast; do
         exit 1
     fi
     outputs=$(read_number "$log" '^outputs from flip-flops: ([0-9]+)$')
-    if [ "$outputs" != 18 ]; then
-        echo "$outputs of the 18 off lines come from flip-flops"
+    if [ "$outputs" != 19 ]; then
+        echo "$outputs of the 19 outputs (18 off lines and pd) come from flip-flops"
         exit 1
     fi
     setup=$(read_number "$log" '^worst slack max (-?[0-9.]+)$')
