@@ -63,16 +63,24 @@ build/probes/bipolars.control: $(netlists) $(extracted) $(wildcard circuits/*.sp
 	$(PYTHON) -m phasor.netlist $@ circuits/passives.spice circuits/phasor.spice circuits/iqgen.spice \
 		circuits/vga.spice circuits/combiner.spice $(filter-out $(patsubst %,build/netlist/%.spice,$(drawn)),$(netlists)) $(extracted)
 
-cosim: build/cosim/function_driver.vvp build/cosim/switching_driver.vvp
+cosim: build/cosim/function_driver.vvp build/cosim/switching_driver.vvp build/cosim/function_fine_driver.vvp
 
 build/cosim/function_driver.vvp: rtl/beam_reg.sv tb/function_driver.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -o $@ $^
 
-# state 0, then 8 (every I unit replaced), back to 0, then 4 (I dumped, Q signed)
+# state 0, then 8 (every I unit replaced), back to 0, then 4 (I dumped, Q signed); five bits a step,
+# {state, fine}, so the steps are 0, 16, 0 and 8
 build/cosim/switching_driver.vvp: rtl/beam_reg.sv tb/function_driver.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -Wall -Pfunction_driver.STEPS=4 -Pfunction_driver.SEQUENCE=64\'h4080 -o $@ $^
+	iverilog -g2012 -Wall -Pfunction_driver.STEPS=4 -Pfunction_driver.SEQUENCE=160\'h40200 -o $@ $^
+
+# the 32 fine states in order, 0 to 31, five bits a step
+fine_sequence := 160\'hffbbcdeb38bdab49ca307b9ac5a928398a418820
+
+build/cosim/function_fine_driver.vvp: rtl/beam_reg.sv tb/function_driver.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -Pfunction_driver.STEPS=32 -Pfunction_driver.SEQUENCE=$(fine_sequence) -o $@ $^
 
 build/logic/beam_reg_tb.vvp: rtl/beam_reg.sv tb/beam_reg_tb.sv
 	@mkdir -p build/logic

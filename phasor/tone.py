@@ -1,7 +1,7 @@
 import numpy as np
 
 from phasor.constellation import wrap_degrees
-from phasor.decode import STATES, requested_phase
+from phasor.decode import STATES
 
 SAMPLES_PER_PERIOD = 64
 
@@ -28,20 +28,23 @@ def tone_phasor(time, value, frequency, start, stop):
     return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
 
 
-def function_figures(first, second, drift_limit=1.0):
-    """Phase figures of the stepped-state transient.
+def function_figures(first, second, states=STATES, drift_limit=1.0):
+    """Phase figures of the stepped-state transient, over the 16 states or the 32 fine states.
 
-    first and second hold each state's output phasor in its two windows. A state whose phase moves
-    by more than drift_limit degrees between them has not settled and is given an error of 180
-    degrees.
+    first and second hold each state's output phasor in its two windows, state k asking for
+    360 k / states degrees. A state whose phase moves by more than drift_limit degrees between them
+    has not settled and is given an error of 180 degrees. The RMS phase error is taken over every
+    state but state 0, as the sp bench takes it.
     """
+    if states not in (16, 32):
+        raise ValueError(f"the function bench steps 16 or 32 states, not {states}")
     first = np.asarray(first, dtype=complex)
     second = np.asarray(second, dtype=complex)
-    if first.shape != (STATES,) or second.shape != (STATES,):
-        raise ValueError(f"expected {STATES} phasors for each window")
+    if first.shape != (states,) or second.shape != (states,):
+        raise ValueError(f"expected {states} phasors for each window")
     drift = np.abs(wrap_degrees(np.angle(second / first, deg=True)))
     relative = np.angle(second / second[0], deg=True)
-    requested = np.array([requested_phase(state) for state in range(STATES)])
+    requested = 360.0 / states * np.arange(states)
     error = np.abs(wrap_degrees(relative - requested))
     error = np.where(drift > drift_limit, 180.0, error)
     if drift[0] > drift_limit:
@@ -51,6 +54,7 @@ def function_figures(first, second, drift_limit=1.0):
         "drift": drift,
         "gain": 20.0 * np.log10(np.abs(second)),
         "phase": np.round(relative, 9) % 360.0,
+        "rms_phase_error_deg": float(np.sqrt(np.mean(error[1:] ** 2))),
         "worst_phase_error_deg": float(np.max(error)),
         "worst_settling_drift_deg": float(np.max(drift)),
     }

@@ -186,3 +186,53 @@ def test_unsettled_state_fails():
     figures = function_figures(first, second)
     assert figures["worst_settling_drift_deg"] == pytest.approx(1.5)
     assert figures["worst_phase_error_deg"] == pytest.approx(180.0)
+
+
+def fine_phasors(errors=None):
+    phase = 11.25 * np.arange(32)
+    for state, error in (errors or {}).items():
+        phase[state] += error
+    return np.exp(1j * np.deg2rad(phase))
+
+
+def test_fine_states_ask_for_eleven_degree_steps():
+    figures = function_figures(fine_phasors(), fine_phasors(), states=32)
+    assert figures["worst_phase_error_deg"] == pytest.approx(0.0, abs=1e-9)
+    coarse = function_figures(ideal_phasors(), ideal_phasors(), states=16)
+    assert coarse["worst_phase_error_deg"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_fine_rms_is_over_the_31_states_but_state_0():
+    phasors = fine_phasors({state: 2.0 for state in range(1, 32)})
+    figures = function_figures(phasors, phasors, states=32)
+    assert figures["rms_phase_error_deg"] == pytest.approx(2.0, abs=1e-9)
+    single = fine_phasors({9: -3.1})
+    assert function_figures(single, single, states=32)["rms_phase_error_deg"] == pytest.approx(3.1 / np.sqrt(31))
+
+
+def test_fine_states_turned_the_wrong_way_fail():
+    backwards = np.conj(fine_phasors())
+    figures = function_figures(backwards, backwards, states=32)
+    assert figures["error"][1] == pytest.approx(22.5)
+    assert figures["worst_phase_error_deg"] == pytest.approx(180.0)
+
+
+@pytest.mark.parametrize("errors", [{1: 7.0, 31: 3.0}, {1: 3.0, 31: 7.0}])
+def test_fine_worst_error_in_either_order(errors):
+    phasors = fine_phasors(errors)
+    figures = function_figures(phasors, phasors, states=32)
+    assert figures["worst_phase_error_deg"] == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("drifts", [{4: 0.4, 27: 1.6}, {4: 1.6, 27: 0.4}])
+def test_fine_drift_in_either_order(drifts):
+    figures = function_figures(fine_phasors(), fine_phasors(drifts), states=32)
+    assert figures["worst_settling_drift_deg"] == pytest.approx(1.6)
+    assert figures["worst_phase_error_deg"] == pytest.approx(180.0)
+
+
+def test_fine_figures_need_32_phasors():
+    with pytest.raises(ValueError, match="32 phasors"):
+        function_figures(ideal_phasors(), ideal_phasors(), states=32)
+    with pytest.raises(ValueError, match="16 or 32"):
+        function_figures(fine_phasors()[:24], fine_phasors()[:24], states=24)
