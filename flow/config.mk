@@ -28,9 +28,10 @@ export PLACE_DENSITY = 0.65
 export MAKE_TRACKS = $(project)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(project)/flow/fastroute.tcl
 
-# the Liberty fanout limit of 8 binds the clock tree's leaves and root too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# the Liberty fanout limit of 8 binds the clock tree's leaves and root too; no dummy loads, because
+# their outputs float, the extraction leaves them unannotated and the timing script then fails
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+	-distance_between_buffers 100 -dont_use_dummy_load
 
 # fill only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
