@@ -42,8 +42,8 @@ Ports
      - supply
      - ground
 
-The beam register has the ports clk, rst_n, load, state[3:0], strobe, off_i[8:0] and
-off_q[8:0], and runs at 100 MHz on 1.2 V.
+The beam register has the ports clk, rst_n, load, state[3:0], fine, standby, strobe, off_i[8:0],
+off_q[8:0] and pd, and runs at 100 MHz on 1.2 V.
 
 Operation
 ---------
@@ -86,13 +86,19 @@ group is ever left with every unit off while the new bases charge through R_u. T
 straight from flip-flops and move on no other cycle. An asynchronous active-low reset puts both
 registers in state 0 (off_i = 110110110, off_q = 011011011).
 
+Two inputs go beyond the 4-bit interface, and with both held low the register is the 4-bit one
+bit for bit. fine adds 11.25 degrees to the state, and standby, loaded with the state and applied
+by the same strobe, raises pd, which turns the whole phase shifter off while the matrix controls
+keep their state. Both are described under Beam register.
+
 Beam register
 -------------
 
 The beam register, rtl/beam_reg.sv, is synchronous to the rising edge of clk at 100 MHz on the
 1.2 V logic supply, and is built from sg13g2_stdcell cells. It holds three 18-bit registers: the
 shadow register, which holds the decoded state last loaded, the active register, which drives
-the off lines, and the target of a strobe still in its break phase.
+the off lines, and the target of a strobe still in its break phase. Beside the shadow register
+sits the standby bit last loaded, and beside the active register the pd flip-flop.
 
 .. list-table::
    :header-rows: 1
@@ -105,19 +111,29 @@ the off lines, and the target of a strobe still in its break phase.
      - clock, 100 MHz
    * - rst_n
      - input
-     - asynchronous reset, active low; puts every register in state 0
+     - asynchronous reset, active low; puts every register in state 0 with pd low
    * - load
      - input
-     - decodes state[3:0] into the shadow register at the next edge
+     - decodes {state[3:0], fine} into the shadow register, and takes standby, at the next edge
    * - state[3:0]
      - input
      - requested state, 22.5 degrees a step
+   * - fine
+     - input
+     - adds 11.25 degrees to the state; low for the 16 states of the 4-bit interface
+   * - standby
+     - input
+     - requested standby, high for off; loaded with the state
    * - strobe
      - input
-     - starts the change to the shadow register's state at the next edge
+     - starts the change to the shadow register's state, and applies its standby bit, at the next
+       edge
    * - off_i[8:0], off_q[8:0]
      - output
      - matrix controls, straight from the active register; a 1 turns a unit off
+   * - pd
+     - output
+     - standby to the bias block, straight from a flip-flop; high turns the phase shifter off
 
 .. list-table::
    :header-rows: 1
@@ -127,23 +143,310 @@ the off lines, and the target of a strobe still in its break phase.
      - Effect
    * - n
      - load high
-     - shadow takes decode(state)
+     - shadow takes decode({state, fine}), and the shadow's standby bit takes standby
    * - n
      - strobe high
      - active takes active AND shadow, so the new units turn on and the old ones stay on;
-       target takes shadow
+       target takes shadow; pd takes the shadow's standby bit
    * - n + 2
      - after a strobe at edge n, with no strobe between
-     - active takes target, so the old units turn off
+     - active takes target, so the old units turn off; pd stays
    * - any time
      - rst_n low
-     - shadow, active and target take state 0
+     - shadow, active and target take state 0, and the standby bit and pd go low
 
-A load and a strobe at the same edge copy the shadow as it stood before that edge, so the new
-state waits for the next strobe. A strobe during the break phase keeps every unit that is on in
-either state and restarts the two-cycle count. The self-checking bench, tb/beam_reg_tb.sv, checks
-every state in both orders of load and strobe against a reference decode, and the reset test fails
-on any unknown output (logic bench rows, RTL in Icarus).
+A load and a strobe at the same edge copy the shadow, standby bit included, as it stood before
+that edge, so the new state waits for the next strobe. A strobe during the break phase keeps every
+unit that is on in either state and restarts the two-cycle count. pd moves on a strobe's edge
+alone, in either direction. Entering standby needs no sequence, and the units' sequence is the
+same on every strobe, so a strobe that leaves standby and changes the state at once turns the new
+units on at the edge that wakes the stacks and the old ones off two edges later. The matrix
+controls keep their state through standby, so a channel wakes already steered.
+
+The 5-bit state {state[3:0], fine} is 2 state + fine. Each side signs the nearest whole number of
+units to 5 cos and 5 sin of 11.25 degrees a state: c alone for 1, a for 2, a and c for 3, a and b
+for 4 and all three for 5, the other groups dumped. The even states are the 16 states of the 4-bit
+decode, bit for bit, and five to eight units are signed in every state. The decode alone leaves
+1.6 degrees RMS phase error over the 31 states other than state 0, and 0.375 dB RMS gain error
+over the 32.
+
+.. list-table:: The 32-state decode
+   :header-rows: 1
+
+   * - {state, fine}
+     - state[3:0]
+     - fine
+     - Units, I
+     - Units, Q
+     - Decode angle, deg
+     - off_i[8:0]
+     - off_q[8:0]
+   * - 0
+     - 0
+     - 0
+     - +5
+     - 0
+     - 0.00
+     - 110110110
+     - 011011011
+   * - 1
+     - 0
+     - 1
+     - +5
+     - +1
+     - 11.31
+     - 110110110
+     - 110011011
+   * - 2
+     - 1
+     - 0
+     - +5
+     - +2
+     - 21.80
+     - 110110110
+     - 011011110
+   * - 3
+     - 1
+     - 1
+     - +4
+     - +3
+     - 36.87
+     - 011110110
+     - 110011110
+   * - 4
+     - 2
+     - 0
+     - +4
+     - +4
+     - 45.00
+     - 011110110
+     - 011110110
+   * - 5
+     - 2
+     - 1
+     - +3
+     - +4
+     - 53.13
+     - 110011110
+     - 011110110
+   * - 6
+     - 3
+     - 0
+     - +2
+     - +5
+     - 68.20
+     - 011011110
+     - 110110110
+   * - 7
+     - 3
+     - 1
+     - +1
+     - +5
+     - 78.69
+     - 110011011
+     - 110110110
+   * - 8
+     - 4
+     - 0
+     - 0
+     - +5
+     - 90.00
+     - 011011011
+     - 110110110
+   * - 9
+     - 4
+     - 1
+     - -1
+     - +5
+     - 101.31
+     - 101011011
+     - 110110110
+   * - 10
+     - 5
+     - 0
+     - -2
+     - +5
+     - 111.80
+     - 011011101
+     - 110110110
+   * - 11
+     - 5
+     - 1
+     - -3
+     - +4
+     - 126.87
+     - 101011101
+     - 011110110
+   * - 12
+     - 6
+     - 0
+     - -4
+     - +4
+     - 135.00
+     - 011101101
+     - 011110110
+   * - 13
+     - 6
+     - 1
+     - -4
+     - +3
+     - 143.13
+     - 011101101
+     - 110011110
+   * - 14
+     - 7
+     - 0
+     - -5
+     - +2
+     - 158.20
+     - 101101101
+     - 011011110
+   * - 15
+     - 7
+     - 1
+     - -5
+     - +1
+     - 168.69
+     - 101101101
+     - 110011011
+   * - 16
+     - 8
+     - 0
+     - -5
+     - 0
+     - 180.00
+     - 101101101
+     - 011011011
+   * - 17
+     - 8
+     - 1
+     - -5
+     - -1
+     - 191.31
+     - 101101101
+     - 101011011
+   * - 18
+     - 9
+     - 0
+     - -5
+     - -2
+     - 201.80
+     - 101101101
+     - 011011101
+   * - 19
+     - 9
+     - 1
+     - -4
+     - -3
+     - 216.87
+     - 011101101
+     - 101011101
+   * - 20
+     - 10
+     - 0
+     - -4
+     - -4
+     - 225.00
+     - 011101101
+     - 011101101
+   * - 21
+     - 10
+     - 1
+     - -3
+     - -4
+     - 233.13
+     - 101011101
+     - 011101101
+   * - 22
+     - 11
+     - 0
+     - -2
+     - -5
+     - 248.20
+     - 011011101
+     - 101101101
+   * - 23
+     - 11
+     - 1
+     - -1
+     - -5
+     - 258.69
+     - 101011011
+     - 101101101
+   * - 24
+     - 12
+     - 0
+     - 0
+     - -5
+     - 270.00
+     - 011011011
+     - 101101101
+   * - 25
+     - 12
+     - 1
+     - +1
+     - -5
+     - 281.31
+     - 110011011
+     - 101101101
+   * - 26
+     - 13
+     - 0
+     - +2
+     - -5
+     - 291.80
+     - 011011110
+     - 101101101
+   * - 27
+     - 13
+     - 1
+     - +3
+     - -4
+     - 306.87
+     - 110011110
+     - 011101101
+   * - 28
+     - 14
+     - 0
+     - +4
+     - -4
+     - 315.00
+     - 011110110
+     - 011101101
+   * - 29
+     - 14
+     - 1
+     - +4
+     - -3
+     - 323.13
+     - 011110110
+     - 101011101
+   * - 30
+     - 15
+     - 0
+     - +5
+     - -2
+     - 338.20
+     - 110110110
+     - 011011101
+   * - 31
+     - 15
+     - 1
+     - +5
+     - -1
+     - 348.69
+     - 110110110
+     - 101011011
+
+The self-checking bench, tb/beam_reg_tb.sv, checks all 32 states in both orders of load and
+strobe against a reference table of signed units, and the even states against the 4-bit decode
+from its ideal vector. It takes standby into and out of every state, with and without a state
+change, and checks that the off lines move only at a strobe's edge (units on) and two edges later
+(units off), that pd moves only at a strobe's edge, that no group ever has every unit off, and that
+no output, pd included, is unknown after reset. Run by ``make logic-bench`` at commit be2d5ce (RTL
+in Icarus), it printed failures = 0, states_checked = 32 and unknown_after_reset = 0. With the
+planted fault tests/faults/break_before_make.patch applied by hand in a scratch copy, it printed
+166 failures, each a strobe that turned units off.
 
 Beam register implementation
 ----------------------------
@@ -152,7 +455,8 @@ The beam register (rtl/beam_reg.sv) is placed and routed in sg13g2_stdcell by th
 OpenROAD flow scripts, run by ``make flow`` (flow/run.sh with flow/config.mk and the constraints
 of flow/beam_reg.sdc). Yosys reads the SystemVerilog through its slang front end. The flow
 repairs timing at the slow and fast library corners together, with a hold margin of 0.1 ns, on
-two threads. Routing uses Metal2 to Metal5; the power grid is the platform's, with its ring on
+two threads. The clock tree is built without dummy loads, whose floating outputs the extraction
+would leave unannotated. Routing uses Metal2 to Metal5; the power grid is the platform's, with its ring on
 TopMetal1 and TopMetal2.
 
 .. list-table:: Constraints
@@ -162,11 +466,12 @@ TopMetal1 and TopMetal2.
      - Value
    * - Clock clk
      - 100 MHz (10 ns), uncertainty 0.2 ns for setup and 0.05 ns for hold, 0.15 ns transition
-   * - Inputs rst_n, load, state[3:0], strobe
+   * - Inputs rst_n, load, state[3:0], fine, standby, strobe
      - from the controller's flip-flops on the same clock, 0.2 to 3.0 ns after the edge, driven
        by sg13g2_buf_4
-   * - Outputs off_i[8:0], off_q[8:0]
-     - 50 fF each (two hv switch gates and their route), 0 to 2.0 ns before the next edge
+   * - Outputs off_i[8:0], off_q[8:0], pd
+     - 50 fF each (two hv switch gates and their route; pd's buffer in the bias block is less),
+       0 to 2.0 ns before the next edge
    * - Derate for sign-off timing
      - 0.95 early and 1.05 late, on cell and net delays
 
@@ -176,30 +481,31 @@ TopMetal1 and TopMetal2.
    * - Kind
      - Count
      - Area, um^2
-   * - Flip-flops (sg13g2_dfrbpq_1): shadow 18, active 18, target 18, break count 2
-     - 56
-     - 2743
+   * - Flip-flops (sg13g2_dfrbpq_1): shadow 18 and its standby bit, active 18 and pd, target 18,
+       break count 2
+     - 58
+     - 2841
    * - Decode and control logic
-     - 141
-     - 1488
+     - 151
+     - 1582
    * - Inverters
-     - 30
-     - 163
+     - 25
+     - 136
    * - Timing repair buffers and one hold delay cell
-     - 53
-     - 394
+     - 51
+     - 379
    * - Clock tree buffers
-     - 9
-     - 131
+     - 17
+     - 247
    * - Total without fill
-     - 289
-     - 4919
+     - 302
+     - 5186
 
-The die is 141.7 by 141.7 um, of which the core is 106.1 by 102.1 um (10,827 um^2, 45 % used by
-cells, the rest filled with sg13g2_fill_1 and sg13g2_fill_2; no decap cells). Each off line
-comes from a flip-flop of the active register through single-input cells (buffers, delay
-cells or inverters) at most, which the flow script checks on the routed netlist, so no decoder
-hazard reaches the matrix switches.
+The die is 144.6 by 144.6 um, of which the core is 109.0 by 105.8 um (11,532 um^2, 45 % used by
+cells, the rest filled with sg13g2_fill_1 and sg13g2_fill_2; no decap cells). Each off line and
+pd comes from a flip-flop through single-input cells (buffers, delay cells or inverters) at most,
+which the flow script checks on the routed netlist for all 19 outputs, so no decoder hazard
+reaches the matrix switches or the bias block.
 
 After the flow, the script times the routed block in OpenSTA (through openroad) with one library
 loaded at a time, the clock propagated, the 5 % derate, and the parasitics that the flow's
@@ -216,16 +522,16 @@ the removal checks of the asynchronous reset and setup the recovery checks.
      - 0
      - 0
    * - Setup slack, ns
-     - 5.297 (load to shadow[5])
-     - 6.169
+     - 5.099 (strobe to target[13])
+     - 6.088 (strobe to target[15])
    * - Hold slack, ns
-     - 0.121 (state[0] to shadow[7])
-     - 0.120 (break count to itself)
+     - 0.099 (load to the shadow's standby bit)
+     - 0.125 (break count to itself)
 
-These figures come from the flow bench of the clean-clone CI run of commit b9726b9, where it took
-2 min 46 s. Runs of ``signoff sim signoff/phasor.toml flow --corner tt`` at commits 43f06b4 and
-55c5cd4 and a plain ``make flow`` printed the same five numbers in 2 min 16 s to 2 min 35 s of wall
-time (169 s to 192 s of CPU time on two threads).
+These figures come from a plain ``make flow`` of commit 15be10d,
+which took 67 s of wall time and 83 s of CPU time on two threads. The block before the fine and
+standby bits, 56 flip-flops and 18 outputs, gave 5.297 and 0.121 ns at the slow corner and 6.169
+and 0.120 ns at the fast one in the clean-clone CI run of commit b9726b9.
 
 Results
 -------
@@ -463,6 +769,113 @@ window is read; each state's gain and phase then agree with the sp bench within 
 degree at tt, ss_cold and ff_hot (doc/transient_accuracy.rst). In the run above, at tt, it took
 42,017 time points and 133 s of analysis on one thread, with eight simulations sharing the
 machine's eight cores.
+
+After the beam register gained its fine and standby bits, the same bench at tt (``signoff sim
+signoff/phasor.toml function --corner tt`` at commit d06d73a, extracted core) gave the same worst
+phase error of 3.5 degrees (3.4929), a worst drift of 0.034 degree and the same 42,017 time
+points, in 131 CPU-seconds.
+
+The function_fine bench steps the 32 fine states in the same way, state k strobed at
+175 + 60 k ns, with the same windows, settling and step pacer, at tt only. Its rows hold the RMS
+phase error over the 31 states other than state 0 to 5.6 degrees, half a fine step, and every
+state's drift between its two windows to 1 degree. From ``signoff sim signoff/phasor.toml
+function_fine --corner tt`` at commit d06d73a, with the drawn core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - RMS phase error, 31 states, deg
+     - 2.45
+   * - Worst state phase error, deg
+     - 6.00 (state 13)
+   * - Worst drift between windows, deg
+     - 0.028
+   * - Time points, analysis time on one thread
+     - 83,079, 272 s
+   * - CPU time, ngspice and post
+     - 274 s (271.4 user, 2.5 system)
+
+.. list-table:: Phase error of each fine state at tt, deg
+   :header-rows: 1
+
+   * - State
+     - Error
+     - State
+     - Error
+     - State
+     - Error
+     - State
+     - Error
+   * - 0
+     - 0.00
+     - 8
+     - 0.84
+     - 16
+     - 0.05
+     - 24
+     - 0.91
+   * - 1
+     - 0.24
+     - 9
+     - 1.88
+     - 17
+     - 0.31
+     - 25
+     - 1.94
+   * - 2
+     - 1.29
+     - 10
+     - 3.44
+     - 18
+     - 1.37
+     - 26
+     - 3.48
+   * - 3
+     - 2.36
+     - 11
+     - 0.03
+     - 19
+     - 2.27
+     - 27
+     - 0.04
+   * - 4
+     - 1.04
+     - 12
+     - 3.28
+     - 20
+     - 1.14
+     - 28
+     - 3.28
+   * - 5
+     - 4.09
+     - 13
+     - 6.00
+     - 21
+     - 4.18
+     - 29
+     - 5.99
+   * - 6
+     - 0.42
+     - 14
+     - 1.37
+     - 22
+     - 0.52
+     - 30
+     - 1.33
+   * - 7
+     - 1.10
+     - 15
+     - 1.22
+     - 23
+     - 1.19
+     - 31
+     - 1.15
+
+The eight states of 4 and 3 units (3, 5, 11, 13, 19, 21, 27 and 29) carry 3.1 degrees of the
+decode's own error, so the worst falls on one of them. Each even state's phase is that of its
+state in the 16-state run within 0.014 degree, and its gain within 0.002 dB.
 
 Mismatch
 --------

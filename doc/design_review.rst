@@ -246,7 +246,8 @@ is listed in ``signoff/pending``.
        frequencies, the fine-mode mismatch run belongs to ``make corners``, and each bench's CPU
        time in the clean-clone run is published.
      - ``.ci/run`` prints its wall and CPU time at the end, and the README gives each bench's CPU
-       time. The fine-mode benches come with the fine mode, which is not built yet.
+       time. The function_fine bench runs at tt only and took 274 CPU-seconds there (commit
+       d06d73a), about twice the 16-state bench's 131.
    * - U5
      - The fine decode's reason read backwards: (5, 3) is 2.8 degrees off and (4, 3) 3.1, and
        (5, 3) gives 1.46 degrees and 0.50 dB RMS against 1.60 degrees and 0.37 dB; the signed
@@ -254,5 +255,6 @@ is listed in ``signoff/pending``.
      - Minor
      - The plan states the trade made, a quarter less RMS gain error for 0.14 degree more RMS
        phase error, and the real counts.
-     - The logic bench's reference decode and the sp bench's 32 states, which come with the fine
-       mode, not built yet.
+     - The logic bench checks the register's 32 states against a table of signed units
+       (failures = 0 at commit be2d5ce), and the datasheet's decode table gives the counts; the
+       sp bench runs the 32 states.

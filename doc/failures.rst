@@ -310,6 +310,15 @@ Flow synthesis stopped at the decode functions
    reads the RTL through the slang front end built into Yosys (SYNTH_HDL_FRONTEND = slang in
    flow/config.mk), and the RTL is unchanged.
 
+Clock tree dummy loads left drivers unannotated
+   With the fine and standby bits the register has 58 flip-flops, and the clock tree synthesis of
+   the stock flow added six dummy loads (clkload0 to clkload5) to balance its leaves. Their
+   outputs float, the flow's extraction wrote no parasitics for them, and flow/run.sh stopped at
+   the slow corner on six unannotated drivers. The flow now passes its clock tree arguments whole
+   in CTS_ARGS with -dont_use_dummy_load (flow/config.mk), with the same cluster size and buffer
+   distance as before. The run of commit 15be10d routed with 0 violations and met setup and hold
+   at both corners (datasheet, Beam register implementation).
+
 Crossed destinations turned against straight ones in the drawn matrix
    On the extracted core at tt, state 8 read 177.43 degrees against state 0 and state 12 read 3.51
    degrees short of state 4 plus 180, and the RMS phase error at 79 GHz was 4.06 degrees against
