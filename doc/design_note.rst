@@ -389,8 +389,9 @@ still set the row (function and sp benches, extracted core).
 Benches
 -------
 
-Where the bits move, the benches drive the off lines as the beam register does: the function and
-switching benches run the register under co-simulation through sg13g2_buf_2 cells. The power bench
+Where the bits move, the benches drive the off lines as the beam register does: the function,
+function_fine and switching benches run the register under co-simulation through sg13g2_buf_2
+cells, and the register's pd output drives the standby input through one more. The power bench
 keeps the cells to read the idle current of the logic supply, and the mismatch bench keeps them
 ahead of the phase shifter, as they stood inside the fixture before, so that every device keeps its
 draw for a given seed. Where the bits stand still a driver only holds a rail, so
