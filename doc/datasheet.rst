@@ -528,8 +528,9 @@ the removal checks of the asynchronous reset and setup the recovery checks.
      - 0.099 (load to the shadow's standby bit)
      - 0.125 (break count to itself)
 
-These figures come from a plain ``make flow`` of commit 15be10d,
-which took 67 s of wall time and 83 s of CPU time on two threads. The block before the fine and
+These figures come from a plain ``make flow`` of commit 15be10d, which took 67 s of wall time and
+83 s of CPU time on two threads; ``signoff sim signoff/phasor.toml flow --corner tt`` at commit
+9163788 printed the same five numbers in 78 s of wall time. The block before the fine and
 standby bits, 56 flip-flops and 18 outputs, gave 5.297 and 0.121 ns at the slow corner and 6.169
 and 0.120 ns at the fast one in the clean-clone CI run of commit b9726b9.
 
