@@ -6,32 +6,38 @@ from pathlib import Path
 
 import numpy as np
 
-from phasor.decode import STATES
+from phasor.decode import FINE_STATES, STATES
 from phasor.model import (
     FIT_FREQUENCIES,
     TONE,
     ModelError,
     amplitude_of_dbm,
+    average_noise_figure,
     block_responses,
-    circuit_deck,
-    fit_knee,
+    fine_responses,
+    fine_s21,
+    fit_noise_density,
     fit_stage,
+    p1db,
+    rms_phase_error,
+    stage_knees,
+    state_check,
+)
+from phasor.model_runs import (
+    circuit_deck,
     model_card,
     model_deck,
-    p1db,
     read_ac,
     read_compressing_state,
+    read_input_noise,
     read_model_tones,
+    read_s21,
     read_tone,
-    rms_phase_error,
     run_tool,
-    state_weight,
-    state_check,
     tone_gains,
     tone_phasors,
     tone_schedule,
 )
-from phasor.spice import SpiceOutputError, read_sparameters
 
 ROOT = Path.cwd()
 TONE_LEVELS_DBM = (-30.0, -12.0, -9.0, -6.0)
@@ -61,47 +67,19 @@ def circuit_runs(folder, settings):
     seconds = run_tool(["ngspice", "-b", deck.name], folder / "circuit.log", CIRCUIT_MINUTES, folder)
     print(f"note: circuit runs took {seconds:.0f} s")
     runs = {state: read_ac(folder / f"ac_state_{state}", FIT_FREQUENCIES) for state in range(STATES)}
-    return runs
+    fine_runs = {state: read_ac(folder / f"ac_fine_state_{state}", FIT_FREQUENCIES) for state in range(1, FINE_STATES, 2)}
+    input_noise = [read_input_noise(folder / f"noise_state_{state}") for state in range(STATES)]
+    return runs, fine_runs, input_noise
 
 
-def fit_knees(folder, blocks, tone_states):
-    """Each stage's knee from the stepped tones of the circuit, with each stage's input as read."""
+def tone_readings(folder, tone_states):
+    """Each tone state's phasors of the I, Q, summing-node and output signals at each level."""
     _, windows, _ = tone_schedule(TONE_LEVELS_DBM)
-    incident = np.array([amplitude_of_dbm(level) / 2.0 for level in TONE_LEVELS_DBM])
-    point = FIT_FREQUENCIES.index(TONE)
     readings = {}
     for state in tone_states:
         time_axis, signals = read_tone(folder / f"tone_state_{state}")
         readings[state] = tone_phasors(time_axis, signals, windows)
-    knees = {}
-    for side in ("i", "q"):
-        drive = np.concatenate([readings[s][side][0] / incident[0] * incident for s in tone_states])
-        measured = np.concatenate([np.abs(readings[s][side]) for s in tone_states])
-        knees[f"iq_{side}"] = fit_knee(drive, measured)
-    drives, passes, measured = [], [], []
-    for state in tone_states:
-        columns = []
-        passed = []
-        for column, side in enumerate(("i", "q")):
-            weights = blocks["weights"][point]
-            columns.append(weights[side]["gain"] * readings[state][side])
-            passed.append(state_weight(state, column, weights))
-        columns = np.array(columns).T
-        linear = columns @ np.array(passed)
-        scale = readings[state]["sum"][0] / linear[0]
-        drives.append(columns)
-        passes.append(np.tile(np.array(passed) * scale, (len(TONE_LEVELS_DBM), 1)))
-        measured.append(np.abs(readings[state]["sum"]))
-    knee = fit_knee(np.vstack(drives), np.concatenate(measured), np.vstack(passes))
-    knees["vga_i"] = knees["vga_q"] = knee
-    drive = np.concatenate([readings[s]["sum"] * readings[s]["out"][0] / readings[s]["sum"][0] for s in tone_states])
-    measured = np.concatenate([np.abs(readings[s]["out"]) for s in tone_states])
-    knees["buffer"] = fit_knee(drive, measured)
-    drops = {}
-    for state in tone_states:
-        gain = 20 * np.log10(np.abs(readings[state]["out"]) / incident)
-        drops[state] = gain[0] - gain
-    return knees, drops
+    return readings
 
 
 def main():
@@ -111,8 +89,8 @@ def main():
     print("note: every figure below named model_ or phase_agreement comes from the Verilog-A model fitted at this corner;"
           " circuit_ figures come from the circuit in the same command")
 
-    # circuit: block nodes in every state, and the stepped tones
-    runs = circuit_runs(folder, settings)
+    # circuit: block nodes and noise in every state, the fine states, and the stepped tones
+    runs, fine_runs, input_noise = circuit_runs(folder, settings)
     blocks = block_responses(runs, FIT_FREQUENCIES)
     point = FIT_FREQUENCIES.index(TONE)
     circuit_s21 = blocks["s21"][:, point]
@@ -131,23 +109,39 @@ def main():
         stages[key] = stage
         print(f"note: {key} gain {stage.gain:.4g}, centre {stage.centre / 1e9:.2f} GHz, Q {stage.q:.3g}, "
               f"all-pass {stage.allpass / 1e9:.1f} GHz, misfit {misfit_db:.3f} dB {misfit_deg:.2f} deg")
-    knees, drops = fit_knees(folder, blocks, tone_states)
+    incident = np.array([amplitude_of_dbm(level) / 2.0 for level in TONE_LEVELS_DBM])
+    knees, drops = stage_knees(tone_readings(folder, tone_states), blocks["weights"][point], incident)
     for key, (knee, misfit_db, ceiling) in knees.items():
         stages[key].knee = knee
         print(f"note: {key} knee {knee:.4g} V, misfit {misfit_db:.3f} dB" + (", no compression seen" if ceiling else ""))
     for state, drop in drops.items():
         level = TONE_LEVELS_DBM.index(-12.0)
         figure(f"circuit_gain_drop_12dbm_state_{state}_db", drop[level], 4)
-    weights = blocks["weights"][point]
+
+    # fit: the fine states' weights of 1 and 3 units, the 16 states' weights held
+    fine = fine_responses(fine_runs, blocks["weights"][point], blocks["iq_i"][point], blocks["iq_q"][point])
+    weights = fine["weights"]
+    circuit_fine_s21 = fine_s21(circuit_s21, fine["s21"])
+    circuit_fine_rms = rms_phase_error(circuit_fine_s21)
+    figure("circuit_fine_rms_phase_79_deg", circuit_fine_rms)
+    figure("fine_weight_misfit_79", fine["weight_misfit"])
     for side in ("i", "q"):
         levels = ", ".join(f"{abs(value):.4f} at {np.angle(value, deg=True):+.2f} deg" for value in weights[side]["levels"])
+        units = ", ".join(f"{abs(value):.4f} at {np.angle(value, deg=True):+.2f} deg" for value in weights[side]["fine"])
         crossed = weights[side]["crossed"]
         print(f"note: {side} weights of levels 1 and 2 {levels}, crossed outputs {abs(crossed):.4f} at {np.angle(crossed, deg=True):+.2f} deg")
+        print(f"note: {side} weights of 1 and 3 units {units}")
     print(f"note: odd states' summing node {abs(weights['odd']):.4f} at {np.angle(weights['odd'], deg=True):+.2f} deg")
-    card = folder / "phasor_card.spice"
-    card.write_text(model_card(stages, weights))
 
-    # model: compile, then small signal and the tone sweep in every state
+    # fit: the input noise density that gives the circuit's average noise figure
+    density, circuit_nf, circuit_nf_states = fit_noise_density(input_noise)
+    figure("circuit_nf_79_db", circuit_nf, 5)
+    print(f"note: circuit noise figure at 79 GHz from {min(circuit_nf_states):.2f} dB (state {int(np.argmin(circuit_nf_states))}) "
+          f"to {max(circuit_nf_states):.2f} dB (state {int(np.argmax(circuit_nf_states))}); input noise density {density:.4g} V^2/Hz")
+    card = folder / "phasor_card.spice"
+    card.write_text(model_card(stages, weights, density))
+
+    # model: compile, then small signal, noise and the tone sweep in every state
     seconds = run_tool(["openvaf", str(ROOT / "model/phasor.va"), "-o", str(folder / "phasor.osdi")], folder / "openvaf.log", 2, folder)
     print(f"note: openvaf took {seconds:.1f} s")
     amplitudes = [amplitude_of_dbm(level) for level in SWEEP_DBM]
@@ -155,17 +149,7 @@ def main():
     deck.write_text(model_deck(card, folder / "phasor.osdi", amplitudes))
     seconds = run_tool(["ngspice", "-b", deck.name], folder / "model.log", MODEL_MINUTES, folder)
     print(f"note: model runs took {seconds:.0f} s")
-    model_s21 = []
-    for state in range(STATES):
-        try:
-            frequency, s = read_sparameters(folder / f"model_sp_state_{state}")
-        except SpiceOutputError as error:
-            raise ModelError(f"model .sp: {error}") from None
-        index = np.flatnonzero(np.abs(frequency - TONE) < 1e-6 * TONE)
-        if index.size != 1:
-            raise ModelError(f"model .sp of state {state} has no point at 79 GHz")
-        model_s21.append(s[index[0], 1, 0])
-    model_s21 = np.array(model_s21)
+    model_s21 = np.array([read_s21(folder / f"model_sp_state_{state}") for state in range(STATES)])
     check = state_check(model_s21, circuit_s21, GAIN_TOLERANCE_DB, PHASE_TOLERANCE_DEG)
     model_rms = rms_phase_error(model_s21)
     tones = read_model_tones(folder / "model_tones_0", range(STATES), amplitudes)
@@ -186,14 +170,36 @@ def main():
     figure("p1db_avg_79_dbm", float(np.mean(list(points.values()))), 5)
     figure("p1db_worst_79_dbm", min(points.values()), 5)
     figure("phase_agreement_deg", abs(model_rms - circuit_rms), 4)
-    print("note: p1db_avg_79_dbm and p1db_worst_79_dbm are the model's, from its tone sweep; "
-          "phase_agreement_deg is the model's RMS phase error at 79 GHz less the circuit's, in magnitude")
+
+    # model: the fine states
+    model_odd_s21 = np.array([read_s21(folder / f"model_sp_fine_state_{state}") for state in range(1, FINE_STATES, 2)])
+    model_fine_s21 = fine_s21(model_s21, model_odd_s21)
+    fine_check = state_check(model_fine_s21, circuit_fine_s21, GAIN_TOLERANCE_DB, PHASE_TOLERANCE_DEG)
+    model_fine_rms = rms_phase_error(model_fine_s21)
+    for state in range(1, FINE_STATES, 2):
+        figure(f"model_gain_error_fine_state_{state}_db", fine_check["gain"][state], 4)
+        figure(f"model_phase_error_fine_state_{state}_deg", fine_check["phase"][state], 4)
+    figure("model_fine_rms_phase_79_deg", model_fine_rms)
+    figure("model_fine_worst_gain_error_db", fine_check["worst_gain"][0], 4)
+    figure("model_fine_worst_phase_error_deg", fine_check["worst_phase"][0], 4)
+    figure("fine_phase_agreement_deg", abs(model_fine_rms - circuit_fine_rms), 4)
+
+    # model: its noise figure, as the circuit's is taken
+    model_nf, _ = average_noise_figure([read_input_noise(folder / f"model_noise_state_{state}") for state in range(STATES)])
+    figure("model_nf_79_db", model_nf, 5)
+    figure("nf_agreement_db", abs(model_nf - circuit_nf), 4)
+    print("note: p1db_avg_79_dbm and p1db_worst_79_dbm are the model's, from its tone sweep; phase_agreement_deg and "
+          "fine_phase_agreement_deg are the model's RMS phase error at 79 GHz less the circuit's, over the 16 states "
+          "and the 32 fine states, and nf_agreement_db the model's noise figure at 79 GHz less the circuit's, each in magnitude")
     print(f"note: the whole command took {time.monotonic() - started:.0f} s")
-    if check["failures"]:
+    failures = [f"state {state}" for state in check["failures"]] + [f"fine state {state}" for state in fine_check["failures"] if state % 2]
+    if failures:
         raise ModelError(
             f"the model misses the circuit's S21 at 79 GHz by more than {GAIN_TOLERANCE_DB} dB or "
-            f"{PHASE_TOLERANCE_DEG} deg in states {check['failures']} (worst {check['worst_gain'][0]:+.2f} dB "
-            f"in state {check['worst_gain'][1]}, {check['worst_phase'][0]:+.2f} deg in state {check['worst_phase'][1]})")
+            f"{PHASE_TOLERANCE_DEG} deg in {', '.join(failures)} (worst {check['worst_gain'][0]:+.2f} dB "
+            f"in state {check['worst_gain'][1]}, {check['worst_phase'][0]:+.2f} deg in state {check['worst_phase'][1]}; "
+            f"over the fine states {fine_check['worst_gain'][0]:+.2f} dB in fine state {fine_check['worst_gain'][1]}, "
+            f"{fine_check['worst_phase'][0]:+.2f} deg in fine state {fine_check['worst_phase'][1]})")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -6,15 +5,8 @@ import numpy as np
 
 from phasor.agreement import AgreementError, read_figures
 from phasor.decode import STATES
-from phasor.model import (
-    ModelError,
-    amplitude_of_dbm,
-    model_deck,
-    p1db,
-    read_model_tones,
-    run_tool,
-    tone_gains,
-)
+from phasor.model import ModelError, amplitude_of_dbm, p1db
+from phasor.model_runs import model_deck, read_model_tones, run_tool, tone_gains
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 FREQUENCIES = (76e9, 77e9, 78e9, 79e9, 80e9, 81e9)

@@ -8,7 +8,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from phasor import Constellation, read_states
-from phasor.model import TONE, TONE_LINE, dbm_of_amplitude, read_model_tones, tone_gains
+from phasor.model import TONE, dbm_of_amplitude
+from phasor.model_runs import TONE_LINE, read_model_tones, tone_gains
 
 HERE = Path(__file__).resolve().parent
 

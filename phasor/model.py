@@ -1,26 +1,18 @@
 import math
-import re
-import subprocess
-import time
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
 from phasor.constellation import Constellation, wrap_degrees
-from phasor.decode import LEVELS, STATES
-from phasor.spice import SpiceOutputError, read_wrdata
-from phasor.tone import tone_phasor
+from phasor.decode import FINE_STATES, LEVELS, STATES, fine_units
+from phasor.noise import BOLTZMANN, SOURCE_KELVIN, NoiseError, noise_figure_db
 
 TONE = 79e9
 FIT_FREQUENCIES = (76e9, 79e9, 81e9)
 SOURCE_OHMS = 50.0
 ONE_DB = 10 ** (-1 / 20)
 SIDES = ("i", "q")
-AC_NODES = ("rfin", "i_p", "i_n", "q_p", "q_n", "sum_p", "sum_n", "rfout")
-TONE_NODES = ("i_p", "i_n", "q_p", "q_n", "sum_p", "sum_n", "rfout")
-TONE_LINE = re.compile(r"^tone\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)$")
 
 
 class ModelError(ValueError):
@@ -196,6 +188,70 @@ def fit_weights(v_i, v_q, v_sum):
     return unpack(result.x), residual
 
 
+# the 4-bit odd states sign seven units, five on one side and two on the other
+ODD_SIGNED_UNITS = 7
+LEVEL_OF_UNITS = {0: 0, 2: 1, 4: 2, 5: 3}
+
+
+def unit_weight(units, weights):
+    """The complex weight of a signed unit count: that of its level at 0, 2, 4 and 5 units, the fine
+    weights at 1 and 3 units, and the crossed outputs' factor with a minus sign below zero."""
+    magnitude = abs(units)
+    if magnitude in LEVEL_OF_UNITS:
+        return side_weight(LEVEL_OF_UNITS[magnitude] * (1 if units > 0 else -1), weights)
+    weight = weights["fine"][magnitude // 2]
+    return weight if units > 0 else -weight * weights["crossed"]
+
+
+def fine_state_weight(fine_state, column, weights):
+    """One side's weight in fine state 2 state + fine, with the odd states' summing-node factor
+    wherever seven units are signed; an even fine state takes exactly state_weight's weight."""
+    units = fine_units(fine_state)
+    weight = unit_weight(units[column], weights[SIDES[column]])
+    return weight * weights["odd"] if abs(units[0]) + abs(units[1]) == ODD_SIGNED_UNITS else weight
+
+
+def fit_fine_weights(v_i, v_q, v_sum, weights):
+    """Each side's weights of 1 and 3 units from the odd fine states' summing node, the rest held.
+
+    v_i, v_q and v_sum are the 16 odd fine states' phasors (fine states 1, 3 to 31) at one
+    frequency, and weights the 16 states' fit at that frequency (fit_weights), whose gains, level
+    weights, crossed factors and odd states' factor stay as they are. Each 1 or 3 unit weight
+    enters the summing node linearly, so the least squares, relative to each state's summing node,
+    is solved directly. Returns (weights with each side's "fine" weights of 1 and 3 units added,
+    the RMS residual against the RMS summing-node phasor).
+    """
+    odd_states = range(1, FINE_STATES, 2)
+    v_i, v_q, v_sum = (np.asarray(values, dtype=complex) for values in (v_i, v_q, v_sum))
+    if not v_i.shape == v_q.shape == v_sum.shape == (len(odd_states),):
+        raise ModelError(f"expected {len(odd_states)} odd fine states of each phasor")
+    if np.any(v_sum == 0) or not np.all(np.isfinite(v_sum)):
+        raise ModelError("the summing node carries no signal in a fine state")
+    inputs = (v_i, v_q)
+    known = np.zeros(v_sum.size, dtype=complex)
+    coefficients = np.zeros((v_sum.size, 2 * len(SIDES)), dtype=complex)
+    for row, fine_state in enumerate(odd_states):
+        units = fine_units(fine_state)
+        load = weights["odd"] if abs(units[0]) + abs(units[1]) == ODD_SIGNED_UNITS else 1.0
+        for column, side in enumerate(SIDES):
+            drive = weights[side]["gain"] * load * inputs[column][row]
+            if abs(units[column]) in LEVEL_OF_UNITS:
+                known[row] += drive * unit_weight(units[column], weights[side])
+            else:
+                sign = 1.0 if units[column] > 0 else -weights[side]["crossed"]
+                coefficients[row, 2 * column + abs(units[column]) // 2] += drive * sign
+    scale = np.abs(v_sum)[:, None]
+    solution, _, rank, _ = np.linalg.lstsq(coefficients / scale, (v_sum - known) / scale[:, 0], rcond=None)
+    if rank < coefficients.shape[1]:
+        raise ModelError("the odd fine states do not hold every weight of 1 and 3 units")
+    fitted = {side: dict(weights[side], fine=[complex(solution[2 * column]), complex(solution[2 * column + 1])])
+              for column, side in enumerate(SIDES)}
+    fitted["odd"] = weights["odd"]
+    predicted = known + coefficients @ solution
+    residual = float(np.sqrt(np.mean(np.abs(predicted - v_sum) ** 2)) / np.sqrt(np.mean(np.abs(v_sum) ** 2)))
+    return fitted, residual
+
+
 def compression(normalised):
     """Fundamental of tanh(a sin t) against a, for each normalised amplitude a (1 at a = 0)."""
     normalised = np.atleast_1d(np.asarray(normalised, dtype=float))
@@ -271,6 +327,49 @@ def fit_knee(drive, measured, weights=None, ceiling=1000.0):
     return float(knee), misfit(knee), False
 
 
+def stage_knees(readings, weights, incident):
+    """Each stage's knee from the circuit's stepped tones, with each stage's input as read.
+
+    readings[state] holds the tone phasors of "i", "q", "sum" and "out" at each level, incident the
+    incident voltage of each level, and weights the 16 states' fit at the tone. Each I/Q generator
+    path is driven by its small-signal gain times the incident voltage; the VGAs, which share one
+    knee, by each side's level-3 gain times its read input, passed on by its state's weight and
+    scaled to the summing node at the lowest level; the buffer by the summing node as read. Returns
+    ({stage: (knee, RMS dB misfit, whether it hit the ceiling)}, {state: the output's gain drop
+    at each level against the lowest}).
+    """
+    incident = np.asarray(incident, dtype=float)
+    states = sorted(readings)
+    knees = {}
+    for side in SIDES:
+        drive = np.concatenate([readings[s][side][0] / incident[0] * incident for s in states])
+        measured = np.concatenate([np.abs(readings[s][side]) for s in states])
+        knees[f"iq_{side}"] = fit_knee(drive, measured)
+    drives, passes, measured = [], [], []
+    for state in states:
+        columns = []
+        passed = []
+        for column, side in enumerate(SIDES):
+            columns.append(weights[side]["gain"] * readings[state][side])
+            passed.append(state_weight(state, column, weights))
+        columns = np.array(columns).T
+        linear = columns @ np.array(passed)
+        scale = readings[state]["sum"][0] / linear[0]
+        drives.append(columns)
+        passes.append(np.tile(np.array(passed) * scale, (incident.size, 1)))
+        measured.append(np.abs(readings[state]["sum"]))
+    knee = fit_knee(np.vstack(drives), np.concatenate(measured), np.vstack(passes))
+    knees["vga_i"] = knees["vga_q"] = knee
+    drive = np.concatenate([readings[s]["sum"] * readings[s]["out"][0] / readings[s]["sum"][0] for s in states])
+    measured = np.concatenate([np.abs(readings[s]["out"]) for s in states])
+    knees["buffer"] = fit_knee(drive, measured)
+    drops = {}
+    for state in states:
+        gain = 20 * np.log10(np.abs(readings[state]["out"]) / incident)
+        drops[state] = gain[0] - gain
+    return knees, drops
+
+
 def p1db(power_dbm, gain_db):
     """Input power where the gain first falls 1 dB below that of the lowest power.
 
@@ -300,19 +399,6 @@ def p1db(power_dbm, gain_db):
     return float(power[lower] + share * (power[upper] - power[lower]))
 
 
-def read_ac(path, frequencies=None):
-    """One state's ac run: the frequency and the phasor of each node in AC_NODES."""
-    try:
-        frequency, values = read_wrdata(path, len(AC_NODES))
-    except SpiceOutputError as error:
-        raise ModelError(f"block ac result: {error}") from None
-    if frequencies is not None:
-        missing = [f for f in frequencies if not np.any(np.abs(frequency - f) <= 1e-6 * f)]
-        if missing:
-            raise ModelError(f"{path}: no point at {', '.join(f'{f / 1e9:g}' for f in missing)} GHz")
-    return frequency, {node: values[:, column] for column, node in enumerate(AC_NODES)}
-
-
 def block_responses(runs, frequency, source=1.0):
     """Each block's response from the 16 states' ac runs, at the points of frequency.
 
@@ -333,7 +419,7 @@ def block_responses(runs, frequency, source=1.0):
             index = np.flatnonzero(np.abs(grid - point) <= 1e-6 * point)
             if index.size != 1:
                 raise ModelError(f"state {state}: no ac point at {point / 1e9:g} GHz")
-            columns.append({node: nodes[node][index[0]] for node in AC_NODES})
+            columns.append({node: values[index[0]] for node, values in nodes.items()})
         v_i = np.array([c["i_p"] - c["i_n"] for c in columns])
         v_q = np.array([c["q_p"] - c["q_n"] for c in columns])
         v_sum = np.array([c["sum_p"] - c["sum_n"] for c in columns])
@@ -356,85 +442,97 @@ def block_responses(runs, frequency, source=1.0):
     return result
 
 
-def read_tone(path):
-    """A tone run's time and the differential I, Q and summing-node voltages and rfout."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file (did the tone run finish?)")
+def fine_responses(runs, weights, iq_i, iq_q, frequency=TONE, source=1.0):
+    """The odd fine states' S21 and the weights of 1 and 3 units, at one frequency.
+
+    runs[k] is odd fine state k's ac run, read as the 16 states' are for block_responses, and
+    weights, iq_i and iq_q are block_responses' weights and I and Q generator responses at the
+    same frequency. The I and Q inputs are taken as the model sees them, the generator's response
+    times the incident voltage, whatever the state. Returns {"s21": the 16 odd fine states' S21,
+    "weights": the weights with the fine ones added, "weight_misfit": the fit's residual}.
+    """
+    odd_states = list(range(1, FINE_STATES, 2))
+    if sorted(runs) != odd_states:
+        raise ModelError(f"ac results for fine states {sorted(runs)}, expected the odd ones from 1 to {FINE_STATES - 1}")
+    incident = source / 2.0
+    columns = []
+    for fine_state in odd_states:
+        grid, nodes = runs[fine_state]
+        index = np.flatnonzero(np.abs(grid - frequency) <= 1e-6 * frequency)
+        if index.size != 1:
+            raise ModelError(f"fine state {fine_state}: no ac point at {frequency / 1e9:g} GHz")
+        columns.append({node: values[index[0]] for node, values in nodes.items()})
+    v_sum = np.array([c["sum_p"] - c["sum_n"] for c in columns])
+    v_out = np.array([c["rfout"] for c in columns])
+    if np.any(np.abs(v_sum) == 0) or np.any(np.abs(v_out) == 0):
+        raise ModelError(f"a fine state's summing node or output carries no signal at {frequency / 1e9:g} GHz")
+    count = len(odd_states)
+    fitted, misfit = fit_fine_weights(np.full(count, iq_i * incident), np.full(count, iq_q * incident), v_sum, weights)
+    return {"s21": 2.0 * v_out / source, "weights": fitted, "weight_misfit": misfit}
+
+
+def fine_s21(states_s21, odd_s21):
+    """The 32 fine states' S21: the 16 states' at the even fine states, the odd fine states' between."""
+    states_s21, odd_s21 = (np.asarray(values, dtype=complex) for values in (states_s21, odd_s21))
+    if states_s21.shape != (STATES,) or odd_s21.shape != (FINE_STATES - STATES,):
+        raise ModelError(f"expected {STATES} states and {FINE_STATES - STATES} odd fine states of S21")
+    result = np.empty(FINE_STATES, dtype=complex)
+    result[0::2], result[1::2] = states_s21, odd_s21
+    return result
+
+
+def average_noise_figure(input_noise):
+    """Each state's noise figure against a 290 K source and their average in dB, as the noise row takes it.
+
+    input_noise holds each of the 16 states' input-referred noise at one frequency, in V/sqrt(Hz)
+    referred to the source's open-circuit voltage, as ngspice's inoise_spectrum gives it with
+    noiseless terminations. Returns (average in dB, each state's figure in dB).
+    """
+    input_noise = np.asarray(input_noise, dtype=float)
+    if input_noise.shape != (STATES,):
+        raise ModelError(f"expected the input noise of {STATES} states, got {input_noise.size}")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ModelError(f"{path}: garbled: {error}") from None
-    if data.shape[0] < 100 or data.shape[1] != 2 * len(TONE_NODES):
-        raise ModelError(f"{path}: expected {2 * len(TONE_NODES)} columns of {len(TONE_NODES)} nodes, found {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: a value is not finite")
-    time = data[:, 0]
-    if not np.allclose(data[:, 0::2], time[:, None]):
-        raise ModelError(f"{path}: the nodes have different time scales")
-    value = {node: data[:, 2 * column + 1] for column, node in enumerate(TONE_NODES)}
-    return time, {
-        "i": value["i_p"] - value["i_n"],
-        "q": value["q_p"] - value["q_n"],
-        "sum": value["sum_p"] - value["sum_n"],
-        "out": value["rfout"],
-    }
+        figures = np.array([noise_figure_db(value) for value in input_noise])
+    except NoiseError as error:
+        raise ModelError(str(error)) from None
+    return float(np.mean(figures)), figures
 
 
-def tone_phasors(time, signals, windows, frequency=TONE):
-    """Each signal's phasor in each window of whole periods: {signal: array over the windows}."""
-    return {name: np.array([tone_phasor(time, value, frequency, start, stop) for start, stop in windows])
-            for name, value in signals.items()}
+def noise_density(nf_db, source_ohms=SOURCE_OHMS):
+    """Power density, in V^2/Hz, of the noise voltage in series with a 290 K source of source_ohms that
+    gives a noiseless two-port this noise figure; noise_figure_db of its root gives the figure back."""
+    if not math.isfinite(nf_db) or nf_db < 0:
+        raise ModelError(f"a noise figure of {nf_db} dB has no noise density")
+    return (10 ** (nf_db / 10) - 1) * 4 * BOLTZMANN * SOURCE_KELVIN * source_ohms
 
 
-def amplitude_key(amplitude):
-    """An amplitude as the model deck writes it and ngspice echoes it back."""
-    return f"{amplitude:.9g}"
+def fit_noise_density(input_noise):
+    """The model's input noise density from the circuit's input-referred noise in the 16 states.
 
-
-def read_model_tones(path, states, amplitudes):
-    """The model sweep's lines 'tone STATE AMPLITUDE COSINE SINE', one for every state and amplitude."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file (did the model sweep run?)")
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        line = line.strip()
-        if not line:
-            continue
-        match = TONE_LINE.match(line)
-        if not match:
-            raise ModelError(f"{path}:{number}: unread line: {line}")
-        try:
-            state, amplitude, cosine, sine = int(match.group(1)), *(float(match.group(k)) for k in (2, 3, 4))
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number: {line}") from None
-        if not all(math.isfinite(value) for value in (amplitude, cosine, sine)):
-            raise ModelError(f"{path}:{number}: a value is not finite")
-        found[(state, amplitude_key(amplitude))] = complex(cosine, sine)
-    wanted = [(state, amplitude_key(amplitude)) for state in states for amplitude in amplitudes]
-    missing = [key for key in wanted if key not in found]
-    if missing:
-        raise ModelError(f"{path}: {len(missing)} of {len(wanted)} tones missing, first state {missing[0][0]} at {missing[0][1]} V")
-    return {key: found[key] for key in wanted}
+    The model's noise source sits ahead of every stage, so its noise figure is the same in every
+    state; the density is chosen to give the average of the circuit's figures in dB. Returns
+    (density in V^2/Hz, the circuit's average figure, each state's figure).
+    """
+    average, figures = average_noise_figure(input_noise)
+    return noise_density(average), average, figures
 
 
 def state_check(model_s21, circuit_s21, gain_tolerance_db, phase_tolerance_deg):
     """Each state's gain and phase of the model less the circuit's, at one frequency, and the worst.
 
-    The phases compared are those of S21 itself, not relative to state 0, so a common error shows.
+    Both hold the 16 states or the 32 fine states. The phases compared are those of S21 itself, not relative to state 0, so a common error shows.
     A state off by more than either tolerance is listed in failures. The worst of each is the
     largest in magnitude, with its sign and state.
     """
     model_s21 = np.asarray(model_s21, dtype=complex)
     circuit_s21 = np.asarray(circuit_s21, dtype=complex)
-    if model_s21.shape != (STATES,) or circuit_s21.shape != (STATES,):
-        raise ModelError(f"expected {STATES} states of S21 on both sides")
+    if model_s21.shape != circuit_s21.shape or model_s21.shape not in ((STATES,), (FINE_STATES,)):
+        raise ModelError(f"expected {STATES} or {FINE_STATES} states of S21 on both sides")
     gain = 20.0 * np.log10(np.abs(model_s21) / np.abs(circuit_s21))
     phase = wrap_degrees(np.angle(model_s21 / circuit_s21, deg=True))
     worst_gain = int(np.argmax(np.abs(gain)))
     worst_phase = int(np.argmax(np.abs(phase)))
-    failures = [state for state in range(STATES)
+    failures = [state for state in range(model_s21.size)
                 if abs(gain[state]) > gain_tolerance_db or abs(phase[state]) > phase_tolerance_deg]
     return {
         "gain": gain,
@@ -446,226 +544,17 @@ def state_check(model_s21, circuit_s21, gain_tolerance_db, phase_tolerance_deg):
 
 
 def rms_phase_error(s21):
-    """RMS phase error of 16 states' S21 at one frequency, as the sp bench defines it."""
+    """RMS phase error of 16 states' or 32 fine states' S21 at one frequency, as the sp bench defines it."""
     s21 = np.asarray(s21, dtype=complex)
-    return Constellation(np.array([TONE]), s21[:, None]).rms_phase_error(TONE)
+    return Constellation(np.array([TONE]), s21[:, None], states=s21.size).rms_phase_error(TONE)
 
 
-# tone steps of the circuit run: each level is held, and read over its last whole periods
-TONE_SETTLE = 0.3e-9
-TONE_HOLD = 0.19e-9
-TONE_RAMP = 0.01e-9
-TONE_READ_PERIODS = 8
-TONE_SAVE_FROM = 0.15e-9
-
-
-def tone_schedule(levels_dbm, frequency=TONE):
-    """The envelope's PWL points (time, open-circuit amplitude), each level's read window and the stop time."""
-    if len(levels_dbm) < 2 or any(b <= a for a, b in zip(levels_dbm, levels_dbm[1:])):
-        raise ModelError("the tone levels must be two or more and rise")
-    amplitudes = [amplitude_of_dbm(level) for level in levels_dbm]
-    points = [(0.0, amplitudes[0])]
-    ends = []
-    time = TONE_SETTLE
-    for index, amplitude in enumerate(amplitudes):
-        if index:
-            points.append((time + TONE_RAMP, amplitude))
-            time += TONE_RAMP + TONE_HOLD
-        points.append((time, amplitude))
-        ends.append(time)
-    read = TONE_READ_PERIODS / frequency
-    windows = [(end - read, end) for end in ends]
-    return points, windows, ends[-1]
-
-
-def circuit_deck(header, netlist, root, levels_dbm, frequency=TONE):
-    """The whole circuit's deck: ac at 76 to 81 GHz in every state, then the tone steps in state 0 and the highest-gain state."""
-    points, _, stop = tone_schedule(levels_dbm, frequency)
-    pwl = " ".join(f"{time * 1e9:.4f}n {amplitude:.6g}" for time, amplitude in points)
-    nodes = " ".join(f"v(xdut.{node})" if node != "rfout" else "v(rfout)" for node in TONE_NODES)
-    ac_nodes = " ".join(f"v({node})" if node in ("rfin", "rfout") else f"v(xdut.{node})" for node in AC_NODES)
-    states = " ".join(str(state) for state in range(STATES))
-    return f"""drift-phasor model bench: the whole circuit's block nodes, ac in every state and stepped tones
-.include {header}
-.include {netlist}
-.include {root}/benches/fixture.spice
-.include {root}/benches/static_bits.spice
-.include {root}/benches/held_bits.spice
-
-* the ac source drives the ac runs, and the tone in series with it drives the transients
-venvelope envelope 0 pwl({pwl})
-vport_in source 0 dc 0 ac 1 portnum 1 z0 50
-btone rfin source v = v(envelope) * sin({2 * math.pi * frequency:.12g} * time)
-vport_out rfout 0 dc 0 ac 0 portnum 2 z0 50
-
-.control
-set num_threads=1
-set worst_state = 0
-set worst_gain = 0
-foreach code {states}
-  .include {root}/benches/static_bits.control
-  ac lin 6 76g 81g
-  wrdata ac_state_$code {ac_nodes}
-  let gain = mag(v(rfout)[3])
-  if gain > $worst_gain
-    set worst_gain = "$&gain"
-    set worst_state = $code
-  end
-  destroy all
-end
-echo "compressing_state $worst_state" >> compressing_state
-if $worst_state > 0
-  set tone_states = ( 0 $worst_state )
-else
-  set tone_states = ( 0 )
-end
-foreach code $tone_states
-  alterparam state = $code
-  reset
-  * trap at 0.2 ps agrees with .sp; reset drops options set in control, so they follow it
-  option method=trap reltol=1e-4
-  save {nodes}
-  tran 0.2p {stop * 1e9:.4f}n {TONE_SAVE_FROM * 1e9:.4f}n 0.2p
-  wrdata tone_state_$code {nodes}
-  destroy all
-end
-.endc
-.end
-"""
-
-
-def read_compressing_state(path, circuit_s21):
-    """The state the deck chose for its second tone run, which must be the highest-gain state at 79 GHz."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file (did the ac runs finish?)")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    match = re.match(r"^compressing_state\s+(\d+)$", lines[0]) if len(lines) == 1 else None
-    if not match:
-        raise ModelError(f"{path}: expected one line 'compressing_state N'")
-    state = int(match.group(1))
-    highest = int(np.argmax(np.abs(circuit_s21)))
-    if state != highest:
-        raise ModelError(f"{path}: state {state} was chosen, but state {highest} has the highest gain")
-    return state
-
-
-# the model's own runs: a tone of each amplitude, read over whole periods after it settles
-MODEL_STOP = 0.4e-9
-MODEL_READ = 0.2e-9
-
-
-def model_window(frequency):
-    periods = math.ceil(MODEL_READ * frequency)
-    return MODEL_STOP - periods / frequency, MODEL_STOP
-
-
-def model_card(stages, weights, name="phasor_card"):
-    """The .model card of the fitted model; stages maps iq_i, iq_q, vga_i, vga_q and buffer to a Stage."""
-    lines = [f".model {name} phasor state={{state}}"]
-    for key in ("iq_i", "iq_q", "vga_i", "vga_q", "buffer"):
-        stage = stages[key]
-        lines.append(f"+ {key}_gain={stage.gain:.9g} {key}_centre={stage.centre:.9g} {key}_q={stage.q:.9g} "
-                     f"{key}_allpass={stage.allpass:.9g} {key}_knee={stage.knee:.9g}")
-    for side in SIDES:
-        for level in (1, 2):
-            value = complex(weights[side]["levels"][level - 1])
-            lines.append(f"+ weight_{side}_{level}={value.real:.9g} weight_{side}_{level}_quadrature={value.imag:.9g}")
-        value = complex(weights[side]["crossed"])
-        lines.append(f"+ weight_{side}_crossed={value.real:.9g} weight_{side}_crossed_quadrature={value.imag:.9g}")
-    value = complex(weights["odd"])
-    lines.append(f"+ weight_odd={value.real:.9g} weight_odd_quadrature={value.imag:.9g}")
-    return "\n".join(lines) + "\n"
-
-
-def model_deck(card, osdi, amplitudes, frequencies=(TONE,), states=range(STATES), sp=True):
-    """The model's deck: .sp at 76 to 81 GHz in each state, then a tone of each amplitude at each frequency.
-
-    Each tone's cosine and sine integrals over its window are echoed to model_tones as
-    'tone STATE AMPLITUDE COSINE SINE', one file a frequency.
-    """
-    blocks = []
-    for index, frequency in enumerate(frequencies):
-        start, stop = model_window(frequency)
-        blocks.append(f"""  alterparam frequency = {frequency:.9g}
-  foreach amplitude {" ".join(amplitude_key(a) for a in amplitudes)}
-    alterparam amplitude = $amplitude
-    reset
-    option method=trap reltol=1e-4
-    tran 0.2p {MODEL_STOP * 1e9:.4f}n 0 0.2p
-    meas tran cosine integ v(cosine) from={start * 1e9:.6f}n to={stop * 1e9:.6f}n
-    meas tran sine integ v(sine) from={start * 1e9:.6f}n to={stop * 1e9:.6f}n
-    echo "tone $code $amplitude $&cosine $&sine" >> model_tones_{index}
-    destroy all
-  end""")
-    sweep = "\n".join(blocks)
-    sp_lines = """  reset
-  sp lin 6 76g 81g
-  wrdata model_sp_state_$code s_1_1 s_2_1 s_1_2 s_2_2
-  destroy all
-""" if sp else ""
-    return f"""drift-phasor model: small signal and tone sweeps of the fitted Verilog-A model
-.param state = 0
-.param amplitude = 0.02
-.param frequency = 79e9
-.include {card}
-nphasor rfin rfout phasor_card
-vport_in rfin 0 dc 0 ac 1 portnum 1 z0 50 sin(0 {{amplitude}} {{frequency}})
-vport_out rfout 0 dc 0 ac 0 portnum 2 z0 50
-* the fundamental's cosine and sine parts, integrated over the window
-bcosine cosine 0 v = v(rfout) * cos(6.283185307179586 * {{frequency}} * time)
-bsine sine 0 v = v(rfout) * sin(6.283185307179586 * {{frequency}} * time)
-
-.control
-pre_osdi {osdi}
-set num_threads=1
-foreach code {" ".join(str(state) for state in states)}
-  alterparam state = $code
-{sp_lines}{sweep}
-end
-.endc
-.end
-"""
-
-
-def tone_gains(tones, frequency, states, amplitudes):
-    """Each state's gain in dB at each amplitude, from the cosine and sine integrals of model_tones."""
-    start, stop = model_window(frequency)
-    gains = {}
-    for state in states:
-        row = []
-        for amplitude in amplitudes:
-            integral = tones[(state, amplitude_key(amplitude))]
-            phasor = 2.0 * (integral.real - 1j * integral.imag) / (stop - start)
-            if phasor == 0:
-                raise ModelError(f"state {state}: the model's output is zero at {amplitude:g} V")
-            row.append(20.0 * math.log10(2.0 * abs(phasor) / amplitude))
-        gains[state] = np.array(row)
-    return gains
-
-
-def run_tool(command, log, minutes, cwd):
-    """Run a tool into its log and return its seconds; a non-zero exit, a time-out or an ngspice error line fails."""
-    start = time.monotonic()
-    with open(log, "w") as output:
-        try:
-            status = subprocess.run(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT, timeout=60 * minutes).returncode
-        except subprocess.TimeoutExpired:
-            raise ModelError(f"{' '.join(map(str, command))} ran past {minutes} minutes (log {log})") from None
-    if status != 0:
-        raise ModelError(f"{' '.join(map(str, command))} exited {status} (log {log})")
-    errors = [line for line in Path(log).read_text(errors="replace").splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise ModelError(f"{log}: {errors[0]}")
-    return time.monotonic() - start
-
-
-def model_s21(stages, weights, state, frequency, weight_frequency=TONE):
-    """The model's small-signal S21 in one state, from its equations: what model/phasor.va computes."""
+def model_s21(stages, weights, state, frequency, weight_frequency=TONE, fine=0):
+    """The model's small-signal S21 in state and fine, from its equations: what model/phasor.va computes."""
     frequency = np.asarray(frequency, dtype=float)
     total = np.zeros(frequency.shape, dtype=complex)
     for column, side in enumerate(SIDES):
-        weight = complex(state_weight(state, column, weights))
+        weight = complex(fine_state_weight(2 * state + fine, column, weights))
         weight = weight.real + 1j * weight.imag * frequency / weight_frequency
         total = total + stages[f"iq_{side}"].response(frequency) * stages[f"vga_{side}"].response(frequency) * weight
     return total * stages["buffer"].response(frequency)

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from phasor.model import TONE, Stage, model_card
+from phasor.model import TONE, Stage
+from phasor.model_runs import model_card
 from phasor.noise import BOLTZMANN, SOURCE_KELVIN
 
 SPEC = importlib.util.spec_from_file_location("budget", Path(__file__).resolve().parents[1] / "doc" / "budget.py")
@@ -129,7 +130,7 @@ def model_folder(folder, corner):
     """A fitted model of the chain whose buffer alone compresses, and its bench's figures."""
     stages = {key: Stage(gain=1.0, centre=TONE, q=3.0, allpass=0.0, knee=1e6) for key in ("iq_i", "iq_q", "vga_i", "vga_q")}
     stages["buffer"] = Stage(gain=2.0, centre=TONE, q=3.0, allpass=0.0, knee=0.5)
-    weights = {side: {"levels": [0.4, 0.8], "crossed": 1.0} for side in "iq"}
+    weights = {side: {"levels": [0.4, 0.8], "fine": [0.2, 0.6], "crossed": 1.0} for side in "iq"}
     weights["odd"] = 1.0
     run = folder / "spec" / "model" / corner
     run.mkdir(parents=True)

@@ -15,11 +15,12 @@ from phasor.dynamic_range import (
     slowest,
     stage_drives,
 )
-from phasor.model import TONE, Stage, amplitude_of_dbm, model_card, p1db
+from phasor.model import TONE, Stage, amplitude_of_dbm, p1db
+from phasor.model_runs import model_card
 
 WEIGHTS = {
-    "i": {"levels": [0.4, 0.8], "crossed": 1.0},
-    "q": {"levels": [0.4, 0.8], "crossed": 1.0},
+    "i": {"levels": [0.4, 0.8], "fine": [0.2, 0.6], "crossed": 1.0},
+    "q": {"levels": [0.4, 0.8], "fine": [0.2, 0.6], "crossed": 1.0},
     "odd": 1.0,
 }
 

@@ -3,29 +3,36 @@ import math
 import numpy as np
 import pytest
 
-from phasor.decode import LEVELS, STATES
+from phasor.decode import FINE_STATES, LEVELS, STATES, fine_units
 from phasor.model import (
-    AC_NODES,
     FIT_FREQUENCIES,
+    TONE,
     ModelError,
     Stage,
     amplitude_of_dbm,
+    average_noise_figure,
     block_responses,
     dbm_of_amplitude,
+    fine_responses,
+    fine_s21,
+    fine_state_weight,
+    fit_fine_weights,
     fit_knee,
+    fit_noise_density,
     fit_stage,
     fit_weights,
+    model_s21,
+    noise_density,
     p1db,
-    read_ac,
-    read_compressing_state,
-    read_model_tones,
-    read_tone,
+    rms_phase_error,
     side_weight,
+    stage_knees,
     state_weight,
     state_check,
     tanh_one_db_amplitude,
-    tone_schedule,
+    unit_weight,
 )
+from phasor.noise import BOLTZMANN, SOURCE_KELVIN
 
 FREQUENCY = np.array(FIT_FREQUENCIES)
 
@@ -209,18 +216,8 @@ def test_a_factor_of_two_or_a_swapped_sign_fails_the_state_check():
     assert state_check(-circuit, circuit, 0.5, 3.0)["failures"] == list(range(STATES))
 
 
-def write_ac(path, frequency, nodes):
-    rows = []
-    for index, point in enumerate(frequency):
-        fields = []
-        for node in AC_NODES:
-            value = nodes[node][index]
-            fields += [f"{point:.6e}", f"{value.real:.9e}", f"{value.imag:.9e}"]
-        rows.append(" ".join(fields))
-    path.write_text("\n".join(rows) + "\n")
-
-
-def ac_runs(tmp_path, gain=0.5):
+def ac_runs(gain=0.5):
+    """The 16 states' block nodes on a 76 to 81 GHz grid, as read_ac gives them, from known blocks."""
     grid = np.arange(76e9, 81.5e9, 1e9)
     runs = {}
     ideal = {side: {"gain": 1.0, "crossed": 1.0, "levels": [0.4, 0.8]} for side in ("i", "q")}
@@ -229,17 +226,15 @@ def ac_runs(tmp_path, gain=0.5):
     for state in range(STATES):
         i, q = sides(state)
         total = totals[state]
-        nodes = {"rfin": np.full(grid.size, 0.5), "i_p": np.full(grid.size, i / 2), "i_n": np.full(grid.size, -i / 2),
-                 "q_p": np.full(grid.size, q / 2), "q_n": np.full(grid.size, -q / 2),
-                 "sum_p": np.full(grid.size, total / 2 + 0.01), "sum_n": np.full(grid.size, -total / 2 + 0.01),
-                 "rfout": np.full(grid.size, gain * total)}
-        write_ac(tmp_path / f"ac_state_{state}", grid, nodes)
-        runs[state] = read_ac(tmp_path / f"ac_state_{state}", FIT_FREQUENCIES)
+        runs[state] = (grid, {"rfin": np.full(grid.size, 0.5 + 0j), "i_p": np.full(grid.size, i / 2), "i_n": np.full(grid.size, -i / 2),
+                              "q_p": np.full(grid.size, q / 2), "q_n": np.full(grid.size, -q / 2),
+                              "sum_p": np.full(grid.size, total / 2 + 0.01), "sum_n": np.full(grid.size, -total / 2 + 0.01),
+                              "rfout": np.full(grid.size, gain * total)})
     return runs
 
 
-def test_block_responses_of_known_blocks(tmp_path):
-    blocks = block_responses(ac_runs(tmp_path), FIT_FREQUENCIES)
+def test_block_responses_of_known_blocks():
+    blocks = block_responses(ac_runs(), FIT_FREQUENCIES)
     assert blocks["buffer"] == pytest.approx(np.full(3, 0.5))
     assert blocks["iq_i"][0] == pytest.approx(np.mean([sides(s)[0] for s in range(STATES)]) / 0.5)
     # the synthetic I and Q drift by 1 % a state, which the weights fitted to their mean absorb
@@ -250,95 +245,18 @@ def test_block_responses_of_known_blocks(tmp_path):
     assert blocks["s21"][0, 1] == pytest.approx(2 * 0.5 * sides(0)[0])
 
 
-def test_missing_ac_state_fails(tmp_path):
-    runs = ac_runs(tmp_path)
+def test_missing_ac_state_fails():
+    runs = ac_runs()
     del runs[7]
     with pytest.raises(ModelError, match="expected 0 to 15"):
         block_responses(runs, FIT_FREQUENCIES)
 
 
-def test_missing_or_garbled_ac_file_fails(tmp_path):
-    ac_runs(tmp_path)
-    with pytest.raises(ModelError, match="no such file"):
-        read_ac(tmp_path / "ac_state_16")
-    path = tmp_path / "ac_state_3"
-    path.write_text(path.read_text().replace("e+10", "e+1O", 1))
-    with pytest.raises(ModelError, match="ac_state_3"):
-        read_ac(path)
-    lines = (tmp_path / "ac_state_4").read_text().splitlines()
-    (tmp_path / "ac_state_4").write_text("\n".join(lines[:3]) + "\n")
-    with pytest.raises(ModelError, match="no point at 79, 81 GHz"):
-        read_ac(tmp_path / "ac_state_4", FIT_FREQUENCIES)
-
-
-def test_a_dead_block_node_fails(tmp_path):
-    runs = ac_runs(tmp_path)
+def test_a_dead_block_node_fails():
+    runs = ac_runs()
     runs[2][1]["sum_p"] = runs[2][1]["sum_n"].copy()
     with pytest.raises(ModelError, match="carries no signal"):
         block_responses(runs, FIT_FREQUENCIES)
-
-
-def write_tone(path, columns, rows=200):
-    time = np.arange(rows) * 1e-12
-    data = np.column_stack([value for _ in range(columns) for value in (time, np.sin(time * 5e11))])
-    np.savetxt(path, data)
-
-
-def test_tone_file_with_a_missing_node_or_garbled_value_fails(tmp_path):
-    write_tone(tmp_path / "tone_state_0", 7)
-    time, signals = read_tone(tmp_path / "tone_state_0")
-    assert sorted(signals) == ["i", "out", "q", "sum"] and np.allclose(signals["i"], 0)
-    write_tone(tmp_path / "tone_state_1", 6)
-    with pytest.raises(ModelError, match="expected 14 columns"):
-        read_tone(tmp_path / "tone_state_1")
-    path = tmp_path / "tone_state_0"
-    path.write_text(path.read_text().replace("e-", "e_", 1))
-    with pytest.raises(ModelError, match="garbled"):
-        read_tone(path)
-    with pytest.raises(ModelError, match="no such file"):
-        read_tone(tmp_path / "tone_state_9")
-
-
-@pytest.mark.parametrize("highest", [3, 12])
-def test_compressing_state_must_be_the_highest_gain(tmp_path, highest):
-    s21 = np.ones(STATES, dtype=complex)
-    s21[highest] = 1.2
-    s21[15 - highest] = 1.1
-    path = tmp_path / "compressing_state"
-    path.write_text(f"compressing_state {highest}\n")
-    assert read_compressing_state(path, s21) == highest
-    path.write_text(f"compressing_state {15 - highest}\n")
-    with pytest.raises(ModelError, match=f"state {highest} has the highest gain"):
-        read_compressing_state(path, s21)
-    path.write_text("compressing_state\n")
-    with pytest.raises(ModelError, match="expected one line"):
-        read_compressing_state(path, s21)
-
-
-def test_model_tones_missing_or_garbled_fail(tmp_path):
-    path = tmp_path / "model_tones_0"
-    path.write_text("tone 0 0.02 1e-13 2e-13\ntone 1 0.02 1e-13 2e-13\ntone 0 0.04 1e-13 2e-13\n")
-    assert len(read_model_tones(path, [0, 1], [0.02])) == 2
-    with pytest.raises(ModelError, match="1 of 4 tones missing, first state 1 at 0.04 V"):
-        read_model_tones(path, [0, 1], [0.02, 0.04])
-    path.write_text("tone 0 0.02 1e-13 2e-13\ntone 1 0.02 cosine sine\n")
-    with pytest.raises(ModelError, match="not a number"):
-        read_model_tones(path, [0, 1], [0.02])
-    path.write_text("tone 0 0.02 1e-13\n")
-    with pytest.raises(ModelError, match="unread line"):
-        read_model_tones(path, [0], [0.02])
-    with pytest.raises(ModelError, match="no such file"):
-        read_model_tones(tmp_path / "model_tones_1", [0], [0.02])
-
-
-def test_tone_schedule_reads_each_level_before_the_next_ramp():
-    points, windows, stop = tone_schedule((-30.0, -12.0))
-    assert points[0] == (0.0, pytest.approx(0.02))
-    assert points[-1][1] == pytest.approx(0.1589, rel=1e-3)
-    assert windows[0][1] <= points[1][0] and windows[1][1] == pytest.approx(stop)
-    assert windows[1][0] > points[2][0]
-    with pytest.raises(ModelError, match="rise"):
-        tone_schedule((-12.0, -30.0))
 
 
 def test_model_levels_round_as_the_decode_table():
@@ -347,3 +265,192 @@ def test_model_levels_round_as_the_decode_table():
         level_i = math.floor(3 * math.cos(state * math.pi / 8) + 0.5)
         level_q = math.floor(3 * math.sin(state * math.pi / 8) + 0.5)
         assert (level_i, level_q) == LEVELS[state]
+
+
+FINE_WEIGHTS = {
+    "i": dict(KNOWN_WEIGHTS["i"], fine=[0.19 + 0.01j, 0.62 - 0.02j]),
+    "q": dict(KNOWN_WEIGHTS["q"], fine=[0.21 - 0.015j, 0.58 + 0.03j]),
+    "odd": KNOWN_WEIGHTS["odd"],
+}
+ODD_FINE_STATES = range(1, FINE_STATES, 2)
+
+
+def test_even_fine_states_take_the_16_states_weights():
+    for state in range(STATES):
+        for column in range(2):
+            assert fine_state_weight(2 * state, column, FINE_WEIGHTS) == state_weight(state, column, FINE_WEIGHTS)
+
+
+def test_unit_weights_follow_the_fine_decode():
+    weights = {"levels": [0.4, 0.8], "fine": [0.2, 0.6], "crossed": 1.0}
+    assert [unit_weight(units, weights) for units in range(-5, 6)] == [-1.0, -0.8, -0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6, 0.8, 1.0]
+    crossed = dict(weights, crossed=0.9j)
+    assert unit_weight(-3, crossed) == pytest.approx(-0.54j)
+    assert unit_weight(3, crossed) == pytest.approx(0.6)
+
+
+def test_seven_signed_units_take_the_odd_states_factor():
+    weights = {side: {"levels": [0.4, 0.8], "fine": [0.2, 0.6], "crossed": 1.0} for side in ("i", "q")}
+    weights["odd"] = 0.5
+    # fine state 3 signs (4, 3) units, fine state 1 (5, 1)
+    assert fine_units(3) == (4, 3) and fine_units(1) == (5, 1)
+    assert fine_state_weight(3, 0, weights) == pytest.approx(0.4)
+    assert fine_state_weight(3, 1, weights) == pytest.approx(0.3)
+    assert fine_state_weight(1, 0, weights) == pytest.approx(1.0)
+    assert fine_state_weight(1, 1, weights) == pytest.approx(0.2)
+
+
+def fine_summing_node(weights):
+    v_i, v_q, v_sum = [], [], []
+    for row, fine_state in enumerate(ODD_FINE_STATES):
+        i, q = sides(row)
+        v_sum.append(sum(weights[side]["gain"] * fine_state_weight(fine_state, column, weights) * value
+                         for column, (side, value) in enumerate((("i", i), ("q", q)))))
+        v_i.append(i)
+        v_q.append(q)
+    return np.array(v_i), np.array(v_q), np.array(v_sum)
+
+
+def test_weights_of_one_and_three_units_are_recovered_from_the_odd_fine_states():
+    held = {side: {key: value for key, value in FINE_WEIGHTS[side].items() if key != "fine"} for side in ("i", "q")}
+    held["odd"] = FINE_WEIGHTS["odd"]
+    fitted, misfit = fit_fine_weights(*fine_summing_node(FINE_WEIGHTS), held)
+    for side in ("i", "q"):
+        assert np.allclose(fitted[side]["fine"], FINE_WEIGHTS[side]["fine"], atol=1e-9)
+        assert fitted[side]["levels"] == held[side]["levels"] and fitted[side]["gain"] == held[side]["gain"]
+    assert misfit < 1e-9
+
+
+def test_a_doubled_or_swapped_fine_weight_moves_the_fit():
+    changed = {"i": dict(FINE_WEIGHTS["i"], fine=[2 * FINE_WEIGHTS["i"]["fine"][0], FINE_WEIGHTS["i"]["fine"][1]]),
+               "q": dict(FINE_WEIGHTS["q"], fine=[FINE_WEIGHTS["q"]["fine"][0], -FINE_WEIGHTS["q"]["fine"][1]]),
+               "odd": FINE_WEIGHTS["odd"]}
+    fitted, _ = fit_fine_weights(*fine_summing_node(changed), FINE_WEIGHTS)
+    assert fitted["i"]["fine"][0] == pytest.approx(2 * FINE_WEIGHTS["i"]["fine"][0], abs=1e-9)
+    assert fitted["q"]["fine"][1] == pytest.approx(-FINE_WEIGHTS["q"]["fine"][1], abs=1e-9)
+
+
+def test_fine_weight_fit_refuses_missing_or_dead_states():
+    v_i, v_q, v_sum = fine_summing_node(FINE_WEIGHTS)
+    with pytest.raises(ModelError, match="16 odd fine states"):
+        fit_fine_weights(v_i[:15], v_q[:15], v_sum[:15], FINE_WEIGHTS)
+    v_sum[4] = 0
+    with pytest.raises(ModelError, match="no signal"):
+        fit_fine_weights(v_i, v_q, v_sum, FINE_WEIGHTS)
+
+
+def fine_runs(weights, iq_i, iq_q, buffer=0.5):
+    """The odd fine states' block nodes at 79 GHz from the model's own equations."""
+    runs = {}
+    grid = np.array(FIT_FREQUENCIES)
+    for fine_state in ODD_FINE_STATES:
+        total = sum(weights[side]["gain"] * fine_state_weight(fine_state, column, weights) * value * 0.5
+                    for column, (side, value) in enumerate((("i", iq_i), ("q", iq_q))))
+        runs[fine_state] = (grid, {"sum_p": np.full(3, total / 2), "sum_n": np.full(3, -total / 2), "rfout": np.full(3, buffer * total)})
+    return runs
+
+
+def test_fine_responses_give_the_odd_states_s21_and_weights():
+    iq_i, iq_q = 2.0 + 0.3j, 0.2 - 2.1j
+    result = fine_responses(fine_runs(FINE_WEIGHTS, iq_i, iq_q), KNOWN_WEIGHTS, iq_i, iq_q)
+    assert np.allclose(result["weights"]["q"]["fine"], FINE_WEIGHTS["q"]["fine"], atol=1e-9)
+    expected = 2 * 0.5 * sum(FINE_WEIGHTS[side]["gain"] * fine_state_weight(1, column, FINE_WEIGHTS) * value * 0.5
+                             for column, (side, value) in enumerate((("i", iq_i), ("q", iq_q))))
+    assert result["s21"][0] == pytest.approx(expected)
+    runs = fine_runs(FINE_WEIGHTS, iq_i, iq_q)
+    del runs[17]
+    with pytest.raises(ModelError, match="expected the odd ones"):
+        fine_responses(runs, KNOWN_WEIGHTS, iq_i, iq_q)
+
+
+def test_fine_s21_interleaves_the_states():
+    states = np.arange(STATES) + 0j
+    odd = np.arange(STATES) + 100j
+    result = fine_s21(states, odd)
+    assert result[4] == 2 and result[5] == 2 + 100j and result.size == FINE_STATES
+    with pytest.raises(ModelError, match="odd fine states"):
+        fine_s21(states, odd[:15])
+
+
+def test_fine_rms_phase_error_of_a_known_constellation():
+    errors = np.zeros(FINE_STATES)
+    errors[7], errors[20] = 3.1, -3.1
+    s21 = np.exp(1j * np.deg2rad(11.25 * np.arange(FINE_STATES) + errors))
+    assert rms_phase_error(s21) == pytest.approx(3.1 * math.sqrt(2 / 31))
+    assert rms_phase_error(s21[0::2]) == pytest.approx(3.1 / math.sqrt(15))
+
+
+def kt_50():
+    return 4 * BOLTZMANN * SOURCE_KELVIN * 50.0
+
+
+def test_known_density_gives_its_known_noise_figure():
+    # a density of 4 k T0 R times 10^1.5 - 1 doubles the source's noise 31.6 times over: 15 dB
+    density = kt_50() * (10 ** 1.5 - 1)
+    assert noise_density(15.0) == pytest.approx(density, rel=1e-12)
+    fitted, average, figures = fit_noise_density(np.full(STATES, math.sqrt(density)))
+    assert average == pytest.approx(15.0, abs=1e-9) and fitted == pytest.approx(density, rel=1e-9)
+    assert np.allclose(figures, 15.0)
+    assert noise_density(0.0) == 0.0
+
+
+def test_a_factor_of_two_in_the_density_is_caught():
+    density = noise_density(15.0)
+    doubled, _ = average_noise_figure(np.full(STATES, math.sqrt(2 * density)))
+    # 3 dB more noise power than the circuit's own, less in the figure since the source's share stays
+    assert doubled - 15.0 == pytest.approx(10 * math.log10((2 * (10 ** 1.5 - 1) + 1) / 10 ** 1.5), abs=1e-9)
+    assert 2.8 < doubled - 15.0 < 3.0
+
+
+def test_density_gives_the_average_figure_in_db_not_of_the_powers():
+    low, high = noise_density(12.0), noise_density(18.0)
+    noise = np.sqrt([low, high] * (STATES // 2))
+    density, average, _ = fit_noise_density(noise)
+    assert average == pytest.approx(15.0, abs=1e-9)
+    assert density == pytest.approx(noise_density(15.0), rel=1e-9)
+    reversed_density, _, _ = fit_noise_density(noise[::-1])
+    assert reversed_density == pytest.approx(density, rel=1e-12)
+
+
+@pytest.mark.parametrize("noise", [np.full(STATES - 1, 1e-9), np.append(np.full(STATES - 1, 1e-9), math.nan),
+                                   np.append(np.full(STATES - 1, 1e-9), -1e-9)])
+def test_missing_or_garbled_noise_fails(noise):
+    with pytest.raises(ModelError):
+        fit_noise_density(noise)
+
+
+def test_negative_or_unknown_figure_has_no_density():
+    for figure in (-0.1, math.nan, math.inf):
+        with pytest.raises(ModelError, match="no noise density"):
+            noise_density(figure)
+
+
+def test_known_knees_are_recovered_from_the_tone_readings():
+    """Stepped tones through known tanh stages in state 0: the I/Q path, the VGA and the buffer."""
+    incident = np.array([amplitude_of_dbm(level) / 2 for level in (-30.0, -12.0, -9.0, -6.0)])
+    weights = {side: {"gain": 0.5, "levels": [0.4, 0.8], "crossed": 1.0} for side in ("i", "q")}
+    weights["odd"] = 1.0
+    iq_knee, vga_knee, buffer_knee = 0.6, 0.3, 0.45
+    i = np.array([fundamental_of_tanh(2.5 * value, iq_knee) for value in incident])
+    summed = np.array([fundamental_of_tanh(0.5 * value, vga_knee) for value in i])
+    out = np.array([fundamental_of_tanh(1.3 * value, buffer_knee) for value in summed])
+    readings = {0: {"i": i + 0j, "q": 1e-3 * i + 0j, "sum": summed + 0j, "out": out + 0j}}
+    knees, drops = stage_knees(readings, weights, incident)
+    # each drive is scaled from the -30 dBm reading, whose own slight compression leaves a few tenths of a percent
+    assert knees["iq_i"][0] == pytest.approx(iq_knee, rel=1e-2)
+    assert knees["vga_i"][0] == pytest.approx(vga_knee, rel=1e-2) and knees["vga_q"] == knees["vga_i"]
+    assert knees["buffer"][0] == pytest.approx(buffer_knee, rel=1e-2)
+    assert drops[0][0] == 0 and drops[0][-1] > 0.5
+
+
+def test_ideal_fine_decode_leaves_the_decode_tables_phase_error():
+    # I and Q in exact quadrature with the decode table's weights: the 31 fine states leave 1.6 degrees RMS
+    stages = {key: Stage(gain=1.0, centre=TONE, q=2.0) for key in ("iq_i", "vga_i", "vga_q", "buffer")}
+    stages["iq_q"] = Stage(gain=-1.0, centre=TONE, q=2.0, allpass=TONE)
+    weights = {side: {"levels": [0.4, 0.8], "fine": [0.2, 0.6], "crossed": 1.0} for side in ("i", "q")}
+    weights["odd"] = 1.0
+    s21 = np.array([model_s21(stages, weights, fine_state // 2, TONE, fine=fine_state % 2) for fine_state in range(FINE_STATES)])
+    ideal = np.array([complex(*fine_units(fine_state)) for fine_state in range(FINE_STATES)])
+    assert np.allclose(s21 / s21[0], ideal / ideal[0])
+    assert rms_phase_error(s21) == pytest.approx(1.6, abs=0.05)
+    assert rms_phase_error(s21[0::2]) == pytest.approx(0.5, abs=0.05)
