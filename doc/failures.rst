@@ -522,3 +522,17 @@ Attempt 6: gain moved ahead of the common-base pair, adopted
    the function row at 2.5 to 7.5 degrees. The VGA degeneration fault's patch now names the 44 ohm bypassed part in its context; on a
    patched copy the model bench at ss_cold gives -17.2 dBm with its fit within 0.39 dB, so the
    P1dB row fails there as it must (the fault's other corners were not run).
+
+Model bench near a minute longer with the fine states and the noise
+   The circuit's .noise in the 16 states and its ac in the 16 odd fine states were meant to add
+   well under a minute of CPU a corner to the model bench; they add 54 s at tt (68 s to 122 s),
+   53 s at ss_hot and 46 s at ff_cold (commit 00a9ea3 against 132b05c). Each .noise and each ac
+   in a new fine state solves its own operating point by dynamic gmin stepping from the start,
+   0.8 to 2 s each at tt, and ngspice has no way to carry an operating point from one analysis to
+   the next in a nonlinear circuit; nodesets from a neighbouring state did not help either (design
+   note, section Bench time). No fix: both runs are needed, and the ac points and the noise point
+   themselves cost little.
+
+A model node named input stopped OpenVAF
+   The first noise source drove an internal node named input, which OpenVAF rejects because input
+   is a Verilog-A keyword. The node is noisy_rfin.

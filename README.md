@@ -82,7 +82,7 @@ OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`), GNU make, Python 
 | `make budget` | simulates the budget, noise and compression benches at the five corners into build/budget and prints the gain, noise and compression table of each block (doc/budget.py) |
 | `make corners` | what `make typ` prints, at each of the five corners, then the I/Q phase imbalance and RMS phase error of the 12 fixed-seed mismatch samples at typical (doc/corners.rst) |
 | `make compression` | the compression bench at every corner: the whole chain's gain drop at -12 dBm, each stage's peak signal current against its bias and every HBT's VCE under the tone |
-| `make model` | the model bench at every corner: AC and stepped tones of the whole circuit, the fit of each block, the Verilog-A model (model/phasor.va) compiled with OpenVAF and checked against the circuit, its input P1dB at 79 GHz and its agreement of RMS phase error (doc/model.rst) |
+| `make model` | the model bench at every corner: AC, noise and stepped tones of the whole circuit in the 16 states and AC in the odd fine states, the fit of each block, the Verilog-A model (model/phasor.va) compiled with OpenVAF and checked against the circuit, its input P1dB at 79 GHz and its agreement with the circuit in RMS phase error over the 16 states and the 32 fine states and in noise figure (doc/model.rst) |
 | `make p1db` | fits the model at every corner, sweeps its compression at 76 to 81 GHz in every state and writes doc/p1db.rst (doc/p1db.py), failures too |
 | `make flow` | runs the beam register through the stock OpenROAD flow into build/flow (flow/run.sh), then times the routed block at the slow and fast library corners with a 5 % derate and prints the routing violations and the four slacks |
 | `make check` | what CI runs: builds everything from source, runs the Python tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
