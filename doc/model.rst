@@ -238,39 +238,43 @@ with six or seven units. The circuit's noise figure at 79 GHz ran from 14.90 dB 
 knee, 0.37 V at the summing node against 0.46 V for the buffer at rfout, makes them the first
 stage to compress, as the compression bench found.
 
-Figures on commit 00a9ea3
--------------------------
+Figures at every corner on commit 00a9ea3
+-----------------------------------------
 
-From ``signoff sim signoff/phasor.toml model --corner C -j 1`` at tt, ss_hot and ff_cold on commit
-00a9ea3, two at a time on the machine, with the core extracted as above; the figures of the 16
-states are those that commit 132b05c printed at the same corners, to every digit. ss_cold and
-ff_hot were not run on this commit. The CPU time is user and system time of the whole command.
+From ``signoff sim signoff/phasor.toml model --corner C -j 1`` at each corner, two at a time on the
+machine, with the core extracted as above: tt, ss_hot and ff_cold on commit 00a9ea3, ss_cold and
+ff_hot on commit a05f00b, whose bench and model are the same but for a comment. At tt, ss_hot and
+ff_cold the figures of the 16 states are those that commit 132b05c printed at the same corner, to
+every digit; ss_cold and ff_hot were not run on 132b05c. The CPU time is user and system time of
+the whole command.
 
 =======  =================  ==============  ===================  ===================  ==============  ================  ========
 Corner   P1dB average, dBm  Agreement, deg  Fine agreement, deg  Fine RMS phase, deg  Circuit NF, dB  NF agreement, dB  CPU, s
 =======  =================  ==============  ===================  ===================  ==============  ================  ========
 tt       -8.11              0.32            0.06                 2.46 and 2.40        15.31           0.000             122 (68)
+ss_cold  -10.37             0.47            0.13                 2.88 and 2.75        15.70           0.000             88
 ss_hot   -5.82              0.64            0.30                 4.49 and 4.19        19.02           0.000             118 (65)
+ff_hot   -5.05              0.14            0.18                 1.91 and 2.09        15.68           0.000             181
 ff_cold  -9.81              0.21            0.20                 2.38 and 2.58        12.86           0.000             112 (67)
 =======  =================  ==============  ===================  ===================  ==============  ================  ========
 
 The fine RMS phase error is the circuit's and then the model's; the CPU time in brackets is the
-same command on commit 132b05c. The worst odd fine state against the circuit was 0.35 dB and
-1.59 degrees (ss_hot), inside the bench's 0.5 dB and 3 degrees. The noise agreement is zero to the
-digits that ngspice prints, because the density is fitted to the same average that the row
-compares. The row checks that the fitted density reaches the compiled model's .noise and gives the
-circuit's figure there: a density off by a factor of 2 would miss it by 2.9 dB at tt. The
-circuit's noise figures match the noise bench's (nf_avg_79_db 15.3047 dB at tt on commit 132b05c,
-whose circuit this commit keeps).
+same command on commit 132b05c. All four rows of the bench are met at every corner. The worst odd
+fine state against the circuit was 0.35 dB and 1.59 degrees (ss_hot), inside the bench's 0.5 dB and
+3 degrees. The noise agreement is zero to the digits that ngspice prints, because the density is
+fitted to the same average that the row compares. The row checks that the fitted density reaches
+the compiled model's .noise and gives the circuit's figure there: a density off by a factor of 2
+would miss it by 2.9 dB at tt. The circuit's noise figures match the noise bench's (nf_avg_79_db
+15.3047 dB at tt on commit 132b05c, whose circuit this commit keeps).
 
-The fine states and the noise add 45 to 54 s of CPU a corner, nearly all of it in the circuit's
-32 more operating points: each .noise and each ac in a new fine state solves its own operating
-point from the start, about 1.3 s each at tt, and the ac points and the noise point themselves
-cost little. A study of nodesets from a neighbouring state did not help the operating point
-(design note, section Bench time).
+The fine states and the noise add 46 to 54 s of CPU a corner at the three corners run both ways,
+nearly all of it in the circuit's 32 more operating points: each .noise and each ac in a new fine
+state solves its own operating point from the start, about 1.3 s each at tt, and the ac points and
+the noise point themselves cost little. A study of nodesets from a neighbouring state did not help
+the operating point (design note, section Bench time).
 
-Figures at every corner
------------------------
+Figures at every corner on commit d25143a
+-----------------------------------------
 
 These figures come from an older circuit. From ``make model`` on commit d25143a (the model bench at each corner in turn, two simulations on
 the machine at a time), with the core extracted as above. The P1dB and the RMS phase errors at 79

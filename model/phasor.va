@@ -143,6 +143,7 @@ module phasor(rfin, rfout);
             quadrature_q = -(in_phase_q * weight_q_crossed_quadrature + quadrature_q * weight_q_crossed);
             in_phase_q = -product;
         end
+        // summing node loaded by seven signed units
         if (abs(abs(units_i) + abs(units_q) - 7.0) < 0.5) begin
             product = in_phase_i * weight_odd - quadrature_i * weight_odd_quadrature;
             quadrature_i = in_phase_i * weight_odd_quadrature + quadrature_i * weight_odd;
