@@ -51,7 +51,8 @@ The signal runs through five stages, with a noise voltage e_n in series with the
 Fine state n = 2 state + fine signs u_I = floor(5 cos(11.25 n deg) + 0.5) units on the I side and
 u_Q = floor(5 sin(11.25 n deg) + 0.5) on the Q side, rounded as benches/fine_bits.control and
 phasor/decode.py round them. The even fine states sign 0, 2, 4 or 5 units, which are the levels 0
-to 3 of the 4-bit decode, and the odd ones sign 1 and 3 units as well. The weight of a signed unit count is
+to 3 of the 4-bit decode, and the odd ones sign 1 and 3 units as well. The weight of a signed unit
+count is
 
 .. code-block:: text
 
@@ -70,10 +71,10 @@ because the common-emitter pair compresses on its full drive whatever the matrix
 ``fine`` at 0 the model is the 4-bit model it was: the same weights in the same states.
 
 The noise source stands for every noise source of the circuit. Its power density S_e
-(``noise_density``, in V^2/Hz) is that of a noise voltage in series with the 50 ohm source, as ngspice's
-input-referred noise gives it, and half of it reaches the stages behind the matched input, as
-half the source voltage does; none of it leaves rfin. Since it sits ahead of every stage, the
-model's input-referred noise is e_n in every state and its noise figure is
+(``noise_density``, in V^2/Hz) is that of a noise voltage in series with the 50 ohm source, as
+ngspice's input-referred noise gives it, and half of it reaches the stages behind the matched
+input, as half the source voltage does; none of it leaves rfin. Since it sits ahead of every stage,
+the model's input-referred noise is e_n in every state and its noise figure is
 
 .. code-block:: text
 
@@ -225,18 +226,18 @@ VGA, Q            -0.395     79.00        3.18   177.3        0.367
 combiner, buffer  1.338      75.98        2.47   130.2        0.460
 ================  =========  ===========  =====  ===========  ==========
 
-The stage fits leave at most 0.08 dB and 0.48 degrees at 76, 79 and 81 GHz, and the knees
-0.05 dB at the four tone levels. The weights of levels 1 and 2 came out at 0.399 and 0.794 of
-level 3 (the decode table's 0.4 and 0.8), 1.7 degrees behind at level 2; the crossed outputs give
-1.000 (I) and 0.999 (Q) at -0.1 degree, and the odd states' summing node 0.995 at -1.2 degrees.
-The summing node's residual after the least squares is 0.03 % of its RMS phasor. The weights of 1
-and 3 units came out at 0.199 and 0.596 of five units on the I side and 0.199 and 0.595 on the Q
-side (the decode's 0.2 and 0.6), 0.7 and 0.3 degrees behind; the odd fine states' residual is 1.6 % of their RMS summing-node phasor,
-since 1 and 3 units each take one weight while the states that sign them load the summing node
-with six or seven units. The circuit's noise figure at 79 GHz ran from 14.90 dB (state 8) to
-15.66 dB (state 14), and the fitted density is 2.64e-17 V^2/Hz (5.1 nV/sqrt(Hz)). The VGAs'
-knee, 0.37 V at the summing node against 0.46 V for the buffer at rfout, makes them the first
-stage to compress, as the compression bench found.
+The stage fits leave at most 0.08 dB and 0.48 degrees at 76, 79 and 81 GHz, and the knees 0.05 dB
+at the four tone levels. The weights of levels 1 and 2 came out at 0.399 and 0.794 of level 3 (the
+decode table's 0.4 and 0.8), 1.7 degrees behind at level 2; the crossed outputs give 1.000 (I) and
+0.999 (Q) at -0.1 degree, and the odd states' summing node 0.995 at -1.2 degrees. The summing
+node's residual after the least squares is 0.03 % of its RMS phasor. The weights of 1 and 3 units
+came out at 0.199 and 0.596 of five units on the I side and 0.199 and 0.595 on the Q side (the
+decode's 0.2 and 0.6), 0.7 and 0.3 degrees behind; the odd fine states' residual is 1.6 % of their
+RMS summing-node phasor, since 1 and 3 units each take one weight while the states that sign them
+load the summing node with six or seven units. The circuit's noise figure at 79 GHz ran from 14.90
+dB (state 8) to 15.66 dB (state 14), and the fitted density is 2.64e-17 V^2/Hz (5.1 nV/sqrt(Hz)).
+The VGAs' knee, 0.37 V at the summing node against 0.46 V for the buffer at rfout, makes them the
+first stage to compress, as the compression bench found.
 
 Figures at every corner on commit 00a9ea3
 -----------------------------------------
@@ -276,10 +277,10 @@ the operating point (design note, section Bench time).
 Figures at every corner on commit d25143a
 -----------------------------------------
 
-These figures come from an older circuit. From ``make model`` on commit d25143a (the model bench at each corner in turn, two simulations on
-the machine at a time), with the core extracted as above. The P1dB and the RMS phase errors at 79
-GHz are the model's except the circuit's column; doc/p1db.rst has the model's P1dB from 76 to
-81 GHz at each corner.
+These figures come from an older circuit. From ``make model`` on commit d25143a (the model bench at
+each corner in turn, two simulations on the machine at a time), with the core extracted as above.
+The P1dB and the RMS phase errors at 79 GHz are the model's except the circuit's column;
+doc/p1db.rst has the model's P1dB from 76 to 81 GHz at each corner.
 
 =======  ============  ============  ===========  ===========  ===========  =======
 Corner   P1dB          P1dB lowest   Agreement,   Circuit RMS  Model RMS    Command
