@@ -126,6 +126,32 @@ def swing_lines(devices, target):
     return lines
 
 
+def limit_lines(devices, target, conducting=1e-6, carrying=10e-6):
+    """ngspice lines that write each device's limits over a whole transient, time point by time point.
+
+    For each device: the highest VCE at any time, the highest VCE while its emitter current exceeds
+    conducting, the lowest VCE while it exceeds carrying, the highest reverse emitter-base voltage,
+    and whether it ever met each of the two current conditions (1 or 0).
+    """
+    lines = []
+    for path, _ in devices:
+        device = f"@q.{path}.qnpn13g2"
+        lines.append(f"let vce = {device}[vbe] - {device}[vbc]")
+        lines.append(f"let conducting = abs({device}[ie]) gt {conducting:g}")
+        lines.append(f"let carrying = abs({device}[ie]) gt {carrying:g}")
+        lines.append("let vce_high = vecmax(vce)")
+        lines.append("let vce_conducting_high = vecmax(vce * conducting - 1000 * (1 - conducting))")
+        lines.append("let vce_carrying_low = vecmin(vce * carrying + 1000 * (1 - carrying))")
+        lines.append(f"let veb_reverse = vecmax(-{device}[vbe])")
+        lines.append("let ever_conducting = vecmax(conducting)")
+        lines.append("let ever_carrying = vecmax(carrying)")
+        lines.append(
+            f'echo "{path} $&vce_high $&vce_conducting_high $&vce_carrying_low $&veb_reverse '
+            f'$&ever_conducting $&ever_carrying" >> {target}'
+        )
+    return lines
+
+
 if __name__ == "__main__":
     if len(sys.argv) < 3:
         raise SystemExit("usage: python3 -m phasor.netlist OUTPUT SPICE_FILE...")
@@ -141,6 +167,9 @@ if __name__ == "__main__":
     Path(sys.argv[1]).with_suffix(".save").write_text("\n".join([header, save_line(devices)]) + "\n")
     measures = [header, f'echo "bipolars = {len(devices)}" >> $swing_file'] + swing_lines(devices, "$swing_file")
     Path(sys.argv[1]).with_suffix(".swing").write_text("\n".join(measures) + "\n")
+    limits = [header.replace("under the tone", "over a transient"), f'echo "bipolars = {len(devices)}" >> $limits_file']
+    limits += limit_lines(devices, "$limits_file")
+    Path(sys.argv[1]).with_suffix(".limits").write_text("\n".join(limits) + "\n")
     terminals = [f"supply {dc_nets.find('vcc')}"]
     terminals += [f"{path} {' '.join(dc_nets.find(node) for node in nodes[:3])}" for path, nodes in devices]
     Path(sys.argv[1]).with_suffix(".terminals").write_text("\n".join(terminals) + "\n")
