@@ -47,9 +47,10 @@ btone tone 0 v = {tone_amplitude} * v(window) * sin(2 * 3.14159265358979 * 79e9 
 vport_in rfin tone dc 0 ac 1 portnum 1 z0 50
 vport_out rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-* step pacer, as in the function bench but at 850 GHz: the truncation error of these two capacitors holds
-* the step near 60 points a period of the tone through each window and leaves it free elsewhere; at the
-* function bench's 325 GHz this deck took 25 points a period and read the phase 6 degrees off .sp
+* step pacer, as in the function bench but at 1.7 THz: the truncation error of these two capacitors
+* holds the step near 128 points a period of the tone through each window and leaves it free
+* elsewhere; at 850 GHz (64 points) a steady awake run read the phase 0.94 degrees off .sp, and at
+* 1.7 THz 0.25 degrees
 vpace pace 0 pwl(0 0
 + {w1} 0 {w1 + window_edge} 1 {w1 + window_edge + window_length} 1 {w1 + window_edge + window_length + 1p} 0
 + {w2} 0 {w2 + window_edge} 1 {w2 + window_edge + window_length} 1 {w2 + window_edge + window_length + 1p} 0
@@ -58,9 +59,9 @@ vpace pace 0 pwl(0 0
 + {w5} 0 {w5 + window_edge} 1 {w5 + window_edge + window_length} 1 {w5 + window_edge + window_length + 1p} 0
 + {w6} 0 {w6 + window_edge} 1 {w6 + window_edge + window_length} 1 {w6 + window_edge + window_length + 1p} 0
 + {w7} 0 {w7 + window_edge} 1 {w7 + window_edge + window_length} 1 {w7 + window_edge + window_length + 1p} 0)
-bpace_sine pace_sine 0 v = 2 + v(pace) * sin(2 * 3.14159265358979 * 850e9 * time)
+bpace_sine pace_sine 0 v = 2 + v(pace) * sin(2 * 3.14159265358979 * 1700e9 * time)
 cpace_sine pace_sine 0 1p
-bpace_cosine pace_cosine 0 v = 2 + v(pace) * cos(2 * 3.14159265358979 * 850e9 * time)
+bpace_cosine pace_cosine 0 v = 2 + v(pace) * cos(2 * 3.14159265358979 * 1700e9 * time)
 cpace_cosine pace_cosine 0 1p
 
 .control
