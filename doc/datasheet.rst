@@ -747,3 +747,96 @@ The RMS gain error across 76 to 81 GHz, the core configuration's matrix row, ran
 to 0.59 dB (ss_hot) over the five corners.
 
 .. image:: core.png
+
+Modes
+-----
+
+Standby
+~~~~~~~
+
+Standby turns the whole phase shifter off from one pin, pd. With pd low the phase shifter works
+as the rest of this datasheet describes. With pd high the bias block takes the reference current
+to ground and holds every mirror, rail loop and rail off, so no stack conducts; the matrix
+switches keep their off bits, so the beam state survives standby and the phase shifter wakes up
+in the state it left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - pd
+     - input
+     - standby at 1.2 V logic (1.08 V at the slow corners), high for standby; it drives only MOS
+       gates in the bias block
+
+The figures come from the standby bench on commit 1930dab, from the schematic, one run at each
+corner in beam state 2. That commit held the ce rails off for about 200 ns after wake-up; the
+present circuit does not, and its standby bench stops on wake-up before any figure (failure
+notes), so these figures stand for the design's intent rather than for the present netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - Standby supply current, vcc and logic rail, uA
+     - 1.38
+     - 1.67
+     - 1.27
+     - 1.55
+     - 1.66
+   * - Reference current diverted to ground, uA
+     - 49.99
+     - 49.99
+     - 49.97
+     - 49.98
+     - 49.99
+   * - Wake-up time to 0.5 dB and 2 degrees of .sp at 79 GHz, us
+     - 0.3
+     - 0.5
+     - over 1.4
+     - 0.2
+     - 0.3
+   * - Highest VCE while over 1 uA, V
+     - 2.62
+     - 2.44
+     - 2.37
+     - 2.78
+     - 2.86
+   * - Lowest VCE while over 10 uA, V
+     - 0.037
+     - 0.013
+     - 0.019
+     - 0.007
+     - 0.055
+   * - Highest reverse VEB, V
+     - 1.53
+     - 1.29
+     - 1.50
+     - 1.71
+     - 1.64
+   * - Highest VCE at any current, V
+     - 2.62
+     - 2.44
+     - 2.37
+     - 2.78
+     - 2.86
+
+The standby current is the average from vcc and the logic rail over 0.2 us after settling, read
+from a transient. The 50 uA reference current is not in it: pd takes it to ground, and the
+chip's reference generator turns it off with its own power-down.
+
+In standby no stack conducts, so a cascode HBT whose collector sits on vcc through its load
+holds up to vcc across collector and emitter with its base held low; that state is limited by
+the collector-base and emitter-base breakdowns, not by the 1.5 V allowed a conducting HBT, and
+the last row gives it. The limits for a conducting HBT are not met while pd moves: bias devices
+pass from 1 to 10 uA with more than 2 V across them as they start, rail followers and replicas
+saturate for some nanoseconds, and at the fast corners the off matrix units see up to 1.71 V of
+reverse VEB on wake-up. The wake-up at ss_hot is held back by the mx replica, which settles with
+a time constant near 1.3 us.

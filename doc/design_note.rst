@@ -486,3 +486,105 @@ ngspice's settings.
 
 The compression bench's deck is unchanged: its 16 .sp runs and four tone transients took 126 s at
 tt and 143 s at ss_hot.
+
+Standby
+-------
+
+A pd input at 1.2 V logic, high for standby, reaches the bias block alone, which turns every
+stack off by taking away its bias. The matrix switches keep their off bits, so the beam state
+survives standby. The block has only vcc and gnd, so pd first drives a level shift: an NMOS
+gated by pd pulls a node down against 1 Mohm of rhigh from vcc, and two vcc inverters turn that
+node into asleep (high in standby) and awake (its complement), both at full vcc swing. The
+1 Mohm is the standby cost of the level shift, 2.5 uA at 2.5 V.
+
+In standby each part is held as follows.
+
+==============================================  ============================================
+Part                                            Held by
+==============================================  ============================================
+iref                                            MPD_ref on pd and MSN_reference on asleep, to
+                                                ground; the 50 uA is reported beside the
+                                                supply current
+ptat1, ptat_gate (PMOS mirror gates)            a PMOS to vcc on awake each
+gate_cb, gate_cbuf, gate_mx (pass gates)        a PMOS to vcc on awake each
+widlar_in2, sink_gate (HBT bases, tail gates)   an NMOS to ground on asleep each
+follow_ce, follow_vga, follow_buf               a 4 um NMOS to ground on asleep each
+vb_ce, vb_vga, vb_buf                           a 1 um by 1 um NMOS on asleep, current-limited
+                                                to some 50 uA, and the 40 kohm bleeds
+vb_cb, vb_cbuf                                  their 110 kohm bleeds
+vb_mx                                           a 1 um by 2 um NMOS on asleep
+vref                                            RBOT, once a 40 um head switch on asleep opens
+                                                the divider's feed from vcc
+vref_mx                                         an NMOS on asleep, once a 40 um head switch
+                                                opens the feeds through RA_mx and QV_mx
+==============================================  ============================================
+
+The two head switches are what keep the standby current low: the vref divider alone takes
+12.5 uA. Opening the vref_mx feeds, rather than letting RA_mx pull vref_mx to vcc, keeps the mx
+error pair's shared emitters low; with vref_mx at vcc they reached 2.1 V over a base at ground.
+Awake, the head switches drop about 1 and 3 mV, which moved the average gain at 79 GHz at tt from
+5.138 to 5.133 dB.
+
+A cascode HBT whose collector sits on vcc through its load holds up to vcc across collector and
+emitter in standby, with its base held low and no current. That state is limited by the
+collector-base and emitter-base breakdowns, not by the 1.5 V that the rows allow a conducting
+HBT; the bench prints it as vce_off_max_v.
+
+On wake-up pd falls, the level shift lets go within about 10 ns, iref starts the two widlars and
+the ptat mirror, and every rail loop starts at once. The ce rails' follower loops are faster than
+the cb loops, which wait for vref (1 pF behind 50 kohm, a 50 ns time constant) and for the sink
+mirror, so the CE stages come up before their cascodes. On the present circuit (commit 06cb0d2)
+that stops the standby bench's transient with too small a time step 57 to 130 ns after pd falls,
+at every corner, and no standby figure comes from it. Commit 1930dab held the ce rails' pull-downs
+on for about 200 ns after wake-up through a hold node (a diode from asleep charging 1 pF, 150 kohm
+into asleep emptying it), which put the cb rails first and let the bench run at every corner;
+every version of that hold lost the operating point in the sp or power bench at some corner or
+state (failure notes), so the present circuit leaves it out. The figures below are that commit's,
+from the schematic, run by ``signoff sim`` one corner at a time, with the deck's step pacer then
+at 850 GHz (a settled window then read 0.94 degrees off .sp; the present deck's 1.7 THz reads
+0.25).
+
+================================  ======  =======  =======  =======  =======
+Figure, commit 1930dab            tt      ss_cold  ss_hot   ff_hot   ff_cold
+================================  ======  =======  =======  =======  =======
+Awake supply current, mA          15.69   11.09    17.66    22.97    14.06
+Standby supply current, uA        1.38    1.67     1.27     1.55     1.66
+  from vcc, uA                    1.36    1.69     1.26     0.99     1.65
+  from the logic rail, uA         0.02    -0.02    0.01     0.56     0.01
+Reference diverted by pd, uA      49.99   49.99    49.97    49.98    49.99
+Wake-up time, us                  0.3     0.5      none     0.2      0.3
+Highest VCE over 1 uA, V          2.62    2.44     2.37     2.78     2.86
+Lowest VCE over 10 uA, V          0.037   0.013    0.019    0.007    0.055
+Highest reverse VEB, V            1.53    1.29     1.50     1.71     1.64
+Highest VCE at any current, V     2.62    2.44     2.37     2.78     2.86
+Slowest rail to 1 %, us           0.28    0.34     0.83     0.20     0.83
+Bench CPU, s                      42      44       60       63       44
+================================  ======  =======  =======  =======  =======
+
+The standby current meets 20 uA at tt and 100 uA at every corner with wide margin. The wake-up
+time is that of the first tone window (0.1, 0.2, 0.3, 0.5, 0.7, 1.0 and 1.4 us after pd falls)
+from which every later window lies within 0.5 dB and 2 degrees of .sp in state 2; at ss_hot the
+last window lay 2.45 degrees off, because vb_mx still crept up by 41 mV through the last
+microsecond: the mx replica's base hangs from the rail through 1.33 Mohm, and standby empties
+it. The rails themselves settle to 1 % within 0.2 to 0.35 us except vb_mx at ss_hot and ff_cold.
+
+The HBT rows are not met. The highest VCE while an HBT carries more than 1 uA is at the first
+widlar QB (QD at ff_hot), whose collector hangs 50 kohm below the ptat mirror's input: that node
+sits near vcc until the widlar's current builds, and the drop that brings QB to about 1.3 V
+awake only appears at its full 10 uA. The rail followers and the cb replicas, whose collectors
+sit on vcc, pass through the same range as they start, at every power-up as well. The lowest VCE
+over 10 uA is a vga or buffer rail follower or replica, saturated for some nanoseconds while its
+rail moves. The reverse VEB at the fast corners is the matrix units' on wake-up: with the cb
+rails first, x_a floats to vb_mx less a small VBE while the off units' bases sit at ground.
+
+The planted fault (tests/faults/vref_mx_feed_left_on.patch) ties the vref_mx feed switch's gate
+to ground, which the awake circuit cannot tell from the right one. On a patched copy of commit
+1930dab the standby bench at tt read 57.3 uA against 1.38 uA without the patch, so
+standby_current_typ fails as it must; on the present circuit the bench stops before any figure.
+
+On the present circuit the normal mode keeps its figures: at tt the sp bench reads 5.133 dB
+average gain at 79 GHz (5.138 dB on commit 132b05c, before standby) and 1.960 degrees RMS phase
+error, the rails bench 60.56 degrees of phase margin (60.65), the headroom bench 0.738 to
+1.303 V of VCE and 1.119 V of reverse VEB (0.738 to 1.300 and 1.122), and the power bench
+39.27 mW; the sp bench also ran at ss_hot (0.443 dB) and ff_hot (6.939 dB), and the power bench
+at every corner, all on the schematic.

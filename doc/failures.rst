@@ -522,3 +522,86 @@ Attempt 6: gain moved ahead of the common-base pair, adopted
    the function row at 2.5 to 7.5 degrees. The VGA degeneration fault's patch now names the 44 ohm bypassed part in its context; on a
    patched copy the model bench at ss_cold gives -17.2 dBm with its fit within 0.39 dB, so the
    P1dB row fails there as it must (the fault's other corners were not run).
+
+Standby fed the vref divider and left the error pairs' bases apart
+   With only the reference diverted, the standby current at tt was 131 uA: the vref divider alone
+   takes 12.5 uA from vcc, and the rail loops' followers and pass devices floated partly on. The
+   divider and the vref_mx feeds now hang from vcc through head switches that open in standby,
+   and every mirror gate, pass gate, follower base and tail gate is held by its own switch
+   (1.4 uA at tt on commit 1930dab). The vref_mx feeds are opened rather than left to pull vref_mx to vcc, because
+   vref_mx at vcc put the mx error pair's shared emitters near 2.1 V over a base at ground, 1.53 V
+   of reverse VEB at tt.
+
+CE stages come up before their cascodes on wake-up
+   Unmet, and it stops the standby bench. With every standby switch on one signal, the ce rails'
+   follower loops come up within about 100 ns of pd falling, while the cb rails wait for vref and
+   the sink mirror: on the first version Q2 carried 25 uA at 0 V VCE at tt, and on the present
+   circuit the standby bench's transient stops with too small a time step 57 to 130 ns after pd
+   falls, at a CE device of the I/Q generator or a VGA, at every corner (commit 06cb0d2), with trap
+   or gear and at reltol 1e-3 or 1e-4. A hold node that kept the ce rails' pull-downs on for about
+   200 ns after wake-up, a diode from asleep charging 1 pF and 150 kohm into asleep emptying it,
+   put the cb rails first and let the bench run at every corner (commit 1930dab, whose figures the
+   design note gives), but every version of it lost the operating point somewhere in the normal
+   benches (next note), so the present circuit leaves it out and the standby rows are pending.
+
+Standby switches lost the operating point
+   Versions of the hold node and the level shift converged at some corners and beam states and not
+   at others, with the awake circuit the same: a PMOS from vcc charging the hold node (the power
+   bench at ss_hot and ff_hot), a stack of NMOS watching the cb rails (the same), the diode and
+   resistor hold with a 0.3 um by 20 um PMOS pull-up on the level node (the sp bench at tt from
+   fine state 15 on), the same hold with a 0.5 um by 20 um pull-up or a 1 Mohm rhigh pull-up (the
+   sp bench at ff_hot), the hold as a plain RC from asleep (the same), and a level shift that
+   mirrors pd's current up to a node held low by 1 Mohm (the sp bench at tt and ff_hot). Each
+   failed in gmin and source stepping, some with a singular matrix at the mx replica's unit
+   resistors and the self-heating limiter given NaN, which points at a homotopy that passes through
+   a half-asleep bias. The present circuit, every pull-down on asleep directly and a 1 Mohm rhigh
+   pull-up, passed the sp bench at tt, ss_hot and ff_hot and the power bench at every corner. The
+   cause is not understood, so a change to any standby device needs the sp and power benches at
+   every corner.
+
+VCE over 1.5 V at a microampere during wake-up
+   Unmet. The standby bench's highest VCE while an HBT carries more than 1 uA was 2.4 to 2.9 V at
+   every corner on commit 1930dab, at the first widlar QB: its collector hangs 50 kohm under the
+   ptat mirror's input, which sits near vcc until the widlar's current builds, so it passes from 1
+   to 10 uA with 2 V or more across it. The second widlar, the rail followers and the cb replicas,
+   whose collectors sit on vcc, do the same as their currents rise from zero. The same happens at
+   every power-up, since nothing in the bias block conducts before iref; only a change to the awake
+   circuit (a cascode or a lower load on each) could hold it, so the row is pending.
+
+Rail followers and replicas saturated while their rails moved
+   Unmet. The vga and buffer rails' followers and replicas carry 10 uA or more with under 0.4 V of
+   VCE for some nanoseconds as pd rises or falls (0.007 to 0.04 V at every corner on commit
+   1930dab): when the rail falls faster than the follower's base the follower's 11 kohm collector
+   resistor drops its whole supply, and when the base falls faster the replica saturates. A 4 um
+   rail pull-down saturated the followers, a 1 um follower pull-down the replicas, and releasing
+   the rails before the followers stopped the transient at tt with too small a time step. The row
+   is pending.
+
+Gated tone read 6 degrees off .sp
+   The first standby deck paced its windows at 325 GHz, as the function bench does, and took 25
+   points a period of the 79 GHz tone: every settled window read 6.4 degrees off .sp at tt. At
+   850 GHz (64 points) a steady run without standby read 0.94 degrees off, and at 1.7 THz (128
+   points) 0.25 degrees, which the deck keeps; trap's phase error falls as the square of the step.
+
+A floating mx pass gate made a poor planted fault
+   The first planted fault left out the pull-up on the mx pass device's gate. That gate then hangs
+   on its diode-connected load near vcc less a threshold, the pass device leaks little, and the
+   standby current rose only from 1.4 to 2.9 uA at tt, which no row catches. The planted fault is
+   now the vref_mx feed switch with its gate on ground, which the awake circuit cannot tell from
+   the right one and which takes 57 uA in standby at tt.
+
+Matrix units' reverse VEB on wake-up at the fast corners
+   Unmet on commit 1930dab: 1.71 V at ff_hot and 1.64 V at ff_cold against 1.6 V. With the cb
+   rails first, vb_mx stands at 2.3 to 2.4 V while the VGA CE pairs carry almost nothing, so x_a
+   floats to vb_mx less a small VBE while the off units' bases sit at ground. The present circuit
+   brings both up together and was not measured there, since its bench stops (above).
+
+Wake-up held back by the mx replica at ss_hot
+   Unmet on commit 1930dab: at ss_hot the phase still moved by 1.2 degrees between the windows at
+   0.3 and 1.4 us after pd fell, and the last window lay 2.45 degrees from .sp (0.94 of it the
+   850 GHz pacer's offset), so the wake-up time was infinite. vb_mx rose by 41 mV over that
+   microsecond: the mx replica's base hangs from the rail through ten unit resistors, 1.33 Mohm,
+   and 1 pF across them, so its base-current drop rebuilds with a time constant near 1.3 us after
+   standby has emptied it. ff_cold showed the same tail (vb_mx settled within 1 % in 0.83 us). No
+   fix was tried; holding the replica's base near its awake level in standby would need its own
+   pull-up.
