@@ -586,5 +586,7 @@ On the present circuit the normal mode keeps its figures: at tt the sp bench rea
 average gain at 79 GHz (5.138 dB on commit 132b05c, before standby) and 1.960 degrees RMS phase
 error, the rails bench 60.56 degrees of phase margin (60.65), the headroom bench 0.738 to
 1.303 V of VCE and 1.119 V of reverse VEB (0.738 to 1.300 and 1.122), and the power bench
-39.27 mW; the sp bench also ran at ss_hot (0.443 dB) and ff_hot (6.939 dB), and the power bench
-at every corner, all on the schematic.
+39.27 mW, and the stab bench 1.083 for mu. The sp bench also ran at ss_cold, ss_hot, ff_hot and
+ff_cold (1.964, 0.443, 6.939 and 7.091 dB, every state's operating point found), and the power
+bench at every corner (25.56 mW at ss_cold, 38.01 mW at ff_cold). These runs are on the schematic
+at commit 06cb0d2, whose netlist the later commits leave as it is.
