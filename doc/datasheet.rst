@@ -14,6 +14,17 @@ the upper levels in SPICE and the lumped passives of circuits/passives.spice, un
 otherwise. The input P1dB and the model's agreement come from the Verilog-A model, fitted at each
 corner in the same run (doc/model.rst), and say so.
 
+The sections from Results to Drawn core give the clean-clone run of 79ebb14, before the modes.
+The clean-clone run of 5546c16, with the standby switches in the bias block and the larger
+capacitors on the ce rails' follower bases, read every row of the specification again within
+0.01 dB of average gain, 0.02 dB of S11, 0.005 degree of RMS phase error, 0.001 dB of RMS gain
+error, 0.01 dB of noise figure, 0.01 dBm of input P1dB, 0.006 V of VCE and reverse VEB and
+0.02 degree of function phase error of those figures, and the mismatch samples within 0.001
+degree; the rail loops' least phase margin moved by under 0.2 degree at four corners and rose
+from 72.9 to 80.7 degrees at ss_hot, and the flow's slacks are those of the beam register with
+its fine and standby bits (Beam register implementation). The Modes section and every plot come
+from the run of 5546c16 (doc/plots.py).
+
 Ports
 -----
 
@@ -32,6 +43,9 @@ Ports
    * - iref
      - input
      - bias reference, 50 uA into the pin
+   * - pd
+     - input
+     - standby at 1.2 V logic, high for standby (Modes); low for the rest of this datasheet
    * - off_i0 to off_i8, off_q0 to off_q8
      - input
      - matrix switch controls at 1.2 V logic; a 1 turns a unit off
@@ -89,7 +103,7 @@ registers in state 0 (off_i = 110110110, off_q = 011011011).
 Two inputs go beyond the 4-bit interface, and with both held low the register is the 4-bit one
 bit for bit. fine adds 11.25 degrees to the state, and standby, loaded with the state and applied
 by the same strobe, raises pd, which turns the whole phase shifter off while the matrix controls
-keep their state. Both are described under Beam register.
+keep their state. Both are described under Modes, and their ports under Beam register.
 
 Beam register
 -------------
@@ -163,280 +177,7 @@ same on every strobe, so a strobe that leaves standby and changes the state at o
 units on at the edge that wakes the stacks and the old ones off two edges later. The matrix
 controls keep their state through standby, so a channel wakes already steered.
 
-The 5-bit state {state[3:0], fine} is 2 state + fine. Each side signs the nearest whole number of
-units to 5 cos and 5 sin of 11.25 degrees a state: c alone for 1, a for 2, a and c for 3, a and b
-for 4 and all three for 5, the other groups dumped. The even states are the 16 states of the 4-bit
-decode, bit for bit, and five to eight units are signed in every state. The decode alone leaves
-1.6 degrees RMS phase error over the 31 states other than state 0, and 0.375 dB RMS gain error
-over the 32.
-
-.. list-table:: The 32-state decode
-   :header-rows: 1
-
-   * - {state, fine}
-     - state[3:0]
-     - fine
-     - Units, I
-     - Units, Q
-     - Decode angle, deg
-     - off_i[8:0]
-     - off_q[8:0]
-   * - 0
-     - 0
-     - 0
-     - +5
-     - 0
-     - 0.00
-     - 110110110
-     - 011011011
-   * - 1
-     - 0
-     - 1
-     - +5
-     - +1
-     - 11.31
-     - 110110110
-     - 110011011
-   * - 2
-     - 1
-     - 0
-     - +5
-     - +2
-     - 21.80
-     - 110110110
-     - 011011110
-   * - 3
-     - 1
-     - 1
-     - +4
-     - +3
-     - 36.87
-     - 011110110
-     - 110011110
-   * - 4
-     - 2
-     - 0
-     - +4
-     - +4
-     - 45.00
-     - 011110110
-     - 011110110
-   * - 5
-     - 2
-     - 1
-     - +3
-     - +4
-     - 53.13
-     - 110011110
-     - 011110110
-   * - 6
-     - 3
-     - 0
-     - +2
-     - +5
-     - 68.20
-     - 011011110
-     - 110110110
-   * - 7
-     - 3
-     - 1
-     - +1
-     - +5
-     - 78.69
-     - 110011011
-     - 110110110
-   * - 8
-     - 4
-     - 0
-     - 0
-     - +5
-     - 90.00
-     - 011011011
-     - 110110110
-   * - 9
-     - 4
-     - 1
-     - -1
-     - +5
-     - 101.31
-     - 101011011
-     - 110110110
-   * - 10
-     - 5
-     - 0
-     - -2
-     - +5
-     - 111.80
-     - 011011101
-     - 110110110
-   * - 11
-     - 5
-     - 1
-     - -3
-     - +4
-     - 126.87
-     - 101011101
-     - 011110110
-   * - 12
-     - 6
-     - 0
-     - -4
-     - +4
-     - 135.00
-     - 011101101
-     - 011110110
-   * - 13
-     - 6
-     - 1
-     - -4
-     - +3
-     - 143.13
-     - 011101101
-     - 110011110
-   * - 14
-     - 7
-     - 0
-     - -5
-     - +2
-     - 158.20
-     - 101101101
-     - 011011110
-   * - 15
-     - 7
-     - 1
-     - -5
-     - +1
-     - 168.69
-     - 101101101
-     - 110011011
-   * - 16
-     - 8
-     - 0
-     - -5
-     - 0
-     - 180.00
-     - 101101101
-     - 011011011
-   * - 17
-     - 8
-     - 1
-     - -5
-     - -1
-     - 191.31
-     - 101101101
-     - 101011011
-   * - 18
-     - 9
-     - 0
-     - -5
-     - -2
-     - 201.80
-     - 101101101
-     - 011011101
-   * - 19
-     - 9
-     - 1
-     - -4
-     - -3
-     - 216.87
-     - 011101101
-     - 101011101
-   * - 20
-     - 10
-     - 0
-     - -4
-     - -4
-     - 225.00
-     - 011101101
-     - 011101101
-   * - 21
-     - 10
-     - 1
-     - -3
-     - -4
-     - 233.13
-     - 101011101
-     - 011101101
-   * - 22
-     - 11
-     - 0
-     - -2
-     - -5
-     - 248.20
-     - 011011101
-     - 101101101
-   * - 23
-     - 11
-     - 1
-     - -1
-     - -5
-     - 258.69
-     - 101011011
-     - 101101101
-   * - 24
-     - 12
-     - 0
-     - 0
-     - -5
-     - 270.00
-     - 011011011
-     - 101101101
-   * - 25
-     - 12
-     - 1
-     - +1
-     - -5
-     - 281.31
-     - 110011011
-     - 101101101
-   * - 26
-     - 13
-     - 0
-     - +2
-     - -5
-     - 291.80
-     - 011011110
-     - 101101101
-   * - 27
-     - 13
-     - 1
-     - +3
-     - -4
-     - 306.87
-     - 110011110
-     - 011101101
-   * - 28
-     - 14
-     - 0
-     - +4
-     - -4
-     - 315.00
-     - 011110110
-     - 011101101
-   * - 29
-     - 14
-     - 1
-     - +4
-     - -3
-     - 323.13
-     - 011110110
-     - 101011101
-   * - 30
-     - 15
-     - 0
-     - +5
-     - -2
-     - 338.20
-     - 110110110
-     - 011011101
-   * - 31
-     - 15
-     - 1
-     - +5
-     - -1
-     - 348.69
-     - 110110110
-     - 101011011
+The 32-state decode of {state[3:0], fine} is tabled under Modes.
 
 The self-checking bench, tb/beam_reg_tb.sv, checks all 32 states in both orders of load and
 strobe against a reference table of signed units, and the even states against the 4-bit decode
@@ -539,7 +280,8 @@ Results
 
 The figures come from one run of ``.ci/run`` (which runs ``signoff run`` on signoff/core.toml
 and signoff/phasor.toml) in a fresh clone of commit 79ebb14, with the drawn core extracted. The
-plots come from the same run and were made by doc/plots.py.
+plots come from the clean-clone run of 5546c16, whose figures lie within the differences given at
+the top, and were made by doc/plots.py.
 
 .. list-table:: Main figures at each corner
    :header-rows: 1
@@ -754,7 +496,7 @@ resistors make noise in .noise (their shares are printed with the rest). The row
 met at ff_cold only and is listed in signoff/pending with its best figure; the design note
 gives each block's part of the noise at every corner and the analysis of noise against
 compression. The plot gives each state's noise figure at every corner from the noise bench of the
-run above (doc/plots.py).
+clean-clone run of 5546c16 (doc/plots.py).
 
 .. image:: noise.png
 
@@ -775,108 +517,6 @@ After the beam register gained its fine and standby bits, the same bench at tt (
 signoff/phasor.toml function --corner tt`` at commit d06d73a, extracted core) gave the same worst
 phase error of 3.5 degrees (3.4929), a worst drift of 0.034 degree and the same 42,017 time
 points, in 131 CPU-seconds.
-
-The function_fine bench steps the 32 fine states in the same way, state k strobed at
-175 + 60 k ns, with the same windows, settling and step pacer, at tt only. Its rows hold the RMS
-phase error over the 31 states other than state 0 to 5.6 degrees, half a fine step, and every
-state's drift between its two windows to 1 degree. From ``signoff sim signoff/phasor.toml
-function_fine --corner tt`` at commit d06d73a, with the drawn core extracted:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-   * - RMS phase error, 31 states, deg
-     - 2.45
-   * - Worst state phase error, deg
-     - 6.00 (state 13)
-   * - Worst drift between windows, deg
-     - 0.028
-   * - Time points, analysis time on one thread
-     - 83,079, 272 s
-   * - CPU time, ngspice and post
-     - 274 s (271.4 user, 2.5 system)
-
-.. list-table:: Phase error of each fine state at tt, deg
-   :header-rows: 1
-
-   * - State
-     - Error
-     - State
-     - Error
-     - State
-     - Error
-     - State
-     - Error
-   * - 0
-     - 0.00
-     - 8
-     - 0.84
-     - 16
-     - 0.05
-     - 24
-     - 0.91
-   * - 1
-     - 0.24
-     - 9
-     - 1.88
-     - 17
-     - 0.31
-     - 25
-     - 1.94
-   * - 2
-     - 1.29
-     - 10
-     - 3.44
-     - 18
-     - 1.37
-     - 26
-     - 3.48
-   * - 3
-     - 2.36
-     - 11
-     - 0.03
-     - 19
-     - 2.27
-     - 27
-     - 0.04
-   * - 4
-     - 1.04
-     - 12
-     - 3.28
-     - 20
-     - 1.14
-     - 28
-     - 3.28
-   * - 5
-     - 4.09
-     - 13
-     - 6.00
-     - 21
-     - 4.18
-     - 29
-     - 5.99
-   * - 6
-     - 0.42
-     - 14
-     - 1.37
-     - 22
-     - 0.52
-     - 30
-     - 1.33
-   * - 7
-     - 1.10
-     - 15
-     - 1.22
-     - 23
-     - 1.19
-     - 31
-     - 1.15
-
-The eight states of 4 and 3 units (3, 5, 11, 13, 19, 21, 27 and 29) carry 3.1 degrees of the
-decode's own error, so the worst falls on one of them. Each even state's phase is that of its
-state in the 16-state run within 0.014 degree, and its gain within 0.002 dB.
 
 Mismatch
 --------
@@ -1165,14 +805,466 @@ to 0.59 dB (ss_hot) over the five corners.
 Modes
 -----
 
+Two modes go beyond the specification: 11.25-degree steps and standby. With the beam register's
+fine and standby inputs low, the phase shifter is the 4-bit one of the sections above, bit for
+bit, and every row of the specification is judged in that mode.
+
+The register's ports for the modes, with their edges (the Beam register section has every port):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Loaded
+     - Applied
+   * - fine
+     - input, 1.2 V logic
+     - with state[3:0] on a load edge, as the low bit of the 5-bit state {state, fine}
+     - on the next strobe edge, units on at that edge and the old units off two edges later
+   * - standby
+     - input, 1.2 V logic
+     - with state[3:0] on a load edge
+     - on the next strobe edge, as pd
+   * - pd
+     - output, from a flip-flop
+     - not loaded; the register's copy of standby
+     - moves on a strobe edge alone, in either direction; low after reset
+
+Fine steps
+~~~~~~~~~~
+
+The 5-bit state {state[3:0], fine} is 2 state + fine. Each side signs the nearest whole number of
+units to 5 cos and 5 sin of 11.25 degrees a state: c alone for 1, a for 2, a and c for 3, a and b
+for 4 and all three for 5, the other groups dumped. The even states are the 16 states of the 4-bit
+decode, bit for bit, and five to eight units are signed in every state. The decode alone leaves
+1.6 degrees RMS phase error over the 31 states other than state 0, and 0.375 dB RMS gain error
+over the 32.
+
+.. list-table:: The 32-state decode
+   :header-rows: 1
+
+   * - {state, fine}
+     - state[3:0]
+     - fine
+     - Units, I
+     - Units, Q
+     - Decode angle, deg
+     - off_i[8:0]
+     - off_q[8:0]
+   * - 0
+     - 0
+     - 0
+     - +5
+     - 0
+     - 0.00
+     - 110110110
+     - 011011011
+   * - 1
+     - 0
+     - 1
+     - +5
+     - +1
+     - 11.31
+     - 110110110
+     - 110011011
+   * - 2
+     - 1
+     - 0
+     - +5
+     - +2
+     - 21.80
+     - 110110110
+     - 011011110
+   * - 3
+     - 1
+     - 1
+     - +4
+     - +3
+     - 36.87
+     - 011110110
+     - 110011110
+   * - 4
+     - 2
+     - 0
+     - +4
+     - +4
+     - 45.00
+     - 011110110
+     - 011110110
+   * - 5
+     - 2
+     - 1
+     - +3
+     - +4
+     - 53.13
+     - 110011110
+     - 011110110
+   * - 6
+     - 3
+     - 0
+     - +2
+     - +5
+     - 68.20
+     - 011011110
+     - 110110110
+   * - 7
+     - 3
+     - 1
+     - +1
+     - +5
+     - 78.69
+     - 110011011
+     - 110110110
+   * - 8
+     - 4
+     - 0
+     - 0
+     - +5
+     - 90.00
+     - 011011011
+     - 110110110
+   * - 9
+     - 4
+     - 1
+     - -1
+     - +5
+     - 101.31
+     - 101011011
+     - 110110110
+   * - 10
+     - 5
+     - 0
+     - -2
+     - +5
+     - 111.80
+     - 011011101
+     - 110110110
+   * - 11
+     - 5
+     - 1
+     - -3
+     - +4
+     - 126.87
+     - 101011101
+     - 011110110
+   * - 12
+     - 6
+     - 0
+     - -4
+     - +4
+     - 135.00
+     - 011101101
+     - 011110110
+   * - 13
+     - 6
+     - 1
+     - -4
+     - +3
+     - 143.13
+     - 011101101
+     - 110011110
+   * - 14
+     - 7
+     - 0
+     - -5
+     - +2
+     - 158.20
+     - 101101101
+     - 011011110
+   * - 15
+     - 7
+     - 1
+     - -5
+     - +1
+     - 168.69
+     - 101101101
+     - 110011011
+   * - 16
+     - 8
+     - 0
+     - -5
+     - 0
+     - 180.00
+     - 101101101
+     - 011011011
+   * - 17
+     - 8
+     - 1
+     - -5
+     - -1
+     - 191.31
+     - 101101101
+     - 101011011
+   * - 18
+     - 9
+     - 0
+     - -5
+     - -2
+     - 201.80
+     - 101101101
+     - 011011101
+   * - 19
+     - 9
+     - 1
+     - -4
+     - -3
+     - 216.87
+     - 011101101
+     - 101011101
+   * - 20
+     - 10
+     - 0
+     - -4
+     - -4
+     - 225.00
+     - 011101101
+     - 011101101
+   * - 21
+     - 10
+     - 1
+     - -3
+     - -4
+     - 233.13
+     - 101011101
+     - 011101101
+   * - 22
+     - 11
+     - 0
+     - -2
+     - -5
+     - 248.20
+     - 011011101
+     - 101101101
+   * - 23
+     - 11
+     - 1
+     - -1
+     - -5
+     - 258.69
+     - 101011011
+     - 101101101
+   * - 24
+     - 12
+     - 0
+     - 0
+     - -5
+     - 270.00
+     - 011011011
+     - 101101101
+   * - 25
+     - 12
+     - 1
+     - +1
+     - -5
+     - 281.31
+     - 110011011
+     - 101101101
+   * - 26
+     - 13
+     - 0
+     - +2
+     - -5
+     - 291.80
+     - 011011110
+     - 101101101
+   * - 27
+     - 13
+     - 1
+     - +3
+     - -4
+     - 306.87
+     - 110011110
+     - 011101101
+   * - 28
+     - 14
+     - 0
+     - +4
+     - -4
+     - 315.00
+     - 011110110
+     - 011101101
+   * - 29
+     - 14
+     - 1
+     - +4
+     - -3
+     - 323.13
+     - 011110110
+     - 101011101
+   * - 30
+     - 15
+     - 0
+     - +5
+     - -2
+     - 338.20
+     - 110110110
+     - 011011101
+   * - 31
+     - 15
+     - 1
+     - +5
+     - -1
+     - 348.69
+     - 110110110
+     - 101011011
+
+Each side's units sum as the table gives, c alone for 1 and a and c for 3, and the groups not
+signed are dumped into vcc, so five units still conduct on each side in every state.
+
+The figures come from the clean-clone run of 5546c16, with the drawn core extracted; the
+RMS phase error at 79 GHz is held to 5.6 degrees, half a fine step, at tt, and the RMS gain error
+to 2 dB at every corner, as the specification holds the 16 states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - RMS phase error at 76 / 79 / 81 GHz, 32 states, deg
+     - 3.68 / 2.46 / 3.35
+     - 4.47 / 2.88 / 3.97
+     - 5.79 / 4.49 / 4.77
+     - 2.70 / 1.91 / 2.88
+     - 3.16 / 2.38 / 3.17
+   * - RMS gain error, 76 to 81 GHz, worst, dB
+     - 0.54
+     - 0.61
+     - 0.59
+     - 0.51
+     - 0.55
+   * - Average gain at 79 GHz, 32 states, dB
+     - 4.87
+     - 1.70
+     - 0.17
+     - 6.67
+     - 6.83
+   * - Model's RMS phase error at 79 GHz, 32 states, against the circuit's, deg
+     - 2.40 / 2.46
+     - 2.75 / 2.88
+     - 4.19 / 4.49
+     - 2.09 / 1.91
+     - 2.58 / 2.38
+
+.. image:: fine_constellation.png
+
+The function_fine bench steps the 32 fine states in the same way, state k strobed at
+175 + 60 k ns, with the same windows, settling and step pacer, at tt only. Its rows hold the RMS
+phase error over the 31 states other than state 0 to 5.6 degrees, half a fine step, and every
+state's drift between its two windows to 1 degree. From ``signoff sim signoff/phasor.toml
+function_fine --corner tt`` at commit d06d73a, with the drawn core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - RMS phase error, 31 states, deg
+     - 2.45
+   * - Worst state phase error, deg
+     - 6.00 (state 13)
+   * - Worst drift between windows, deg
+     - 0.028
+   * - Time points, analysis time on one thread
+     - 83,079, 272 s
+   * - CPU time, ngspice and post
+     - 274 s (271.4 user, 2.5 system)
+
+.. list-table:: Phase error of each fine state at tt, deg
+   :header-rows: 1
+
+   * - State
+     - Error
+     - State
+     - Error
+     - State
+     - Error
+     - State
+     - Error
+   * - 0
+     - 0.00
+     - 8
+     - 0.84
+     - 16
+     - 0.05
+     - 24
+     - 0.91
+   * - 1
+     - 0.24
+     - 9
+     - 1.88
+     - 17
+     - 0.31
+     - 25
+     - 1.94
+   * - 2
+     - 1.29
+     - 10
+     - 3.44
+     - 18
+     - 1.37
+     - 26
+     - 3.48
+   * - 3
+     - 2.36
+     - 11
+     - 0.03
+     - 19
+     - 2.27
+     - 27
+     - 0.04
+   * - 4
+     - 1.04
+     - 12
+     - 3.28
+     - 20
+     - 1.14
+     - 28
+     - 3.28
+   * - 5
+     - 4.09
+     - 13
+     - 6.00
+     - 21
+     - 4.18
+     - 29
+     - 5.99
+   * - 6
+     - 0.42
+     - 14
+     - 1.37
+     - 22
+     - 0.52
+     - 30
+     - 1.33
+   * - 7
+     - 1.10
+     - 15
+     - 1.22
+     - 23
+     - 1.19
+     - 31
+     - 1.15
+
+The eight states of 4 and 3 units (3, 5, 11, 13, 19, 21, 27 and 29) carry 3.1 degrees of the
+decode's own error, so the worst falls on one of them. Each even state's phase is that of its
+state in the 16-state run within 0.014 degree, and its gain within 0.002 dB.
+
+In the clean-clone run of 5546c16 the function_fine bench read 2.45 degrees RMS, 6.00 degrees at
+state 13 and 0.026 degree of drift, in 361 s of its one run.
+
 Standby
 ~~~~~~~
 
-Standby turns the whole phase shifter off from one pin, pd. With pd low the phase shifter works
-as the rest of this datasheet describes. With pd high the bias block takes the reference current
-to ground and holds every mirror, rail loop and rail off, so no stack conducts; the matrix
-switches keep their off bits, so the beam state survives standby and the phase shifter wakes up
-in the state it left.
+Standby turns the whole phase shifter off from one pin, pd, which the beam register drives from
+its standby bit on a strobe. With pd low the phase shifter works as the rest of this datasheet
+describes. With pd high the bias block takes the reference current to ground and holds every
+mirror, rail loop and rail off, so no stack conducts; the matrix switches keep their off bits, so
+the phase shifter wakes up in the state it left, or in the state that the waking strobe sets.
 
 .. list-table::
    :header-rows: 1
@@ -1185,10 +1277,13 @@ in the state it left.
      - standby at 1.2 V logic (1.08 V at the slow corners), high for standby; it drives only MOS
        gates in the bias block
 
-The figures come from the standby bench on commit 1930dab, from the schematic, one run at each
-corner in beam state 2. That commit held the ce rails off for about 200 ns after wake-up; the
-present circuit does not, and its standby bench stops on wake-up before any figure (failure
-notes), so these figures stand for the design's intent rather than for the present netlist.
+After pd rises the supply current is within 10 uA of its standby level in 0.10 to 0.15 us at
+tt, ss_hot and ff_hot. After pd falls the gain and phase at 79 GHz come within 0.5 dB and 2
+degrees of .sp in 0.3 to 0.7 us at four corners and 1.4 us at ss_hot.
+The cascode rails come up first, about 0.15 to 0.3 us after pd falls, and the common-emitter
+rails after them, so that no CE device comes up under a cascode that is still off. The figures
+come from the standby bench in the clean-clone run of 5546c16, on the schematic of the bias block
+with the drawn core extracted, one run a corner in beam state 2.
 
 .. list-table::
    :header-rows: 1
@@ -1199,58 +1294,74 @@ notes), so these figures stand for the design's intent rather than for the prese
      - ss_hot
      - ff_hot
      - ff_cold
-   * - Standby supply current, vcc and logic rail, uA
-     - 1.38
-     - 1.67
-     - 1.27
+   * - Standby supply current, vcc and logic rail, uA (limit 20 at tt, 100)
+     - 2.33
      - 1.55
-     - 1.66
+     - 2.22
+     - 4.74
+     - 2.88
    * - Reference current diverted to ground, uA
      - 49.99
      - 49.99
      - 49.97
      - 49.98
      - 49.99
-   * - Wake-up time to 0.5 dB and 2 degrees of .sp at 79 GHz, us
+   * - Awake supply current, same bench, mA
+     - 15.69
+     - 11.09
+     - 17.66
+     - 22.97
+     - 14.06
+   * - Wake-up time to 0.5 dB and 2 degrees of .sp at 79 GHz, us (limit 1)
+     - 0.5
+     - 0.7
+     - 1.4, missed
      - 0.3
      - 0.5
-     - over 1.4
-     - 0.2
-     - 0.3
-   * - Highest VCE while over 1 uA, V
-     - 2.62
-     - 2.44
-     - 2.37
-     - 2.78
-     - 2.86
-   * - Lowest VCE while over 10 uA, V
-     - 0.037
-     - 0.013
-     - 0.019
-     - 0.007
-     - 0.055
-   * - Highest reverse VEB, V
-     - 1.53
-     - 1.29
-     - 1.50
-     - 1.71
-     - 1.64
+   * - Slowest rail to within 1 %, us
+     - 0.39
+     - 0.55
+     - 0.83
+     - 0.27
+     - 0.84
+   * - Highest VCE while over 1 uA, V (limit 1.5)
+     - 2.60, missed
+     - 2.45, missed
+     - 2.37, missed
+     - 2.75, missed
+     - 2.82, missed
+   * - Lowest VCE while over 10 uA, V (limit 0.4)
+     - 0.56
+     - 0.72
+     - 0.32, missed
+     - 0.11, missed
+     - 0.27, missed
+   * - Highest reverse VEB, V (limit 1.6)
+     - 1.49
+     - 1.31
+     - 1.44
+     - 1.603, missed
+     - 1.67, missed
    * - Highest VCE at any current, V
-     - 2.62
-     - 2.44
+     - 2.60
+     - 2.45
      - 2.37
-     - 2.78
-     - 2.86
+     - 2.75
+     - 2.82
 
-The standby current is the average from vcc and the logic rail over 0.2 us after settling, read
-from a transient. The 50 uA reference current is not in it: pd takes it to ground, and the
+The standby current is the time average from vcc and the logic rail over the last 0.2 us of
+standby, read from a transient. At ss_cold and ff_cold the trap integration rings from one time
+step to the next on the supply currents in standby (about plus and minus 16 uA at ss_cold), which
+the average over the window cancels; at those corners the entry time above is not read. The 50 uA reference current is not in it: pd takes it to ground, and the
 chip's reference generator turns it off with its own power-down.
 
 In standby no stack conducts, so a cascode HBT whose collector sits on vcc through its load
 holds up to vcc across collector and emitter with its base held low; that state is limited by
 the collector-base and emitter-base breakdowns, not by the 1.5 V allowed a conducting HBT, and
 the last row gives it. The limits for a conducting HBT are not met while pd moves: bias devices
-pass from 1 to 10 uA with more than 2 V across them as they start, rail followers and replicas
-saturate for some nanoseconds, and at the fast corners the off matrix units see up to 1.71 V of
-reverse VEB on wake-up. The wake-up at ss_hot is held back by the mx replica, which settles with
-a time constant near 1.3 us.
+pass from 1 to 10 uA with more than 2 V across them as they start, as at every power-up; the vga
+rail's replica saturates for some nanoseconds at ss_hot and ff_hot; and at the fast corners the
+off matrix units see up to 1.67 V of reverse VEB on wake-up, while x_a floats under vb_mx before
+the VGA's CE current flows. The wake-up at ss_hot is held back by the mx rail, which creeps up by
+36 mV over the microsecond after wake-up. These rows are listed in signoff/pending, and the
+design note and failure notes give the analysis and the attempts.

@@ -488,6 +488,43 @@ ngspice's settings.
 The compression bench's deck is unchanged: its 16 .sp runs and four tone transients took 126 s at
 tt and 143 s at ss_hot.
 
+Fine steps
+----------
+
+A fifth state bit, fine, adds 11.25 degrees. Each VGA side can sign any number of its five units
+from 0 to 5 (c alone 1, a 2, a and c 3, a and b 4, all three 5), so the 32-state decode takes the
+nearest whole numbers of units to 5 cos and 5 sin of 11.25 degrees a state: (5, 0), (5, 1),
+(5, 2), (4, 3), (4, 4), (3, 4), (2, 5) and (1, 5) in the first quadrant, each later quadrant
+turned by 90 degrees. The even states are the 16 states of the 4-bit decode bit for bit, and five
+to eight units are signed in every state, as in the 4-bit decode, so the summing node's load
+moves over the same range. The decode alone leaves 1.6 degrees RMS phase error over the 31 states
+other than state 0 and 0.37 dB RMS gain error; (5, 3) in place of (4, 3) would leave 1.46 degrees
+and 0.50 dB, so (4, 3) trades 0.14 degree of phase error for a quarter less gain error. The
+decode's own worst is 3.1 degrees, in the eight states of 4 and 3 units.
+
+The circuit adds its own errors to the decode's. In the clean-clone run of 5546c16, on the
+extracted core, the sp bench (the odd states at 76 to 81 GHz beside the 16 states) gives:
+
+==========================================  ======  =======  ======  ======  =======
+Figure                                      tt      ss_cold  ss_hot  ff_hot  ff_cold
+==========================================  ======  =======  ======  ======  =======
+RMS phase error at 76 GHz, 32 states, deg   3.68    4.47     5.79    2.70    3.16
+RMS phase error at 79 GHz, 32 states, deg   2.46    2.88     4.49    1.91    2.38
+RMS phase error at 81 GHz, 32 states, deg   3.35    3.97     4.77    2.88    3.17
+RMS phase error at 79 GHz, 16 states, deg   1.96    2.52     4.39    1.36    1.94
+RMS gain error, 76 to 81 GHz, worst, dB     0.54    0.61     0.59    0.51    0.55
+Average gain at 79 GHz, 32 states, dB       4.87    1.70     0.17    6.67    6.83
+==========================================  ======  =======  ======  ======  =======
+
+The project row holds the RMS phase error at 79 GHz to 5.6 degrees, half a fine step, at tt,
+where it is 2.46; at ss_hot it is 4.49. The worst states at ss_hot are 13 and 29 (-7.6 degrees)
+and 21 (-6.5), states of 4 and 3 units where the decode's own error and the I/Q lag at ss_hot
+add. The function_fine bench steps the 32 states through the beam register at tt in 361 s of one
+run and reads 2.45 degrees RMS, 6.00 degrees at its worst state (13) and 0.026 degree of drift
+between windows; on commit d06d73a each even state read within 0.014 degree of the same state in
+the 16-state function bench. The odd states cost the
+sp bench about 15 s of CPU a corner, almost all of it their 16 operating points.
+
 Standby
 -------
 
@@ -531,63 +568,67 @@ emitter in standby, with its base held low and no current. That state is limited
 collector-base and emitter-base breakdowns, not by the 1.5 V that the rows allow a conducting
 HBT; the bench prints it as vce_off_max_v.
 
-On wake-up pd falls, the level shift lets go within about 10 ns, iref starts the two widlars and
-the ptat mirror, and every rail loop starts at once. The ce rails' follower loops are faster than
-the cb loops, which wait for vref (1 pF behind 50 kohm, a 50 ns time constant) and for the sink
-mirror, so the CE stages come up before their cascodes. On the present circuit (commit 06cb0d2)
-that stops the standby bench's transient with too small a time step 57 to 130 ns after pd falls,
-at every corner, and no standby figure comes from it. Commit 1930dab held the ce rails' pull-downs
-on for about 200 ns after wake-up through a hold node (a diode from asleep charging 1 pF, 150 kohm
-into asleep emptying it), which put the cb rails first and let the bench run at every corner;
-every version of that hold lost the operating point in the sp or power bench at some corner or
-state (failure notes), so the present circuit leaves it out. The figures below are that commit's,
-from the schematic, run by ``signoff sim`` one corner at a time, with the deck's step pacer then
-at 850 GHz (a settled window then read 0.94 degrees off .sp; the present deck's 1.7 THz reads
-0.25).
+On wake-up pd falls, the level shift lets go within about 20 ns, iref starts the two widlars
+and the ptat mirror, and every rail loop starts at once. The cb loops wait for vref (1 pF behind
+50 kohm) and for the sink mirror, whose 10 uA charges some 2 pF of NMOS gates, so the ce rails'
+follower bases carry 5 pF: their 40 uA mirrors then bring each ce rail to its stage's bias after
+its cascode rail, which keeps the CE devices out of saturation on the way up. With 0.5 pF, as
+before standby, the CE devices came up under cascodes that were still off and the transient
+stopped with too small a time step (failure notes). The capacitor lowers the follower loops'
+dominant pole and raises their phase margin.
+
+The operating point of every bench starts from nodesets on the level shift's three nodes at
+their awake values (benches/fixture.spice), because gmin stepping otherwise holds the 1 Mohm node
+low and starts from a half-asleep bias, where 12 of 12 mismatch samples and three corners of the
+function bench lost their way (failure notes). The circuit has one operating point with pd low.
+
+The figures below come from the standby bench in the clean-clone run of 5546c16, on the
+schematic of the bias block and the extracted core, one run a corner in beam state 2.
 
 ================================  ======  =======  =======  =======  =======
-Figure, commit 1930dab            tt      ss_cold  ss_hot   ff_hot   ff_cold
+Figure                            tt      ss_cold  ss_hot   ff_hot   ff_cold
 ================================  ======  =======  =======  =======  =======
 Awake supply current, mA          15.69   11.09    17.66    22.97    14.06
-Standby supply current, uA        1.38    1.67     1.27     1.55     1.66
-  from vcc, uA                    1.36    1.69     1.26     0.99     1.65
-  from the logic rail, uA         0.02    -0.02    0.01     0.56     0.01
+Standby supply current, uA        2.33    1.55     2.22     4.74     2.88
+  from vcc, uA                    2.33    1.53     2.20     4.19     2.89
+  from the logic rail, uA         0.00    0.02     0.03     0.55     0.00
 Reference diverted by pd, uA      49.99   49.99    49.97    49.98    49.99
-Wake-up time, us                  0.3     0.5      none     0.2      0.3
-Highest VCE over 1 uA, V          2.62    2.44     2.37     2.78     2.86
-Lowest VCE over 10 uA, V          0.037   0.013    0.019    0.007    0.055
-Highest reverse VEB, V            1.53    1.29     1.50     1.71     1.64
-Highest VCE at any current, V     2.62    2.44     2.37     2.78     2.86
-Slowest rail to 1 %, us           0.28    0.34     0.83     0.20     0.83
-Bench CPU, s                      42      44       60       63       44
+Wake-up time, us                  0.5     0.7      1.4      0.3      0.5
+Slowest rail to 1 %, us           0.39    0.55     0.83     0.27     0.84
+Highest VCE over 1 uA, V          2.60    2.45     2.37     2.75     2.82
+Lowest VCE over 10 uA, V          0.56    0.72     0.32     0.11     0.27
+Highest reverse VEB, V            1.49    1.31     1.44     1.603    1.67
+Highest VCE at any current, V     2.60    2.45     2.37     2.75     2.82
 ================================  ======  =======  =======  =======  =======
 
-The standby current meets 20 uA at tt and 100 uA at every corner with wide margin. The wake-up
-time is that of the first tone window (0.1, 0.2, 0.3, 0.5, 0.7, 1.0 and 1.4 us after pd falls)
-from which every later window lies within 0.5 dB and 2 degrees of .sp in state 2; at ss_hot the
-last window lay 2.45 degrees off, because vb_mx still crept up by 41 mV through the last
-microsecond: the mx replica's base hangs from the rail through 1.33 Mohm, and standby empties
-it. The rails themselves settle to 1 % within 0.2 to 0.35 us except vb_mx at ss_hot and ff_cold.
+The standby current meets 20 uA at tt and 100 uA at every corner with wide margin; the level
+shift's 1 Mohm takes 2.5 uA of it at 2.5 V. The wake-up time is that of the first tone window
+(0.1, 0.2, 0.3, 0.5, 0.7, 1.0 and 1.4 us after pd falls) from which every later window lies
+within 0.5 dB and 2 degrees of .sp in state 2. At ss_hot the phase still creeps: the windows at
+0.7, 1.0 and 1.4 us read 2.70, 2.18 and 1.67 degrees off, with the gain within 0.03 dB, because
+vb_mx rises by 36 mV over that time. The mx replica's base hangs from the rail through 1.33 Mohm
+with 1 pF across it; standby empties that capacitor, and until it holds the replica's
+base-current drop again the loop sets vb_mx low by that drop. A smaller capacitor woke ss_hot in
+0.5 us but let vb_mx overshoot and raised the matrix units' reverse VEB at ff_cold to 1.8 V or
+more, so it stays (failure notes).
 
 The HBT rows are not met. The highest VCE while an HBT carries more than 1 uA is at the first
 widlar QB (QD at ff_hot), whose collector hangs 50 kohm below the ptat mirror's input: that node
 sits near vcc until the widlar's current builds, and the drop that brings QB to about 1.3 V
 awake only appears at its full 10 uA. The rail followers and the cb replicas, whose collectors
 sit on vcc, pass through the same range as they start, at every power-up as well. The lowest VCE
-over 10 uA is a vga or buffer rail follower or replica, saturated for some nanoseconds while its
-rail moves. The reverse VEB at the fast corners is the matrix units' on wake-up: with the cb
-rails first, x_a floats to vb_mx less a small VBE while the off units' bases sit at ground.
+over 10 uA is the vga rail's replica at ss_hot and ff_hot, saturated for some nanoseconds while
+its rail moves, and the reference diode QA at ff_cold, where the current that passes 10 uA is the
+charge of its junctions as pd pulls iref down. The reverse VEB at the fast corners is the matrix
+units' on wake-up: with the cb rails first, x_a floats to vb_mx less a small VBE while the off
+units' bases sit at ground.
 
 The planted fault (tests/faults/vref_mx_feed_left_on.patch) ties the vref_mx feed switch's gate
 to ground, which the awake circuit cannot tell from the right one. On a patched copy of commit
-1930dab the standby bench at tt read 57.3 uA against 1.38 uA without the patch, so
-standby_current_typ fails as it must; on the present circuit the bench stops before any figure.
+b5db21f the standby bench at tt read 58.3 uA against 2.33 uA without the patch, so
+standby_current_typ fails as it must; the clean-clone run's fault check gives the same verdict.
 
-On the present circuit the normal mode keeps its figures: at tt the sp bench reads 5.133 dB
-average gain at 79 GHz (5.138 dB on commit 132b05c, before standby) and 1.960 degrees RMS phase
-error, the rails bench 60.56 degrees of phase margin (60.65), the headroom bench 0.738 to
-1.303 V of VCE and 1.119 V of reverse VEB (0.738 to 1.300 and 1.122), and the power bench
-39.27 mW, and the stab bench 1.083 for mu. The sp bench also ran at ss_cold, ss_hot, ff_hot and
-ff_cold (1.964, 0.443, 6.939 and 7.091 dB, every state's operating point found), and the power
-bench at every corner (25.56 mW at ss_cold, 38.01 mW at ff_cold). These runs are on the schematic
-at commit 06cb0d2, whose netlist the later commits leave as it is.
+With standby in place the normal mode keeps its figures: in the clean-clone run the sp bench
+reads 5.133 dB average gain at 79 GHz at tt (5.138 dB on commit 132b05c, before standby), the
+head switches dropping about 1 and 3 mV awake.
+

@@ -245,9 +245,11 @@ is listed in ``signoff/pending``.
      - The fine states run in the function bench at tt only and in the sp bench at three
        frequencies, the fine-mode mismatch run belongs to ``make corners``, and each bench's CPU
        time in the clean-clone run is published.
-     - ``.ci/run`` prints its wall and CPU time at the end, and the README gives each bench's CPU
-       time. The function_fine bench runs at tt only and took 274 CPU-seconds there (commit
-       d06d73a), about twice the 16-state bench's 131.
+     - ``.ci/run`` prints its wall and CPU time at the end, and the README gives each bench's
+       time in the clean-clone run from its run folders (doc/bench_times.py). In the clean-clone
+       run of 5546c16 the function_fine bench's one run at tt took 307 s, the 16-state function
+       bench's five 886 s, and the whole of CI 96 CPU-minutes and 19 minutes 31 s on 8 cores; the
+       fine-mode mismatch bench runs in ``make corners`` only.
    * - U5
      - The fine decode's reason read backwards: (5, 3) is 2.8 degrees off and (4, 3) 3.1, and
        (5, 3) gives 1.46 degrees and 0.50 dB RMS against 1.60 degrees and 0.37 dB; the signed

@@ -556,16 +556,21 @@ Standby fed the vref divider and left the error pairs' bases apart
    of reverse VEB at tt.
 
 CE stages come up before their cascodes on wake-up
-   Unmet, and it stops the standby bench. With every standby switch on one signal, the ce rails'
-   follower loops come up within about 100 ns of pd falling, while the cb rails wait for vref and
-   the sink mirror: on the first version Q2 carried 25 uA at 0 V VCE at tt, and on the present
-   circuit the standby bench's transient stops with too small a time step 57 to 130 ns after pd
-   falls, at a CE device of the I/Q generator or a VGA, at every corner (commit 06cb0d2), with trap
-   or gear and at reltol 1e-3 or 1e-4. A hold node that kept the ce rails' pull-downs on for about
-   200 ns after wake-up, a diode from asleep charging 1 pF and 150 kohm into asleep emptying it,
-   put the cb rails first and let the bench run at every corner (commit 1930dab, whose figures the
-   design note gives), but every version of it lost the operating point somewhere in the normal
-   benches (next note), so the present circuit leaves it out and the standby rows are pending.
+   With every standby switch on one signal, the ce rails' follower loops came up within about
+   100 ns of pd falling, while the cb rails waited for vref and the sink mirror, whose 10 uA
+   charges some 2 pF of NMOS gates: the CE devices saturated under cascodes that were still off,
+   and the standby bench's transient stopped with too small a time step 57 to 130 ns after pd
+   fell, at Q2 or a VGA CE device, at every corner (commit 06cb0d2), with trap or gear and at reltol
+   1e-3 or 1e-4. A hold node that kept the ce rails' pull-downs on for about 200 ns after wake-up
+   (commit 1930dab) put the cb rails first but lost the operating point in the normal benches (next
+   note). Fix: the ce rails' follower bases, which their 40 uA mirrors charge, carry 5 pF instead
+   of 0.5 pF (commit b5db21f), so each ce rail reaches its stage's bias after its cascode rail,
+   and the bench runs at every corner. 10 pF put the ce rails as late as 1.0 us at ss_cold and
+   the wake-up there at 1.4 us; 0.5 pF on the vga rail alone, with 5 pF on the other two, stopped
+   the transient again at the VGA's CE devices at ss_hot and ff_hot. The larger capacitor only
+   lowers the follower loops' dominant pole: their phase margin rose from about 80 degrees to 86
+   to 90 degrees at the five corners (rails bench, scratch runs on that circuit), and the mx loop
+   stays the least of the six.
 
 Standby switches lost the operating point
    Versions of the hold node and the level shift converged at some corners and beam states and not
@@ -574,31 +579,43 @@ Standby switches lost the operating point
    resistor hold with a 0.3 um by 20 um PMOS pull-up on the level node (the sp bench at tt from
    fine state 15 on), the same hold with a 0.5 um by 20 um pull-up or a 1 Mohm rhigh pull-up (the
    sp bench at ff_hot), the hold as a plain RC from asleep (the same), and a level shift that
-   mirrors pd's current up to a node held low by 1 Mohm (the sp bench at tt and ff_hot). Each
-   failed in gmin and source stepping, some with a singular matrix at the mx replica's unit
-   resistors and the self-heating limiter given NaN, which points at a homotopy that passes through
-   a half-asleep bias. The present circuit, every pull-down on asleep directly and a 1 Mohm rhigh
-   pull-up, passed the sp bench at tt, ss_hot and ff_hot and the power bench at every corner. The
-   cause is not understood, so a change to any standby device needs the sp and power benches at
-   every corner.
+   mirrors pd's current up to a node held low by 1 Mohm (the sp bench at tt and ff_hot). The
+   present circuit, every pull-down on asleep directly and a 1 Mohm rhigh pull-up, passed the sp
+   bench at every corner and the power bench, but in the clean-clone run of 288e843 every one of
+   the 12 mismatch samples lost the operating point from its second beam state on, and the
+   function bench lost its transient's operating point at ss_cold, ff_hot and ff_cold. Cause:
+   gmin stepping adds a conductance from every node to ground and lowers it step by step, and
+   while it is larger than the 1 Mohm pull-up it holds the level shift's node low, so the homotopy
+   starts from a bias that is half asleep and must cross the level shift's threshold on the way;
+   some states and samples did not survive the crossing. Fix: the bench fixture sets nodesets on
+   the level shift's three nodes at their awake values, as pd low asks (commit 5546c16); with them
+   mismatch sample 1 of that run found all 16 operating points, against 1 without, and the 12
+   samples and the function bench at ss_cold, ff_hot and ff_cold ran through. The nodesets are a
+   bench's guide to the simulator; the circuit itself has one operating point with pd low.
 
 VCE over 1.5 V at a microampere during wake-up
-   Unmet. The standby bench's highest VCE while an HBT carries more than 1 uA was 2.4 to 2.9 V at
-   every corner on commit 1930dab, at the first widlar QB: its collector hangs 50 kohm under the
-   ptat mirror's input, which sits near vcc until the widlar's current builds, so it passes from 1
-   to 10 uA with 2 V or more across it. The second widlar, the rail followers and the cb replicas,
-   whose collectors sit on vcc, do the same as their currents rise from zero. The same happens at
-   every power-up, since nothing in the bias block conducts before iref; only a change to the awake
-   circuit (a cascode or a lower load on each) could hold it, so the row is pending.
+   Unmet. The standby bench's highest VCE while an HBT carries more than 1 uA is 2.37 to 2.82 V
+   at every corner (clean-clone run of 5546c16), at the first widlar QB (QD at ff_hot): its
+   collector hangs 50 kohm under the ptat mirror's input, which sits near vcc until the widlar's
+   current builds, so it passes from 1 to 10 uA with 2 V or more across it. The second widlar, the
+   rail followers and the cb replicas, whose collectors sit on vcc, do the same as their currents
+   rise from zero. The same happens at every power-up, since nothing in the bias block conducts
+   before iref; only a change to the awake circuit (a cascode or a lower load on each) could hold
+   it, which was not tried, so the row is pending.
 
 Rail followers and replicas saturated while their rails moved
-   Unmet. The vga and buffer rails' followers and replicas carry 10 uA or more with under 0.4 V of
-   VCE for some nanoseconds as pd rises or falls (0.007 to 0.04 V at every corner on commit
-   1930dab): when the rail falls faster than the follower's base the follower's 11 kohm collector
-   resistor drops its whole supply, and when the base falls faster the replica saturates. A 4 um
-   rail pull-down saturated the followers, a 1 um follower pull-down the replicas, and releasing
-   the rails before the followers stopped the transient at tt with too small a time step. The row
-   is pending.
+   Unmet at three corners. The lowest VCE while an HBT carries more than 10 uA is 0.32 V at ss_hot
+   and 0.11 V at ff_hot, at the vga rail's replica QR_vga, and 0.27 V at ff_cold, at the reference
+   diode QA; tt and ss_cold hold with 0.56 and 0.72 V (clean-clone run of 5546c16). The replica
+   saturates for some nanoseconds while its rail moves, as the followers and replicas did on
+   commit 1930dab (0.007 to 0.04 V at every corner there): when the rail falls faster than the
+   follower's base the follower's 11 kohm collector resistor drops its whole supply, and when the
+   base falls faster the replica saturates. A 4 um rail pull-down saturated the followers, a 1 um
+   follower pull-down the replicas, and releasing the rails before the followers stopped the
+   transient at tt with too small a time step. QA's VCE is its own VBE, so under 0.4 V with more
+   than 10 uA can only come from the charge of its junctions while pd pulls iref down; the bench
+   takes each HBT's emitter terminal current and does not separate charge from transport. The
+   row is pending.
 
 Gated tone read 6 degrees off .sp
    The first standby deck paced its windows at 325 GHz, as the function bench does, and took 25
@@ -614,17 +631,37 @@ A floating mx pass gate made a poor planted fault
    the right one and which takes 57 uA in standby at tt.
 
 Matrix units' reverse VEB on wake-up at the fast corners
-   Unmet on commit 1930dab: 1.71 V at ff_hot and 1.64 V at ff_cold against 1.6 V. With the cb
-   rails first, vb_mx stands at 2.3 to 2.4 V while the VGA CE pairs carry almost nothing, so x_a
-   floats to vb_mx less a small VBE while the off units' bases sit at ground. The present circuit
-   brings both up together and was not measured there, since its bench stops (above).
+   Unmet: 1.67 V at ff_cold and 1.603 V at ff_hot against 1.6 V, 1.31 to 1.49 V at the other
+   corners (clean-clone run of 5546c16). With the cb rails first, vb_mx stands at its awake level
+   while the VGA CE pairs carry almost nothing, so x_a floats to vb_mx less a VBE at a few
+   microamperes (about 0.68 V at ff_cold) while the off units' bases sit at ground. In a scratch
+   run at ff_cold with 0.5 pF across the mx replica's unit resistors, vb_mx overshot to 2.58 V
+   against 2.34 V awake and x_a reached 1.87 V. Bringing the VGA's CE rail up first (0.5 pF on its
+   follower base) held ff_cold to 1.57 V but saturated the VGA's CE devices (0.007 V) and stopped
+   the transient at ss_hot and ff_hot (above). Holding x_a would take the VGA CE current and the
+   mx rail up together, which no sizing of the followers' capacitors gave at every corner; the
+   row is pending.
 
 Wake-up held back by the mx replica at ss_hot
-   Unmet on commit 1930dab: at ss_hot the phase still moved by 1.2 degrees between the windows at
-   0.3 and 1.4 us after pd fell, and the last window lay 2.45 degrees from .sp (0.94 of it the
-   850 GHz pacer's offset), so the wake-up time was infinite. vb_mx rose by 41 mV over that
-   microsecond: the mx replica's base hangs from the rail through ten unit resistors, 1.33 Mohm,
-   and 1 pF across them, so its base-current drop rebuilds with a time constant near 1.3 us after
-   standby has emptied it. ff_cold showed the same tail (vb_mx settled within 1 % in 0.83 us). No
-   fix was tried; holding the replica's base near its awake level in standby would need its own
-   pull-up.
+   Unmet: at ss_hot the windows at 0.7, 1.0 and 1.4 us after pd falls read 2.70, 2.18 and 1.67
+   degrees off .sp with the gain within 0.03 dB, so the wake-up time is 1.4 us against 1 us; the
+   other corners wake in 0.3 to 0.7 us (clean-clone run of 5546c16). vb_mx is still rising, by
+   36 mV between 0.5 and 1.4 us. The mx replica's base hangs from the rail through ten unit
+   resistors, 1.33 Mohm, with 1 pF across them, and standby empties that capacitor; awake it
+   holds the replica's base-current drop, which the real units' own resistors rebuild in
+   nanoseconds, so until it charges through the 1.33 Mohm the loop sets vb_mx low by that drop,
+   with a time constant near 1.3 us. Two scratch runs on the same circuit shortened it: 0.25 pF
+   woke ss_hot in 0.5 us and raised the mx loop's least margin to 63 degrees, and 0.5 pF woke
+   it in 0.5 us as well, but both let vb_mx overshoot on wake-up, since the replica's base then
+   follows the rail through a smaller share, and x_a reached 1.87 and 1.82 V of reverse VEB over
+   the off units at ff_cold, against 1.67 V with 1 pF. The capacitor stays at 1 pF, because the
+   units' reverse VEB is a stress and the wake-up time is not; the row is pending.
+
+
+Standby current rang from step to step at the cold corners
+   In the standby bench's clean-clone runs at ss_cold and ff_cold, the supply currents in standby
+   alternate in sign from one 2 ns time step to the next, by about 16 uA at ss_cold, the
+   trapezoidal rule's ringing on a supply that charges capacitance at a large step. The standby
+   current is the time average over the last 0.2 us of standby, which this alternation leaves at
+   1.5 and 2.9 uA there. Not fixed: integrating the standby stretch by gear would remove the
+   ringing, but the deck keeps trap for the whole run because gear reads the 79 GHz windows low.
