@@ -618,8 +618,9 @@ sits near vcc until the widlar's current builds, and the drop that brings QB to 
 awake only appears at its full 10 uA. The rail followers and the cb replicas, whose collectors
 sit on vcc, pass through the same range as they start, at every power-up as well. The lowest VCE
 over 10 uA is the vga rail's replica at ss_hot and ff_hot, saturated for some nanoseconds while
-its rail moves, and the reference diode QA at ff_cold, where the current that passes 10 uA is the
-charge of its junctions as pd pulls iref down. The reverse VEB at the fast corners is the matrix
+its rail moves, and the reference diode QA at ff_cold, whose VCE is its own VBE, so that a
+current over 10 uA at 0.27 V points at the charge of its junctions as pd pulls iref down rather
+than at transport; the bench takes the emitter terminal current and does not separate the two. The reverse VEB at the fast corners is the matrix
 units' on wake-up: with the cb rails first, x_a floats to vb_mx less a small VBE while the off
 units' bases sit at ground.
 
