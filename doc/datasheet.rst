@@ -1255,7 +1255,12 @@ decode's own error, so the worst falls on one of them. Each even state's phase i
 state in the 16-state run within 0.014 degree, and its gain within 0.002 dB.
 
 In the clean-clone run of 5546c16 the function_fine bench read 2.45 degrees RMS, 6.00 degrees at
-state 13 and 0.026 degree of drift, in 361 s of its one run.
+state 13 and 0.026 degree of drift, in 307 s of its one run.
+
+Under mismatch, the 12 fixed-seed samples of ``make corners`` at tt in the clean clone of 5546c16
+read 2.07 to 6.72 degrees of RMS phase error over the 32 fine states, 0.16 to 0.51 degree above
+the same samples in the 16 states (doc/corners.rst). No row holds the fine-mode mismatch, and
+CI does not run it.
 
 Standby
 ~~~~~~~
