@@ -519,7 +519,7 @@ Average gain at 79 GHz, 32 states, dB       4.87    1.70     0.17    6.67    6.8
 The project row holds the RMS phase error at 79 GHz to 5.6 degrees, half a fine step, at tt,
 where it is 2.46; at ss_hot it is 4.49. The worst states at ss_hot are 13 and 29 (-7.6 degrees)
 and 21 (-6.5), states of 4 and 3 units where the decode's own error and the I/Q lag at ss_hot
-add. The function_fine bench steps the 32 states through the beam register at tt in 361 s of one
+add. The function_fine bench steps the 32 states through the beam register at tt in 307 s of one
 run and reads 2.45 degrees RMS, 6.00 degrees at its worst state (13) and 0.026 degree of drift
 between windows; on commit d06d73a each even state read within 0.014 degree of the same state in
 the 16-state function bench. The odd states cost the
