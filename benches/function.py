@@ -4,33 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
-from phasor.tone import function_figures, tone_phasor
+from phasor.tone import function_figures, tone_phasor, usage, windows
 
 TONE = 79e9
 SETTLE = 0.14e-9
 LEAST_POINTS_PER_PERIOD = 40
 BENCHES = {"function": 16, "fine": 32}
-
-
-def windows(time, envelope):
-    """Start and stop of each stretch where a window source is fully on."""
-    on = envelope > 0.999
-    edges = np.flatnonzero(np.diff(on.astype(int)))
-    starts = [time[index + 1] for index in edges if on[index + 1]]
-    stops = [time[index] for index in edges if not on[index + 1]]
-    return list(zip(starts, stops))
-
-
-def usage(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        if "=" in line:
-            name, _, value = line.partition("=")
-            values[name.strip()] = value.split()[0] if value.split() else ""
-    try:
-        return float(values["Transient analysis time"]), int(values["Transient timepoints"])
-    except (KeyError, ValueError):
-        raise SystemExit(f"{path}: no transient time or point count") from None
 
 
 def main():

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from phasor.standby import StandbyError, limit_figures, read_limits, read_sp, settling_time, tone_error, wake_time, window_average
-from phasor.tone import tone_phasor
+from phasor.tone import tone_phasor, usage, windows
 
 TONE = 79e9
 SETTLE = 0.14e-9
@@ -19,27 +19,6 @@ STANDBY_READ = (500e-9, 700e-9)
 WINDOW_DELAYS = (0.1e-6, 0.2e-6, 0.3e-6, 0.5e-6, 0.7e-6, 1.0e-6, 1.4e-6)
 RAILS = ("vb_ce", "vb_cb", "vb_vga", "vb_mx", "vb_buf", "vb_cbuf")
 COLUMNS = ("vcc_current", "vlogic_current", "iref", "pd", "window", "rfout") + RAILS
-
-
-def windows(time, envelope):
-    """Start and stop of each stretch where the window source is fully on."""
-    on = envelope > 0.999
-    edges = np.flatnonzero(np.diff(on.astype(int)))
-    starts = [time[index + 1] for index in edges if on[index + 1]]
-    stops = [time[index] for index in edges if not on[index + 1]]
-    return list(zip(starts, stops))
-
-
-def usage(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        if "=" in line:
-            name, _, value = line.partition("=")
-            values[name.strip()] = value.split()[0] if value.split() else ""
-    try:
-        return float(values["Transient analysis time"]), int(values["Transient timepoints"])
-    except (KeyError, ValueError):
-        raise SystemExit(f"{path}: no transient time or point count") from None
 
 
 def main():

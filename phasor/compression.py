@@ -2,12 +2,12 @@ import re
 
 import numpy as np
 
+from phasor.bipolars import number, read_device_table
 from phasor.tone import tone_phasor
 
 CONDUCTING_AMPERES = 10e-6
 STATE_LINE = re.compile(r"^state\s+(\d+)\s+(\S+)$")
 CHOSEN_LINE = re.compile(r"^compressing_state\s+(\d+)$")
-COUNT_LINE = re.compile(r"^bipolars\s*=\s*(\d+)$")
 
 
 class CompressionError(ValueError):
@@ -61,24 +61,7 @@ def small_tone_error(tone_gains, sp_gains):
 
 def read_swing(path):
     """Each bipolar's highest and lowest VCE and mean emitter current under the tone."""
-    devices, expected = {}, None
-    for line in path.read_text().splitlines():
-        line = line.strip()
-        if not line:
-            continue
-        count = COUNT_LINE.match(line)
-        if count:
-            expected = int(count.group(1))
-            continue
-        fields = line.split()
-        if len(fields) != 4:
-            raise CompressionError(f"{path}: unread line: {line}")
-        devices[fields[0]] = tuple(_number(field, line) for field in fields[1:])
-    if expected is None:
-        raise CompressionError(f"{path}: the number of bipolars was not printed")
-    if len(devices) != expected:
-        raise CompressionError(f"{path}: {len(devices)} bipolars read, the netlist holds {expected}")
-    return devices
+    return read_device_table(path, 3, CompressionError)
 
 
 def swing_figures(devices):
@@ -99,10 +82,4 @@ def swing_figures(devices):
 
 
 def _number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise CompressionError(f"not a number in: {line}") from None
-    if not np.isfinite(value):
-        raise CompressionError(f"not a finite number in: {line}")
-    return value
+    return number(text, line, CompressionError)

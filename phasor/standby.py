@@ -2,7 +2,8 @@ import re
 
 import numpy as np
 
-COUNT_LINE = re.compile(r"^bipolars\s*=\s*(\d+)$")
+from phasor.bipolars import number, read_device_table
+
 SP_LINE = re.compile(r"^s21\s+(\S+)\s+(\S+)$")
 
 
@@ -16,26 +17,10 @@ def read_limits(path):
     The values are the highest VCE, the highest VCE while conducting, the lowest VCE while carrying,
     the highest reverse VEB, and whether the device ever conducted and ever carried (1 or 0).
     """
-    devices, expected = {}, None
-    for line in path.read_text().splitlines():
-        line = line.strip()
-        if not line:
-            continue
-        count = COUNT_LINE.match(line)
-        if count:
-            expected = int(count.group(1))
-            continue
-        fields = line.split()
-        if len(fields) != 7:
-            raise StandbyError(f"{path}: unread line: {line}")
-        values = tuple(_number(field, line) for field in fields[1:])
+    devices = read_device_table(path, 6, StandbyError)
+    for device, values in devices.items():
         if values[4] not in (0.0, 1.0) or values[5] not in (0.0, 1.0):
-            raise StandbyError(f"{path}: a condition flag is neither 0 nor 1 in: {line}")
-        devices[fields[0]] = values
-    if expected is None:
-        raise StandbyError(f"{path}: the number of bipolars was not printed")
-    if len(devices) != expected:
-        raise StandbyError(f"{path}: {len(devices)} bipolars read, the netlist holds {expected}")
+            raise StandbyError(f"{path}: a condition flag of {device} is neither 0 nor 1")
     return devices
 
 
@@ -148,10 +133,4 @@ def settling_time(time, value, start, tolerance=0.01):
 
 
 def _number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise StandbyError(f"not a number in: {line}") from None
-    if not np.isfinite(value):
-        raise StandbyError(f"not a finite number in: {line}")
-    return value
+    return number(text, line, StandbyError)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from phasor.constellation import wrap_degrees
@@ -58,3 +60,25 @@ def function_figures(first, second, states=STATES, drift_limit=1.0):
         "worst_phase_error_deg": float(np.max(error)),
         "worst_settling_drift_deg": float(np.max(drift)),
     }
+
+
+def windows(time, envelope):
+    """Start and stop of each stretch where a window source is fully on."""
+    on = envelope > 0.999
+    edges = np.flatnonzero(np.diff(on.astype(int)))
+    starts = [time[index + 1] for index in edges if on[index + 1]]
+    stops = [time[index] for index in edges if not on[index + 1]]
+    return list(zip(starts, stops))
+
+
+def usage(path):
+    """ngspice's transient analysis time and time-point count from a `rusage all` record."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if "=" in line:
+            name, _, value = line.partition("=")
+            values[name.strip()] = value.split()[0] if value.split() else ""
+    try:
+        return float(values["Transient analysis time"]), int(values["Transient timepoints"])
+    except (KeyError, ValueError):
+        raise SystemExit(f"{path}: no transient time or point count") from None

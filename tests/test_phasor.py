@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from phasor import Constellation, TouchstoneError, mu_edwards_sinsky, off_words, read_state, read_states
-from phasor.tone import function_figures, tone_phasor
+from phasor.tone import function_figures, tone_phasor, usage, windows
 
 CASES = Path(__file__).resolve().parent / "cases"
 POINTS = 41
@@ -236,3 +236,18 @@ def test_fine_figures_need_32_phasors():
         function_figures(ideal_phasors(), ideal_phasors(), states=32)
     with pytest.raises(ValueError, match="16 or 32"):
         function_figures(fine_phasors()[:24], fine_phasors()[:24], states=24)
+
+
+def test_windows_of_a_gated_envelope():
+    time = np.arange(12.0)
+    envelope = np.array([0, 0, 1, 1, 1, 0, 0, 0.5, 1, 1, 0, 0], dtype=float)
+    assert windows(time, envelope) == [(2.0, 4.0), (8.0, 9.0)]
+
+
+def test_usage_reads_time_and_points(tmp_path):
+    path = tmp_path / "usage"
+    path.write_text("Transient timepoints = 4201\nTransient analysis time = 13.5\n")
+    assert usage(path) == (13.5, 4201)
+    path.write_text("Transient analysis time = 13.5\n")
+    with pytest.raises(SystemExit, match="no transient time or point count"):
+        usage(path)

@@ -124,3 +124,8 @@ def test_settling_time_of_an_exponential():
         settling_time(time, value, 31.0)
     with pytest.raises(StandbyError, match="zero"):
         settling_time(time, 0.0 * value, 1.0)
+
+
+def test_a_condition_flag_other_than_0_or_1_fails(tmp_path):
+    with pytest.raises(StandbyError, match="condition flag of xa"):
+        read_limits(limits_file(tmp_path, ["xa 1.2 1.1 0.8 0.2 0.5 1"]))
