@@ -4,7 +4,9 @@ import numpy as np
 
 CONDUCTING_AMPERES = 10e-6
 LINE = re.compile(r"^@q\.(\S+)\.qnpn13g2\[(vbe|vbc|ic|ie)\]\s*=\s*(\S+)\s*$", re.IGNORECASE)
+TERMINAL_LINE = re.compile(r"^vce\s+(\S+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 COUNT = re.compile(r"^bipolars\s*=\s*(\d+)\s*$")
+PARAMETERS = {"vbe", "vbc", "ic", "ie", "vce"}
 
 
 class HeadroomError(ValueError):
@@ -12,10 +14,10 @@ class HeadroomError(ValueError):
 
 
 def parse_probes(text):
-    """Operating points of every bipolar from the printed @q...[vbe|vbc|ic|ie] lines.
+    """Operating points of every bipolar from the printed @q...[vbe|vbc|ic|ie] and vce lines.
 
     The file starts with the number of bipolars that the netlist holds, and every one of them must
-    have all four values.
+    have all five values: the four of the device and the VCE between its terminals.
     """
     devices = {}
     expected = None
@@ -27,9 +29,14 @@ def parse_probes(text):
             expected = int(count.group(1))
             continue
         match = LINE.match(line.strip())
-        if not match:
+        terminal = TERMINAL_LINE.match(line.strip())
+        if match:
+            name, parameter, value = match.groups()
+        elif terminal:
+            name, value = terminal.groups()
+            parameter = "vce"
+        else:
             raise HeadroomError(f"unread line: {line.strip()}")
-        name, parameter, value = match.groups()
         try:
             number = float(value)
         except ValueError:
@@ -42,7 +49,7 @@ def parse_probes(text):
     if len(devices) != expected:
         raise HeadroomError(f"{len(devices)} bipolars printed, the netlist holds {expected}")
     for name, values in devices.items():
-        missing = {"vbe", "vbc", "ic", "ie"} - values.keys()
+        missing = PARAMETERS - values.keys()
         if missing:
             raise HeadroomError(f"{name}: no {', '.join(sorted(missing))}")
     return devices
@@ -51,14 +58,15 @@ def parse_probes(text):
 def headroom_figures(states):
     """Worst collector-emitter and reverse emitter-base voltages over a list of parsed states.
 
-    VCE is the intrinsic vbe - vbc of each device. The lowest VCE counts only devices whose emitter
+    VCE is read between each device's collector and emitter terminals, and the reverse
+    emitter-base voltage across its junction. The lowest VCE counts only devices whose emitter
     current exceeds 10 uA, and an empty set fails.
     """
     vce_all, vce_conducting, veb_reverse = [], [], []
     worst_low = worst_high = None
     for state, devices in enumerate(states):
         for name, values in devices.items():
-            vce = values["vbe"] - values["vbc"]
+            vce = values["vce"]
             vce_all.append(vce)
             veb_reverse.append(-values["vbe"])
             if worst_high is None or vce > worst_high[0]:

@@ -101,26 +101,54 @@ def bipolars(subcircuits, top_name, top_instance, top_nodes, dc_nets=None):
     return found
 
 
+def node_voltage(net):
+    """ngspice expression of a net's voltage; ground is the number 0, since v(0) is no vector."""
+    return "0" if net == "0" else f"v({net})"
+
+
+def terminal_vce(nets):
+    """ngspice expression of a device's VCE between its collector and emitter terminals.
+
+    The VBIC's own [vbe] - [vbc] is the intrinsic figure, which leaves out the drop across the
+    device's collector and emitter resistances, so VCE is read from the terminal nets instead.
+    """
+    return f"{node_voltage(nets[0])} - {node_voltage(nets[2])}"
+
+
 def probe_lines(devices, target):
-    lines = []
-    for path, _ in devices:
+    """ngspice lines that print each device's operating point at the end of a transient.
+
+    The junction voltages and currents come from the device; the VCE between its terminals is
+    the last point of its collector and emitter nets.
+    """
+    lines = ["let last_point = length(time) - 1"]
+    for path, nets in devices:
         device = f"@q.{path}.qnpn13g2"
         lines.append(f"print {device}[vbe] {device}[vbc] {device}[ic] {device}[ie] >> {target}")
+        collector, emitter = (
+            "0" if net == "0" else f"v({net})[last_point]" for net in (nets[0], nets[2])
+        )
+        lines.append(f"let vce_terminal = {collector} - {emitter}")
+        lines.append(f'echo "vce {path} = $&vce_terminal" >> {target}')
     return lines
 
 
 def save_line(devices):
     names = [f"@q.{path}.qnpn13g2" for path, _ in devices]
-    return "save " + " ".join(f"{name}[vbe] {name}[vbc] {name}[ie]" for name in names)
+    nets = sorted({net for _, nodes in devices for net in (nodes[0], nodes[2]) if net != "0"})
+    return "save " + " ".join(
+        [f"{name}[vbe] {name}[vbc] {name}[ie]" for name in names] + [f"v({net})" for net in nets]
+    )
 
 
 def swing_lines(devices, target):
-    """ngspice lines that write each device's highest and lowest VCE and mean emitter current."""
+    """ngspice lines that write each device's highest and lowest terminal VCE and mean emitter current."""
     lines = []
-    for path, _ in devices:
+    for path, nets in devices:
         device = f"@q.{path}.qnpn13g2"
-        lines.append(f"let vce_high = vecmax({device}[vbe] - {device}[vbc])")
-        lines.append(f"let vce_low = vecmin({device}[vbe] - {device}[vbc])")
+        lines.append(f"let vce = {terminal_vce(nets)}")
+        lines.append("let vce_high = vecmax(vce)")
+        lines.append("let vce_low = vecmin(vce)")
         lines.append(f"let emitter = mean({device}[ie])")
         lines.append(f'echo "{path} $&vce_high $&vce_low $&emitter" >> {target}')
     return lines
@@ -129,14 +157,14 @@ def swing_lines(devices, target):
 def limit_lines(devices, target, conducting=1e-6, carrying=10e-6):
     """ngspice lines that write each device's limits over a whole transient, time point by time point.
 
-    For each device: the highest VCE at any time, the highest VCE while its emitter current exceeds
-    conducting, the lowest VCE while it exceeds carrying, the highest reverse emitter-base voltage,
-    and whether it ever met each of the two current conditions (1 or 0).
+    For each device: the highest terminal VCE at any time, the highest while its emitter current
+    exceeds conducting, the lowest while it exceeds carrying, the highest reverse emitter-base
+    voltage, and whether it ever met each of the two current conditions (1 or 0).
     """
     lines = []
-    for path, _ in devices:
+    for path, nets in devices:
         device = f"@q.{path}.qnpn13g2"
-        lines.append(f"let vce = {device}[vbe] - {device}[vbc]")
+        lines.append(f"let vce = {terminal_vce(nets)}")
         lines.append(f"let conducting = abs({device}[ie]) gt {conducting:g}")
         lines.append(f"let carrying = abs({device}[ie]) gt {carrying:g}")
         lines.append("let vce_high = vecmax(vce)")

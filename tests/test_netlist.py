@@ -1,6 +1,6 @@
 import pytest
 
-from phasor.netlist import DcNets, NetlistError, bipolars, read_subcircuits, save_line, swing_lines
+from phasor.netlist import DcNets, NetlistError, bipolars, limit_lines, probe_lines, read_subcircuits, save_line, swing_lines
 
 CELLS = """.subckt ind a b l=100p
 l1 a b {l}
@@ -55,8 +55,25 @@ def test_swing_lines_measure_every_device(tmp_path):
     devices = bipolars(cells(tmp_path), "top", "xdut", ["a", "b", "vcc", "0"])
     lines = swing_lines(devices, "$swing_file")
     assert sum(line.startswith("echo") for line in lines) == 4
-    assert "let vce_high = vecmax(@q.xdut.xa.xq1.qnpn13g2[vbe] - @q.xdut.xa.xq1.qnpn13g2[vbc])" in lines
+    assert "let vce = v(xdut.xa.mid) - v(xdut.xa.tail)" in lines
     assert all(f"@q.{path}.qnpn13g2[ie]" in save_line(devices) for path, _ in devices)
+
+
+def test_vce_is_read_between_the_terminals(tmp_path):
+    devices = bipolars(cells(tmp_path), "top", "xdut", ["a", "b", "vcc", "0"])
+    saved = save_line(devices).split()
+    assert {"v(xdut.xa.mid)", "v(xdut.xa.tail)", "v(xdut.xb.x2)", "v(b)"} <= set(saved)
+    assert "v(0)" not in saved
+    assert "let vce = v(b) - v(xdut.xb.x2)" in limit_lines(devices, "$limits_file")
+    probes = probe_lines(devices, "$probe_file")
+    assert "let vce_terminal = v(xdut.xa.mid)[last_point] - v(xdut.xa.tail)[last_point]" in probes
+    assert sum(line.startswith('echo "vce ') for line in probes) == 4
+
+
+def test_ground_is_a_number(tmp_path):
+    text = CELLS.replace("xr1 tail gnd gnd rppd w=1u l=1u", "xr1 tail gnd gnd rppd w=1u l=1u\nxq3 mid in gnd gnd npn13G2")
+    devices = bipolars(cells(tmp_path, text), "top", "xdut", ["a", "b", "vcc", "0"])
+    assert "let vce = v(xdut.xa.mid) - 0" in swing_lines(devices, "$swing_file")
 
 
 def test_feed_resistors_join_at_dc_and_others_do_not(tmp_path):
