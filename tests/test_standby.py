@@ -13,7 +13,8 @@ def limits_file(tmp_path, rows, count=None):
 
 
 def test_limit_lines_write_every_figure():
-    lines = limit_lines([("xdut.xq1", [])], "$limits_file")
+    lines = limit_lines([("xdut.xq1", ["xdut.c1", "xdut.b1", "0", "0"])], "$limits_file")
+    assert "let vce = v(xdut.c1) - 0" in lines
     assert "let conducting = abs(@q.xdut.xq1.qnpn13g2[ie]) gt 1e-06" in lines
     assert "let carrying = abs(@q.xdut.xq1.qnpn13g2[ie]) gt 1e-05" in lines
     assert lines[-1].startswith('echo "xdut.xq1 $&vce_high $&vce_conducting_high $&vce_carrying_low $&veb_reverse')
