@@ -28,8 +28,10 @@ xbuffer in_p in_n out_p out_n vb_buf vb_cbuf gnd buffer
 * the ratio is kept low so that each collector swings under 0.4 V peak at -12 dBm at the fast corners
 xbo out_p out_n feed_out rfout gnd tap_out balun lp=450p ls=60p k=0.75 kw=0.5
 xcbo_feed feed_out gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
-* 16 ohm (30 um wide) drops 60 mV of the buffer's 3.6 mA at ff_cold, which centres the cascode's swing under 1.5 V
-xrfeed_out vcc feed_out gnd rppd w=30e-6 l=1.58e-6 m=1 b=0
+* 34 ohm (14 um wide) drops 0.12 V of the buffer's 3.6 mA at ff_cold, which holds the cascode's peak VCE under
+* the -12 dBm tone, read at its terminals, near 1.46 V; it drops 0.21 V of the 6.1 mA at ff_hot, well within
+* the 1.2 mA per um that rppd carries
+xrfeed_out vcc feed_out gnd rppd w=14e-6 l=1.58e-6 m=1 b=0
 xcout_p out_p gnd cparasitic C=5f
 xcout_n out_n gnd cparasitic C=5f
 xcrfout rfout gnd cparasitic C=10f
