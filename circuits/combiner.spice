@@ -29,7 +29,7 @@ xbuffer in_p in_n out_p out_n vb_buf vb_cbuf gnd buffer
 xbo out_p out_n feed_out rfout gnd tap_out balun lp=450p ls=60p k=0.75 kw=0.5
 xcbo_feed feed_out gnd gnd cap_rfcmim w=20e-6 l=20e-6 wfeed=5e-6
 * 34 ohm (14 um wide) drops 0.12 V of the buffer's 3.6 mA at ff_cold, which holds the cascode's peak VCE under
-* the -12 dBm tone, read at its terminals, near 1.46 V; it drops 0.21 V of the 6.1 mA at ff_hot, well within
+* the -12 dBm tone, read at its terminals, at about 1.47 V; it drops 0.21 V of the 6.1 mA at ff_hot, well within
 * the 1.2 mA per um that rppd carries
 xrfeed_out vcc feed_out gnd rppd w=14e-6 l=1.58e-6 m=1 b=0
 xcout_p out_p gnd cparasitic C=5f

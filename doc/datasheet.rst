@@ -14,16 +14,23 @@ the upper levels in SPICE and the lumped passives of circuits/passives.spice, un
 otherwise. The input P1dB and the model's agreement come from the Verilog-A model, fitted at each
 corner in the same run (doc/model.rst), and say so.
 
-The sections from Results to Drawn core give the clean-clone run of 79ebb14, before the modes.
-The clean-clone run of 5546c16, with the standby switches in the bias block and the larger
-capacitors on the ce rails' follower bases, read every row of the specification again within
-0.01 dB of average gain, 0.02 dB of S11, 0.005 degree of RMS phase error, 0.001 dB of RMS gain
-error, 0.01 dB of noise figure, 0.01 dBm of input P1dB, 0.006 V of VCE and reverse VEB and
-0.02 degree of function phase error of those figures, and the mismatch samples within 0.001
-degree; the rail loops' least phase margin moved by under 0.2 degree at four corners and rose
-from 72.9 to 80.7 degrees at ss_hot, and the flow's slacks are those of the beam register with
-its fine and standby bits (Beam register implementation). The Modes section and every plot come
-from the run of 5546c16 (doc/plots.py).
+The sections from Results to Drawn core give the clean-clone run of 79ebb14, before the modes,
+except every VCE figure, which gives the clean-clone run of 95bd42e. Every VCE figure in this
+datasheet is read between the device's collector and emitter terminals. The clean-clone run of
+5546c16, with the standby switches in the bias block and the larger capacitors on the ce rails'
+follower bases, read every row of the specification again within 0.01 dB of average gain, 0.02
+dB of S11, 0.005 degree of RMS phase error, 0.001 dB of RMS gain error, 0.01 dB of noise figure,
+0.01 dBm of input P1dB and 0.02 degree of function phase error of those figures, and the
+mismatch samples within 0.001 degree; the rail loops' least phase margin moved by under 0.2
+degree at four corners and rose from 72.9 to 80.7 degrees at ss_hot, and the flow's slacks are
+those of the beam register with its fine and standby bits (Beam register implementation). The
+clean-clone run of 95bd42e, whose output balun's centre tap is fed through 34 ohm, gives every
+figure of the Results and Compression tables as printed, except the average gain at ss_cold (1.9
+dB), the worst S11 at ss_cold (-14.7 dB), the function bench's drift at ss_cold and ss_hot (0.04
+and 0.18 degree), the reverse VEB at ss_hot (0.74 V), the rail loops' least phase margin (60.6,
+66.0, 80.7, 55.7 and 59.7 degrees) and the input P1dB at ss_hot and ff_hot (-5.9 and -5.2 dBm).
+The Modes section and every plot come from the run of 5546c16 (doc/plots.py), except the VCE
+rows of the standby table.
 
 Ports
 -----
@@ -441,16 +448,17 @@ the model across 76 to 81 GHz (doc/p1db.rst). The plot gives the model's gain, a
      - 0.47 / 0.47
      - 0.78 / 0.78
    * - Highest / lowest VCE under the tone, V
-     - 1.35 / 0.65
-     - 1.34 / 0.68
-     - 1.42 / 0.45
-     - 1.46 / 0.56
-     - 1.49 / 0.70
+     - 1.36 / 0.74
+     - 1.35 / 0.81
+     - 1.42 / 0.54
+     - 1.46 / 0.63
+     - 1.47 / 0.81
 
 The VGA CE pairs compress first at every corner; at ff_cold the buffer comes within 0.02 of
-them. Under the tone every HBT stays between 0.45 V (a Q-side VGA CE unit at ss_hot) and 1.49 V
-(a buffer cascode device at ff_cold, 8 mV under the limit), so both project rows are met; the
-failure notes give the changes that brought them in. The highest-gain state is state 2 at tt and the slow
+them. Under the tone every HBT stays between 0.54 V (the bias block's second widlar, QD, at
+ss_hot, whose VCE the tone does not move) and 1.47 V (a buffer cascode device at ff_cold, 35 mV
+under the limit), so both project rows are met. The buffer cascode swings between 0.72 V (ff_hot)
+and 1.47 V over the corners, and the failure notes give the changes that brought it in. The highest-gain state is state 2 at tt and the slow
 corners and state 6 at the fast ones.
 
 Supply current
@@ -1288,7 +1296,8 @@ degrees of .sp in 0.3 to 0.7 us at four corners and 1.4 us at ss_hot.
 The cascode rails come up first, about 0.15 to 0.3 us after pd falls, and the common-emitter
 rails after them, so that no CE device comes up under a cascode that is still off. The figures
 come from the standby bench in the clean-clone run of 5546c16, on the schematic of the bias block
-with the drawn core extracted, one run a corner in beam state 2.
+with the drawn core extracted, one run a corner in beam state 2. The VCE rows come from the
+clean-clone run of 95bd42e, which read every other figure of the table as printed.
 
 .. list-table::
    :header-rows: 1

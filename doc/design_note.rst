@@ -37,10 +37,12 @@ device near saturation at cold. The CB base rails then sit near vcc and are driv
 replica loops, which may saturate at 2.3 V and cold, where the window for the CB emitters widens.
 
 Under the -12 dBm tone the collectors swing on top of these levels, and the project holds every
-HBT between 0.4 and 1.5 V there too. The buffer cascode swings most, up to 0.75 V peak to peak at
-the fast corners, so the output balun steps 50 ohm up by 7.5:1 rather than 15:1 and its centre tap
-is fed through 16 ohm, which sets the cascode's collector just under vcc. The summing balun's
-centre tap is fed through 4.8 ohm for the same reason at the matrix units.
+HBT between 0.4 and 1.5 V there too, each read between its collector and emitter terminals. The
+buffer cascode swings most, up to 0.63 V peak to peak at the fast corners, so the output balun
+steps 50 ohm up by 7.5:1 rather than 15:1 and its centre tap is fed through 34 ohm, which sets the
+cascode's collector 0.12 V under vcc at ff_cold and brings its VCE there to between 0.84 and 1.47 V
+under the tone (clean-clone run of 95bd42e). The summing balun's centre tap is fed through 4.8 ohm
+for the same reason at the matrix units.
 
 Lumped passives
 ---------------
@@ -583,7 +585,9 @@ low and starts from a half-asleep bias, where 12 of 12 mismatch samples and thre
 function bench lost their way (failure notes). The circuit has one operating point with pd low.
 
 The figures below come from the standby bench in the clean-clone run of 5546c16, on the
-schematic of the bias block and the extracted core, one run a corner in beam state 2.
+schematic of the bias block and the extracted core, one run a corner in beam state 2. The VCE
+rows, read between each HBT's collector and emitter terminals, come from the clean-clone run of
+95bd42e, which read every other figure of the table as printed.
 
 ================================  ======  =======  =======  =======  =======
 Figure                            tt      ss_cold  ss_hot   ff_hot   ff_cold

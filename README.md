@@ -26,7 +26,10 @@ iref --> bias --> mirrors and regulated rails        beam_reg --> off_i[8:0], of
 Every figure comes from one run of `.ci/run` (`make check`, so `signoff run` on
 `signoff/core.toml` and `signoff/phasor.toml`) in a fresh clone of commit 5546c16, with iq_core
 and vga_matrix extracted from the drawn core (capacitance only), the other leaves from their
-xschem schematics, SPICE upper levels and lumped passives with Q = 15. The input P1dB and the
+xschem schematics, SPICE upper levels and lumped passives with Q = 15. The VCE rows come from a
+like run in a fresh clone of commit 95bd42e, whose output balun's centre tap is fed through 34
+ohm, and which read every other row as printed here; each VCE is read between the HBT's collector
+and emitter terminals. The input P1dB and the
 model's agreement come from the Verilog-A model, fitted at each corner in the same run; every
 other figure comes from the transistors. Worst over the five corners unless a corner is named.
 
@@ -41,7 +44,7 @@ other figure comes from the transistors. Worst over the five corners unless a co
 | Model against extracted circuit, RMS phase error at 79 GHz | at most 2 deg | 0.64 deg | ss_hot | met |
 | Gain drop at -12 dBm against -30 dBm, 79 GHz (project row) | at most 0.7 dB | 0.64 dB | ss_cold | met |
 | Gain of the -30 dBm tone against .sp (project row) | at most 0.3 dB | 0.031 dB | ff_hot | met |
-| Highest / lowest HBT VCE under the -12 dBm tone (project rows) | 1.5 V / 0.4 V | 1.49 V / 0.45 V | ff_cold / ss_hot | met |
+| Highest / lowest HBT VCE under the -12 dBm tone (project rows) | 1.5 V / 0.4 V | 1.47 V / 0.54 V | ff_cold / ss_hot | met |
 | Power at tt | at most 80 mW | 39.3 mW (15.7 mA from 2.5 V) | tt | met |
 | Highest / lowest HBT VCE, no tone | 1.5 V / 0.4 V | 1.41 V / 0.54 V | ff_hot / ss_hot | met |
 | Highest reverse VEB (project row) | at most 1.6 V | 1.39 V | ff_cold | met |
