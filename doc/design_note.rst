@@ -608,13 +608,15 @@ Highest VCE at any current, V     2.60    2.45     2.37     2.75     2.82
 The standby current meets 20 uA at tt and 100 uA at every corner with wide margin; the level
 shift's 1 Mohm takes 2.5 uA of it at 2.5 V. The wake-up time is that of the first tone window
 (0.1, 0.2, 0.3, 0.5, 0.7, 1.0 and 1.4 us after pd falls) from which every later window lies
-within 0.5 dB and 2 degrees of .sp in state 2. At ss_hot the phase still creeps: the windows at
-0.7, 1.0 and 1.4 us read 2.70, 2.18 and 1.67 degrees off, with the gain within 0.03 dB, because
-vb_mx rises by 36 mV over that time. The mx replica's base hangs from the rail through 1.33 Mohm
-with 1 pF across it; standby empties that capacitor, and until it holds the replica's
-base-current drop again the loop sets vb_mx low by that drop. A smaller capacitor woke ss_hot in
-0.5 us but let vb_mx overshoot and raised the matrix units' reverse VEB at ff_cold to 1.8 V or
-more, so it stays (failure notes).
+within 0.5 dB and 2 degrees of .sp in state 2. Both it and the rails' settling follow the
+bench's 0.6 us of standby, and each rail is read against its value 1.4 us after pd falls, not
+against its awake value; after a longer standby the mx rail returns more slowly (datasheet,
+Modes). At ss_hot the phase still creeps: the windows at 0.7, 1.0 and 1.4 us read 2.70, 2.18 and
+1.67 degrees off, with the gain within 0.03 dB, because vb_mx rises by 36 mV over that time. The
+mx replica's base hangs from the rail through 1.33 Mohm with 1 pF across it; standby empties
+that capacitor, and until it holds the replica's base-current drop again the loop sets vb_mx low
+by that drop. A smaller capacitor woke ss_hot in 0.5 us but let vb_mx overshoot and raised the
+matrix units' reverse VEB at ff_cold to 1.8 V or more, so it stays (failure notes).
 
 The HBT rows are not met. The highest VCE while an HBT carries more than 1 uA is at the first
 widlar QB (QD at ff_hot), whose collector hangs 50 kohm below the ptat mirror's input: that node

@@ -72,7 +72,7 @@ Beyond the specification, the same run judges the two modes with project rows:
 | Model against circuit, 32-state RMS phase error at 79 GHz | at most 2 deg | 0.30 deg | ss_hot | met |
 | Model against circuit, noise figure at 79 GHz | at most 0.5 dB | under 1e-8 dB, as the density is fitted to it | every corner | met |
 | Standby supply current, vcc and logic rail | 20 uA at tt, 100 uA | 2.33 uA at tt, 4.74 uA | ff_hot | met |
-| Wake-up to 0.5 dB and 2 deg of .sp at 79 GHz | at most 1 us | 1.4 us (0.3 to 0.7 us at the other corners) | ss_hot | missed, listed |
+| Wake-up to 0.5 dB and 2 deg of .sp at 79 GHz, after 0.6 us of standby | at most 1 us | 1.4 us (0.3 to 0.7 us at the other corners) | ss_hot | missed, listed |
 | Highest VCE over 1 uA while pd moves | at most 1.5 V | 2.82 V | ff_cold | missed, listed |
 | Lowest VCE over 10 uA while pd moves | at least 0.4 V | 0.11 V | ff_hot | missed, listed |
 | Highest reverse VEB while pd moves | at most 1.6 V | 1.67 V | ff_cold | missed, listed |
@@ -88,10 +88,10 @@ margin at every corner, and the row figures themselves reach it at every corner 
 dB short; no one distribution set by ratios places the gain at its best at every corner. The
 worst mismatch sample's RMS phase error, 6.6 degrees, is over the project's 6-degree target and
 stays listed. In standby the phase shifter draws under 5 uA and wakes within 0.7 us at four
-corners; at ss_hot the mx rail's replica holds the phase 2.2 degrees off at 1 us, and while pd
-moves the bias devices start with more than 1.5 V across them, rail replicas saturate for some
-nanoseconds and the off matrix units see up to 1.67 V of reverse VEB at the fast corners (design
-note, Standby, and failure notes). The datasheet (doc/datasheet.rst) has every figure at every
+corners after 0.6 us of standby, and more slowly after a longer one; at ss_hot the mx rail's
+replica holds the phase 2.2 degrees off at 1 us, and while pd moves the bias devices start with
+more than 1.5 V across them, rail replicas saturate for some nanoseconds and the off matrix units
+see up to 1.67 V of reverse VEB at the fast corners (design note, Standby, and failure notes). The datasheet (doc/datasheet.rst) has every figure at every
 corner, the design note (doc/design_note.rst) the gain, noise and compression of each block, the
 dynamic-range budget, the VGA interstage and the modes, and the failure notes (doc/failures.rst)
 the attempts behind them.
