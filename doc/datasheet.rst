@@ -457,9 +457,9 @@ the model across 76 to 81 GHz (doc/p1db.rst). The plot gives the model's gain, a
 The VGA CE pairs compress first at every corner; at ff_cold the buffer comes within 0.02 of
 them. Under the tone every HBT stays between 0.54 V (the bias block's second widlar, QD, at
 ss_hot, whose VCE the tone does not move) and 1.47 V (a buffer cascode device at ff_cold, 35 mV
-under the limit), so both project rows are met. The buffer cascode swings between 0.72 V (ff_hot)
-and 1.47 V over the corners, and the failure notes give the changes that brought it in. The highest-gain state is state 2 at tt and the slow
-corners and state 6 at the fast ones.
+under the limit), so both project rows are met. The buffer cascode swings between 0.72 V
+(ff_hot) and 1.47 V over the corners, and the failure notes give the changes that brought it in.
+The highest-gain state is state 2 at tt and the slow corners and state 6 at the fast ones.
 
 Supply current
 --------------
