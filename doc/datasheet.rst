@@ -1293,15 +1293,15 @@ the phase shifter wakes up in the state it left, or in the state that the waking
 After pd rises the supply current is within 10 uA of its standby level in 0.10 to 0.15 us at
 tt, ss_hot and ff_hot. After pd falls the gain and phase at 79 GHz come within 0.5 dB and 2
 degrees of .sp in 0.3 to 0.7 us at four corners and 1.4 us at ss_hot.
-The cascode rails come up first, about 0.15 to 0.3 us after pd falls, and the common-emitter
-rails after them, so that no CE device comes up under a cascode that is still off. The figures
-come from the standby bench in the clean-clone run of 5546c16, on the schematic of the bias block
-with the drawn core extracted, one run a corner in beam state 2. Standby lasts 0.6 us in that
-bench, and each rail's settling is read against its value 1.4 us after pd falls, not against its
-awake value. After a longer standby the mx rail returns more slowly. At tt it overshoots its
-awake value, and at ss_hot the gain and phase are still more than 2 degrees from .sp 1.4 us after
-pd falls (the standby bench with 2.5 us of standby at tt and ss_hot, in a scratch copy of
-74985ad: vb_mx peaks at 2.22 V against 2.14 V awake at tt, and the 1.4 us window at ss_hot reads
+The cascode rails come up first, about 0.15 to 0.3 us after pd falls, and the common-emitter rails
+after them, so that no CE device comes up under a cascode that is still off. The figures come from
+the standby bench in the clean-clone run of 5546c16, on the schematic of the bias block with the
+drawn core extracted, one run a corner in beam state 2. Standby lasts 0.6 us in that bench, and
+each rail's settling is read against its value 1.4 us after pd falls, not against its awake value.
+After a longer standby the mx rail returns more slowly. At tt it overshoots its awake value, and at
+ss_hot the gain and phase are still more than 2 degrees from .sp 1.4 us after pd falls (the standby
+bench with 2.5 us of standby at tt and ss_hot, schematic bias and extracted core, in a scratch copy
+of 74985ad: vb_mx peaks at 2.22 V against 2.14 V awake at tt, and the 1.4 us window at ss_hot reads
 3.3 degrees off). The VCE rows come from the clean-clone run of 95bd42e, which read every other
 figure of the table as printed.
 

@@ -36,13 +36,13 @@ need a third device in each stack or would exceed the limit; a lower one would l
 device near saturation at cold. The CB base rails then sit near vcc and are driven by PMOS
 replica loops, which may saturate at 2.3 V and cold, where the window for the CB emitters widens.
 
-Under the -12 dBm tone the collectors swing on top of these levels, and the project holds every
-HBT between 0.4 and 1.5 V there too, each read between its collector and emitter terminals. The
-buffer cascode swings most, up to 0.63 V peak to peak at the fast corners, so the output balun
-steps 50 ohm up by 7.5:1 rather than 15:1 and its centre tap is fed through 34 ohm, which sets the
-cascode's collector 0.12 V under vcc at ff_cold and brings its VCE there to between 0.84 and 1.47 V
-under the tone (clean-clone run of 95bd42e). The summing balun's centre tap is fed through 4.8 ohm
-for the same reason at the matrix units.
+Under the -12 dBm tone the collectors swing on top of these levels, and the project holds every HBT
+between 0.4 and 1.5 V there too, each read between its collector and emitter terminals. The buffer
+cascode swings most, up to 0.63 V peak to peak at the fast corners, so the output balun steps 50
+ohm up by 7.5:1 rather than 15:1 and its centre tap is fed through 34 ohm, which sets the cascode's
+collector 0.12 V under vcc at ff_cold and brings its VCE there to between 0.84 and 1.47 V under the
+tone (clean-clone run of 95bd42e, extracted core). The summing balun's centre tap is fed through
+4.8 ohm for the same reason at the matrix units.
 
 Lumped passives
 ---------------

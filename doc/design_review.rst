@@ -261,8 +261,8 @@ is listed in ``signoff/pending``.
        (failures = 0 at commit be2d5ce), and the datasheet's decode table gives the counts; the
        sp bench runs the 32 states.
    * - B2
-     - The VBIC's vbe - vbc leaves out the terminal resistances' drop: the buffer cascode read
-       1.49 V under the tone at ff_cold, 1.524 V between its terminals.
+     - vbe - vbc omits the terminal resistances' drop: the buffer cascode read 1.49 V under the
+       tone at ff_cold, 1.524 V at its terminals (12152cc, extracted core).
      - Minor
      - Benches read terminal VCE; output feed 34 ohm.
      - compression row ``vce_tone_max``.

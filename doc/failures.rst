@@ -672,13 +672,13 @@ Buffer cascode over 1.5 V at its terminals
    across its collector and emitter resistances. Read between the terminals, the buffer cascode
    reached 1.524 V under the -12 dBm tone at ff_cold in state 6, where the datasheet gave 1.49 V,
    because the 16 ohm feed at the output balun's centre tap had been sized on the intrinsic figure
-   (compression bench at every corner, signoff sim at commit 12152cc). The benches now read VCE
-   between the collector and emitter terminals, and the feed is 34 ohm, which drops another 67 mV
-   of the buffer's 3.65 mA at ff_cold, where the buffer draws least of the fast corners, and 0.11 V
-   of its 6.08 mA at ff_hot. The cascode now peaks at 1.465 V at ff_cold, and the lowest VCE under
-   the tone is 0.54 V at ss_hot, on a bias device (clean-clone run of 95bd42e). A 30 ohm feed gave
-   1.479 V at ff_cold in a scratch copy, 21 mV under the limit, and was passed over for the wider
-   margin. The average gain at 79 GHz at ss_hot fell from 0.44 to 0.38 dB (sp bench at commit
-   12152cc against the clean-clone run of 95bd42e); the noise figure at ss_hot stayed at 19.02 dB,
-   and the model's input P1dB at ss_hot and ff_hot reads -5.9 and -5.2 dBm against -5.8 and -5.0
-   dBm in the run of 79ebb14.
+   (compression bench at every corner on the extracted core, signoff sim at commit 12152cc). The
+   benches now read VCE between the collector and emitter terminals, and the feed is 34 ohm, which
+   drops another 67 mV of the buffer's 3.65 mA at ff_cold, where the buffer draws least of the fast
+   corners, and 0.11 V of its 6.08 mA at ff_hot. The cascode now peaks at 1.465 V at ff_cold, and
+   the lowest VCE under the tone is 0.54 V at ss_hot, on a bias device (clean-clone run of 95bd42e,
+   extracted core). A 30 ohm feed gave 1.479 V at ff_cold in a scratch copy on the extracted core,
+   21 mV under the limit, and was passed over for the wider margin. The average gain at 79 GHz at
+   ss_hot fell from 0.44 to 0.38 dB (sp bench at commit 12152cc against the clean-clone run of
+   95bd42e); the noise figure at ss_hot stayed at 19.02 dB, and the model's input P1dB at ss_hot
+   and ff_hot reads -5.9 and -5.2 dBm against -5.8 and -5.0 dBm in the run of 79ebb14.

@@ -23,15 +23,15 @@ iref --> bias --> mirrors and regulated rails        beam_reg --> off_i[8:0], of
 
 ## Results
 
-Every figure comes from one run of `.ci/run` (`make check`, so `signoff run` on
-`signoff/core.toml` and `signoff/phasor.toml`) in a fresh clone of commit 5546c16, with iq_core
-and vga_matrix extracted from the drawn core (capacitance only), the other leaves from their
-xschem schematics, SPICE upper levels and lumped passives with Q = 15. The VCE rows come from a
-like run in a fresh clone of commit 95bd42e, whose output balun's centre tap is fed through 34
-ohm, and which read every other row as printed here; each VCE is read between the HBT's collector
-and emitter terminals. The input P1dB and the
-model's agreement come from the Verilog-A model, fitted at each corner in the same run; every
-other figure comes from the transistors. Worst over the five corners unless a corner is named.
+Every figure comes from one run of `.ci/run` (`make check`, so `signoff run` on `signoff/core.toml`
+and `signoff/phasor.toml`) in a fresh clone of commit 5546c16, with iq_core and vga_matrix
+extracted from the drawn core (capacitance only), the other leaves from their xschem schematics,
+SPICE upper levels and lumped passives with Q = 15. The VCE rows come from a like run in a fresh
+clone of commit 95bd42e, whose output balun's centre tap is fed through 34 ohm, and which read
+every other row as printed here; each VCE is read between the HBT's collector and emitter
+terminals. The input P1dB and the model's agreement come from the Verilog-A model, fitted at each
+corner in the same run; every other figure comes from the transistors. Worst over the five corners
+unless a corner is named.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -87,14 +87,14 @@ at each corner would reach the 148.2 dB Hz at which both the noise and the P1dB 
 margin at every corner, and the row figures themselves reach it at every corner but ss_cold, 0.1
 dB short; no one distribution set by ratios places the gain at its best at every corner. The
 worst mismatch sample's RMS phase error, 6.6 degrees, is over the project's 6-degree target and
-stays listed. In standby the phase shifter draws under 5 uA and wakes within 0.7 us at four
-corners after 0.6 us of standby, and more slowly after a longer one; at ss_hot the mx rail's
-replica holds the phase 2.2 degrees off at 1 us, and while pd moves the bias devices start with
-more than 1.5 V across them, rail replicas saturate for some nanoseconds and the off matrix units
-see up to 1.67 V of reverse VEB at the fast corners (design note, Standby, and failure notes). The datasheet (doc/datasheet.rst) has every figure at every
-corner, the design note (doc/design_note.rst) the gain, noise and compression of each block, the
-dynamic-range budget, the VGA interstage and the modes, and the failure notes (doc/failures.rst)
-the attempts behind them.
+stays listed. In standby the phase shifter draws under 5 uA and wakes within 0.7 us at four corners
+after 0.6 us of standby, and more slowly after a longer one; at ss_hot the mx rail's replica holds
+the phase 2.2 degrees off at 1 us, and while pd moves the bias devices start with more than 1.5 V
+across them, rail replicas saturate for some nanoseconds and the off matrix units see up to 1.67 V
+of reverse VEB at the fast corners (design note, Standby, and failure notes). The datasheet
+(doc/datasheet.rst) has every figure at every corner, the design note (doc/design_note.rst) the
+gain, noise and compression of each block, the dynamic-range budget, the VGA interstage and the
+modes, and the failure notes (doc/failures.rst) the attempts behind them.
 
 ## Set-up
 
